@@ -113,8 +113,9 @@ def lookup(kind, l_um, gm_id, name, process="tt", temp=27, vds=0.6):
 def junctions(w_um, ng=1):
     """Drain and source areas and perimeters of a plain layout, as SPICE text."""
     finger = w_um / ng
-    area = finger * 0.34 * max(1, (ng + 1) // 2)
-    perimeter = 2 * finger + 0.68
+    strips = max(1, (ng + 1) // 2)
+    area = finger * 0.34 * strips
+    perimeter = (2 * finger + 0.68) * strips
     return f"ad={area:.3g}p as={area:.3g}p pd={perimeter:.3g}u ps={perimeter:.3g}u"
 
 

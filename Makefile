@@ -1,0 +1,42 @@
+# mast-lock build and runs
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG := signoff/mast-lock.toml
+CORNER ?= tt
+
+.PHONY: all cosim synth test signoff demod plots clean
+
+all: cosim synth
+
+# logic for d_cosim
+cosim: build/cosim/ctrl
+
+build/cosim/ctrl: rtl/ctrl.sv bench/ctrl_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ bench/ctrl_cosim.sv rtl/ctrl.sv
+
+# synthesised logic
+synth: build/synth/ctrl.v
+
+build/synth/ctrl.v: rtl/ctrl.sv flow/synth.ys
+	mkdir -p build/synth
+	cp $(LIBERTY) build/synth/typ.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
+
+# tests and sign-off
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# one acceptance run with a plot
+demod: all
+	signoff sim $(CONFIG) demod --corner $(CORNER)
+	python3 -m mastlock.plots demod build/signoff/mast-lock.sim.demod/spec/demod/$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+mast-lock acceptance run
+.include $ROOT/circuit/mast_lock_core.sp
+
+* supply, steady from t = 0
+VDD vdd 0 {vdd}
+
+* FSK phase in cycles: 8 MHz carrier, then 1 0 1 1 1 0 0 0 at +-300 kHz, 5 us a bit from 21 us
+VPH ph 0 pwl(0 0 21u 0 26u 1.5 31u 0 36u 1.5 41u 3 46u 4.5 51u 3 56u 1.5 61u 0)
+BIF ifs 0 v = 0.05*sin(2*pi*(8e6*time + v(ph)))
+RIF ifs if 10k
+
+* pins
+VEN ens 0 pwl(0 0 1u 0 1.001u {vdd})
+REN ens en 1k
+VTM tms 0 0
+RTM1 tms tm1 1k
+RTM0 tms tm0 1k
+VAT ats 0 {vdd/2}
+RAT ats atest 1k
+VCK cks_s 0 pulse(0 {vdd} 4u 1n 1n 2.5u 5u)
+RCK cks_s cks 1k
+
+* core
+XCORE vdd 0 if en atest cks ref fb wide slice open_l track_l lock_l data_l lock data mast_lock_core
+CLOCK lock 0 5f
+CDATA data 0 5f
+
+* logic in Icarus; d_cosim maps vector bits most significant first
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl"]
+ABRIN [slice cks wide fb ref tm0 tm1 en] [d_slice d_cks d_wide d_fb d_ref d_tm0 d_tm1 d_en] to_logic
+ALOGIC [d_slice d_cks d_wide d_fb d_ref d_tm0 d_tm1 d_en] [q_data q_track q_lock q_open] null ctrl_logic
+ABROUT [q_data q_track q_lock q_open] [data_l track_l lock_l open_l] to_pins
+
+.control
+set num_threads=1
+save v(xcore.vctrl) v(xcore.dat) v(xcore.avg) v(data) v(lock) v(xcore.track) v(fb) v(ref) v(cks) v(en) i(VDD)
+tran 2n 61u
+set wr_singlescale
+set wr_vecnames
+wrdata demod.txt v(xcore.vctrl) v(xcore.dat) v(xcore.avg) v(data) v(lock) v(xcore.track) v(fb) v(ref) v(cks) v(en) i(VDD)
+.endc
+.end

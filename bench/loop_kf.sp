@@ -1,0 +1,34 @@
+* PFD gain into a held virtual ground
+.param offset=0
+
+* supply and the held virtual ground
+VDD vdd 0 {vdd}
+VINN inn 0 {vdd/2}
+VOUT vout 0 {vdd/2}
+VEN ens 0 {vdd}
+REN ens en 1k
+
+* REF leads FB by offset
+VREFS refs 0 pulse(0 {vdd} {20n + max(offset, 0)} 1n 1n 61.5n 125n)
+VFBS fbs 0 pulse(0 {vdd} {20n - min(offset, 0)} 1n 1n 61.5n 125n)
+RREF refs ref 1k
+RFB fbs fb 1k
+CREF ref 0 5f
+CFB fb 0 5f
+
+* detector and resistor pair
+XPFD vdd 0 en ref fb upn dn wide pfd
+XPI vdd 0 en inn upn dn inn vout pi_network
+
+.control
+set num_threads=1
+save i(VINN)
+foreach value -4e-9 -2e-9 -1e-9 -0.5e-9 -0.25e-9 0 0.25e-9 0.5e-9 1e-9 2e-9 4e-9
+  alterparam offset = $value
+  reset
+  tran 0.25n 1.52u
+  meas tran current avg i(VINN) from=0.52u to=1.52u
+  echo "kf_point $value $&current"
+end
+.endc
+.end

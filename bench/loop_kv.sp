@@ -1,0 +1,24 @@
+* VCO gain about a control level
+
+* supply and bias
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+XBIAS vdd 0 iota ivco vref bias
+XMIOTA iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* control through the mux's resistance, in steps
+VCS cs 0 pwl(@STEPS@)
+RCS cs vctrl 20k
+XVCO vdd 0 en vctrl ivco fb vco
+VZ zero 0 0
+XPFD vdd 0 en zero fb upn dn wide pfd
+CFB fb 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(fb)
+tran 1n @STOP@
+wrdata kv.txt v(fb)
+.endc
+.end

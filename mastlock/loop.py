@@ -1,0 +1,167 @@
+"""Loop phase margin from measured block gains."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mastlock import gmid, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_PERIOD = 125e-9
+CARRIER = 8e6
+KF_SPAN = 1.01e-9
+SETTLE = 3e-6
+DWELL = 3e-6
+COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+KV_STEP = 0.05
+
+
+def deck(name, folder, replace=None):
+    """A bench template behind the corner's header and the listed cells."""
+    body = (ROOT / "bench" / name).read_text()
+    for key, value in (replace or {}).items():
+        body = body.replace(key, value)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"* {name}\n.include {header}\n.include {netlist}\n" + body.split("\n", 1)[1]
+
+
+def run(name, folder, replace=None):
+    """Run one template in its own subfolder and return that folder and the log."""
+    where = Path(folder) / Path(name).stem
+    where.mkdir(parents=True, exist_ok=True)
+    log = gmid.run_ngspice(deck(name, folder, replace), where, timeout=1800)
+    (where / "run.log").write_text(log)
+    return where, log
+
+
+def pfd_gain(log):
+    """PFD gain in A/rad: slope of the average pair current against phase over small offsets."""
+    points = re.findall(r"^kf_point\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    if len(points) != 11:
+        raise measure.MeasureError(f"{len(points)} of 11 Kf points were measured")
+    offsets, currents = np.array(points, dtype=float).T
+    small = np.abs(offsets) <= KF_SPAN
+    phase = 2 * math.pi * offsets / REF_PERIOD
+    # REF leading must pull current out of the virtual ground, which raises VCTRL.
+    slope, intercept = np.polyfit(phase[small], currents[small], 1)
+    wide_slope = np.polyfit(phase, currents, 1)[0]
+    if slope <= 0:
+        raise measure.MeasureError("the PFD gain has the wrong sign")
+    return slope, wide_slope, intercept
+
+
+def filter_response(folder):
+    """Frequency, F(jw) = -VCTRL/Vdrive and the pair's conductance at the lowest frequency."""
+    path = Path(folder) / "f.txt"
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 20:
+        raise measure.MeasureError(f"{path} is not a frequency table")
+    frequency = data[:, 0]
+    response = data[:, 1] + 1j * data[:, 2]
+    pair = data[:, 3] + 1j * data[:, 4]
+    return frequency, response, abs(pair[0])
+
+
+def vco_frequency(folder, windows):
+    """Mean VCO frequency in each (start, stop) window, from rising edges."""
+    path = Path(folder) / "kv.txt"
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise measure.MeasureError(f"{path} is not a waveform table")
+    time, wave = data[:, 0], data[:, 1]
+    edges = measure.crossings(time, wave, float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
+    result = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 5:
+            raise measure.MeasureError(f"the VCO gave {len(inside)} edges from {start} to {stop}")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def steps(levels):
+    """A PWL of control levels, each held for the settling time and the dwell."""
+    hold = SETTLE + DWELL
+    points = []
+    for index, level in enumerate(levels):
+        points += [f"{index * hold + (1e-8 if index else 0):.9g} {level:.6g}", f"{(index + 1) * hold:.9g} {level:.6g}"]
+    windows = [(index * hold + SETTLE, (index + 1) * hold) for index in range(len(levels))]
+    return " ".join(points), f"{len(levels) * hold:.9g}", windows
+
+
+def vco_gain(folder):
+    """Control level at the carrier and Kv there, in Hz/V, from two stepped runs."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    coarse = [level if level < 0.9 else vdd - 0.15 for level in COARSE]
+    pwl, stop, windows = steps(coarse)
+    where, _ = run("loop_kv.sp", folder, {"@STEPS@": pwl, "@STOP@": stop})
+    frequency = vco_frequency(where, windows)
+    if not (frequency[0] < CARRIER < frequency[-1]) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"the VCO does not tune monotonically across 8 MHz: {frequency}")
+    level = float(np.interp(CARRIER, frequency, coarse))
+    pwl, stop, windows = steps([level - KV_STEP, level + KV_STEP])
+    where, _ = run("loop_kv.sp", Path(folder) / "fine", {"@STEPS@": pwl, "@STOP@": stop})
+    low, high = vco_frequency(where, windows)
+    return level, (high - low) / (2 * KV_STEP)
+
+
+def margin(frequency, filter_gain, kf, kv):
+    """Phase margin and crossover of Kf F(jw) Kv/jw with the sampling delay T/2."""
+    omega = 2 * math.pi * frequency
+    loop = kf * filter_gain * (2 * math.pi * kv) / (1j * omega) * np.exp(-1j * omega * REF_PERIOD / 2)
+    magnitude = np.abs(loop)
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falling) == 0:
+        raise measure.MeasureError("the loop gain never crosses unity")
+    index = falling[-1]
+    share = math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
+    crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+    phase = np.unwrap(np.angle(loop))
+    angle = np.interp(math.log(crossing), np.log(frequency), phase)
+    return 180 + math.degrees(angle), crossing
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    _, log = run("loop_kf.sp", folder)
+    kd, kd_wide, _ = pfd_gain(log)
+    where, _ = run("loop_f.sp", folder)
+    frequency, response, conductance = filter_response(where)
+    level, kv = vco_gain(folder)
+
+    # Kf in V/rad is the PFD's current gain over the pair's conductance.
+    kf = kd / conductance
+    low = 0
+    omega = 2 * math.pi * frequency[low]
+    tau1 = -1 / (omega * response[low].imag)
+    tau2 = tau1 * response[low].real
+    wn = math.sqrt(kf * 2 * math.pi * kv / tau1)
+    phase_margin, crossing = margin(frequency, response, kf, kv)
+    figures = {
+        "phase_margin_deg": phase_margin,
+        "crossover_khz": crossing / 1e3,
+        "kf_mv_per_rad": kf * 1e3,
+        "kf_wide_ratio": kd_wide / kd,
+        "kv_mhz_per_v": kv / 1e6,
+        "vlock_v": level,
+        "r1_kohm": 1 / conductance / 1e3,
+        "tau1_us": tau1 * 1e6,
+        "tau2_us": tau2 * 1e6,
+        "fn_khz": wn / (2 * math.pi) / 1e3,
+        "zeta": tau2 * wn / 2,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {measure.finite(value, name):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, RuntimeError, OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+"""Acceptance-run measurements against waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from mastlock import demod, measure
+
+CARRIER = 8e6
+
+
+def vco_edges(frequency_of, start=0.0, stop=21e-6):
+    """Rising-edge times of an oscillator whose frequency follows a function of time."""
+    edges, t = [], start
+    while t < stop:
+        edges.append(t)
+        t += 1 / frequency_of(t)
+    return np.array(edges)
+
+
+def square(time, edges_at, width):
+    """A 0 to 1.2 V pulse train with rises at the given times."""
+    wave = np.zeros_like(time)
+    for edge in edges_at:
+        wave[(time >= edge) & (time < edge + width)] = 1.2
+    return wave
+
+
+def write_table(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# lock time
+
+def test_lock_time_of_a_locking_loop():
+    edges = vco_edges(lambda t: 6e6 if t < 9e-6 else CARRIER)
+    lock = measure.lock_time(edges, CARRIER, 1e-6, 21e-6)
+    assert lock == pytest.approx(8e-6 + 8 / CARRIER, abs=0.2e-6)
+
+
+def test_lock_time_of_a_loop_that_never_locks():
+    edges = vco_edges(lambda t: 7.5e6)
+    assert measure.lock_time(edges, CARRIER, 1e-6, 21e-6) is None
+
+
+def test_lock_time_of_a_late_lock_shorter_than_two_microseconds():
+    edges = vco_edges(lambda t: 6e6 if t < 19.5e-6 else CARRIER)
+    assert measure.lock_time(edges, CARRIER, 1e-6, 21e-6) is None
+
+
+def test_lock_time_takes_the_last_stretch_not_the_first():
+    edges = vco_edges(lambda t: CARRIER if t < 5e-6 or t > 12e-6 else 7e6)
+    lock = measure.lock_time(edges, CARRIER, 1e-6, 21e-6)
+    assert lock == pytest.approx(11e-6 + 8 / CARRIER, abs=0.2e-6)
+
+
+def test_lock_time_counts_an_excursion_of_just_over_one_percent():
+    edges = vco_edges(lambda t: CARRIER * 1.02 if 14e-6 < t < 15e-6 else CARRIER)
+    lock = measure.lock_time(edges, CARRIER, 1e-6, 21e-6)
+    assert lock == pytest.approx(14.5e-6, abs=0.2e-6)
+
+
+def test_lock_time_refuses_a_stopped_vco():
+    edges = vco_edges(lambda t: CARRIER, stop=12e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges, CARRIER, 1e-6, 21e-6)
+
+
+# edges, bits and swing
+
+def test_crossings_tell_rise_from_fall():
+    time = np.linspace(0, 1e-6, 1001)
+    wave = square(time, [0.2e-6], 0.3e-6)
+    assert measure.crossings(time, wave, 0.6, "rise")[0] == pytest.approx(0.2e-6, abs=2e-9)
+    assert measure.crossings(time, wave, 0.6, "fall")[0] == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_bit_errors_count_each_wrong_bit():
+    time = np.linspace(0, 61e-6, 61001)
+    clock = square(time, 24e-6 + 5e-6 * np.arange(8), 2.5e-6)
+    for pattern, errors in (("10111000", 0), ("10111001", 1), ("01000111", 8)):
+        data = np.zeros_like(time)
+        for index, bit in enumerate(demod.PATTERN):
+            data[(time >= 21e-6 + 5e-6 * index + 3.2e-6) & (time < 21e-6 + 5e-6 * index + 8e-6)] = 1.2 * int(bit)
+        assert measure.bit_errors(time, data, clock, pattern, 21e-6, 0.6) == errors
+
+
+def test_bit_errors_sample_after_the_rising_edge_only():
+    time = np.linspace(0, 61e-6, 61001)
+    clock = square(time, 24e-6 + 5e-6 * np.arange(8), 2.5e-6)
+    data = np.zeros_like(time)
+    # DATA is high only in the second microsecond after each falling clock edge.
+    for index in range(8):
+        edge = 26.5e-6 + 5e-6 * index
+        data[(time >= edge + 0.5e-6) & (time < edge + 1.5e-6)] = 1.2
+    assert measure.bit_errors(time, data, clock, "00000000", 21e-6, 0.6) == 0
+
+
+def test_bit_errors_refuse_missing_clock_edges():
+    time = np.linspace(0, 61e-6, 6101)
+    clock = square(time, [24e-6, 29e-6], 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(time, np.zeros_like(time), clock, "10111000", 21e-6, 0.6)
+
+
+def test_swing_is_ones_less_zeros_with_sign():
+    time = np.linspace(0, 61e-6, 6101)
+    wave = np.full_like(time, 0.6)
+    for index, bit in enumerate("10111000"):
+        inside = (time >= 21e-6 + 5e-6 * index) & (time < 26e-6 + 5e-6 * index)
+        wave[inside] += 0.025 if bit == "1" else -0.025
+    assert measure.swing(time, wave, "10111000", 21e-6, 5e-6) == pytest.approx(0.05, rel=1e-3)
+    assert measure.swing(time, 1.2 - wave, "10111000", 21e-6, 5e-6) == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_swing_uses_only_the_centre_of_each_bit():
+    time = np.linspace(0, 61e-6, 61001)
+    wave = np.full_like(time, 0.6)
+    for index, bit in enumerate("10111000"):
+        start = 21e-6 + 5e-6 * index
+        # Spikes at the bit edges, outside the centre 40 %, must not count.
+        wave[(time >= start) & (time < start + 1e-6)] += 0.2 if bit == "0" else -0.2
+        wave[(time >= start + 1.2e-6) & (time < start + 3.8e-6)] += 0.02 if bit == "1" else -0.02
+    assert measure.swing(time, wave, "10111000", 21e-6, 5e-6) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_average_of_unequal_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    wave = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.average(time, wave, 0.0, 4.0) == pytest.approx((1.0 + 1.0 + 2.5 * 3.0) / 4.0)
+
+
+# the whole run's table
+
+def synthetic_run(tmp_path, lock_at=9e-6, vdd=1.2):
+    time = np.arange(0, 61e-6, 2e-9)
+    edges = vco_edges(lambda t: 6e6 if t < lock_at else CARRIER, stop=61e-6)
+    vctrl = np.full_like(time, 0.6)
+    for index, bit in enumerate(demod.PATTERN):
+        inside = (time >= 21e-6 + 5e-6 * index) & (time < 26e-6 + 5e-6 * index)
+        vctrl[inside] += 0.03 if bit == "1" else -0.03
+    data = np.zeros_like(time)
+    for index, bit in enumerate(demod.PATTERN):
+        inside = (time >= 24.3e-6 + 5e-6 * index) & (time < 29.3e-6 + 5e-6 * index)
+        data[inside] = vdd * int(bit)
+    columns = {
+        "v(xcore.vctrl)": vctrl, "v(xcore.dat)": vctrl, "v(xcore.avg)": np.full_like(time, 0.6),
+        "v(data)": data, "v(lock)": np.where(time > 10e-6, vdd, 0.0),
+        "v(xcore.track)": np.where(time < 12e-6, vdd, 0.0),
+        "v(fb)": square(time, edges, 60e-9),
+        "v(ref)": np.zeros_like(time),
+        "v(cks)": square(time, 4e-6 + 5e-6 * np.arange(12), 2.5e-6),
+        "v(en)": np.where(time > 1e-6, vdd, 0.0),
+        "i(vdd)": np.full_like(time, -10e-6),
+    }
+    path = tmp_path / "demod.txt"
+    write_table(path, time, columns)
+    return path
+
+
+def test_run_figures_from_a_known_table(tmp_path):
+    result = demod.figures(synthetic_run(tmp_path), 1.2)
+    assert result["bit_errors"] == 0
+    assert result["lock_us"] == pytest.approx(8 + 1, abs=0.3)
+    assert result["track_us"] == pytest.approx(11, abs=0.01)
+    assert result["swing_mv"] == pytest.approx(60, rel=1e-3)
+    assert result["transistor_uw"] == pytest.approx(12, rel=1e-6)
+
+
+def test_run_without_lock_prints_no_lock_time(tmp_path):
+    result = demod.figures(synthetic_run(tmp_path, lock_at=30e-6), 1.2)
+    assert "lock_us" not in result
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        demod.figures(tmp_path / "absent.txt", 1.2)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = synthetic_run(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        demod.figures(path, 1.2)
+
+
+def test_table_missing_a_column_fails(tmp_path):
+    path = synthetic_run(tmp_path)
+    text = path.read_text().replace("i(vdd)", "i(vxx)", 1)
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        demod.figures(path, 1.2)
