@@ -3,8 +3,11 @@ OTA loop gain in the PI network
 * supplies and bias
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd/2}
-IB1 ib1 0 250n
-IB2 ib2 0 250n
+XB1 vdd 0 ib1 ivco1 vref1 bias
+XB2 vdd 0 ib2 ivco2 vref2 bias
+VTRACK track 0 {vdd}
+VOPEN open 0 0
+VAT atest 0 {vdd/2}
 VEN en 0 {vdd}
 
 * PFD outputs at rest
@@ -14,18 +17,18 @@ RUP upr upn 2k
 RDN dnr dn 2k
 
 * loop under test, broken at the OTA output
-XOTA vdd 0 en ib1 vref inn oa ota
+XOTA vdd 0 en ib1 vref1 inn oa ota
 VI out oa dc 0 ac 1
 II 0 out dc 0 ac 0
-XPI vdd 0 en vref upn dn inn out pi_network
+XPI vdd 0 en vref1 upn dn inn out pi_network
 * Holds C's DC voltage only, three decades below the loop's crossover.
 LDC out xpi.nz 1e9
 
 * load of the control node
-RMUX out vctrl 20k
-CCTRL vctrl 0 30f
-RDAT vctrl dat 250k
-CDAT dat 0 1.2p
+XMUX vdd 0 open out atest vctrl test_mux
+XVCO vdd 0 en vctrl ivco1 fb vco
+XFILT vdd 0 track vctrl dat avg data_filter
+CFB fb 0 5f
 
 * open-loop copy on the same load
 XOL vdd 0 en ib2 inp2 inn2 out2 ota
@@ -33,10 +36,10 @@ VIN inp2 0 dc {vdd/2} ac 1
 LOL out2 inn2 1e9
 COL inn2 vref 1
 XPI2 vdd 0 en vref upn dn vref out2 pi_network
-RMUX2 out2 vctrl2 20k
-CCTRL2 vctrl2 0 30f
-RDAT2 vctrl2 dat2 250k
-CDAT2 dat2 0 1.2p
+XMUX2 vdd 0 open out2 atest vctrl2 test_mux
+XVCO2 vdd 0 en vctrl2 ivco2 fb2 vco
+XFILT2 vdd 0 track vctrl2 dat2 avg2 data_filter
+CFB2 fb2 0 5f
 
 .control
 set num_threads=1

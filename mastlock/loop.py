@@ -110,6 +110,23 @@ def vco_gain(folder):
     return level, (high - low) / (2 * KV_STEP)
 
 
+def pi_constants(frequency, response, top=100e3):
+    """tau1, tau2 and the integrator's leak from F = (1 + s tau2) / (s tau1 + leak) below top."""
+    # The OTA's finite gain makes the integrator leak, so tau2 can't be read from one low frequency.
+    band = frequency <= top
+    if band.sum() < 5:
+        raise measure.MeasureError("too few filter points below 100 kHz")
+    s = 2j * math.pi * frequency[band]
+    f = response[band]
+    matrix = np.column_stack([f * s, f, -s])
+    rows = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([np.ones(band.sum()), np.zeros(band.sum())])
+    (tau1, leak, tau2), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if tau1 <= 0 or tau2 <= 0 or not 0 < leak < 0.1:
+        raise measure.MeasureError(f"the filter does not fit a PI response: tau1 {tau1}, tau2 {tau2}, leak {leak}")
+    return tau1, tau2, leak
+
+
 def margin(frequency, filter_gain, kf, kv):
     """Phase margin and crossover of Kf F(jw) Kv/jw with the sampling delay T/2."""
     omega = 2 * math.pi * frequency
@@ -136,10 +153,7 @@ def main():
 
     # Kf in V/rad is the PFD's current gain over the pair's conductance.
     kf = kd / conductance
-    low = 0
-    omega = 2 * math.pi * frequency[low]
-    tau1 = -1 / (omega * response[low].imag)
-    tau2 = tau1 * response[low].real
+    tau1, tau2, leak = pi_constants(frequency, response)
     wn = math.sqrt(kf * 2 * math.pi * kv / tau1)
     phase_margin, crossing = margin(frequency, response, kf, kv)
     figures = {
@@ -152,6 +166,7 @@ def main():
         "r1_kohm": 1 / conductance / 1e3,
         "tau1_us": tau1 * 1e6,
         "tau2_us": tau2 * 1e6,
+        "ota_gain_db": -20 * math.log10(abs(leak)),
         "fn_khz": wn / (2 * math.pi) / 1e3,
         "zeta": tau2 * wn / 2,
     }

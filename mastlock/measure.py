@@ -18,10 +18,11 @@ def read_table(path, columns):
     lines = path.read_text().splitlines()
     if not lines:
         raise MeasureError(f"{path} is empty")
-    header = lines[0].split()
+    # ngspice keeps the case a vector was saved in, so names match without case.
+    header = lines[0].lower().split()
     if not header or header[0] != "time":
         raise MeasureError(f"{path} has no vector-name header")
-    missing = [name for name in columns if name not in header]
+    missing = [name for name in columns if name.lower() not in header]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     try:
@@ -33,7 +34,7 @@ def read_table(path, columns):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")
-    return time, {name: data[:, header.index(name)] for name in columns}
+    return time, {name: data[:, header.index(name.lower())] for name in columns}
 
 
 def crossings(time, wave, level, edge):

@@ -20,6 +20,7 @@ module ctrl (
   logic [1:0] reset_sync;
   logic       ref_rst_n;
   logic [1:0] wide_sync;
+  logic [1:0] test_sync;
   logic [4:0] quiet_count;
   logic [3:0] track_count;
   logic       lock_q;
@@ -38,9 +39,19 @@ module ctrl (
     else wide_sync <= {wide_sync[0], wide};
   end
 
+  // bring the test mode into the REF domain
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) test_sync <= 2'b00;
+    else test_sync <= {test_sync[0], open_loop};
+  end
+
   // count quiet REF cycles up to lock
+  // A test mode clears LOCK, so on the return to normal it is earned again before TRACK falls.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
+      quiet_count <= '0;
+      lock_q <= 1'b0;
+    end else if (test_sync[1]) begin
       quiet_count <= '0;
       lock_q <= 1'b0;
     end else if (!lock_q) begin
@@ -53,6 +64,9 @@ module ctrl (
   // hold TRACK for a few cycles past lock
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
+      track_count <= '0;
+      track_q <= 1'b1;
+    end else if (test_sync[1]) begin
       track_count <= '0;
       track_q <= 1'b1;
     end else if (lock_q && track_q) begin

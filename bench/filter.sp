@@ -1,0 +1,71 @@
+* Test mux and data filter
+.option gmin=1e-15
+
+* supply and carrier
+VDD vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+
+* OTA output, stepping 30 mV at 8 us and again at 20 us
+VSTEP src mid pwl(0 0 8u 0 8.001u 30m 20u 30m 20.001u 60m)
+RSRC src vota 1k
+
+* mux resistance probe, 0.5 uA into VCTRL for the first 3 us
+ITEST 0 vctrl pwl(0 0.5u 3u 0.5u 3.001u 0)
+
+* logic levels through kit buffers
+VOPEN opensrc 0 0
+VTRACK tracksrc 0 pwl(0 {vdd} 18u {vdd} 18.001u 0)
+XBO open opensrc vdd 0 sg13g2_buf_1
+XBT track tracksrc vdd 0 sg13g2_buf_1
+
+* device under test
+XMUX vdd 0 open vota atest vctrl test_mux
+XFLT vdd 0 track vctrl dat avg data_filter
+RATEST atest 0 1meg
+
+* VCO control gate, estimated until the VCO lands
+CVCO vctrl 0 20f
+
+.control
+set num_threads=1
+save v(vota) v(vctrl) v(dat) v(avg)
+tran 2n 2.026m 0 20n
+
+* mux resistance at mid-rail
+meas tran vy find v(vctrl) at=2.9u
+meas tran va find v(vota) at=2.9u
+let mux_r_kohm = (vy - va) / 0.5u / 1k
+print mux_r_kohm
+
+* track time constant, input step to AVG
+meas tran avg0 find v(avg) at=8u
+meas tran avg1 find v(avg) at=17.9u
+let avg_target = avg0 + 0.632 * (avg1 - avg0)
+meas tran t_track when v(avg)=$&avg_target rise=1 from=8u to=17.9u
+let track_tau_us = (t_track - 8u) * 1e6
+print track_tau_us
+
+* injection when TRACK falls
+meas tran avg2 find v(avg) at=19.9u
+let inject_mv = (avg2 - avg1) * 1e3
+print inject_mv
+
+* data time constant
+meas tran dat0 find v(dat) at=20u
+meas tran dat1 find v(dat) at=26u
+let dat_target = dat0 + 0.632 * (dat1 - dat0)
+meas tran t_dat when v(dat)=$&dat_target rise=1 from=20u to=26u
+let dat_tau_us = (t_dat - 20u) * 1e6
+print dat_tau_us
+
+* hold time constant over 2 ms
+meas tran davg1 find v(avg) at=26u
+meas tran run_dat find v(dat) at=100u
+meas tran run_avg find v(avg) at=100u
+meas tran dat2 find v(dat) at=2.026m
+meas tran davg2 find v(avg) at=2.026m
+let hold_tau_us = 2000 / ln((dat1 - davg1) / (dat2 - davg2))
+let run16_mv = (run_dat - run_avg) * 1e3
+print hold_tau_us run16_mv
+.endc
+.end

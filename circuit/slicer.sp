@@ -1,0 +1,63 @@
+* Slicer
+.subckt slicer VDD VSS CLK INP INN OUT
+
+* clock inverter, low during evaluation
+XMN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives the reset gates and the dummies at 200 kHz
+XMP1 CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twice the nmos for balanced edges
+
+* tail and pmos input pair
+XMP2 TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch only, the pair sets the current
+XMP3 X1 INP TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.56 mV sigma from the pmos Pelgrom coefficient, small gate for little kickback
+XMP4 X2 INN TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMP3
+
+* kickback dummies
+* The pair's channel forms only during evaluation, and that charge would step AVG, which is
+* held, but not DAT, which is driven. A matched device on each input whose channel exists
+* only during reset swaps the same charge back, so the held input sees no net step.
+XMD1 CLKB INP CLKB VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same gate area as XMP3, channel on while CLKB is high
+XMD2 CLKB INN CLKB VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same gate area as XMP4
+
+* cross-coupled latch
+XMP5 OP ON X1 X1 sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.6 mV sigma, divided by the pair's gain at the input
+XMP6 ON OP X2 X2 sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMP5
+XMN7 OP ON VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 mV sigma, divided by the pair's gain at the input
+XMN8 ON OP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMN7
+
+* reset to VSS while CLK is low
+XMN9 X1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clears X1 so no decision is remembered
+XMN10 X2 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ matched to XMN9
+XMN11 OP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small, its charge sits on a latch node
+XMN12 ON CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ matched to XMN11
+
+* skewed inverters
+* Both latch outputs rise together for a while before they part, so each is read through
+* an inverter whose threshold sits near 0.8 V, well above that common-mode excursion.
+XMP13 OPB OP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ strong pull-up raises the threshold
+XMN13 OPB OP VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-down, long L
+XMP14 ONB ON VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ mirror of XMP13, equal load on ON
+XMN14 ONB ON VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ mirror of XMN13
+
+* NAND SR latch, set by ONB and reset by OPB
+XMP15 OUT ONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum load on ONB
+XMP16 OUT OUTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum size
+XMN15 OUT ONB Q1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked pull-down, twice the minimum
+XMN16 Q1 OUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked pull-down
+XMP17 OUTB OPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMP15
+XMP18 OUTB OUT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMP16
+XMN17 OUTB OPB Q2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMN15
+XMN18 Q2 OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMN16
+
+* wire loads, estimated
+Cw_CLKB CLKB VSS 2f
+Cw_TAIL TAIL VSS 1f
+Cw_X1 X1 VSS 1f
+Cw_X2 X2 VSS 1f
+Cw_OP OP VSS 1f
+Cw_ON ON VSS 1f
+Cw_Q1 Q1 VSS 1f
+Cw_OPB OPB VSS 1f
+Cw_ONB ONB VSS 1f
+Cw_Q2 Q2 VSS 1f
+Cw_OUTB OUTB VSS 1f
+Cw_OUT OUT VSS 2f
+.ends slicer
