@@ -1,0 +1,63 @@
+# Design notes
+
+Each design failure met while building mast-lock is kept here with its cause and its fix, so that you
+don't meet it twice. Figures are from the schematic at the corner named.
+
+## Loop and OTA
+
+**OTA loop gain read with the wrong sign.** The first double-injection formula used Ti with its sign
+flipped, and the phase margin came out near 110 degrees. Cause: the current probe's reference
+direction. Fix: T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = +i/(1 - i), checked against an analytic
+single-pole loop before use.
+
+**Filter constants read at one low frequency.** The loop bench first read tau2 from F(jw) at 1 kHz
+and printed 17 us and a damping of 15. Cause: the OTA's finite gain (56 dB) makes the integrator
+leak, and at 1 kHz that leak dominates the real part of F. Fix: fit F = (1 + s tau2)/(s tau1 + leak)
+below 100 kHz. It gives tau1 = 2.59 us, tau2 = 1.10 us and 55.7 dB at tt. The phase margin always
+came from F(jw) directly and did not change.
+
+## PFD
+
+**WIDE set on every short pulse.** The width flag read high at a 4 ns offset. Cause: the starved
+ramp that times 8 ns had only its gate and wire load, about 2.5 fF, so XM29's microamp crossed
+mid-rail in about 1.5 ns. Fix: a 13.5 fF MIM capacitor on the ramp. WIDE now stays low at 4 ns and
+high at 20 ns.
+
+## Slicer
+
+**Offset samples clustered at -16 mV.** In the 40-sample run a quarter of the samples read an
+offset near -16 mV, always at the same clock edge. Cause: the bench took the first rising crossing
+of OUT, and at a clock edge OUT can pulse high for about 9 ns before the latch settles; which edge
+showed it changed with the time step. Fix: the bench reads OUT 1 us after each clock edge, as the
+logic does. A skewed inverter on each latch output (threshold near 0.8 V) now keeps the common-mode
+rise of OP and ON away from the SR latch.
+
+**AVG held the slicer's kickback.** In the first acceptance run AVG stepped by 13 mV at every clock
+edge and sat 16 mV above the carrier once TRACK fell, which left the ones 5.5 mV of margin. Cause:
+the input pair's channel forms only during evaluation. DAT recovers from that charge through its
+resistor within a microsecond, but AVG is held, so when TRACK falls during evaluation the step stays
+in AVG as an offset. Fix: a matched dummy PMOS on each input, with source and drain on CLKB, swaps
+the same channel charge back. The step on AVG fell from 13 mV to 1.4 mV, and the slicer bench now
+lets TRACK fall while the clock is high.
+
+## Limiter
+
+**Feedback resistor too small.** A pseudo-resistor made of a PMOS in weak triode gave about 2.5 MOhm
+for 10 um of length, but each stage needs 50 to 500 MOhm because its gain of about 60 multiplies the
+feedback conductance. Fix: back-to-back diode-connected NMOS and PMOS from output to input.
+
+**First coupling capacitor too small.** 54 fF was only 7.8 times the first stage's input
+capacitance. Fix: 6.5 um by 6.5 um, 63 fF.
+
+## Benches and logic
+
+**d_cosim bit order.** The first cosimulated run drove EN from the SLICE bit. Cause: d_cosim maps a
+vector's bits most significant first. Fix: the deck lists the bridge nets as
+[slice cks wide fb ref tm0 tm1 en] and [data track lock open].
+
+**Start-up windows too short at the slow corner.** The start-up bench asked for one whole period
+more than a 0.5 us window holds at 7.5 MHz, so ready_us was never printed at slow_cold. Fix: count
+whole periods in the window and accept one.
+
+**Current vector name.** The demod post-processing missed i(vdd) because ngspice writes the name in
+the case it was saved in, i(VDD). Fix: the table reader matches names without case.
