@@ -4,9 +4,17 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 
-.PHONY: all cosim synth test signoff demod plots clean
+.PHONY: all deps cosim synth test signoff demod clean
 
-all: cosim synth
+all: deps cosim synth
+
+# Python packages of the measurements and plots
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # logic for d_cosim
 cosim: build/cosim/ctrl

@@ -1,6 +1,10 @@
 mast-lock acceptance run
 .include $ROOT/circuit/mast_lock_core.sp
 
+* The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
+* 100 TOhm on every node gives one, far above the resistance of any node in the design.
+.option rshunt=1e14
+
 * supply, steady from t = 0
 VDD vdd 0 {vdd}
 

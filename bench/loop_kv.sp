@@ -1,4 +1,7 @@
 * VCO gain about a control level
+* The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
+* 100 TOhm on every node gives one, far above the resistance of any node in the design.
+.option rshunt=1e14
 
 * supply and bias
 VDD vdd 0 {vdd}

@@ -32,7 +32,7 @@ X3 vdd mid en upn3 dn3 wide3 cell offset=20n
 
 .control
 set num_threads=1
-save v(vdd) v(upn1) v(dn1) v(upn2) v(dn2) v(upn3) v(dn3) v(wide2) v(wide3) v(x1.xdut.rst) i(v.x1.vdd)
+save v(vdd) v(upn1) v(dn1) v(upn2) v(dn2) v(upn3) v(dn3) v(wide2) v(wide3) i(v.x1.vdd)
 tran 0.02n 1.25u 0 0.1n
 
 * net pulse area over eight cycles, as a width
@@ -40,17 +40,20 @@ let vdd_v = mean(v(vdd))
 let half = vdd_v / 2
 meas tran a1 integ v(upn1) from=0.25u to=1.25u
 meas tran b1 integ v(dn1) from=0.25u to=1.25u
+meas tran a2 integ v(upn2) from=0.25u to=1.25u
+meas tran b2 integ v(dn2) from=0.25u to=1.25u
 meas tran a3 integ v(upn3) from=0.25u to=1.25u
 meas tran b3 integ v(dn3) from=0.25u to=1.25u
 let area_0p5_ns = (vdd_v * 1u - a1 - b1) / vdd_v / 8 * 1e9
+let area_4_ns = (vdd_v * 1u - a2 - b2) / vdd_v / 8 * 1e9
 let area_20_ns = (vdd_v * 1u - a3 - b3) / vdd_v / 8 * 1e9
-print area_0p5_ns area_20_ns
+print area_0p5_ns area_4_ns area_20_ns
 
-* reset pulse width in phase
-meas tran t_rise when v(x1.xdut.rst)=$&half rise=1 from=1u
-meas tran t_fall when v(x1.xdut.rst)=$&half fall=1 from=$&t_rise
-let reset_ns = (t_fall - t_rise) * 1e9
-print reset_ns
+* shortest output pulse, DN of the 0.5 ns detector, which lasts the reset delay
+meas tran t_rise when v(dn1)=$&half rise=1 from=1u
+meas tran t_fall when v(dn1)=$&half fall=1 from=$&t_rise
+let min_pulse_ns = (t_fall - t_rise) * 1e9
+print min_pulse_ns
 
 * width flag, low at 4 ns and high at 20 ns
 meas tran wide_4 max v(wide2) from=0.5u to=1.25u

@@ -2,6 +2,10 @@
 * The first run steps CTRL through the bottom, a grid about VDD/2 and the top; the second
 * run steps it 50 mV either side of the 8 MHz point that the first run found.
 
+* The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
+* 100 TOhm on every node gives one, far above the resistance of any node in the design.
+.option rshunt=1e14
+
 .param vh={vdd/2}
 .param vlo=0.15
 .param vhi={vdd-0.15}

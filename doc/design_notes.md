@@ -23,6 +23,20 @@ ramp that times 8 ns had only its gate and wire load, about 2.5 fF, so XM29's mi
 mid-rail in about 1.5 ns. Fix: a 13.5 fF MIM capacitor on the ramp. WIDE now stays low at 4 ns and
 high at 20 ns.
 
+**PFD stuck with DN set.** At slow_cold the Kf sweep read +0.92 uA at a 4 ns offset, the full
+current of one resistor, with the opposite sign to its neighbours. Cause: the reset NOR sensed the
+flops' set nodes directly. When REF set UP while DN was already set, the half-fallen set node
+fired a short reset that cleared the UP flop's precharge node and ended before the DN flop was
+cleared, and this repeated every cycle. Fix: the reset senses each flop through two inverters, so
+it fires only on restored levels and lasts until both flops are clear. The sweep now reads -31 nA
+at that point, in line with the rest.
+
+**Operating point at slow_cold.** The acceptance run, the vco bench and the loop's Kv runs failed
+their operating point at ss and 0 C. Cause: nodes held only by gigohm pseudo-resistors or by
+dynamic PFD nodes had no DC path at cold. Fix: weak keepers (0.15/8 um) on the PFD's set nodes,
+which also hold them through an IF gap, and `.option rshunt=1e14` in the transient decks that
+carry the VCO. The loop's AC deck converges without it and hangs with it, so it has none.
+
 ## Slicer
 
 **Offset samples clustered at -16 mV.** In the 40-sample run a quarter of the samples read an
