@@ -106,7 +106,9 @@ Second review of the plan
      - serious
      - A test mode clears LOCK and its quiet count, so LOCK is earned again and TRACK falls 8 cycles
        after it.
-     - In ``rtl/ctrl.sv``; its case in the logic bench comes with that bench (listed).
+     - ``tests/test_ctrl.py``: a pass through 01 between 00 and 11 clears LOCK and re-arms TRACK,
+       and both are earned again; the planted ``tests/faults/ctrl_mode_keeps_lock.patch`` must
+       fail it. The case in the logic bench around the model comes with that bench (listed).
    * - 3
      - Count mode did not say when a count starts, when it is valid, or which CKS edge gives the MSB.
      - serious

@@ -43,8 +43,9 @@ carry the VCO. The loop's AC deck converges without it and hangs with it, so it 
 offset near -16 mV, always at the same clock edge. Cause: the bench took the first rising crossing
 of OUT, and at a clock edge OUT can pulse high for about 9 ns before the latch settles; which edge
 showed it changed with the time step. Fix: the bench reads OUT 1 us after each clock edge, as the
-logic does. A skewed inverter on each latch output (threshold near 0.8 V) now keeps the common-mode
-rise of OP and ON away from the SR latch.
+logic does. A skewed inverter on each latch output (threshold near 0.8 V) was added so that the
+common-mode rise of OP and ON stays away from the SR latch; whether the short pulse is gone has not
+been checked, so DATA is specified 1 us after the edge.
 
 **AVG held the slicer's kickback.** In the first acceptance run AVG stepped by 13 mV at every clock
 edge and sat 16 mV above the carrier once TRACK fell, which left the ones 5.5 mV of margin. Cause:
