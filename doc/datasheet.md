@@ -53,23 +53,45 @@ specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Bit errors, 8-bit pattern | @E_TT@ | @E_SC@ | @E_FH@ | 0 |
-| Lock time from EN | @L_TT@ us | @L_SC@ us | @L_FH@ us | 20 us |
-| TRACK low after EN | @T_TT@ us | @T_SC@ us | @T_FH@ us | 15 us (own row) |
-| Control swing at ±300 kHz | @S_TT@ mV | @S_SC@ mV | @S_FH@ mV | at least 35 mV |
-| Supply power, locked | @P_TT@ uW | | | 30 uW at tt |
-| Loop phase margin | @PM_TT@ deg | @PM_SC@ deg | @PM_FH@ deg | at least 45 deg |
-| OTA phase margin in the network | @OP_TT@ deg | @OP_SC@ deg | @OP_FH@ deg | at least 45 deg |
-| VCO at 0.15 V | @FMIN_TT@ MHz | @FMIN_SC@ MHz | @FMIN_FH@ MHz | at most 6 MHz, extracted |
-| VCO at VDD - 0.15 V | @FMAX_TT@ MHz | @FMAX_SC@ MHz | @FMAX_FH@ MHz | at least 10 MHz, extracted |
-| Start-up after a 10 us ramp | @SU_TT@ us | @SU_SC@ us | @SU_FH@ us | 10 us |
-| AVG hold time constant | @H_TT@ us | @H_SC@ us | @H_FH@ us | at least 250 us (own row) |
-| Slicer offset, 3 sigma of 40 samples | @OFF@ mV | | | 10 mV |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 |
+| Lock time from EN | 5.09 us | 8.11 us | 3.83 us | 20 us |
+| TRACK low after EN | 7.47 us | 10.36 us | 6.21 us | 15 us (own row) |
+| Control swing at ±300 kHz | 47.0 mV | 46.7 mV | 58.8 mV | at least 35 mV |
+| Supply power, locked | 24.0 uW | | | 30 uW at tt |
+| Loop phase margin | 54.0 deg | 54.9 deg | 51.6 deg | at least 45 deg |
+| OTA phase margin in the network | 68.7 deg | 70.5 deg | 68.7 deg | at least 45 deg |
+| VCO at 0.15 V | 3.62 MHz | 2.87 MHz | 4.20 MHz | at most 6 MHz, extracted |
+| VCO at VDD - 0.15 V | 15.97 MHz | 12.58 MHz | 15.35 MHz | at least 10 MHz, extracted |
+| Start-up after a 10 us ramp | 0 us | 0 us | 0.5 us | 10 us |
+| AVG hold time constant | 69 000 us | 609 000 us | 1 500 us | at least 250 us (own row) |
+| Slicer offset, 3 sigma of 40 samples | -5.9 to +7.8 mV | | | 10 mV |
 
-The power at tt splits into @PT_TT@ uW of transistors, from the transient from 16 to 20 us after EN,
-and @PL_TT@ uW of logic, from OpenSTA's report_power on the synthesised logic at the run's activity.
+The power at tt splits into 12.0 uW of transistors, from the transient from 16 to 20 us after EN,
+and 12.0 uW of logic, from OpenSTA's report_power on the synthesised logic at the run's activity.
 The logic figure is an estimate. The VCO rows are held on the schematic until the drawn VCO exists.
 The specification's stretch row of 12 uW is not met.
+
+### Loop
+
+The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
+8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter.
+The phase margin includes the PFD's sampling delay of half a REF period.
+
+| Figure | tt | slow_cold | fast_hot | Plan |
+|---|---|---|---|---|
+| Kf | 97.3 mV/rad | 87.0 mV/rad | 108.5 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
+| Kv at the lock point | 13.5 MHz/V | 14.2 MHz/V | 10.4 MHz/V | 8.2 to 13 MHz/V |
+| Lock point | 0.456 V | 0.579 V | 0.462 V | near VREF |
+| fn | 284 kHz | 228 kHz | 337 kHz | 170 to 370 kHz |
+| Damping | 0.98 | 0.93 | 0.95 | 0.75 to 1.1 |
+| OTA GBW | 5.1 MHz | 3.8 MHz | 6.8 MHz | 5 MHz (3 at slow) |
+| OTA DC gain | 55.7 dB | 55.9 dB | 55.3 dB | |
+
+Kv at tt and slow_cold lies above the plan's window, and the lock point sits below VREF. Both are
+listed as open in `signoff/pending`.
+
+The supply power at the other corners is not a row of the specification. It reads 16.9 uW at
+slow_cold and 35.3 uW at fast_hot (20.7 uW of transistors and 14.6 uW of logic).
 
 ## Production test
 
