@@ -23,7 +23,8 @@ XMUX vdd 0 open vota atest vctrl test_mux
 XFLT vdd 0 track vctrl dat avg data_filter
 RATEST atest 0 1meg
 
-* VCO control gate, estimated until the VCO lands
+* VCO control gate as a capacitor
+* The VCO's input is a gate pair; its ring would make this 2 ms run far longer without loading VCTRL.
 CVCO vctrl 0 20f
 
 .control

@@ -10,7 +10,7 @@ from mastlock import gmid
 LENGTHS = (1.0, 2.0, 4.0, 8.0)
 DRAWN_L = 4.0
 CMIM_SIDE_UM = 3.0
-# cap_cmim, Cw_ramp, the drains of XM29 and XM30 and the gates of XM31 and XM33
+# cap_cmim, Cw_ramp, the drains of XM29 and XM30 and the gates of XM31 and XM33 in circuit/pfd.sp
 RAMP_F = 16e-15
 TARGET_S = 8e-9
 CORNERS = {"tt": ("tt", 27, 1.2, "typ"), "slow_cold": ("ss", 0, 1.08, "wcs"),
@@ -35,26 +35,22 @@ VR r 0 0
 XT1 tp r vdd vdd {pmos} w=0.15u l=0.13u ng=1 {small}
 XT2 tx 0 tp vdd {pmos} w=0.15u l=0.13u ng=1 {small}
 XT3 tx r 0 0 {nmos} w=0.15u l=0.13u ng=1 {small}
-VO orb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-XM29 ramp orb vdd vdd {pmos} w=0.15u l={DRAWN_L}u ng=1 {small}
-XM30 ramp orb 0 0 {nmos} w=0.15u l=0.5u ng=1 {small}
-XC1 ramp 0 cap_cmim w={CMIM_SIDE_UM}u l={CMIM_SIDE_UM}u m=1
-Cw_ramp ramp 0 1f
-XM31 wp ramp vdd vdd {pmos} w=0.15u l=0.13u ng=1 {small}
-XM32 wx orb wp vdd {pmos} w=0.15u l=0.13u ng=1 {small}
-XM33 wx ramp 0 0 {nmos} w=0.15u l=0.13u ng=1 {small}
-XM34 wy orb vdd vdd {pmos} w=0.15u l=0.13u ng=1 {small}
-XM35 wy wx wm 0 {nmos} w=0.15u l=0.13u ng=1 {small}
-XM36 wm orb 0 0 {nmos} w=0.15u l=0.13u ng=1 {small}
-Cw_wd_x wx 0 1f
+* drawn ramp inside the detector itself, cleared by EN, then REF leading FB by 30 ns
+.include {gmid.ROOT / 'circuit' / 'pfd.sp'}
+VEN en 0 pwl(0 0 5n 0 5.1n {vdd})
+VREF refs 0 pwl(0 0 20n 0 20.1n {vdd})
+VFB fbs 0 pwl(0 0 50n 0 50.1n {vdd})
+RREF refs ref 1k
+RFB fbs fb 1k
+XP vdd 0 en ref fb upn dn wide pfd
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VR 0 {vdd} 0.005
 wrdata table.txt {' '.join(f'i(VA{k})' for k in range(len(LENGTHS)))} v(tx)
-tran 0.01n 40n
-wrdata ramp.txt v(ramp)
+tran 0.01n 60n
+wrdata ramp.txt v(xp.ramp) v(xp.orb)
 .endc
 .end
 """
@@ -67,14 +63,18 @@ def ramp(corner):
         gmid.run_ngspice(ramp_deck(process, temp, vdd, cap), folder)
         data = np.loadtxt(Path(folder) / "table.txt", skiprows=1)
         wave = np.loadtxt(Path(folder) / "ramp.txt", skiprows=1)
+    time, ramp_v, orb = wave[:, 0], wave[:, 1], wave[:, 2]
     volts, currents, out = data[:, 0], np.abs(data[:, 1:-1]), data[:, -1]
     threshold = float(np.interp(vdd / 2, out[::-1], volts[::-1]))
 
-    # from ORB crossing mid-rail, on the ramp's last rise
+    # from ORB falling through mid-rail to the ramp's first crossing of a level
+    k = np.flatnonzero((orb[:-1] >= vdd / 2) & (orb[1:] < vdd / 2))[0]
+    start = np.interp(vdd / 2, [orb[k + 1], orb[k]], [time[k + 1], time[k]])
+
     def crossing(level):
-        k = np.flatnonzero(wave[:, 1] < level)[-1]
-        return np.interp(level, wave[k:k + 2, 1], wave[k:k + 2, 0]) - 1.05e-9
-    return vdd, volts, currents, threshold, crossing(threshold), crossing(vdd / 2), wave[:, 1].min()
+        j = np.flatnonzero((time[:-1] >= start) & (ramp_v[:-1] < level) & (ramp_v[1:] >= level))[0]
+        return np.interp(level, ramp_v[j:j + 2], time[j:j + 2]) - start
+    return vdd, volts, currents, threshold, crossing(threshold), crossing(vdd / 2), ramp_v.min()
 
 
 def charge_time(volts, current, top, cap=RAMP_F):

@@ -45,31 +45,24 @@ module ctrl (
     else test_sync <= {test_sync[0], open_loop};
   end
 
-  // count quiet REF cycles up to lock
+  // count quiet REF cycles up to lock, then hold TRACK a few cycles past it
   // A test mode clears LOCK, so on the return to normal it is earned again before TRACK falls.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       quiet_count <= '0;
       lock_q <= 1'b0;
+      track_count <= '0;
+      track_q <= 1'b1;
     end else if (test_sync[1]) begin
       quiet_count <= '0;
       lock_q <= 1'b0;
+      track_count <= '0;
+      track_q <= 1'b1;
     end else if (!lock_q) begin
       if (wide_sync[1]) quiet_count <= '0;
       else if (quiet_count == LOCK_CYCLES - 1) lock_q <= 1'b1;
       else quiet_count <= quiet_count + 5'd1;
-    end
-  end
-
-  // hold TRACK for a few cycles past lock
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
-      track_count <= '0;
-      track_q <= 1'b1;
-    end else if (test_sync[1]) begin
-      track_count <= '0;
-      track_q <= 1'b1;
-    end else if (lock_q && track_q) begin
+    end else if (track_q) begin
       if (track_count == TRACK_CYCLES - 1) track_q <= 1'b0;
       else track_count <= track_count + 4'd1;
     end
