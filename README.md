@@ -25,9 +25,10 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, in the
-`signoff run signoff/mast-lock.toml` of `.ci/run` on a clean clone. None is from an extracted layout,
-because the VCO is not drawn yet.
+All figures are from the schematic, with junction areas and estimated wire loads. They were
+printed by `signoff run signoff/mast-lock.toml` inside the last `.ci/run` on a clean clone, on
+2026-12-23, and are kept in its `build/signoff/mast-lock/spec/values.csv`. None is from an extracted
+layout, because the VCO is not drawn yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -35,8 +36,8 @@ because the VCO is not drawn yet.
 | Lock time from EN | at most 20 us | 5.09 us | 8.11 us | 3.83 us |
 | TRACK low after EN (own row) | at most 15 us | 7.47 us | 10.36 us | 6.21 us |
 | Control swing, ±300 kHz | at least 35 mV | 47.0 mV | 46.7 mV | 58.8 mV |
-| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 24.0 uW | | |
-| Supply power, stretch | at most 12 uW | 24.0 uW, missed | | |
+| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 23.8 uW | | |
+| Supply power, stretch | at most 12 uW | 23.8 uW, missed | | |
 | Loop phase margin | at least 45 deg | 54.0 deg | 54.9 deg | 51.6 deg |
 | OTA phase margin in the network | at least 45 deg | 68.7 deg | 70.5 deg | 68.7 deg |
 | VCO at 0.15 V (extracted row, schematic figure) | at most 6 MHz | 3.62 MHz | 2.87 MHz | 4.20 MHz |
@@ -46,14 +47,15 @@ because the VCO is not drawn yet.
 | VCTRL one REF period after EN (own row) | -0.05 to 0.15 V | 0.002 V | -0.009 V | 0.000 V |
 | AVG hold time constant (own row) | at least 250 us | 69 ms | 609 ms | 1.50 ms |
 
-The power at tt is 12.0 uW of transistors, from the transient, and 12.0 uW of logic, which is
+The power at tt is 12.0 uW of transistors, from the transient, and 11.8 uW of logic, which is
 OpenSTA's estimate from the synthesised logic at the run's activity. The loop model, the logic
 bench and flow, and count mode are not built, so their rows are not measured and stand in
 `signoff/pending`.
 
 ![Acceptance run at tt](doc/demod_tt.png)
 
-The plot is the acceptance run at tt on the schematic, written by `make demod`. DAT follows the
+The plot is the acceptance run at tt on the schematic, written by `make demod` from its own
+`signoff sim` run. DAT follows the
 tones, and AVG holds the carrier level that it had when TRACK fell.
 
 ## Quick start
@@ -73,9 +75,11 @@ Pass the tests (pytest on the measurements and the logic):
     make test
 
 Both commands install the Python packages of `requirements.txt` first. One acceptance run at one
-corner took 15.6 minutes (936 s, `/usr/bin/time` on `signoff sim signoff/mast-lock.toml demod --corner tt`), a little over the 15-minute target, of CPU time on one core. CI runs `.ci/run`, which builds everything, runs
+corner took 15.6 minutes of CPU (936 s, `/usr/bin/time` on `signoff sim signoff/mast-lock.toml demod
+--corner tt`), a little over the 15-minute target, of CPU time on one core. CI runs `.ci/run`, which builds everything, runs
 `make test` and then `signoff run` on each configuration in `signoff/`. On a clean clone it took
-1160 s on this machine and ended SIGNOFF OPEN, with only the items of `signoff/pending` open.
+17 to 20 minutes on this machine and ended SIGNOFF OPEN, with only the items of `signoff/pending`
+open.
 
 ## Layout of the project
 

@@ -5,8 +5,10 @@ It recovers 200 kb/s data at ±300 kHz deviation with a type 2, second-order PLL
 follows the input frequency, so the control voltage of the PI loop filter carries the data. A
 StrongARM slicer compares that voltage with its own average at the bit centre.
 
-The figures on this page come from the schematic with junction areas and estimated wire loads, in
-ngspice through `signoff sim` or `signoff run`. No figure comes from a drawn layout yet.
+The figures on this page come from the schematic with junction areas and estimated wire loads.
+Every figure in the two tables below was printed by `signoff run signoff/mast-lock.toml` inside the
+last `.ci/run` on a clean clone, on 2026-12-23, in its benches' logs. No figure comes from a drawn
+layout yet.
 
 ## Pins
 
@@ -57,7 +59,7 @@ specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and
 | Lock time from EN | 5.09 us | 8.11 us | 3.83 us | 20 us |
 | TRACK low after EN | 7.47 us | 10.36 us | 6.21 us | 15 us (own row) |
 | Control swing at ±300 kHz | 47.0 mV | 46.7 mV | 58.8 mV | at least 35 mV |
-| Supply power, locked | 24.0 uW | | | 30 uW at tt |
+| Supply power, locked | 23.8 uW | | | 30 uW at tt |
 | Loop phase margin | 54.0 deg | 54.9 deg | 51.6 deg | at least 45 deg |
 | OTA phase margin in the network | 68.7 deg | 70.5 deg | 68.7 deg | at least 45 deg |
 | VCO at 0.15 V | 3.62 MHz | 2.87 MHz | 4.20 MHz | at most 6 MHz, extracted |
@@ -67,7 +69,7 @@ specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and
 | Slicer offset, 3 sigma of 40 samples | -5.9 to +7.8 mV | | | 10 mV |
 
 The power at tt splits into 12.0 uW of transistors, from the transient from 16 to 20 us after EN,
-and 12.0 uW of logic, from OpenSTA's report_power on the synthesised logic at the run's activity.
+and 11.8 uW of logic, from OpenSTA's report_power on the synthesised logic at the run's activity.
 The logic figure is an estimate. The VCO rows are held on the schematic until the drawn VCO exists.
 The specification's stretch row of 12 uW is not met.
 
@@ -90,8 +92,8 @@ The phase margin includes the PFD's sampling delay of half a REF period.
 Kv at tt and slow_cold lies above the plan's window, and the lock point sits below VREF. Both are
 listed as open in `signoff/pending`.
 
-The supply power at the other corners is not a row of the specification. It reads 16.9 uW at
-slow_cold and 35.3 uW at fast_hot (20.7 uW of transistors and 14.6 uW of logic).
+The supply power at the other corners is not a row of the specification. It reads 16.5 uW at
+slow_cold and 35.1 uW at fast_hot (20.7 uW of transistors and 14.4 uW of logic).
 
 ## Production test
 
