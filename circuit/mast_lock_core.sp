@@ -28,14 +28,10 @@ XBLOCK LOCK LOCK_L VDD VSS sg13g2_buf_1
 XBDATA DATA DATA_L VDD VSS sg13g2_buf_1
 
 * wire load estimates
+* FB, UPN, DN, VCTRL and SLICE carry theirs in the block that drives them.
 Cw_ref REF VSS 3f
-Cw_fb FB VSS 3f
-Cw_upn UPN VSS 2f
-Cw_dn DN VSS 2f
 Cw_vota VOTA VSS 3f
-Cw_vctrl VCTRL VSS 3f
 Cw_vref VREF VSS 2f
 Cw_open OPEN VSS 1f
 Cw_track TRACK VSS 1f
-Cw_slice SLICE VSS 1f
 .ends mast_lock_core
