@@ -35,9 +35,9 @@ layout, because the VCO is not drawn yet.
 | Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 |
 | Lock time from EN | at most 20 us | 5.09 us | 8.11 us | 3.83 us |
 | TRACK low after EN (own row) | at most 15 us | 7.47 us | 10.36 us | 6.21 us |
-| Control swing, ±300 kHz | at least 35 mV | 47.0 mV | 46.7 mV | 58.8 mV |
-| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 23.8 uW | | |
-| Supply power, stretch | at most 12 uW | 23.8 uW, missed | | |
+| Control swing, ±300 kHz | at least 35 mV | 47.1 mV | 46.8 mV | 58.8 mV |
+| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 23.7 uW | | |
+| Supply power, stretch | at most 12 uW | 23.7 uW, missed | | |
 | Loop phase margin | at least 45 deg | 54.0 deg | 54.9 deg | 51.6 deg |
 | OTA phase margin in the network | at least 45 deg | 68.7 deg | 70.5 deg | 68.7 deg |
 | VCO at 0.15 V (extracted row, schematic figure) | at most 6 MHz | 3.62 MHz | 2.87 MHz | 4.20 MHz |
@@ -54,8 +54,8 @@ bench and flow, and count mode are not built, so their rows are not measured and
 
 ![Acceptance run at tt](doc/demod_tt.png)
 
-The plot is the acceptance run at tt on the schematic, written by `make demod` from its own
-`signoff sim` run. DAT follows the
+The plot is the acceptance run at tt on the schematic from the last `.ci/run`, drawn by
+`mastlock/plots.py`; `make demod` draws the same plot from its own `signoff sim` run. DAT follows the
 tones, and AVG holds the carrier level that it had when TRACK fell.
 
 ## Quick start
@@ -75,10 +75,11 @@ Pass the tests (pytest on the measurements and the logic):
     make test
 
 Both commands install the Python packages of `requirements.txt` first. One acceptance run at one
-corner took 15.6 minutes of CPU (936 s, `/usr/bin/time` on `signoff sim signoff/mast-lock.toml demod
---corner tt`), a little over the 15-minute target, of CPU time on one core. CI runs `.ci/run`, which builds everything, runs
+corner took 15.6 minutes (936 s) of CPU time on one core, by `/usr/bin/time` on
+`signoff sim signoff/mast-lock.toml demod --corner tt`, a little over the 15-minute target. It was
+measured before 11 fF of duplicated wire load was taken out of the core. CI runs `.ci/run`, which builds everything, runs
 `make test` and then `signoff run` on each configuration in `signoff/`. On a clean clone it took
-17 to 20 minutes on this machine and ended SIGNOFF OPEN, with only the items of `signoff/pending`
+881 s on this machine in the last run and ended SIGNOFF OPEN, with only the items of `signoff/pending`
 open.
 
 ## Layout of the project

@@ -58,8 +58,8 @@ specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and
 | Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 |
 | Lock time from EN | 5.09 us | 8.11 us | 3.83 us | 20 us |
 | TRACK low after EN | 7.47 us | 10.36 us | 6.21 us | 15 us (own row) |
-| Control swing at ±300 kHz | 47.0 mV | 46.7 mV | 58.8 mV | at least 35 mV |
-| Supply power, locked | 23.8 uW | | | 30 uW at tt |
+| Control swing at ±300 kHz | 47.1 mV | 46.8 mV | 58.8 mV | at least 35 mV |
+| Supply power, locked | 23.7 uW | | | 30 uW at tt |
 | Loop phase margin | 54.0 deg | 54.9 deg | 51.6 deg | at least 45 deg |
 | OTA phase margin in the network | 68.7 deg | 70.5 deg | 68.7 deg | at least 45 deg |
 | VCO at 0.15 V | 3.62 MHz | 2.87 MHz | 4.20 MHz | at most 6 MHz, extracted |
@@ -92,8 +92,8 @@ The phase margin includes the PFD's sampling delay of half a REF period.
 Kv at tt and slow_cold lies above the plan's window, and the lock point sits below VREF. Both are
 listed as open in `signoff/pending`.
 
-The supply power at the other corners is not a row of the specification. It reads 16.5 uW at
-slow_cold and 35.1 uW at fast_hot (20.7 uW of transistors and 14.4 uW of logic).
+The supply power at the other corners is not a row of the specification. It reads 16.4 uW at
+slow_cold and 35.0 uW at fast_hot (20.7 uW of transistors and 14.4 uW of logic).
 
 ## Production test
 
