@@ -1,12 +1,13 @@
 # mast-lock build and runs
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 
 .PHONY: all deps cosim synth test signoff demod clean
 
-all: deps cosim synth
+all: deps synth cosim
 
 # Python packages of the measurements and plots
 deps: build/deps.stamp
@@ -16,12 +17,16 @@ build/deps.stamp: requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# logic for d_cosim
+# synthesised logic for d_cosim
+# The benches run the gate netlist on the kit's cell models, so the activity that the power
+# estimate reads names the netlist's own nets. Icarus warns about the cells' specify blocks,
+# which it ignores, so its messages go to a log.
 cosim: build/cosim/ctrl
 
-build/cosim/ctrl: rtl/ctrl.sv bench/ctrl_cosim.sv
+build/cosim/ctrl: build/synth/ctrl.v bench/ctrl_cosim.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ bench/ctrl_cosim.sv rtl/ctrl.sv
+	iverilog -g2012 -o $@ bench/ctrl_cosim.sv build/synth/ctrl.v $(CELL_MODELS) 2> build/cosim/iverilog.log \
+	  || { cat build/cosim/iverilog.log; exit 1; }
 
 # synthesised logic
 synth: build/synth/ctrl.v

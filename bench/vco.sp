@@ -1,6 +1,6 @@
 * VCO tuning, gain and current
-* The first run steps CTRL through the bottom, a grid about VDD/2 and the top; the second
-* run steps it 50 mV either side of the 8 MHz point that the first run found.
+* CTRL steps through the bottom of the range, a 50 mV grid about VDD/2 and the top;
+* mastlock/vco.py reads the frequency of each step and Kv at the 8 MHz point.
 
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
 * 100 TOhm on every node gives one, far above the resistance of any node in the design.
@@ -20,16 +20,14 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* control through the test mux resistance, 20 ns edges
-VCTL ctls 0 pwl(0 {vlo}
-+ 3.0u {vlo} 3.02u {vh-0.3}
-+ 5.5u {vh-0.3} 5.52u {vh-0.2}
-+ 8.0u {vh-0.2} 8.02u {vh-0.1}
-+ 10.5u {vh-0.1} 10.52u {vh}
-+ 13.0u {vh} 13.02u {vh+0.1}
-+ 15.5u {vh+0.1} 15.52u {vh+0.2}
-+ 18.0u {vh+0.2} 18.02u {vh+0.3}
-+ 20.5u {vh+0.3} 20.52u {vhi})
+* control through the test mux resistance, 20 ns edges, 2 us a step after the first
+VCTL ctls 0 pwl(0 {vlo} 3u {vlo}
++ 3.02u {vh-0.35} 5u {vh-0.35} 5.02u {vh-0.3} 7u {vh-0.3} 7.02u {vh-0.25} 9u {vh-0.25}
++ 9.02u {vh-0.2} 11u {vh-0.2} 11.02u {vh-0.15} 13u {vh-0.15} 13.02u {vh-0.1} 15u {vh-0.1}
++ 15.02u {vh-0.05} 17u {vh-0.05} 17.02u {vh} 19u {vh} 19.02u {vh+0.05} 21u {vh+0.05}
++ 21.02u {vh+0.1} 23u {vh+0.1} 23.02u {vh+0.15} 25u {vh+0.15} 25.02u {vh+0.2} 27u {vh+0.2}
++ 27.02u {vh+0.25} 29u {vh+0.25} 29.02u {vh+0.3} 31u {vh+0.3} 31.02u {vh+0.35} 33u {vh+0.35}
++ 33.02u {vhi} 35u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -49,121 +47,9 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.2n 23u 0 1n
-
-* disabled state
-let vdd_v = mean(v(vdd))
-let vth = vdd_v / 2
-meas tran i_off avg i(VIVCO) from=0.2u to=0.45u
-meas tran out_off max v(out) from=0.2u to=0.45u
-let i_off_ua = i_off * 1e6
-print i_off_ua
-if out_off < 0.1 * vdd_v
-  let out_low_when_disabled = 1
-else
-  let out_low_when_disabled = 0
-end
-print out_low_when_disabled
-
-* frequency at each level, whole periods between rising edges at VDD/2
-let freq = vector(9) * 0
-let level = 0
-while level < 9
-  let ws = 1e-6 + 2.5e-6 * level
-  let we = 2.95e-6 + 2.5e-6 * level
-  let ta = -1
-  let tb = -1
-  let tn = -1
-  meas tran ta when v(out)=$&vth rise=1 td=$&ws
-  meas tran tb when v(out)=$&vth rise=2 td=$&ws
-  if ta > 0 and tb > ta
-    let count = floor((we - ta) / (tb - ta)) - 1
-    if count >= 2
-      let edge = count + 1
-      meas tran tn when v(out)=$&vth rise=$&edge td=$&ws
-      if tn > ta and tn < we
-        let freq[level] = count / (tn - ta) / 1e6
-      end
-    end
-  end
-  let level = level + 1
-end
-print freq
-
-* range figures
-if freq[0] > 0
-  let fmin_mhz = freq[0]
-  print fmin_mhz
-end
-if freq[8] > 0
-  let fmax_mhz = freq[8]
-  print fmax_mhz
-end
-if freq[4] > 0
-  let f_vref_mhz = freq[4]
-  print f_vref_mhz
-end
-
-* 8 MHz point from the grid
-let vlock = -1
-let level = 1
-while level < 7
-  let below = freq[level]
-  let above = freq[level + 1]
-  if below > 0 and above > below and below <= 8 and above > 8 and vlock < 0
-    let vlock = vth + 0.1 * (level - 4) + 0.1 * (8 - below) / (above - below)
-  end
-  let level = level + 1
-end
-
-* second run about the 8 MHz point
-if vlock > 0
-  let vm = vlock - 0.05
-  let vp = vlock + 0.05
-  set vth_keep = "$&vth"
-  set vlock_keep = "$&vlock"
-  alter @VCTL[pwl] = [ 0 $&vm 3.0u $&vm 3.02u $&vlock 5.5u $&vlock 5.52u $&vp ]
-  tran 0.2n 8u 0 1n
-  let vth = $vth_keep
-  let vlock = $vlock_keep
-  let freq2 = vector(3) * 0
-  let iavg2 = vector(3) * 0
-  let level = 0
-  while level < 3
-    let ws = 1e-6 + 2.5e-6 * level
-    let we = 2.95e-6 + 2.5e-6 * level
-    let ta = -1
-    let tb = -1
-    let tn = -1
-    let ia = 0
-    meas tran ta when v(out)=$&vth rise=1 td=$&ws
-    meas tran tb when v(out)=$&vth rise=2 td=$&ws
-    if ta > 0 and tb > ta
-      let count = floor((we - ta) / (tb - ta)) - 1
-      if count >= 2
-        let edge = count + 1
-        meas tran tn when v(out)=$&vth rise=$&edge td=$&ws
-        if tn > ta and tn < we
-          let freq2[level] = count / (tn - ta) / 1e6
-          meas tran ia avg i(VIVCO) from=$&ta to=$&tn
-          let iavg2[level] = ia
-        end
-      end
-    end
-    let level = level + 1
-  end
-  print freq2
-  if freq2[0] > 0 and freq2[2] > freq2[0]
-    let kv_mhz_per_v = (freq2[2] - freq2[0]) / 0.1
-    let vlock_v = vlock
-    print kv_mhz_per_v
-    print vlock_v
-  end
-  if freq2[1] > 0 and iavg2[1] > 0
-    let i_ua = iavg2[1] * 1e6
-    let f_lock_mhz = freq2[1]
-    print i_ua
-    print f_lock_mhz
-  end
-end
+tran 0.5n 35u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)
 .endc
+.end

@@ -16,6 +16,7 @@ PATTERN = "10111000"
 CARRIER = 8e6
 POWER_WINDOW = (16e-6, 20e-6)
 SETTLE_CHECK = 125e-9
+LEAST_ANNOTATED = 0.9
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
@@ -66,8 +67,23 @@ def logic_power(vcd, vdd):
     found = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", run.stdout, re.M)
     if run.returncode != 0 or not found:
         raise measure.MeasureError(f"OpenSTA gave no power report:\n{run.stdout[-1500:]}{run.stderr[-500:]}")
+    share = annotated_share(run.stdout)
+    if share < LEAST_ANNOTATED:
+        raise measure.MeasureError(f"only {share:.0%} of the netlist's pins have activity from the run")
     # The library is characterised at 1.2 V; scale to the run's supply as CV^2.
-    return float(found.group(4)) * 1e6 * (vdd / 1.2) ** 2
+    return float(found.group(4)) * 1e6 * (vdd / 1.2) ** 2, share
+
+
+def annotated_share(report):
+    """Share of the netlist's pins whose activity came from the VCD, from report_activity_annotation."""
+    counts = dict(re.findall(r"^([a-z]+)\s+(\d+)\s*$",
+                             report.split("Total", 1)[-1], re.M))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise measure.MeasureError("OpenSTA printed no activity annotation report")
+    total = sum(int(count) for count in counts.values())
+    if total == 0:
+        raise measure.MeasureError("the activity annotation report counts no pins")
+    return int(counts["vcd"]) / total
 
 
 def liberty():
@@ -80,7 +96,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = figures(folder / "demod.txt", vdd)
-    result["logic_uw"] = logic_power(folder / "ctrl.vcd", vdd)
+    result["logic_uw"], result["logic_annotated"] = logic_power(folder / "ctrl.vcd", vdd)
     result["power_uw"] = result["transistor_uw"] + result["logic_uw"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,120 @@
+"""VCO tuning figures from the vco bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mastlock import measure
+
+# Timeline of bench/vco.sp
+ENABLE = 0.5e-6
+DISABLED = (0.2e-6, 0.45e-6)
+FIRST_END = 3e-6
+STEP = 2e-6
+SETTLE = 0.5e-6
+LEVELS = 17
+CENTRE = 8
+CARRIER = 8e6
+FLAT = 5e-3
+LEAST_EDGES = 4
+
+COLUMNS = ["v(out)", "v(ctrl)", "v(vdd)", "i(vivco)"]
+
+
+def windows():
+    """Measuring window of each control level: the bottom one, the grid, the top one."""
+    spans = [(ENABLE + 2 * SETTLE, FIRST_END)]
+    for index in range(1, LEVELS):
+        start = FIRST_END + (index - 1) * STEP
+        spans.append((start + SETTLE, start + STEP))
+    return spans
+
+
+def levels(time, out, ctrl, supply, threshold):
+    """Control level, frequency and mean supply current in each window, over whole periods."""
+    edges = measure.crossings(time, out, threshold, "rise")
+    result = []
+    for start, stop in windows():
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < LEAST_EDGES:
+            raise measure.MeasureError(f"the VCO gave {len(inside)} edges from {start:.3g} to {stop:.3g} s")
+        grid = (time >= start) & (time <= stop)
+        if np.ptp(ctrl[grid]) > FLAT:
+            raise measure.MeasureError(f"CTRL is not settled from {start:.3g} to {stop:.3g} s")
+        level = measure.average(time, ctrl, start, stop)
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        current = measure.average(time, supply, inside[0], inside[-1])
+        result.append((level, frequency, current))
+    return np.array(result)
+
+
+def lock_point(table, target=CARRIER):
+    """Control level at the target frequency and the slope there.
+
+    A parabola through the straddling pair and the nearer outer neighbour gives both, so a
+    bent tuning curve reads its slope at the lock point and not between grid points.
+    """
+    level, frequency = table[:, 0], table[:, 1]
+    if np.any(np.diff(level) <= 0):
+        raise measure.MeasureError("the control levels do not rise step by step")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"the VCO does not tune monotonically upwards: {frequency}")
+    above = np.nonzero(frequency > target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise measure.MeasureError(f"{target / 1e6:g} MHz lies outside the tuning range")
+    high = above[0]
+    low = high - 1
+    share = (target - frequency[low]) / (frequency[high] - frequency[low])
+    if high + 1 < len(level) and (share > 0.5 or low == 0):
+        points = [low, high, high + 1]
+    elif low > 0:
+        points = [low - 1, low, high]
+    else:
+        points = [low, high]
+    curve = np.polynomial.Polynomial.fit(level[points], frequency[points], len(points) - 1)
+    roots = [root.real for root in (curve - target).roots()
+             if abs(root.imag) < 1e-12 and level[low] <= root.real <= level[high]]
+    if len(roots) != 1:
+        raise measure.MeasureError("the tuning curve crosses the target more than once between grid points")
+    return roots[0], curve.deriv()(roots[0])
+
+
+def figures(path, vdd):
+    """Every figure of the vco bench from its waveform table."""
+    time, wave = measure.read_table(path, COLUMNS)
+    threshold = vdd / 2
+    # The ammeter sits in the VCO's supply, so its current flows in at the positive node.
+    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], threshold)
+    vlock, kv = lock_point(table)
+    result = {
+        "fmin_mhz": table[0, 1] / 1e6,
+        "fmax_mhz": table[-1, 1] / 1e6,
+        "f_vref_mhz": table[CENTRE, 1] / 1e6,
+        "kv_mhz_per_v": kv / 1e6,
+        "vlock_v": vlock,
+        "i_ua": float(np.interp(vlock, table[:, 0], table[:, 2])) * 1e6,
+        "i_off_ua": measure.average(time, wave["i(vivco)"], *DISABLED) * 1e6,
+    }
+    disabled = (time >= DISABLED[0]) & (time <= DISABLED[1])
+    result["out_low_when_disabled"] = int(np.max(wave["v(out)"][disabled]) < 0.1 * vdd)
+    return result, table
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    result, table = figures(folder / "vco.txt", vdd)
+    for level, frequency, _ in table:
+        print(f"tuning {level:.4f} V {frequency / 1e6:.4f} MHz")
+    for name, value in result.items():
+        print(f"{name} = {measure.finite(value, name):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"vco: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,88 @@
+"""VCO bench measurements against waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from mastlock import measure, vco
+
+VDD = 1.2
+STEP = 2e-9
+
+
+def schedule(time):
+    """CTRL of bench/vco.sp: the bottom, a 50 mV grid about VDD/2, the top."""
+    grid = [0.15] + [VDD / 2 + 0.05 * k for k in range(-7, 8)] + [VDD - 0.15]
+    # Each step holds through its last instant, as the deck's 20 ns edges do.
+    index = np.where(time <= vco.FIRST_END, 0,
+                     1 + np.floor((time - vco.FIRST_END - 1e-12) / vco.STEP).astype(int))
+    return np.array(grid)[np.minimum(index, len(grid) - 1)]
+
+
+def table(tmp_path, tuning, current=lambda v: 2e-6 + 1e-6 * v, stop_after=None, columns=None):
+    """A bench table for a VCO whose frequency follows tuning(CTRL), enabled at 0.5 us."""
+    time = np.arange(0, 35e-6 + STEP / 2, STEP)
+    ctrl = schedule(time)
+    frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
+    if stop_after is not None:
+        frequency[time > stop_after] = 0.0
+    phase = np.cumsum(frequency) * STEP
+    out = np.where((phase % 1) < 0.5, 0.0, VDD)
+    supply = np.where(time < vco.ENABLE, 1e-9, current(ctrl))
+    wave = {"v(out)": out, "v(ctrl)": ctrl, "v(vdd)": np.full_like(time, VDD), "i(VIVCO)": supply}
+    names = columns or list(wave)
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{x:.9e}" for x in row)
+              for row in np.column_stack([time] + [wave[name] for name in names])]
+    path = tmp_path / "vco.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def linear(v):
+    return 3e6 + 12e6 * (v - 0.15)
+
+
+def test_range_gain_and_lock_point_of_a_linear_vco(tmp_path):
+    result, _ = vco.figures(table(tmp_path, linear), VDD)
+    assert result["fmin_mhz"] == pytest.approx(3.0, rel=2e-3)
+    assert result["fmax_mhz"] == pytest.approx(linear(VDD - 0.15) / 1e6, rel=2e-3)
+    assert result["f_vref_mhz"] == pytest.approx(linear(VDD / 2) / 1e6, rel=2e-3)
+    assert result["kv_mhz_per_v"] == pytest.approx(12.0, rel=0.02)
+    assert result["vlock_v"] == pytest.approx(0.15 + 5 / 12, abs=2e-3)
+    assert result["i_ua"] == pytest.approx(2 + 0.15 + 5 / 12, rel=0.01)
+    assert result["i_off_ua"] == pytest.approx(1e-3, rel=0.01)
+    assert result["out_low_when_disabled"] == 1
+
+
+def test_gain_is_the_local_slope_of_a_bent_curve(tmp_path):
+    # 4 + 25 (v - 0.1)^2 MHz reaches 8 MHz at 0.5 V with a slope of 20 MHz/V.
+    result, _ = vco.figures(table(tmp_path, lambda v: 4e6 + 25e6 * (v - 0.1) ** 2), VDD)
+    assert result["vlock_v"] == pytest.approx(0.5, abs=3e-3)
+    assert result["kv_mhz_per_v"] == pytest.approx(20.0, rel=0.02)
+
+
+def test_falling_tuning_curve_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.figures(table(tmp_path, lambda v: 15e6 - 10e6 * v), VDD)
+
+
+def test_carrier_outside_the_range_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.figures(table(tmp_path, lambda v: 3e6 + 2e6 * v), VDD)
+
+
+def test_stopped_vco_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.figures(table(tmp_path, linear, stop_after=20e-6), VDD)
+
+
+def test_missing_current_column_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.figures(table(tmp_path, linear, columns=["v(out)", "v(ctrl)", "v(vdd)"]), VDD)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "vco.txt"
+    path.write_text("time v(out) v(ctrl) v(vdd) i(VIVCO)\n0 0 0.15 1.2 oops\n")
+    with pytest.raises(measure.MeasureError):
+        vco.figures(path, VDD)
