@@ -44,6 +44,9 @@ def figures(path, vdd):
         result["track_us"] = (fall - enable) * 1e6
     result["swing_mv"] = measure.swing(time, wave["v(xcore.vctrl)"], PATTERN, DATA_START,
                                        BIT_TIME) * 1e3
+    pulse = measure.shortest_pulse(time, wave["v(data)"], half, DATA_START)
+    if pulse is not None:
+        result["data_shortest_pulse_us"] = pulse * 1e6
     result["vctrl_after_en_v"] = float(measure.sample(time, wave["v(xcore.vctrl)"],
                                                       enable + SETTLE_CHECK)[0])
     current = measure.average(time, wave["i(vdd)"], enable + POWER_WINDOW[0],

@@ -138,3 +138,16 @@ def finite(value, name):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     return value
+
+
+def shortest_pulse(time, wave, threshold, after):
+    """Shortest time between successive crossings of threshold, either edge, after a time.
+
+    None when the wave crosses fewer than twice after that time.
+    """
+    edges = np.sort(np.concatenate([crossings(time, wave, threshold, "rise"),
+                                    crossings(time, wave, threshold, "fall")]))
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        return None
+    return float(np.min(np.diff(edges)))

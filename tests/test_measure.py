@@ -194,3 +194,25 @@ def test_table_missing_a_column_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         demod.figures(path, 1.2)
+
+
+# shortest DATA pulse
+
+def test_shortest_pulse_finds_a_glitch_of_either_sign():
+    time = np.linspace(0, 60e-6, 60001)
+    high = ((time > 25e-6) & (time < 35e-6)) | ((time > 40e-6) & (time < 40.009e-6))
+    wave = np.where(high, 1.2, 0.0)
+    assert measure.shortest_pulse(time, wave, 0.6, 21e-6) == pytest.approx(9e-9, abs=2e-9)
+    dip = np.where((time > 25e-6) & ~((time > 30e-6) & (time < 30.02e-6)), 1.2, 0.0)
+    assert measure.shortest_pulse(time, dip, 0.6, 21e-6) == pytest.approx(20e-9, abs=2e-9)
+
+
+def test_shortest_pulse_ignores_edges_before_the_data():
+    time = np.linspace(0, 60e-6, 60001)
+    wave = np.where(((time > 5e-6) & (time < 5.01e-6)) | ((time > 25e-6) & (time < 35e-6)), 1.2, 0.0)
+    assert measure.shortest_pulse(time, wave, 0.6, 21e-6) == pytest.approx(10e-6, abs=2e-9)
+
+
+def test_shortest_pulse_of_a_quiet_wave_is_none():
+    time = np.linspace(0, 60e-6, 6001)
+    assert measure.shortest_pulse(time, np.zeros_like(time), 0.6, 21e-6) is None
