@@ -57,21 +57,6 @@ XMNZ Z Y VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u p
 XMPO OUT Z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the PFD and the count logic
 XMNO OUT Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the PFD and the count logic
 
-* wire load estimates
-Cw_enb ENB VSS 1f
-Cw_pb PB VSS 1f
-Cw_nt NT VSS 1.5f
-Cw_vmid VMID VSS 1f
-Cw_sa SA VSS 1f
-Cw_sb SB VSS 1f
-Cw_sd SD VSS 1f
-Cw_da DA VSS 2f
-Cw_db DB VSS 1f
-Cw_vbn VBN VSS 2f
-Cw_bp BP VSS 1f
-Cw_bn BN VSS 1f
-Cw_y Y VSS 1f
-Cw_z Z VSS 1f
 .ends vco
 
 * One starved inverter of the ring
@@ -80,7 +65,4 @@ XMPS SP VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 XMPW OUT IN SP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum switch keeps the load small
 XMNW OUT IN SN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum switch keeps the load small
 XMNS SN VBN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ unit NMOS starve sink
-Cw_sp SP VSS 0.5f
-Cw_sn SN VSS 0.5f
-Cw_out OUT VSS 1.5f
 .ends vco_stage

@@ -1,0 +1,474 @@
+# VCO layout
+#
+# Four device rows around two routing channels, from the bottom: NMOS of the ring, PMOS of
+# the ring, a shared VDD rail, PMOS of the bias and loads, NMOS of the V-to-I, and the
+# degeneration resistor on top. Every terminal goes on Metal1 to its net's Metal2 track in
+# the channel next to its row, or to its row's rail. Metal3 joins the two channels.
+
+import os
+import sys
+import tempfile
+
+import gdstk
+
+KLAYOUT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_LIB, os.path.join(KLAYOUT_LIB, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCells
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
+
+ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+NWELL, PSD = (31, 0), (14, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+
+TRACK_W = 0.26      # Metal2 track, encloses a via by 0.035
+TRACK_PITCH = 0.5
+STUB_W = 0.16
+RAIL_GAP = 0.7      # device Activ to tap Activ
+TAP_H = 0.78
+SHORT_JOG = 0.4     # gate pad of a short device, left of its first column
+RES_PITCH = 0.8     # resistor segments: heads 0.34 apart, pSD of neighbouring heads merges
+RES_SEG = 34.0      # 25 segments make 850 um
+
+top = gdstk.Cell("vco")
+stubs = []          # (net, x0, y0, x1, y1) of every Metal1 stub, checked for spacing at the end
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def label(layer, net, x, y, half=0.1):
+    rect(PIN[layer], x - half, y - half, x + half, y + half)
+    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def via1(x, y):
+    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(M1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect(M2, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
+
+
+def via2(x, y, pad=False):
+    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if pad:
+        rect(M2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    rect(M3, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+# kit cells
+
+def kit_cells(specs):
+    """Runs each PCell once, one at a time, and reads the results into gdstk."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    static = pya.Layout()
+    static.dbu = 0.001
+    for name, (pcell, params) in specs.items():
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise SystemExit(f"vco.py: PCell {pcell} {params} not found")
+        static.create_cell(name).copy_tree(variant)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "kit.gds")
+        static.write(path)
+        library = gdstk.read_gds(path)
+    cells = {cell.name: cell for cell in library.cells}
+    return {name: cells[name] for name in specs}
+
+
+def geometry(cell):
+    """Columns, gates and Activ extent of a MOS cell, in its own coordinates."""
+    boxes = {}
+    for poly in cell.polygons:
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        boxes.setdefault((poly.layer, poly.datatype), []).append((x0, y0, x1, y1))
+    cols = sorted({round((b[0] + b[2]) / 2, 3) for b in boxes[CONT]})
+    gates = sorted({(round(b[0], 3), round(b[2], 3)) for b in boxes[POLY]})
+    act = boxes[ACTIV]
+    m1 = boxes[M1]
+    return dict(cols=cols, gates=gates, x0=min(b[0] for b in act), x1=max(b[2] for b in act),
+                y0=min(b[1] for b in act), y1=max(b[3] for b in act),
+                m1_y0=min(b[1] for b in m1), m1_y1=max(b[3] for b in m1),
+                poly_y0=min(b[1] for b in boxes[POLY]), poly_y1=max(b[3] for b in boxes[POLY]))
+
+
+def mos_name(kind, w, l):
+    return f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
+
+
+# netlist of the rows: (name, kind, w, l, [column nets], gate net); "-" is an empty place
+
+def dev(name, kind, w, l, cols, gate):
+    return dict(name=name, kind=kind, w=w, l=l, cols=cols, gate=gate)
+
+
+def dummy(kind, w, l):
+    rail = "VSS" if kind == "n" else "VDD"
+    return dev("dummy", kind, w, l, [rail, rail], rail)
+
+
+def stage_p(i):
+    return [dev(f"XS{i}.XMPS", "p", 0.5, 2, ["VDD", f"SP{i}"], "DA"),
+            dev(f"XS{i}.XMPW", "p", 0.15, 0.13, [f"SP{i}", f"R{i}"], f"R{(i + 3) % 5 + 1}")]
+
+
+def stage_n(i):
+    return [dev(f"XS{i}.XMNS", "n", 0.3, 2, ["VSS", f"SN{i}"], "VBN"),
+            dev(f"XS{i}.XMNW", "n", 0.15, 0.13, [f"SN{i}", f"R{i}"], f"R{(i + 3) % 5 + 1}")]
+
+
+# Ring channel: each slot holds a PMOS over an NMOS, both starting at the same x.
+RING_SLOTS = [
+    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
+    (dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA"), dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN")),
+]
+for stage in range(1, 6):
+    RING_SLOTS += list(zip(stage_p(stage), stage_n(stage)))
+RING_SLOTS += [
+    (None, dev("XMNR", "n", 0.15, 0.13, ["VSS", "R5"], "ENB")),
+    (dev("XMPB1.1", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.1", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
+    (dev("XMPB1.2", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.2", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
+    (dev("XMPB1.3", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.3", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
+    (dev("XMPB2", "p", 0.15, 0.13, ["BP", "Y"], "R3"), dev("XMNB2", "n", 0.15, 0.13, ["BN", "Y"], "R3")),
+    (None, dev("XMNY", "n", 0.15, 0.13, ["VSS", "Y"], "ENB")),
+    (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], "Y"), dev("XMNZ", "n", 0.15, 0.5, ["VSS", "Z"], "Y")),
+    (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], "Z"), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], "Z")),
+    (dev("XMM1", "p", 0.15, 20, ["VDD", "VMID"], "VMID"), None),
+    ("gap", "gap"),
+    ("ntap", None),
+    (dev("XMM2", "p", 0.15, 20, ["VMID", "VSS"], "VSS"), "strap"),
+    ("ntap", None),
+]
+
+# Bias channel: PMOS below, NMOS above. The tail mirror reads D TA TB N0 TO TB TA D and the
+# pair D A B B A D; the PB mirror has one unit a side, so it sits as D P0 P1 D.
+TAIL = {"TA": ["VSS", "SA"], "TB": ["VSS", "SB"], "N0": ["VSS", "NT"], "TO": ["VSS", "DA"]}
+LOAD = {"A": ["VDD", "DA"], "B": ["VDD", "DB"]}
+PAIR = {"A": (["SA", "DA"], "CTRL"), "B": (["SB", "DB"], "VMID")}
+bias_p = [dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
+          dev("XMPU", "p", 0.15, 0.13, ["VDD", "PB"], "EN"),
+          dev("XMPE", "p", 0.3, 0.13, ["IBIAS", "PB"], "ENB"),
+          dummy("p", 0.5, 2), dev("XMP0", "p", 0.5, 2, ["VDD", "PB"], "PB"),
+          dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "PB"), dummy("p", 0.5, 2)]
+bias_p += [dummy("p", 0.5, 2)] + [dev("XML" + side, "p", 0.5, 2, LOAD[side], "D" + side)
+                                  for side in "ABBAABBAABBA"] + [dummy("p", 0.5, 2)]
+bias_p += [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN")]
+bias_n = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
+          None,
+          dev("XMNE0", "n", 0.15, 0.13, ["VSS", "NT"], "ENB")]
+bias_n += [dummy("n", 0.5, 2)] + [dev("XM" + unit, "n", 0.5, 2, TAIL[unit], "NT")
+                                  for unit in ["TA", "TB", "N0", "TO", "TB", "TA"]] + [dummy("n", 0.5, 2)]
+bias_n += [dummy("n", 1, 1)] + [dev("XMN" + side, "n", 1, 1, *PAIR[side]) for side in "ABBA"]
+bias_n += [dummy("n", 1, 1)]
+BIAS_SLOTS = [(bias_p[k] if k < len(bias_p) else None, bias_n[k] if k < len(bias_n) else None)
+              for k in range(max(len(bias_p), len(bias_n)))]
+
+# Metal2 tracks from the rows outward. Nets on one track index must not overlap in x.
+RING_TRACKS = ["VBN", "SN*", "BN", "ENB", "VSS", "R1 R2 R4", "R3", "R5", "Y", "Z", "OUT", "VMID", "BP", "SP*", "DA"]
+BIAS_TRACKS = ["IBIAS", "PB", "EN", "ENB", "DB", "DA", "NT", "SA", "SB", "CTRL", "VMID"]
+
+
+# PCell variants
+
+specs = {}
+for slots in (RING_SLOTS, BIAS_SLOTS):
+    for pair in slots:
+        for item in pair:
+            if isinstance(item, dict):
+                specs[mos_name(item["kind"], item["w"], item["l"])] = (
+                    item["kind"] + "mos", {"w": f"{item['w']}u", "l": f"{item['l']}u", "ng": 1})
+specs["ntap"] = ("ntap1", {"w": "1u", "l": "0.78u"})
+specs["ptap"] = ("ptap1", {"w": "0.78u", "l": "0.78u"})
+specs["rppd"] = ("rppd", {"w": "0.5u", "l": f"{RES_SEG}u", "b": 0})
+kit = kit_cells(specs)
+geo = {name: geometry(cell) for name, cell in kit.items() if name.endswith(tuple("0123456789")) and "mos" in name}
+
+
+# rows
+
+class Row:
+    """A device row. Local y grows from the rail side (0 = bottom of the Activ) to the channel."""
+
+    def __init__(self, base, sign, rail):
+        self.base, self.sign, self.rail = base, sign, rail
+        self.pins = []      # (net, x, local y where the stub starts)
+        self.extent = [1e9, -1e9]
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def rect(self, layer, x0, y0, x1, y1):
+        rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def stub(self, net, x, local_from, local_to):
+        self.rect(M1, x - STUB_W / 2, local_from, x + STUB_W / 2, local_to)
+        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
+        stubs.append((net, x - STUB_W / 2, y0, x + STUB_W / 2, y1))
+
+    def to_rail(self, net, x, local_from):
+        self.stub(net, x, -RAIL_GAP, local_from)
+
+    def place_mos(self, item, x):
+        name = mos_name(item["kind"], item["w"], item["l"])
+        g = geo[name]
+        top.add(gdstk.Reference(kit[name], (snap(x), snap(self.base)), x_reflection=self.sign < 0))
+        self.extent = [min(self.extent[0], x + g["x0"]), max(self.extent[1], x + g["x1"])]
+        for col, net in zip(g["cols"], item["cols"]):
+            if net == self.rail:
+                self.to_rail(net, x + col, g["m1_y0"] + 0.05)
+            else:
+                self.pins.append((net, x + col, g["m1_y1"] - 0.05))
+        (gx0, gx1), = g["gates"]
+        centre = (gx0 + gx1) / 2
+        if item["gate"] == self.rail:
+            # dummy gate down to the rail
+            self.rect(POLY, x + gx0, g["poly_y0"] + 0.01, x + gx1, -0.43)
+            self.rect(CONT, x + centre - 0.08, -0.36, x + centre + 0.08, -0.2)
+            self.to_rail(item["gate"], x + centre, -0.15)
+            return
+        pad_y = g["y1"] + 0.22
+        self.rect(POLY, x + gx0, g["poly_y1"] - 0.01, x + gx1, pad_y + 0.3)
+        if item["l"] >= 0.5:
+            pad_x = x + centre
+        else:
+            pad_x = x + g["cols"][0] - SHORT_JOG
+            self.rect(POLY, pad_x - 0.15, pad_y, x + gx1, pad_y + 0.3)
+        self.rect(CONT, pad_x - 0.08, pad_y + 0.07, pad_x + 0.08, pad_y + 0.23)
+        self.rect(M1, pad_x - 0.08, pad_y + 0.02, pad_x + 0.08, pad_y + 0.28)
+        self.pins.append((item["gate"], pad_x, pad_y + 0.1))
+
+    def width(self, item):
+        g = geo[mos_name(item["kind"], item["w"], item["l"])]
+        left = 0.6 if item["l"] < 0.5 else 0.3
+        return left, g["x1"] - g["x0"]
+
+    def place_tap(self, kind, x):
+        cell = kit[kind]
+        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+        # tap Activ sits from -RAIL_GAP - TAP_H to -RAIL_GAP in local y
+        if self.sign > 0:
+            origin = (x, self.base - RAIL_GAP - TAP_H)
+        else:
+            origin = (x, self.base + RAIL_GAP)
+        top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1]))))
+
+
+def channel_tracks(names, start):
+    ys = {}
+    for index, group in enumerate(names):
+        for net in group.split():
+            ys[net] = start + index * TRACK_PITCH
+    return ys
+
+
+def track_y(tracks, net):
+    if net in tracks:
+        return tracks[net]
+    return tracks[net.rstrip("0123456789") + "*"]
+
+
+def fill_row(row, items, xs):
+    for item, x in zip(items, xs):
+        if isinstance(item, dict):
+            row.place_mos(item, x)
+
+
+def slot_positions(slots, rows, x):
+    """x of each slot; both devices of a slot start there, so equal lengths align their columns."""
+    xs = []
+    for pair in slots:
+        lefts, widths = [0.3], [0.0]
+        for item, row in zip(pair, rows):
+            if isinstance(item, dict):
+                left, width = row.width(item)
+                lefts.append(left)
+                widths.append(width)
+            elif item == "gap":
+                widths.append(3.5)
+            elif item in ("ntap", "strap"):
+                widths.append(1.0)
+        x += max(lefts)
+        xs.append(x)
+        x += max(widths)
+    return xs, x
+
+
+# vertical plan
+
+ROW_H = 1.0          # tallest Activ of a row
+FIRST_TRACK = ROW_H + 0.95
+n1 = Row(0.0, +1, "VSS")
+ring_y = channel_tracks(RING_TRACKS, n1.y(FIRST_TRACK))
+p1_base = max(ring_y.values()) + FIRST_TRACK
+p1 = Row(p1_base, -1, "VDD")
+vdd_rail = (p1.y(-RAIL_GAP), p1.y(-RAIL_GAP - TAP_H))
+p2 = Row(vdd_rail[1] + RAIL_GAP, +1, "VDD")
+bias_y = channel_tracks(BIAS_TRACKS, p2.y(FIRST_TRACK))
+n2 = Row(max(bias_y.values()) + FIRST_TRACK, -1, "VSS")
+
+
+# ring rows
+
+X0 = 2.0
+ring_x, ring_end = slot_positions(RING_SLOTS, (p1, n1), X0)
+fill_row(p1, [p for p, n in RING_SLOTS], ring_x)
+fill_row(n1, [n for p, n in RING_SLOTS], ring_x)
+def slot_of(slots, name):
+    return next(k for k, (p, n) in enumerate(slots) if isinstance(p, dict) and p["name"] == name)
+
+
+mm2_x = ring_x[slot_of(RING_SLOTS, "XMM2")]
+mm2 = geo[mos_name("p", 0.15, 20)]
+ring_main_end = ring_x[slot_of(RING_SLOTS, "XMM1")] + mm2["x1"]
+strap_x = mm2_x + (mm2["gates"][0][0] + mm2["gates"][0][1]) / 2
+n1.stub("VSS", strap_x, -RAIL_GAP, FIRST_TRACK - 0.5)
+n1.pins.append(("VSS", strap_x, FIRST_TRACK - 0.5))
+island_taps = [x for (p, n), x in zip(RING_SLOTS, ring_x) if p == "ntap"]
+for x in island_taps:
+    p1.place_tap("ntap", x)
+    p1.pins.append(("VMID", x + 0.5, -RAIL_GAP - TAP_H / 2))
+
+
+# bias rows
+
+bias_x, bias_end = slot_positions(BIAS_SLOTS, (p2, n2), X0)
+fill_row(p2, [p for p, n in BIAS_SLOTS], bias_x)
+fill_row(n2, [n for p, n in BIAS_SLOTS], bias_x)
+
+
+# rails and taps
+
+def rail(row, net, x0, x1, taps, kind):
+    row.rect(M1, x0, -RAIL_GAP, x1, -RAIL_GAP - TAP_H)
+    for x in taps:
+        row.place_tap(kind, x)
+
+
+def tap_places(x0, x1, width, step=12.0):
+    count = max(2, int((x1 - x0) / step) + 1)
+    return [x0 + k * (x1 - x0 - width) / (count - 1) for k in range(count)]
+
+
+ring_left = X0 - 1.0
+vss_end = max(ring_end, bias_end) + 0.5
+main_end = max(ring_main_end, p2.extent[1]) + 0.4
+print(f"vco.py: main well ends at {main_end:.2f}, XMM2 starts at {mm2_x:.2f}")
+rail(n1, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
+rail(p1, "VDD", ring_left, main_end, tap_places(ring_left + 0.3, main_end - 0.3, 1.0), "ntap")
+rail(n2, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
+
+# wells: main well over both PMOS rows and the rail; XMM2 has its own
+rect(NWELL, ring_left - 0.3, p1.y(ROW_H + 0.5), main_end + 0.3, p2.y(ROW_H + 0.5))
+# Generated buried layer is the well less 1 um, so the island well clears its taps by 1.3 um.
+rect(NWELL, island_taps[0] - 1.3, p1.y(ROW_H + 0.5), island_taps[-1] + 2.3, p1.y(-RAIL_GAP - TAP_H - 1.3))
+# pSD over each PMOS row, so neighbouring devices share one implant
+for row, extent in ((p1, (ring_left, ring_x[-1])), (p2, (ring_left, p2.extent[1] + 0.3))):
+    row.rect(PSD, extent[0], -0.3, extent[1], ROW_H)
+
+
+# degeneration resistor: D, 25 segments of XRD1 (SA to SD), 25 of XRD2 (SD to SB), D
+
+res_x0 = X0
+res_y0 = n2.y(-RAIL_GAP - TAP_H) + 2.0
+heads = {}
+for k in range(52):
+    x = res_x0 + k * RES_PITCH
+    top.add(gdstk.Reference(kit["rppd"], (snap(x), snap(res_y0))))
+    heads[k] = (x + 0.25, res_y0 - 0.28, res_y0 + RES_SEG + 0.28)
+for k in range(1, 50):
+    x, bottom, upper = heads[k]
+    y = upper if k % 2 else bottom
+    rect(M1, x - 0.23, y - 0.15, x + RES_PITCH + 0.23, y + 0.15)
+for k in (0, 51):
+    x, bottom, upper = heads[k]
+    rect(M1, x - 0.23, bottom - 0.15, x + 0.23, upper + 0.15)
+    rect(M1, x - 0.23, n2.y(-RAIL_GAP - TAP_H / 2), x + 0.23, bottom)
+res_sa, res_sb = heads[1], heads[50]
+
+
+# channels
+
+def route(rows, tracks, connectors):
+    spans = {}
+    for row in rows:
+        for net, x, local in row.pins:
+            y = track_y(tracks, net)
+            row.stub(net, x, local, (y - row.base) * row.sign + 0.145)
+            near = [other for other in spans.get(net, []) if abs(other - x) < 0.45]
+            if near:
+                # one via for two close pins of a net, their stubs joined at the track
+                rect(M1, min(near[0], x) - 0.105, y - 0.145, max(near[0], x) + 0.105, y + 0.145)
+            else:
+                via1(x, y)
+            spans.setdefault(net, []).append(x)
+    for net, x in connectors:
+        spans.setdefault(net, []).append(x)
+        via2(x, track_y(tracks, net))
+    placed = {}
+    for net, xs in spans.items():
+        x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+        if x1 - x0 < 0.6:
+            x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
+        y = track_y(tracks, net)
+        for other, (ox0, ox1, oy) in placed.items():
+            if oy == y and x0 < ox1 + 0.25 and ox0 < x1 + 0.25:
+                raise SystemExit(f"vco.py: tracks {net} and {other} overlap")
+        placed[net] = (x0, x1, y)
+        rect(M2, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+    return placed
+
+
+CONNECT_X = {"DA": 20.0, "ENB": 8.0, "VMID": 40.0}
+ring_tracks = route((n1, p1), ring_y, [(net, x) for net, x in CONNECT_X.items()])
+bias_tracks = route((p2, n2), bias_y, [(net, x) for net, x in CONNECT_X.items()]
+                    + [("SA", res_sa[0]), ("SB", res_sb[0])])
+for net, x in CONNECT_X.items():
+    rect(M3, x - 0.13, ring_y[net] - 0.145, x + 0.13, bias_y[net] + 0.145)
+
+# pair sources up to the resistor ends
+for net, (x, bottom, upper) in (("SA", res_sa), ("SB", res_sb)):
+    rect(M3, x - 0.13, bias_y[net] - 0.145, x + 0.13, bottom + 0.145)
+    via2(x, bottom, pad=True)
+    rect(VIA1, x - 0.095, bottom - 0.095, x + 0.095, bottom + 0.095)
+
+# VSS rails joined at both ends
+for x in (ring_left + 0.4, vss_end - 0.4):
+    ya, yb = n1.y(-RAIL_GAP - TAP_H / 2), n2.y(-RAIL_GAP - TAP_H / 2)
+    for y in (ya, yb):
+        via1(x, y)
+        via2(x, y, pad=True)
+    rect(M3, x - 0.13, ya - 0.145, x + 0.13, yb + 0.145)
+
+
+# ports
+
+label(M1, "VSS", ring_left + 1.0, n1.y(-RAIL_GAP - TAP_H / 2))
+label(M1, "VDD", ring_left + 1.0, (vdd_rail[0] + vdd_rail[1]) / 2)
+for net, tracks, ys in (("EN", bias_tracks, bias_y), ("CTRL", bias_tracks, bias_y),
+                        ("IBIAS", bias_tracks, bias_y), ("OUT", ring_tracks, ring_y)):
+    x0, x1, y = tracks[net]
+    label(M2, net, (x0 + x1) / 2, y)
+
+
+# spacing of the Metal1 stubs of different nets
+
+for k, (net, x0, y0, x1, y1) in enumerate(stubs):
+    for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
+        if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
+            print(f"vco.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+
+library = gdstk.Library("vco", unit=1e-6, precision=1e-9)
+library.add(top, *top.dependencies(True))
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+library.write_gds(OUT)
+print(f"vco.py: wrote {OUT}, {top.bounding_box()[1][0] - top.bounding_box()[0][0]:.1f} x "
+      f"{top.bounding_box()[1][1] - top.bounding_box()[0][1]:.1f} um")
