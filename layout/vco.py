@@ -4,6 +4,12 @@
 # the ring, a shared VDD rail, PMOS of the bias and loads, NMOS of the V-to-I, and the
 # degeneration resistor on top. Every terminal goes on Metal1 to its net's Metal2 track in
 # the channel next to its row, or to its row's rail. Metal3 joins the two channels.
+#
+# The ring stages are drawn apart from that scheme, because the ring's speed is set by the
+# capacitance of its five nodes. Each stage is an inverter with one poly gate across a short
+# channel, its starve nodes joined beside the Activ, and its output reaching the next input
+# on Metal1. The ring region has a short channel; the NMOS row steps down after it to make
+# room for the tracks of the output stage.
 
 import os
 import sys
@@ -60,7 +66,7 @@ def via1(x, y):
 def via2(x, y, pad=False):
     rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     if pad:
-        rect(M2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        rect(M2, x - 0.28, y - 0.13, x + 0.28, y + 0.13)
     rect(M3, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
 
 
@@ -107,8 +113,8 @@ def mos_name(kind, w, l):
 
 # netlist of the rows: (name, kind, w, l, [column nets], gate net); "-" is an empty place
 
-def dev(name, kind, w, l, cols, gate):
-    return dict(name=name, kind=kind, w=w, l=l, cols=cols, gate=gate)
+def dev(name, kind, w, l, cols, gate, local=()):
+    return dict(name=name, kind=kind, w=w, l=l, cols=cols, gate=gate, local=local)
 
 
 def dummy(kind, w, l):
@@ -116,25 +122,18 @@ def dummy(kind, w, l):
     return dev("dummy", kind, w, l, [rail, rail], rail)
 
 
-def stage_p(i):
-    return [dev(f"XS{i}.XMPS", "p", 0.5, 2, ["VDD", f"SP{i}"], "DA"),
-            dev(f"XS{i}.XMPW", "p", 0.15, 0.13, [f"SP{i}", f"R{i}"], f"R{(i + 3) % 5 + 1}")]
-
-
-def stage_n(i):
-    return [dev(f"XS{i}.XMNS", "n", 0.3, 2, ["VSS", f"SN{i}"], "VBN"),
-            dev(f"XS{i}.XMNW", "n", 0.15, 0.13, [f"SN{i}", f"R{i}"], f"R{(i + 3) % 5 + 1}")]
-
+# one ring stage: starve device and switch, PMOS over NMOS
+STAGE_P = (dev("XMPS", "p", 0.5, 2, ["VDD", "SP"], "DA", local=["SP"]),
+           dev("XMPW", "p", 0.15, 0.13, ["SP", "OUT"], None, local=["SP", "OUT"]))
+STAGE_N = (dev("XMNS", "n", 0.3, 2, ["VSS", "SN"], "VBN", local=["SN"]),
+           dev("XMNW", "n", 0.15, 0.13, ["SN", "OUT"], None, local=["SN", "OUT"]))
+STAGE_GAP = 0.3
 
 # Ring channel: each slot holds a PMOS over an NMOS, both starting at the same x.
+RING_LEFT = [(dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA"), dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN"))]
 RING_SLOTS = [
-    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
-    (dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA"), dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN")),
-]
-for stage in range(1, 6):
-    RING_SLOTS += list(zip(stage_p(stage), stage_n(stage)))
-RING_SLOTS += [
     (None, dev("XMNR", "n", 0.15, 0.13, ["VSS", "R5"], "ENB")),
+    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
     (dev("XMPB1.1", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.1", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
     (dev("XMPB1.2", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.2", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
     (dev("XMPB1.3", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.3", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
@@ -173,14 +172,15 @@ BIAS_SLOTS = [(bias_p[k] if k < len(bias_p) else None, bias_n[k] if k < len(bias
               for k in range(max(len(bias_p), len(bias_n)))]
 
 # Metal2 tracks from the rows outward. Nets on one track index must not overlap in x.
-RING_TRACKS = ["VBN", "SN*", "BN", "ENB", "VSS", "R1 R2 R4", "R3", "R5", "Y", "Z", "OUT", "VMID", "BP", "SP*", "DA"]
+# The ring region uses only the last four; the ring's own links run on Metal1 at the R5 track.
+RING_TRACKS = ["BN", "ENB", "VSS", "Y", "Z", "OUT", "VMID", "BP", "VBN", "R5", "R3", "DA"]
 BIAS_TRACKS = ["IBIAS", "PB", "EN", "ENB", "DB", "DA", "NT", "SA", "SB", "CTRL", "VMID"]
 
 
 # PCell variants
 
 specs = {}
-for slots in (RING_SLOTS, BIAS_SLOTS):
+for slots in (RING_LEFT, [STAGE_P, STAGE_N], RING_SLOTS, BIAS_SLOTS):
     for pair in slots:
         for item in pair:
             if isinstance(item, dict):
@@ -225,10 +225,12 @@ class Row:
         for col, net in zip(g["cols"], item["cols"]):
             if net == self.rail:
                 self.to_rail(net, x + col, g["m1_y0"] + 0.05)
-            else:
+            elif net not in item["local"]:
                 self.pins.append((net, x + col, g["m1_y1"] - 0.05))
         (gx0, gx1), = g["gates"]
         centre = (gx0 + gx1) / 2
+        if item["gate"] is None:
+            return
         if item["gate"] == self.rail:
             # dummy gate down to the rail
             self.rect(POLY, x + gx0, g["poly_y0"] + 0.01, x + gx1, -0.43)
@@ -305,10 +307,11 @@ def slot_positions(slots, rows, x):
 # vertical plan
 
 ROW_H = 1.0          # tallest Activ of a row
-FIRST_TRACK = ROW_H + 0.95
-n1 = Row(0.0, +1, "VSS")
-ring_y = channel_tracks(RING_TRACKS, n1.y(FIRST_TRACK))
-p1_base = max(ring_y.values()) + FIRST_TRACK
+FIRST_TRACK = 1.5    # first track above the Activ bottom, clear of the gate pads
+ring_y = channel_tracks(RING_TRACKS, FIRST_TRACK)
+n1b = Row(0.0, +1, "VSS")
+n1a = Row(ring_y["VBN"] - FIRST_TRACK, +1, "VSS")
+p1_base = ring_y["DA"] + FIRST_TRACK
 p1 = Row(p1_base, -1, "VDD")
 vdd_rail = (p1.y(-RAIL_GAP), p1.y(-RAIL_GAP - TAP_H))
 p2 = Row(vdd_rail[1] + RAIL_GAP, +1, "VDD")
@@ -316,12 +319,75 @@ bias_y = channel_tracks(BIAS_TRACKS, p2.y(FIRST_TRACK))
 n2 = Row(max(bias_y.values()) + FIRST_TRACK, -1, "VSS")
 
 
-# ring rows
+# ring stages
 
 X0 = 2.0
-ring_x, ring_end = slot_positions(RING_SLOTS, (p1, n1), X0)
+left_x, x = slot_positions(RING_LEFT, (p1, n1a), X0)
+fill_row(p1, [p for p, n in RING_LEFT], left_x)
+fill_row(n1a, [n for p, n in RING_LEFT], left_x)
+
+link_y = ring_y["R5"]
+ring_in, ring_out = {}, {}
+starve = geo[mos_name("p", 0.5, 2)]
+switch = geo[mos_name("p", 0.15, 0.13)]
+(gx0, gx1), = switch["gates"]
+for stage in range(1, 6):
+    x += 0.3
+    xw = x + starve["x1"] + STAGE_GAP
+    for row, (starve_dev, switch_dev) in ((p1, STAGE_P), (n1a, STAGE_N)):
+        row.place_mos(starve_dev, x)
+        row.place_mos(switch_dev, xw)
+        # starve node beside the Activ
+        row.rect(M1, x + starve["cols"][1] - 0.08, 0.02, xw + switch["cols"][0] + 0.08, 0.28)
+    # one gate across the channel, contacted at the link level left of the switch
+    pad = xw + switch["cols"][0] - SHORT_JOG
+    rect(POLY, xw + gx0, n1a.y(switch["poly_y1"] - 0.01), xw + gx1, p1.y(switch["poly_y1"] - 0.01))
+    rect(POLY, pad - 0.15, link_y - 0.15, xw + gx1, link_y + 0.15)
+    rect(CONT, pad - 0.08, link_y - 0.08, pad + 0.08, link_y + 0.08)
+    rect(M1, pad - 0.08, link_y - 0.13, pad + 0.08, link_y + 0.13)
+    out = xw + switch["cols"][1]
+    top_y = p1.y(switch["m1_y1"] - 0.05)
+    bottom_y = n1a.y(switch["m1_y1"] - 0.05)
+    rect(M1, out - 0.08, bottom_y, out + 0.08, top_y)
+    stubs.append((f"R{stage}", out - 0.08, bottom_y, out + 0.08, top_y))
+    stubs.append((f"R{(stage + 3) % 5 + 1}", pad - 0.08, link_y - 0.13, pad + 0.08, link_y + 0.13))
+    ring_in[stage], ring_out[stage] = pad, out
+    x = xw + switch["x1"]
+
+# stage outputs to the next inputs on Metal1
+for stage in range(1, 5):
+    rect(M1, ring_out[stage] - 0.08, link_y - 0.13, ring_in[stage + 1] + 0.08, link_y + 0.13)
+    stubs.append((f"R{stage}", ring_out[stage], link_y - 0.13, ring_in[stage + 1], link_y + 0.13))
+ring_vias = [("R5", ring_out[5])]
+stage_end = x
+
+
+# long ring wires
+
+def stack(x, y):
+    via1(x, y)
+    via2(x, y, pad=True)
+
+
+# The wrap from the fifth output to the first input and the tap of the third output run on
+# Metal3 over the rows, away from the bias tracks of the channel, which they would load.
+rect(M1, ring_in[1] - 0.105, link_y - 0.25, ring_in[1] + 0.105, link_y + 0.25)
+stack(ring_in[1], link_y)
+wrap_y = n1a.y(0.3)
+rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_in[1] + 0.13, link_y + 0.145)
+rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, wrap_y + 0.13)
+rect(M3, ring_out[5] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, link_y + 0.145)
+stack(ring_out[3], ring_y["R3"])
+tap_y = p1.y(0.3)
+
+
+# output stage and divider
+
+ring_x, ring_end = slot_positions(RING_SLOTS, (p1, n1b), stage_end)
 fill_row(p1, [p for p, n in RING_SLOTS], ring_x)
-fill_row(n1, [n for p, n in RING_SLOTS], ring_x)
+fill_row(n1b, [n for p, n in RING_SLOTS], ring_x)
+
+
 def slot_of(slots, name):
     return next(k for k, (p, n) in enumerate(slots) if isinstance(p, dict) and p["name"] == name)
 
@@ -330,8 +396,8 @@ mm2_x = ring_x[slot_of(RING_SLOTS, "XMM2")]
 mm2 = geo[mos_name("p", 0.15, 20)]
 ring_main_end = ring_x[slot_of(RING_SLOTS, "XMM1")] + mm2["x1"]
 strap_x = mm2_x + (mm2["gates"][0][0] + mm2["gates"][0][1]) / 2
-n1.stub("VSS", strap_x, -RAIL_GAP, FIRST_TRACK - 0.5)
-n1.pins.append(("VSS", strap_x, FIRST_TRACK - 0.5))
+n1b.stub("VSS", strap_x, -RAIL_GAP, FIRST_TRACK - 0.5)
+n1b.pins.append(("VSS", strap_x, FIRST_TRACK - 0.5))
 island_taps = [x for (p, n), x in zip(RING_SLOTS, ring_x) if p == "ntap"]
 for x in island_taps:
     p1.place_tap("ntap", x)
@@ -362,7 +428,11 @@ ring_left = X0 - 1.0
 vss_end = max(ring_end, bias_end) + 0.5
 main_end = max(ring_main_end, p2.extent[1]) + 0.4
 print(f"vco.py: main well ends at {main_end:.2f}, XMM2 starts at {mm2_x:.2f}")
-rail(n1, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
+rail(n1a, "VSS", ring_left, stage_end, tap_places(ring_left + 0.3, stage_end - 0.3, 0.78), "ptap")
+rail(n1b, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
+# ring rail joined to the lower rail
+for x in (ring_left + 0.4, (ring_left + stage_end) / 2):
+    rect(M1, x - 0.4, n1b.y(-RAIL_GAP), x + 0.4, n1a.y(-RAIL_GAP - TAP_H))
 rail(p1, "VDD", ring_left, main_end, tap_places(ring_left + 0.3, main_end - 0.3, 1.0), "ntap")
 rail(n2, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
 
@@ -397,12 +467,15 @@ res_sa, res_sb = heads[1], heads[50]
 
 # channels
 
-def route(rows, tracks, connectors):
+def route(rows, tracks, connectors, vias=()):
     spans = {}
     for row in rows:
         for net, x, local in row.pins:
             y = track_y(tracks, net)
             row.stub(net, x, local, (y - row.base) * row.sign + 0.145)
+            if abs(row.y(local) - y) < 0.5:
+                # short stub widened to the least Metal1 area
+                rect(M1, x - 0.13, row.y(local), x + 0.13, y)
             near = [other for other in spans.get(net, []) if abs(other - x) < 0.45]
             if near:
                 # one via for two close pins of a net, their stubs joined at the track
@@ -413,6 +486,9 @@ def route(rows, tracks, connectors):
     for net, x in connectors:
         spans.setdefault(net, []).append(x)
         via2(x, track_y(tracks, net))
+    for net, x in vias:
+        spans.setdefault(net, []).append(x)
+        via1(x, track_y(tracks, net))
     placed = {}
     for net, xs in spans.items():
         x0, x1 = min(xs) - 0.2, max(xs) + 0.2
@@ -427,8 +503,15 @@ def route(rows, tracks, connectors):
     return placed
 
 
-CONNECT_X = {"DA": 20.0, "ENB": 8.0, "VMID": 40.0}
-ring_tracks = route((n1, p1), ring_y, [(net, x) for net, x in CONNECT_X.items()])
+# the third output's tap lands left of the output stage; the channel joints clear both Metal3 runs
+tap_x = ring_x[slot_of(RING_SLOTS, "XMPB2")] - 0.8
+rect(M3, ring_out[3] - 0.13, ring_y["R3"] - 0.145, ring_out[3] + 0.13, tap_y + 0.13)
+rect(M3, ring_out[3] - 0.13, tap_y - 0.13, tap_x + 0.13, tap_y + 0.13)
+rect(M3, tap_x - 0.13, ring_y["R3"] - 0.145, tap_x + 0.13, tap_y + 0.13)
+CONNECT_X = {"DA": left_x[0] + 1.3, "ENB": ring_x[slot_of(RING_SLOTS, "XMPZ")] - 0.3,
+             "VMID": ring_x[slot_of(RING_SLOTS, "XMM1")] + 2.0}
+ring_tracks = route((n1a, n1b, p1), ring_y, [(net, x) for net, x in CONNECT_X.items()] + [("R3", tap_x), ("R5", ring_out[5])],
+                    ring_vias)
 bias_tracks = route((p2, n2), bias_y, [(net, x) for net, x in CONNECT_X.items()]
                     + [("SA", res_sa[0]), ("SB", res_sb[0])])
 for net, x in CONNECT_X.items():
@@ -442,7 +525,8 @@ for net, (x, bottom, upper) in (("SA", res_sa), ("SB", res_sb)):
 
 # VSS rails joined at both ends
 for x in (ring_left + 0.4, vss_end - 0.4):
-    ya, yb = n1.y(-RAIL_GAP - TAP_H / 2), n2.y(-RAIL_GAP - TAP_H / 2)
+    ya = n1b.y(-RAIL_GAP - TAP_H / 2)
+    yb = n2.y(-RAIL_GAP - TAP_H / 2)
     for y in (ya, yb):
         via1(x, y)
         via2(x, y, pad=True)
@@ -451,7 +535,7 @@ for x in (ring_left + 0.4, vss_end - 0.4):
 
 # ports
 
-label(M1, "VSS", ring_left + 1.0, n1.y(-RAIL_GAP - TAP_H / 2))
+label(M1, "VSS", ring_left + 1.0, n1a.y(-RAIL_GAP - TAP_H / 2))
 label(M1, "VDD", ring_left + 1.0, (vdd_rail[0] + vdd_rail[1]) / 2)
 for net, tracks, ys in (("EN", bias_tracks, bias_y), ("CTRL", bias_tracks, bias_y),
                         ("IBIAS", bias_tracks, bias_y), ("OUT", ring_tracks, ring_y)):
