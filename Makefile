@@ -3,10 +3,11 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps cosim synth test signoff demod clean
+.PHONY: all deps cosim synth layout test signoff demod clean
 
-all: deps cosim synth
+all: deps cosim synth layout
 
 # Python packages of the measurements and plots
 deps: build/deps.stamp
@@ -30,6 +31,21 @@ build/synth/ctrl.v: rtl/ctrl.sv flow/synth.ys
 	mkdir -p build/synth
 	cp $(LIBERTY) build/synth/typ.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
+
+# VCO layout from the kit's PCells, through the Python that has KLayout
+layout: build/layout/vco.gds
+
+build/layout/deps.stamp: requirements.txt
+	mkdir -p build/layout
+	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build/layout/vco.gds: layout/vco.py build/layout/deps.stamp
+	$(PYTHON_EXE) layout/vco.py $@
+
+# picture of the layout for the documents
+doc/vco_layout.png: build/layout/vco.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests and sign-off
 test: all

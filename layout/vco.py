@@ -36,6 +36,7 @@ STUB_W = 0.16
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
 SHORT_JOG = 0.4     # gate pad of a short device, left of its first column
+SIDE_Y = -0.28      # bias track between a ring row and its rail
 RES_PITCH = 0.8     # resistor segments: heads 0.34 apart, pSD of neighbouring heads merges
 RES_SEG = 34.0      # 25 segments make 850 um
 
@@ -130,14 +131,15 @@ STAGE_N = (dev("XMNS", "n", 0.3, 2, ["VSS", "SN"], "VBN", local=["SN"]),
 STAGE_GAP = 0.3
 
 # Ring channel: each slot holds a PMOS over an NMOS, both starting at the same x.
-RING_LEFT = [(dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA"), dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN"))]
+RING_LEFT = [(dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA", local=["VBN"]),
+              dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN"))]
 RING_SLOTS = [
     (None, dev("XMNR", "n", 0.15, 0.13, ["VSS", "R5"], "ENB")),
-    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
+    (dev("XMPB2", "p", 0.15, 0.13, ["BP", "Y"], "R3"), dev("XMNB2", "n", 0.15, 0.13, ["BN", "Y"], "R3")),
     (dev("XMPB1.1", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.1", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
     (dev("XMPB1.2", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.2", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
     (dev("XMPB1.3", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.3", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
-    (dev("XMPB2", "p", 0.15, 0.13, ["BP", "Y"], "R3"), dev("XMNB2", "n", 0.15, 0.13, ["BN", "Y"], "R3")),
+    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
     (None, dev("XMNY", "n", 0.15, 0.13, ["VSS", "Y"], "ENB")),
     (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], "Y"), dev("XMNZ", "n", 0.15, 0.5, ["VSS", "Z"], "Y")),
     (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], "Z"), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], "Z")),
@@ -172,8 +174,9 @@ BIAS_SLOTS = [(bias_p[k] if k < len(bias_p) else None, bias_n[k] if k < len(bias
               for k in range(max(len(bias_p), len(bias_n)))]
 
 # Metal2 tracks from the rows outward. Nets on one track index must not overlap in x.
-# The ring region uses only the last four; the ring's own links run on Metal1 at the R5 track.
-RING_TRACKS = ["BN", "ENB", "VSS", "Y", "Z", "OUT", "VMID", "BP", "VBN", "R5", "R3", "DA"]
+# The ring region uses only the last; the ring's own links run on Metal1 at the R5 track. DA
+# and VBN run between the ring rows and their rails.
+RING_TRACKS = ["BN", "ENB", "VSS", "Y", "Z", "OUT", "VMID", "BP", "R3", "R5"]
 BIAS_TRACKS = ["IBIAS", "PB", "EN", "ENB", "DB", "DA", "NT", "SA", "SB", "CTRL", "VMID"]
 
 
@@ -198,9 +201,10 @@ geo = {name: geometry(cell) for name, cell in kit.items() if name.endswith(tuple
 class Row:
     """A device row. Local y grows from the rail side (0 = bottom of the Activ) to the channel."""
 
-    def __init__(self, base, sign, rail):
-        self.base, self.sign, self.rail = base, sign, rail
+    def __init__(self, base, sign, rail, side=None):
+        self.base, self.sign, self.rail, self.side = base, sign, rail, side
         self.pins = []      # (net, x, local y where the stub starts)
+        self.side_xs = []   # vias onto the bias track on the rail side
         self.extent = [1e9, -1e9]
 
     def y(self, local):
@@ -225,6 +229,9 @@ class Row:
         for col, net in zip(g["cols"], item["cols"]):
             if net == self.rail:
                 self.to_rail(net, x + col, g["m1_y0"] + 0.05)
+            elif net == self.side:
+                self.stub(net, x + col, SIDE_Y - 0.145, g["m1_y0"] + 0.05)
+                self.side_via(x + col)
             elif net not in item["local"]:
                 self.pins.append((net, x + col, g["m1_y1"] - 0.05))
         (gx0, gx1), = g["gates"]
@@ -237,6 +244,13 @@ class Row:
             self.rect(CONT, x + centre - 0.08, -0.36, x + centre + 0.08, -0.2)
             self.to_rail(item["gate"], x + centre, -0.15)
             return
+        if item["gate"] == self.side:
+            # bias gate contacted on the rail side, under its track
+            self.rect(POLY, x + gx0, g["poly_y0"] + 0.01, x + gx1, -0.43)
+            self.rect(CONT, x + centre - 0.08, -0.36, x + centre + 0.08, -0.2)
+            self.rect(M1, x + centre - 0.13, SIDE_Y - 0.145, x + centre + 0.13, -0.06)
+            self.side_via(x + centre)
+            return
         pad_y = g["y1"] + 0.22
         self.rect(POLY, x + gx0, g["poly_y1"] - 0.01, x + gx1, pad_y + 0.3)
         if item["l"] >= 0.5:
@@ -247,6 +261,14 @@ class Row:
         self.rect(CONT, pad_x - 0.08, pad_y + 0.07, pad_x + 0.08, pad_y + 0.23)
         self.rect(M1, pad_x - 0.08, pad_y + 0.02, pad_x + 0.08, pad_y + 0.28)
         self.pins.append((item["gate"], pad_x, pad_y + 0.1))
+
+    def side_via(self, x):
+        via1(x, self.y(SIDE_Y))
+        self.side_xs.append(x)
+
+    def side_track(self, *xs):
+        xs = self.side_xs + list(xs)
+        rect(M2, min(xs) - 0.2, self.y(SIDE_Y) - TRACK_W / 2, max(xs) + 0.2, self.y(SIDE_Y) + TRACK_W / 2)
 
     def width(self, item):
         g = geo[mos_name(item["kind"], item["w"], item["l"])]
@@ -309,10 +331,10 @@ def slot_positions(slots, rows, x):
 ROW_H = 1.0          # tallest Activ of a row
 FIRST_TRACK = 1.5    # first track above the Activ bottom, clear of the gate pads
 ring_y = channel_tracks(RING_TRACKS, FIRST_TRACK)
-n1b = Row(0.0, +1, "VSS")
-n1a = Row(ring_y["VBN"] - FIRST_TRACK, +1, "VSS")
-p1_base = ring_y["DA"] + FIRST_TRACK
-p1 = Row(p1_base, -1, "VDD")
+link_y = ring_y["R5"]
+n1b = Row(0.0, +1, "VSS", side="VBN")
+n1a = Row(link_y - 1.0, +1, "VSS", side="VBN")
+p1 = Row(link_y + FIRST_TRACK, -1, "VDD", side="DA")
 vdd_rail = (p1.y(-RAIL_GAP), p1.y(-RAIL_GAP - TAP_H))
 p2 = Row(vdd_rail[1] + RAIL_GAP, +1, "VDD")
 bias_y = channel_tracks(BIAS_TRACKS, p2.y(FIRST_TRACK))
@@ -325,8 +347,9 @@ X0 = 2.0
 left_x, x = slot_positions(RING_LEFT, (p1, n1a), X0)
 fill_row(p1, [p for p, n in RING_LEFT], left_x)
 fill_row(n1a, [n for p, n in RING_LEFT], left_x)
+starve_drain = left_x[0] + geo[mos_name("p", 0.5, 2)]["cols"][1]
+rect(M1, starve_drain - 0.08, n1a.y(0.25), starve_drain + 0.08, p1.y(0.45))
 
-link_y = ring_y["R5"]
 ring_in, ring_out = {}, {}
 starve = geo[mos_name("p", 0.5, 2)]
 switch = geo[mos_name("p", 0.15, 0.13)]
@@ -377,7 +400,7 @@ wrap_y = n1a.y(0.3)
 rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_in[1] + 0.13, link_y + 0.145)
 rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, wrap_y + 0.13)
 rect(M3, ring_out[5] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, link_y + 0.145)
-stack(ring_out[3], ring_y["R3"])
+stack(ring_out[3], link_y)
 tap_y = p1.y(0.3)
 
 
@@ -505,17 +528,26 @@ def route(rows, tracks, connectors, vias=()):
 
 # the third output's tap lands left of the output stage; the channel joints clear both Metal3 runs
 tap_x = ring_x[slot_of(RING_SLOTS, "XMPB2")] - 0.8
-rect(M3, ring_out[3] - 0.13, ring_y["R3"] - 0.145, ring_out[3] + 0.13, tap_y + 0.13)
+rect(M3, ring_out[3] - 0.13, link_y - 0.145, ring_out[3] + 0.13, tap_y + 0.13)
 rect(M3, ring_out[3] - 0.13, tap_y - 0.13, tap_x + 0.13, tap_y + 0.13)
 rect(M3, tap_x - 0.13, ring_y["R3"] - 0.145, tap_x + 0.13, tap_y + 0.13)
-CONNECT_X = {"DA": left_x[0] + 1.3, "ENB": ring_x[slot_of(RING_SLOTS, "XMPZ")] - 0.3,
+CONNECT_X = {"DA": starve_drain - 0.6, "ENB": ring_x[slot_of(RING_SLOTS, "XMPZ")] - 0.3,
              "VMID": ring_x[slot_of(RING_SLOTS, "XMM1")] + 2.0}
-ring_tracks = route((n1a, n1b, p1), ring_y, [(net, x) for net, x in CONNECT_X.items()] + [("R3", tap_x), ("R5", ring_out[5])],
-                    ring_vias)
+ring_tracks = route((n1a, n1b, p1), ring_y, [("ENB", CONNECT_X["ENB"]), ("VMID", CONNECT_X["VMID"]),
+                                            ("R3", tap_x), ("R5", ring_out[5])], ring_vias)
+
+# bias tracks beside the ring rails, the NMOS ones joined where the rail steps
+jog_x = stage_end - 0.4
+p1.side_track(CONNECT_X["DA"])
+n1a.side_track(jog_x)
+n1b.side_track(jog_x)
+rect(M2, jog_x - 0.13, n1b.y(SIDE_Y), jog_x + 0.13, n1a.y(SIDE_Y))
+via2(CONNECT_X["DA"], p1.y(SIDE_Y))
 bias_tracks = route((p2, n2), bias_y, [(net, x) for net, x in CONNECT_X.items()]
                     + [("SA", res_sa[0]), ("SB", res_sb[0])])
 for net, x in CONNECT_X.items():
-    rect(M3, x - 0.13, ring_y[net] - 0.145, x + 0.13, bias_y[net] + 0.145)
+    low = p1.y(SIDE_Y) if net == "DA" else ring_y[net]
+    rect(M3, x - 0.13, low - 0.145, x + 0.13, bias_y[net] + 0.145)
 
 # pair sources up to the resistor ends
 for net, (x, bottom, upper) in (("SA", res_sa), ("SB", res_sb)):
