@@ -112,7 +112,7 @@ def mos_name(kind, w, l):
     return f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
 
 
-# netlist of the rows: (name, kind, w, l, [column nets], gate net); "-" is an empty place
+# netlist of the rows: (name, kind, w, l, [column nets], gate net); None is an empty place
 
 def dev(name, kind, w, l, cols, gate, local=()):
     return dict(name=name, kind=kind, w=w, l=l, cols=cols, gate=gate, local=local)
