@@ -5,6 +5,7 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VOPEN open 0 0
 VTRACK track 0 0
+VCKS cks 0 0
 VAT atest 0 {vdd/2}
 XBIAS vdd 0 iota ivco vref bias
 
@@ -17,7 +18,7 @@ XPI vdd 0 en vref upn dn inn vota pi_network
 XOTA vdd 0 en iota vref inn vota ota
 XMUX vdd 0 open vota atest vctrl test_mux
 XVCO vdd 0 en vctrl ivco fb vco
-XFILT vdd 0 track vctrl dat avg data_filter
+XFILT vdd 0 track cks vctrl dat avg data_filter
 CFB fb 0 5f
 * Holds C's DC voltage only, far below the loop's band.
 LDC vota xpi.nz 1e9

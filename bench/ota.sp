@@ -6,6 +6,7 @@ VREF vref 0 {vdd/2}
 XB1 vdd 0 ib1 ivco1 vref1 bias
 XB2 vdd 0 ib2 ivco2 vref2 bias
 VTRACK track 0 {vdd}
+VCKS cks 0 0
 VOPEN open 0 0
 VAT atest 0 {vdd/2}
 VEN en 0 {vdd}
@@ -27,7 +28,7 @@ LDC out xpi.nz 1e9
 * load of the control node
 XMUX vdd 0 open out atest vctrl test_mux
 XVCO vdd 0 en vctrl ivco1 fb vco
-XFILT vdd 0 track vctrl dat avg data_filter
+XFILT vdd 0 track cks vctrl dat avg data_filter
 CFB fb 0 5f
 
 * open-loop copy on the same load
@@ -38,7 +39,7 @@ COL inn2 vref 1
 XPI2 vdd 0 en vref upn dn vref out2 pi_network
 XMUX2 vdd 0 open out2 atest vctrl2 test_mux
 XVCO2 vdd 0 en vctrl2 ivco2 fb2 vco
-XFILT2 vdd 0 track vctrl2 dat2 avg2 data_filter
+XFILT2 vdd 0 track cks vctrl2 dat2 avg2 data_filter
 CFB2 fb2 0 5f
 
 .control

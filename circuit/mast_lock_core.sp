@@ -18,8 +18,8 @@ XMUX VDD VSS OPEN VOTA ATEST VCTRL test_mux
 XVCO VDD VSS EN VCTRL IVCO FB vco
 
 * data path
-XFILT VDD VSS TRACK VCTRL DAT AVG data_filter
-XSLICE VDD VSS CKS DAT AVG SLICE slicer
+XFILT VDD VSS TRACK CKS VCTRL DAT AVG data_filter
+XSLICE VDD VSS CKS IOTA DAT AVG SLICE slicer
 
 * logic outputs through kit buffers
 XBOPEN OPEN OPEN_L VDD VSS sg13g2_buf_1

@@ -1,21 +1,32 @@
 * Slicer
-.subckt slicer VDD VSS CLK INP INN OUT
+.subckt slicer VDD VSS CLK IBIAS INP INN OUT
+
+* preamplifier
+* DAT and AVG see only these two gates, which never switch, so a decision leaves no charge on
+* the held AVG. Biased in weak inversion, each gate has about a threshold across its oxide and
+* tunnels far less than a gate whose channel swings to a rail.
+XMA0 PT IBIAS VDD VDD sg13_lv_pmos w=0.2u l=2u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u  $ 100 nA, 0.4 of the OTA's 250 nA diode
+XMA1 PA1 INP PT PT sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.56 mV sigma from the pmos Pelgrom coefficient, weak inversion at 50 nA
+XMA2 PA2 INN PT PT sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMA1
+XRA1 PA1 VSS VSS rhigh w=0.5u l=930u b=0 m=1  $ 3 MOhm, gain near 4 at 50 nA and 0.15 V common mode for the pmos latch pair
+XRA2 PA2 VSS VSS rhigh w=0.5u l=930u b=0 m=1  $ matched to XRA1
+
+* clock delay
+* The data filter opens its share switch on the falling clock, so the latch resets about 25 ns
+* later, when the kick that reaches AVG through the preamplifier can no longer enter the share capacitor.
+XMN19 CLKS1 CLK VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L, about 12 ns a stage
+XMP19 CLKS1 CLK VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L, about 12 ns a stage
+XMN20 CLKS CLKS1 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ second stage restores the sense
+XMP20 CLKS CLKS1 VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ second stage restores the sense
 
 * clock inverter, low during evaluation
-XMN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives the reset gates and the dummies at 200 kHz
-XMP1 CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twice the nmos for balanced edges
+XMN1 CLKB CLKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives the reset gates at 200 kHz
+XMP1 CLKB CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twice the nmos for balanced edges
 
-* tail and pmos input pair
+* tail and pmos latch input pair
 XMP2 TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch only, the pair sets the current
-XMP3 X1 INP TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.56 mV sigma from the pmos Pelgrom coefficient, small gate for little kickback
-XMP4 X2 INN TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMP3
-
-* kickback dummies
-* The pair's channel forms only during evaluation, and that charge would step AVG, which is
-* held, but not DAT, which is driven. A matched device on each input whose channel exists
-* only during reset swaps the same charge back, so the held input sees no net step.
-XMD1 CLKB INP CLKB VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same gate area as XMP3, channel on while CLKB is high
-XMD2 CLKB INN CLKB VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same gate area as XMP4
+XMP3 X1 PA2 TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.56 mV sigma, divided by the preamplifier's gain; PA2 rises with INP
+XMP4 X2 PA1 TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to XMP3
 
 * cross-coupled latch
 XMP5 OP ON X1 X1 sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1.6 mV sigma, divided by the pair's gain at the input
@@ -48,6 +59,11 @@ XMN17 OUTB OPB Q2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 XMN18 Q2 OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMN16
 
 * wire loads, estimated
+Cw_PT PT VSS 1f
+Cw_PA1 PA1 VSS 2f
+Cw_PA2 PA2 VSS 2f
+Cw_CLKS1 CLKS1 VSS 0.5f
+Cw_CLKS CLKS VSS 1f
 Cw_CLKB CLKB VSS 2f
 Cw_TAIL TAIL VSS 1f
 Cw_X1 X1 VSS 1f
