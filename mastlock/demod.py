@@ -16,6 +16,8 @@ PATTERN = "10111000"
 CARRIER = 8e6
 POWER_WINDOW = (16e-6, 20e-6)
 SETTLE_CHECK = 125e-9
+# AVG is read this long before each slicer clock rise, clear of the edge's own coupling.
+BEFORE_EDGE = 20e-9
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
@@ -41,6 +43,8 @@ def figures(path, vdd):
     fall = measure.first_fall(time, wave["v(xcore.track)"], half, enable)
     if fall is not None:
         result["track_us"] = (fall - enable) * 1e6
+    result["avg_walk_uv"] = measure.walk_per_clock(time, wave["v(xcore.avg)"], wave["v(cks)"], half,
+                                                   DATA_START, len(PATTERN), BEFORE_EDGE) * 1e6
     result["swing_mv"] = measure.swing(time, wave["v(xcore.vctrl)"], PATTERN, DATA_START,
                                        BIT_TIME) * 1e3
     result["vctrl_after_en_v"] = float(measure.sample(time, wave["v(xcore.vctrl)"],

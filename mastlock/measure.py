@@ -138,3 +138,43 @@ def finite(value, name):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     return value
+
+
+def before_edges(time, wave, clock, threshold, first, lead):
+    """Wave a fixed lead before each clock rise at or after first, with those edge times."""
+    edges = crossings(time, clock, threshold, "rise")
+    edges = edges[edges >= first]
+    if len(edges) == 0:
+        raise MeasureError(f"no clock rise after {first}")
+    return edges, sample(time, wave, edges - lead)
+
+
+def walk_per_clock(time, wave, clock, threshold, first, count, lead):
+    """Change of wave from before the first of count clock rises to before the last, per clock."""
+    if count < 2:
+        raise ValueError("a walk needs at least two edges")
+    edges, values = before_edges(time, wave, clock, threshold, first, lead)
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} clock rises for a walk over {count}")
+    return float((values[count - 1] - values[0]) / (count - 1))
+
+
+def hold_fit(values):
+    """Time constant in clocks and asymptote of a held node sampled once a clock.
+
+    Fits x[k+1] = r x[k] + (1 - r) x_final by least squares, so an offset of the final
+    value from the driving input does not bias the time constant.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) < 4:
+        raise MeasureError(f"{len(values)} samples, too few for a hold fit")
+    now, after = values[:-1], values[1:]
+    spread = now - now.mean()
+    if not np.any(spread):
+        raise MeasureError("the held node did not move")
+    ratio = float(np.sum(spread * (after - after.mean())) / np.sum(spread ** 2))
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the held node does not settle (ratio {ratio:.6g} a clock)")
+    final = float((after.mean() - ratio * now.mean()) / (1 - ratio))
+    return -1 / math.log(ratio), final
+

@@ -194,3 +194,79 @@ def test_table_missing_a_column_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         demod.figures(path, 1.2)
+
+
+# AVG walk per slicer clock
+
+def stepped_avg(time, edges, step, start=0.6):
+    """A held node that steps by a fixed amount 10 ns after each clock rise."""
+    wave = np.full_like(time, start)
+    for edge in edges:
+        wave[time >= edge + 10e-9] += step
+    return wave
+
+
+def test_walk_per_clock_of_either_sign():
+    time = np.arange(0, 61e-6, 2e-9)
+    edges = 24e-6 + 5e-6 * np.arange(8)
+    clock = square(time, edges, 2.5e-6)
+    for step in (30e-6, -12e-6):
+        wave = stepped_avg(time, edges, step)
+        walk = measure.walk_per_clock(time, wave, clock, 0.6, 21e-6, 8, demod.BEFORE_EDGE)
+        assert walk == pytest.approx(step, rel=1e-6)
+
+
+def test_walk_per_clock_reads_before_the_edge_not_after():
+    time = np.arange(0, 61e-6, 1e-9)
+    edges = 24e-6 + 5e-6 * np.arange(8)
+    clock = square(time, edges, 2.5e-6)
+    # A kick that lasts 100 ns after each rise must not count.
+    wave = np.full_like(time, 0.6)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + 100e-9)] += 5e-3
+    assert measure.walk_per_clock(time, wave, clock, 0.6, 21e-6, 8, demod.BEFORE_EDGE) == pytest.approx(0, abs=1e-9)
+
+
+def test_walk_per_clock_refuses_too_few_edges():
+    time = np.arange(0, 61e-6, 2e-9)
+    edges = 24e-6 + 5e-6 * np.arange(5)
+    clock = square(time, edges, 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.walk_per_clock(time, stepped_avg(time, edges, 1e-5), clock, 0.6, 21e-6, 8, 20e-9)
+
+
+def test_run_figures_give_the_avg_walk(tmp_path):
+    path = synthetic_run(tmp_path)
+    time, wave = measure.read_table(path, demod.COLUMNS)
+    edges = 4e-6 + 5e-6 * np.arange(12)
+    wave["v(xcore.avg)"] = stepped_avg(time, edges, -40e-6)
+    write_table(path, time, wave)
+    assert demod.figures(path, 1.2)["avg_walk_uv"] == pytest.approx(-40, rel=1e-6)
+
+
+def test_run_without_avg_fails(tmp_path):
+    path = synthetic_run(tmp_path)
+    path.write_text(path.read_text().replace("v(xcore.avg)", "v(xcore.avx)", 1))
+    with pytest.raises(measure.MeasureError):
+        demod.figures(path, 1.2)
+
+
+# hold fit
+
+def test_hold_fit_finds_tau_and_final_value():
+    clocks = np.arange(200)
+    for tau, final in ((125.0, 0.63), (60.0, 0.57)):
+        values = final + (0.60 - final) * np.exp(-clocks / tau)
+        fitted, asymptote = measure.hold_fit(values)
+        assert fitted == pytest.approx(tau, rel=1e-6)
+        assert asymptote == pytest.approx(final, abs=1e-9)
+
+
+def test_hold_fit_refuses_a_node_that_does_not_settle():
+    with pytest.raises(measure.MeasureError):
+        measure.hold_fit(0.6 + 1e-3 * np.exp(np.arange(50) / 40))
+    with pytest.raises(measure.MeasureError):
+        measure.hold_fit(np.full(50, 0.6))
+    with pytest.raises(measure.MeasureError):
+        measure.hold_fit([0.6, 0.61, 0.62])
+
