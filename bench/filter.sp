@@ -12,6 +12,10 @@ RSRC src vota 1k
 * mux resistance probe, 0.5 uA into VCTRL for the first 3 us
 ITEST 0 vctrl pwl(0 0.5u 3u 0.5u 3.001u 0)
 
+* slicer clock, 200 kHz, 1 ns edges behind 1 kOhm
+VCKS ckssrc 0 pulse(0 {vdd} 4u 1n 1n 2.5u 5u)
+RCKS ckssrc cks 1k
+
 * logic levels through kit buffers
 VOPEN opensrc 0 0
 VTRACK tracksrc 0 pwl(0 {vdd} 18u {vdd} 18.001u 0)
@@ -20,17 +24,17 @@ XBT track tracksrc vdd 0 sg13g2_buf_1
 
 * device under test
 XMUX vdd 0 open vota atest vctrl test_mux
-XFLT vdd 0 track vctrl dat avg data_filter
+XFLT vdd 0 track cks vctrl dat avg data_filter
 RATEST atest 0 1meg
 
 * VCO control gate as a capacitor
-* The VCO's input is a gate pair; its ring would make this 2 ms run far longer without loading VCTRL.
+* The VCO's input is a gate pair; its ring would make this 1 ms run far longer without loading VCTRL.
 CVCO vctrl 0 20f
 
 .control
 set num_threads=1
-save v(vota) v(vctrl) v(dat) v(avg)
-tran 2n 2.026m 0 20n
+save v(vota) v(vctrl) v(dat) v(avg) v(cks)
+tran 2n 1.026m 0 20n
 
 * mux resistance at mid-rail
 meas tran vy find v(vctrl) at=2.9u
@@ -59,14 +63,15 @@ meas tran t_dat when v(dat)=$&dat_target rise=1 from=20u to=26u
 let dat_tau_us = (t_dat - 20u) * 1e6
 print dat_tau_us
 
-* hold time constant over 2 ms
-meas tran davg1 find v(avg) at=26u
+* DAT - AVG 16 bits after the step
 meas tran run_dat find v(dat) at=100u
 meas tran run_avg find v(avg) at=100u
-meas tran dat2 find v(dat) at=2.026m
-meas tran davg2 find v(avg) at=2.026m
-let hold_tau_us = 2000 / ln((dat1 - davg1) / (dat2 - davg2))
 let run16_mv = (run_dat - run_avg) * 1e3
-print hold_tau_us run16_mv
+print run16_mv
+
+* hold time constant, fitted by mastlock.filter
+set wr_singlescale
+set wr_vecnames
+wrdata filter.txt v(dat) v(avg) v(cks)
 .endc
 .end
