@@ -1,12 +1,23 @@
-* Slicer offset behind the data filter
+* Slicer offset and walk behind the data filter
+.option rshunt=1e14
 
 * supply, slicer on its own source for current
 VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
 VMID mid 0 {vdd/2}
 
-* input: carrier while tracking, then -20 mV and a 0.25 mV per clock ramp to +20 mV
-VSTEP src mid pwl(0 0 21u 0 21.001u -20m 30u -20m 830u 20m)
+* bias as in the core, with a copy of the OTA's 250 nA diode on IOTA
+XBIAS vdd 0 iota ivco vref bias
+XMPB iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* input: carrier while tracking, then +-10 mV alternating each clock for the walk,
+* then -20 mV and a 0.25 mV per clock ramp to +20 mV for the offset
+VSTEP src mid pwl(0 0 21u 0 21.001u 10m 26.000u 10m 26.001u -10m 31.000u -10m 31.001u 10m
++ 36.000u 10m 36.001u -10m 41.000u -10m 41.001u 10m 46.000u 10m 46.001u -10m 51.000u -10m
++ 51.001u 10m 56.000u 10m 56.001u -10m 61.000u -10m 61.001u 10m 66.000u 10m 66.001u -10m
++ 71.000u -10m 71.001u 10m 76.000u 10m 76.001u -10m 81.000u -10m 81.001u 10m 86.000u 10m
++ 86.001u -10m 91.000u -10m 91.001u 10m 96.000u 10m 96.001u -10m 101.000u -10m 101.001u -20m
++ 110u -20m 910u 20m)
 RSRC src in 1k
 
 * TRACK through a kit buffer, low from 20 us
@@ -18,41 +29,18 @@ VCLK clksrc 0 pulse(0 {vdd} 4u 1n 1n 2.499u 5u)
 RCLK clksrc clk 1k
 
 * device under test, loaded by a kit buffer
-XFLT vdd 0 track in dat avg data_filter
-XSLC vdds 0 clk dat avg out slicer
+XFLT vdd 0 track clk in dat avg data_filter
+XSLC vdds 0 clk iota dat avg out slicer
 XBO data out vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vdd) v(dat) v(avg) v(out) i(VDDS)
-tran 5n 830u 0 100n
+save v(dat) v(avg) v(out) v(clk) i(VDDS)
+tran 5n 910u 0 100n
 
-* first decision read as high, 1 us after its clock edge as the logic reads it
-meas tran vdd_dc find v(vdd) at=1u
-let half = vdd_dc / 2
-let t_edge = -1
-let k = 0
-while k < 160
-  let t_read = 29u + k * 5u + 1u
-  meas tran out_read find v(out) at=$&t_read
-  if out_read > half
-    let t_edge = t_read - 1u
-    break
-  end
-  let k = k + 1
-end
-if t_edge > 0 & k > 0
-  meas tran dat_edge find v(dat) at=$&t_edge
-  meas tran avg_edge find v(avg) at=$&t_edge
-  let offset_mv = (dat_edge - avg_edge) * 1e3
-  print offset_mv
-else
-  echo "OUT was high before the ramp or never rose during it"
-end
-
-* average slicer current over the ramp
-meas tran i_avg avg i(VDDS) from=30u to=830u
-let i_ua = -i_avg * 1e6
-print i_ua
+* offset, walk and current, measured by mastlock.slicer
+set wr_singlescale
+set wr_vecnames
+wrdata slicer.txt v(dat) v(avg) v(out) v(clk) i(VDDS)
 .endc
 .end
