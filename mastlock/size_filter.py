@@ -8,8 +8,13 @@ from mastlock.gmid import MODELS, junctions, run_ngspice
 MUX_LIMIT = 20e3
 DAT_TAU = 0.3e-6
 DAT_OHMS = 250e3
-HOLD_TAU = 250e-6
+HOLD_TAU = 620e-6
+BIT_TIME = 5e-6
 CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 0.04e-15
+# switch junctions and overlaps, wire, and the slicer's gate on AVG, estimated
+SHARE_NODE_F = 2.0e-15
+AVG_NODE_F = 50e-15
 CORNERS = {"slow_cold": ("ss", 1.08, 0, "wcs"), "tt": ("tt", 1.2, 27, "typ"),
            "fast_hot": ("ff", 1.32, 70, "bcs")}
 
@@ -45,15 +50,6 @@ XP a 0 y vdd sg13_lv_pmos w={wp}u l={l_um}u ng=1 {junctions(wp)}"""
     return simulate(body, corner, "0.01/abs(i(VY))")
 
 
-def pseudo_ohms(w_um, l_um, corner):
-    """Back-to-back diode-connected pmos pair at 30 mV across, mid-rail."""
-    body = f"""VA a 0 {{vdd/2}}
-VB b 0 {{vdd/2+0.03}}
-XM1 x x a a sg13_lv_pmos w={w_um}u l={l_um}u ng=1 {junctions(w_um)}
-XM2 x x b b sg13_lv_pmos w={w_um}u l={l_um}u ng=1 {junctions(w_um)}"""
-    return simulate(body, corner, "0.03/abs(i(VB))")
-
-
 def rppd_ohms(l_um, corner="tt", w_um=0.5):
     """rppd strip resistance."""
     body = f"""VA a 0 1
@@ -81,10 +77,15 @@ if __name__ == "__main__":
     print(f"data and average capacitors: cap_cmim {side:.1f}u square, "
           f"{side ** 2 * CMIM_F_PER_UM2 * 1e12:.2f} pF each")
 
-    # check the track gate and the hold pair
+    # size the share capacitor for the hold's time constant
+    average = side ** 2 * CMIM_F_PER_UM2 + 4 * side * CMIM_F_PER_UM + AVG_NODE_F
+    share = average / (HOLD_TAU / BIT_TIME - 1) - SHARE_NODE_F
+    share_side = (-4 * CMIM_F_PER_UM + math.sqrt((4 * CMIM_F_PER_UM) ** 2 + 4 * CMIM_F_PER_UM2 * share)) / (
+        2 * CMIM_F_PER_UM2)
+    print(f"share capacitor: cap_cmim {share_side:.2f}u square, {share * 1e15:.1f} fF for "
+          f"{HOLD_TAU * 1e6:.0f} us with {average * 1e12:.2f} pF on AVG")
+
+    # check the track gate
     for corner in CORNERS:
-        track = gate_ohms(1, 2, corner)
-        hold = pseudo_ohms(0.15, 1, corner)
-        print(f"{corner}: track gate 1u/2u {track / 1e3:.0f} kOhm, "
-              f"hold pair 0.15u/1u {hold / 1e9:.1f} GOhm, hold tau {hold * DAT_TAU / ohms * 1e6:.0f} us "
-              f"(need {HOLD_TAU * 1e6:.0f} us)")
+        track = gate_ohms(1, 0.6, corner)
+        print(f"{corner}: track gate 1u/0.6u {track / 1e3:.0f} kOhm, {track * average * 1e6:.2f} us on AVG")
