@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim synth test signoff demod clean
+.PHONY: all deps cosim synth test signoff demod crossings crossing-runs clean FORCE
 
 all: deps cosim synth
 
@@ -45,6 +45,31 @@ signoff: all
 demod: all
 	signoff sim $(CONFIG) demod --corner $(CORNER)
 	python3 -m mastlock.plots demod build/signoff/mast-lock.sim.demod/spec/demod/$(CORNER)
+
+# block benches at the crossings of the ranges, outside CI
+CROSSING_CONFIG := bench/crossings.toml
+CROSSINGS := slow_cold_vmax fast_hot_vmin slow_cold_bcs fast_hot_wcs
+SUPPLY_CROSSINGS := slow_cold_vmax fast_hot_vmin
+BENCHES ?= demod startup limiter pfd ota vco filter slicer loop
+CROSSING_RUNS := $(if $(filter demod,$(BENCHES)),$(SUPPLY_CROSSINGS:%=demod@%)) \
+  $(foreach bench,$(filter-out demod,$(BENCHES)),$(CROSSINGS:%=$(bench)@%))
+
+crossings: all
+	mkdir -p build/crossings
+	-$(MAKE) --no-print-directory -j2 -k crossing-runs BENCHES="$(BENCHES)"
+	python3 -m mastlock.crossings build/crossings $(CROSSING_RUNS) > build/crossings/table.md
+	cat build/crossings/table.md
+
+crossing-runs: $(CROSSING_RUNS:%=build/crossings/%.log)
+
+# Each run keeps its own folder, because signoff empties the folder it writes to.
+build/crossings/%.log: FORCE
+	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst @, ,$*)) \
+	  --corner $(word 2,$(subst @, ,$*)) --schematic --samples 0 -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1; \
+	  status=$$?; echo "exit status $$status" >> $@.part; mv $@.part $@; exit $$status
+
+FORCE:
 
 clean:
 	rm -rf build
