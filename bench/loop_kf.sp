@@ -5,7 +5,12 @@
 VDD vdd 0 {vdd}
 VINN inn 0 {vdd/2}
 VOUT vout 0 {vdd/2}
-VEN ens 0 {vdd}
+
+* enable after a reset
+* With EN high from the start, the flops begin in whatever state the operating point gives.
+* At ss, 0 C and 1.32 V the -4 ns point began with DN set, so the detector paired each REF
+* edge with the FB edge before it and read a phase near -2 pi.
+VEN ens 0 pwl(0 0 0.1u 0 0.101u {vdd})
 REN ens en 1k
 
 * REF leads FB by offset

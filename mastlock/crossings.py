@@ -116,7 +116,8 @@ def limit_of(runs, rows):
     """Limit text of a figure's rows as signoff printed it."""
     words = []
     for name in rows:
-        limit = next((run["rows"][name]["limit"] for run in runs if name in run["rows"]), "")
+        limit = next((run["rows"][name]["limit"] for run in runs
+                      if run["rows"].get(name, {}).get("limit")), "")
         words.append(f"{limit} ({name})" if limit else f"({name})")
     return ", ".join(words) or "no row"
 
