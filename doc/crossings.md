@@ -132,4 +132,4 @@ The figures come from the schematic with estimated wire loads, from `make crossi
 | vco, slow_cold_vmax | operating point failed (node xbias.nb) | convergence of the whole bench; the bias alone converges at these corners | open |
 | vco, slow_cold_bcs | timestep too small at 4.45 us (node xbias.nm), IVCO at 87 mV | the VCO's tail sink sits in triode; not split further | open |
 | loop, slow_cold_bcs | loop_f did not finish in 30 minutes | its operating point fails and the transient fallback runs with the ring oscillating | open |
-| loop, slow_cold_vmax | kf_wide_ratio -10.7 | the Kf bench held EN high from the start, and the -4 ns point began with DN set | mended in `bench/loop_kf.sp`: kf_wide_ratio 0.996, phase margin 57.3 deg unchanged |
+| loop, slow_cold_vmax | kf_wide_ratio -10.7 | the Kf bench held EN high from the start, and the -4 ns point began with DN set | mended in `bench/loop_kf.sp`: kf_wide_ratio 0.996, phase margin 57.3 deg unchanged; at slow_cold 54.9 deg and Kf 87.0 mV/rad as before |
