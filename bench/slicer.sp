@@ -6,9 +6,11 @@ VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
 VMID mid 0 {vdd/2}
 
-* bias as in the core, with a copy of the OTA's 250 nA diode on IOTA
+* bias as in the core, with copies of the OTA's and the VCO's 250 nA diodes
+* A sink left open pulls its drain to VSS and stalls the time step in the bias mirror.
 XBIAS vdd 0 iota ivco vref bias
 XMPB iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPV ivco ivco vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input: carrier while tracking, then +-10 mV alternating each clock for the walk,
 * then -20 mV and a 0.25 mV per clock ramp to +20 mV for the offset

@@ -27,11 +27,11 @@ XRD2 SD SB VSS rppd w=0.5u l=850u b=0 m=1 $ other half, symmetric about SD
 XMTA SA NT VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two units, 500 nA tail
 XMTB SB NT VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two units, 500 nA tail
 XMTO DA NT VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit, 250 nA offset keeps the ring running at the bottom of the range
-XMLA DA DA VDD VDD sg13_lv_pmos w=3u l=2u ng=6 ad=0.51p as=0.51p pd=5.04u ps=5.04u $ six units, weak inversion for drain headroom of XMNA
-XMLB DB DB VDD VDD sg13_lv_pmos w=3u l=2u ng=6 ad=0.51p as=0.51p pd=5.04u ps=5.04u $ dummy load, matches the drain voltage of XMNB
+XMLA DA DA VDD VDD sg13_lv_pmos w=2u l=2u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ four units, so each ring stage gets a quarter of the V-to-I current; weak inversion for drain headroom of XMNA
+XMLB DB DB VDD VDD sg13_lv_pmos w=2u l=2u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ dummy load, matches the drain voltage of XMNB
 XMUA DA EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ starves the ring while disabled
 
-* starve bias, a sixth of the V-to-I current
+* starve bias, a quarter of the V-to-I current
 XMPC VBN DA VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ unit copy for the NMOS side
 XMNC VBN VBN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ unit NMOS starve diode
 XMNEC VBN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ starves the ring while disabled

@@ -161,7 +161,7 @@ bias_p = [dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
           dummy("p", 0.5, 2), dev("XMP0", "p", 0.5, 2, ["VDD", "PB"], "PB"),
           dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "PB"), dummy("p", 0.5, 2)]
 bias_p += [dummy("p", 0.5, 2)] + [dev("XML" + side, "p", 0.5, 2, LOAD[side], "D" + side)
-                                  for side in "ABBAABBAABBA"] + [dummy("p", 0.5, 2)]
+                                  for side in "ABBAABBA"] + [dummy("p", 0.5, 2)]
 bias_p += [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN")]
 bias_n = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
           None,
