@@ -1,5 +1,9 @@
 * PI filter response with its real load
 
+* The operating point fails with the extracted VCO without a path from the gigohm nodes to
+* ground; 100 TOhm on every node gives one, far above the resistance of any node in the design.
+.option rshunt=1e14
+
 * supply, bias and enable
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}

@@ -115,3 +115,120 @@ Second review of the plan
      - One window per entry to mode 10, its result held until exit, a stated wait before reading,
        and the first CKS edge gives the MSB with no edge spent on reset release.
      - Not built yet: count mode (listed with this rule).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The held reference AVG walked with every slicer clock, 1.3 mV a clock at fast_hot, so the
+       ones lost their 20 mV margin after about fifteen bits, and the hold's time constant spanned
+       1.5 ms to 609 ms, so a long record settled AVG far off the tones' midpoint.
+     - serious
+     - The walk was gate tunnelling of the kickback dummy on AVG. A static preamplifier now isolates
+       AVG and DAT from the latch, and the hold is an 8 fF share capacitor switched by CKS, so its
+       time constant is a capacitor ratio near 610 us.
+     - Own rows ``avg_walk`` (``demod``, within ±50 uV a clock at every corner) and
+       ``filter_hold_max`` (``filter``, at most 700 us at every corner) beside ``filter_hold``; the
+       ``slicer`` bench prints ``walk_uv`` with an alternating input in its 40-sample run;
+       ``tests/test_measure.py``, ``tests/test_filter.py`` and ``tests/test_slicer.py``.
+   * - 2
+     - The logic power was taken from a VCD of the RTL, so OpenSTA annotated 12 pins and every
+       other pin took the default activity.
+     - medium
+     - The benches cosimulate the synthesised netlist on the kit's cell models, and the demod
+       post-processing fails when fewer than 90% of the netlist's pins are annotated.
+     - ``tests/test_power.py``; ``demod`` prints ``logic_annotated`` (1.0 at tt).
+   * - 3
+     - The vco, startup, slicer and filter benches measured in long nutmeg loops with no tests, so an
+       edge counted on the wrong side or a stale ``meas`` would pass unseen.
+     - medium
+     - The vco bench's range, Kv and lock point, the slicer's offset and walk, and the filter's hold
+       fit moved into ``mastlock/vco.py``, ``mastlock/slicer.py`` and ``mastlock/filter.py``. The
+       startup bench is not touched and still measures in nutmeg.
+     - ``tests/test_vco.py``, ``tests/test_slicer.py``, ``tests/test_filter.py``.
+   * - 4
+     - A short pulse of the slicer's output at a clock edge might reach DATA.
+     - minor
+     - None needed: the demod post-processing prints the shortest DATA pulse after the preamble.
+     - ``demod``: ``data_shortest_pulse_us`` 5.0 us at tt, one bit.
+   * - 5
+     - Once the VCO simulates extracted, a fault planted in its schematic moves no figure.
+     - serious
+     - Circuit faults sit in blocks that stay schematic: R2 of the PI network at a tenth of its
+       length, and the OTA's Miller capacitor at a tenth of its value.
+     - ``[[fault]]`` entries in ``signoff/mast-lock.toml``, failing ``phase_margin`` and
+       ``ota_phase_margin``.
+   * - 6
+     - A layout fault does nothing while the faulted copy keeps the GDS drawn before it.
+     - serious
+     - The layout fault's entry rebuilds the GDS with ``make layout``, and removes the only link
+       from one ring stage's output to the next stage's input.
+     - ``[[fault]]`` in ``signoff/vco.toml``, failing ``lvs``.
+
+Review of the changed data filter, slicer and VCO
+-------------------------------------------------
+
+The changes to the data filter (a CKS port and the switched hold), the slicer (an IBIAS port and the
+preamplifier), the VCO's starve ratio and the gate-level logic in the benches were read by a reviewer
+with no part in them, who had only the specification and the changed plan and worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - By hand, the preamplifier's PMOS pair and 100 nA tail leave an input range up to about 0.47 V
+       at ss, 1.08 V and 0 C, below a lock point estimated at 0.7 to 0.85 V.
+     - serious
+     - None needed: the extracted lock point at slow_cold is 0.56 V, and simulation gives the
+       preamplifier a gain of 4.1 at 0.64 V of common mode at slow_cold.
+     - ``demod`` at slow_cold (bit errors and avg_walk), ``vco`` extracted (vlock_v).
+   * - 2
+     - The hold's own averaging moves AVG by (DAT - AVG)/151 a clock, 116 to 245 uV, more than the
+       ±50 uV of the walk row.
+     - medium
+     - None: the row takes the change over the acceptance pattern's seven clocks, in which the
+       hold's averaging leaves one bit unbalanced, about 35 uV a clock.
+     - ``demod``: avg_walk_uv at every corner.
+   * - 3
+     - At the limits (35 mV of swing, a 10 mV offset, 80 kHz of residual error when TRACK falls and a
+       250 us hold) the fifteenth of fifteen equal bits has -1.7 mV of margin.
+     - medium
+     - The hold is designed near 610 us at every corner, where the same case keeps +0.8 mV, and the
+       measured swing is well above 35 mV. The long-record margin is the model's PRBS count with a
+       ±10 mV slicer offset, which comes with the model.
+     - ``filter`` rows; the model's PRBS record (listed in ``signoff/pending``).
+   * - 4
+     - The hold formula with the 8 fF MIM alone gives 755 us, over the 700 us row.
+     - minor
+     - The effective share capacitance includes about 2 fF of switch junctions and wire; the design
+       notes say so.
+     - ``filter`` rows filter_hold and filter_hold_max at every corner.
+   * - 5
+     - Raising the ring current by 1.5 raises Kv by about 1.5 from the drawn ring's value and cuts
+       the swing in proportion, with fn and damping up by 1.22.
+     - medium
+     - None beyond the runs: Kv at the lock point is 13.8 to 14.9 MHz/V extracted, about the first
+       cut's 13.5, so the swing and phase margin stay near the first cut's.
+     - ``demod`` swing and ``loop`` phase margin at every corner with the VCO extracted.
+   * - 6
+     - The logic's loads across the d_cosim bridges and its clock tree are not in the power estimate,
+       so it reads low.
+     - minor
+     - The estimate is labelled an estimate. The clock tree's share comes with the logic's clock
+       gating.
+     - ``demod``: logic_uw.

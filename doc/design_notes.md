@@ -1,9 +1,9 @@
 # Design notes
 
 Each design failure met while building mast-lock is kept here with its cause and its fix, so that you
-don't meet it twice. Every figure is from the schematic. Each note names the run it came from, and
-a run named as `signoff sim BENCH --corner C` is `signoff sim signoff/mast-lock.toml BENCH --corner C`
-at the design's state when the failure was met.
+don't meet it twice. Figures are from the schematic unless a note says extracted. Each note names the
+run it came from, and a run named as `signoff sim BENCH --corner C` is
+`signoff sim signoff/mast-lock.toml BENCH --corner C` at the design's state when the failure was met.
 
 ## Loop and OTA
 
@@ -40,7 +40,9 @@ over the whole sweep agrees with the small offsets within 0.4%.
 operating point at ss and 0 C. Cause: nodes held only by gigohm pseudo-resistors or by
 dynamic PFD nodes had no DC path at cold. Fix: weak keepers (0.15/8 um) on the PFD's set nodes,
 which also hold them through an IF gap, and `.option rshunt=1e14` in the transient decks that
-carry the VCO. The loop's AC deck converges without it and hangs with it, so it has none.
+carry the VCO. The loop's AC deck converged without it and hung with it while the VCO was a
+schematic. With the extracted VCO its operating point failed at every corner (timestep too small at
+IVCO), and with the option it converges in seconds, so it now carries it too.
 
 ## Slicer
 
@@ -60,6 +62,98 @@ in AVG as an offset. Fix: a matched dummy PMOS on each input, with source and dr
 the same channel charge back. In the slicer bench's nominal deck, rerun by hand for 60 us, the step
 on AVG fell from 13 mV to 1.4 mV, and the acceptance run's margins became +22 and -24 mV. The slicer
 bench now lets TRACK fall while the clock is high.
+
+**AVG walked with every slicer clock.** In the acceptance runs AVG rose about 1.3 mV a clock at
+fast_hot and 0.17 mV at tt once TRACK had fallen. Cause: gate tunnelling, not charge per decision.
+With the slicer clock stopped AVG walked just as fast. The kickback dummy on AVG (4 um by 1 um) had
+its channel at VDD for half of every bit, about 0.6 V above its gate, and leaked 21 pA at tt and
+167 pA at fast_hot into the 1.2 pF. Fix: a static PMOS preamplifier in weak inversion in front of the
+latch, so AVG and DAT see only two gates that never switch, and no dummies. In the 40-sample slicer
+run at tt the walk measured with an alternating input is -1.1 uV a clock on average, within -10.8 to
++5.4 uV (`signoff sim slicer --corner tt --samples 40`, before the bias sink fix below).
+
+**Hold time constant undefined.** The pseudo-resistor hold gave 1.5 ms at fast_hot and 609 ms at
+slow_cold. Fix: an 8 fF share capacitor that CKS switches between DAT and AVG once a bit, so the time
+constant is a capacitor ratio. `signoff sim filter` gives 613, 625 and 606 us at tt, slow_cold and
+fast_hot. The effective share capacitance includes about 2 fF of switch junctions and wire, which is
+why 8 fF of MIM gives about 610 us rather than the 755 us of the MIM alone.
+
+**Share capacitor walked AVG +38 uV a clock.** The first switched hold opened its switches in tens of
+ps, so half of each channel's charge landed on the 8 fF node and was then shared into AVG. Fix:
+long-L gate drivers give edges of a few ns, so the channel charge flows back to the large capacitors,
+and the latch's clock is delayed about 25 ns so its reset kick lands after the share switch has
+opened. The walk fell to -3 to -6 uV a clock in the slicer bench.
+
+**Demod walk larger than the slicer's own.** The demod figure avg_walk_uv reads -35, -28 and -40 uV
+a clock at tt, slow_cold and fast_hot (`signoff sim demod` before the VCO was drawn), although the
+slicer bench shows a few uV. Most of it is the hold's own averaging, which the pattern leaves one
+bit unbalanced over the seven clocks, and about 0.8% of each DAT change coupled onto AVG through the
+preamplifier pair's well, which sits on the common source. Tying the wells to VDD cut that coupling
+to 0.5% in a trial, but it was not carried through the corners, so the pair keeps its wells on the
+common source.
+
+**Slicer sample stopped in the bias mirror.** One of the 40 mismatch samples stopped at 99 us with
+"timestep too small" at xbias.nm. Cause: the bench's copy of the bias block left its VCO sink open,
+so that drain collapsed to VSS. Fix: the bench loads IVCO with a copy of the VCO's 250 nA diode, as
+the core does.
+
+**Short DATA pulse at a clock edge.** The first cut could not rule out a 9 ns pulse on the slicer's
+output at a clock edge. The demod post-processing now prints the shortest DATA pulse after the
+preamble, data_shortest_pulse_us. It reads 5.0 us at tt (`signoff sim demod --corner tt` with the gate
+netlist), one bit, so no short pulse reaches the pin.
+
+## VCO
+
+**Kv above the plan's window, lock point below VREF.** The first cut's schematic VCO had Kv 13.5 MHz/V
+at tt and 14.2 at slow_cold, against a window of 8.2 to 13, and locked at 0.46 V. It is kept that
+way. Moving the lock point to VDD/2 would cost headroom at the top of the range at slow_cold, which
+the drawn ring needs (see below), and the loop's phase margin was 52 to 55 degrees with that Kv. The
+slicer's PMOS preamplifier prefers the low common mode.
+
+**Drawn ring far too slow.** The first layout gave 3.7 MHz at VDD - 0.15 V at slow_cold, extracted.
+Cause: tall Metal1 stubs and long Metal2 tracks beside DA and VBN put 4 to 10 fF on each ring node,
+against the 1.5 fF the ring was sized for. Fix: compact inverter stages with one shared poly gate,
+Metal1 links from each output to the next input, DA and VBN on tracks between the ring rows and
+their rails, and the two long ring wires on Metal3. That gave 8.7 MHz, still short of 10 MHz,
+because R3 and R5 keep about 4 fF each (the tap to the output stage and the wrap back to stage 1)
+and the kit's narrow devices extract twice the drain area of the schematic.
+
+**Ring current raised for the extracted range.** The ring's starve current was a sixth of the V-to-I
+current. It is now a quarter (the V-to-I's diode load is four units instead of six), which scales
+the whole tuning curve by about 1.5. Extracted, `signoff sim signoff/vco.toml vco` gives 4.17 to
+17.48 MHz at tt, 3.01 to 12.85 MHz at slow_cold and 5.22 to 18.62 MHz at fast_hot, so both ends keep
+at least 10% of margin at every corner. Kv at the lock point is 14.9, 14.4 and 13.8 MHz/V and the
+lock point 0.39, 0.56 and 0.31 V.
+
+**Operating point of the extracted VCO.** With the extracted VCO the operating point did not converge
+at slow_cold (gmin and source stepping both failed). Fix: `itl1=1000` in both configurations' options,
+which only raises the operating point's iteration limit.
+
+## Logic power
+
+**Activity of the logic read at the wrong names.** OpenSTA annotated 12 pins from the run's VCD,
+because the VCD came from the RTL, whose internal names are not the netlist's, and every other pin
+took the default activity. Fix: the benches cosimulate the synthesised netlist on the kit's cell
+models, so the VCD names the netlist's own nets, and the demod post-processing fails under 90%
+annotated pins. At tt all 243 pins are annotated and the logic reads 8.3 uW instead of 11.8 uW
+(`signoff sim demod --corner tt`).
+
+## Crossings
+
+`make crossings` runs the block benches at the crossings of the ranges; `doc/crossings.md` has the
+table. What it found:
+
+- At ff, 70 C and 1.08 V the first-cut VCO ran at 12.1 MHz at VREF, so the loop locked at 0.27 V
+  where Kv was 19.4 MHz/V, and the swing fell to 30.7 mV, with a loop phase margin of 42.1 degrees.
+  Both are listed in `signoff/pending` until the crossing is rerun with the drawn VCO.
+- The slicer decided nothing at both ff crossings, because the leak into AVG described above
+  climbed faster than the ramp. That was before the preamplifier.
+- The vco bench at ss with 1.32 V and at ss with bcs passives, and the loop bench at ss with bcs
+  passives, stopped in the bias block's mirror before giving a figure. The cause is not found; it
+  is listed.
+- The Kf deck held EN high from t = 0, so at -4 ns of offset the PFD started with DN set and paired
+  each REF edge with the FB edge before it (kf_wide_ratio -10.7 at ss, 1.32 V). Fix: EN low for the
+  first 0.1 us. The same point then reads 0.996.
 
 ## Limiter
 
