@@ -128,8 +128,28 @@ The figures come from the schematic with estimated wire loads, from `make crossi
 |---|---|---|---|
 | demod, fast_hot_vmin | swing 30.7 mV against at least 35 mV | The VCO runs at 12.1 MHz at VREF, so the loop locks at 0.27 V, where Kv is 19.4 MHz/V (8.6 at fast_hot_wcs) | open, in the VCO |
 | loop, fast_hot_vmin | phase margin 42.1 deg against at least 45 | Kv of 19.2 MHz/V with bcs R1 (301 kOhm) puts the crossover at 1.02 MHz, where the sampling delay costs 23 deg | open, in the VCO |
-| slicer, fast_hot_vmin and fast_hot_wcs | OUT never rose during the ramp, so no offset | The held AVG climbs about 40 uV/us at ff and 70 C, with the clock stopped too, and not without the slicer: about 50 pA of gate leakage from the pmos input and dummy on INN, whose channels sit near VDD. In the demod run at fast_hot_vmin AVG climbed 7.8 mV over the 40 us pattern, which leaves 4 mV of margin on the last one | open, in the slicer |
+| slicer, fast_hot_vmin and fast_hot_wcs | OUT never rose during the ramp, so no offset | The held AVG climbs about 40 uV/us at ff and 70 C, with the clock stopped too, and not without the slicer: about 50 pA of gate leakage from the pmos input and dummy on INN, whose channels sit near VDD. In the demod run at fast_hot_vmin AVG climbed 7.8 mV over the 40 us pattern, which leaves 4 mV of margin on the last one | mended by the slicer's preamplifier and the switched hold; see the rerun below |
 | vco, slow_cold_vmax | operating point failed (node xbias.nb) | convergence of the whole bench; the bias alone converges at these corners | open |
 | vco, slow_cold_bcs | timestep too small at 4.45 us (node xbias.nm), IVCO at 87 mV | the VCO's tail sink sits in triode; not split further | open |
 | loop, slow_cold_bcs | loop_f did not finish in 30 minutes | its operating point fails and the transient fallback runs with the ring oscillating | open |
 | loop, slow_cold_vmax | kf_wide_ratio -10.7 | the Kf bench held EN high from the start, and the -4 ns point began with DN set | mended in `bench/loop_kf.sp`: kf_wide_ratio 0.996, phase margin 57.3 deg unchanged; at slow_cold 54.9 deg and Kf 87.0 mV/rad as before |
+
+## Slicer and data filter after the repair
+
+The slicer (with its preamplifier) and the data filter (with its switched hold) were run again at
+the four crossings by `make crossings BENCHES="slicer filter"` on 2026-12-23, from the schematic,
+with the slicer's nominal sample. The slicer decides at every crossing, and the hold's time
+constant stays inside its rows.
+
+| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|
+| slicer offset_mv | no row (nominal sample) | 0.240 | 0.016 | 0.085 | 0.137 |
+| slicer walk_uv | no row | -1.70 | -1.09 | -2.25 | -4.33 |
+| slicer i_ua | no row | 0.158 | 0.282 | 0.141 | 0.330 |
+| filter hold_tau_us | 250 to 700 (filter_hold, filter_hold_max) | 626.5 | 600.5 | 600.7 | 626.2 |
+| filter track_tau_us | no row | 0.759 | 0.513 | 0.646 | 0.754 |
+| filter inject_mv | no row | -0.199 | -0.209 | -0.192 | -0.222 |
+
+The demod runs at the supply crossings, and the vco and loop benches at all four, have not been run
+again with the drawn VCO. `make crossings` runs them with `--schematic`, so it simulates the VCO's
+schematic, which has lost its wire loads to the layout. They stay open in `signoff/pending`.

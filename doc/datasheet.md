@@ -5,10 +5,11 @@ It recovers 200 kb/s data at ±300 kHz deviation with a type 2, second-order PLL
 follows the input frequency, so the control voltage of the PI loop filter carries the data. A
 StrongARM slicer compares that voltage with its own average at the bit centre.
 
-The figures on this page come from the schematic with junction areas and estimated wire loads.
-Every figure in the two tables below was printed by `signoff run signoff/mast-lock.toml` inside the
-last `.ci/run` on a clean clone, on 2026-12-23, in its benches' logs. No figure comes from a drawn
-layout yet.
+The VCO is drawn and extracted, and every figure that involves it comes from its extracted netlist
+with every other block on its schematic (junction areas and estimated wire loads). The tables say
+which. Every figure was printed by `signoff run signoff/mast-lock.toml` and
+`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of c770c03 on 2026-12-23, in
+their benches' logs.
 
 ## Pins
 
@@ -40,60 +41,80 @@ the slicer's reference is released.
 Hold EN low until the supply is steady, then raise it. The VCO starts at minimum control and the
 loop slews to the carrier. LOCK rises after 16 REF cycles in which neither PFD output lasted longer
 than about 8 ns. While TRACK is high, AVG follows the filtered control voltage DAT within about
-0.6 us. TRACK falls 8 REF cycles after LOCK, and AVG then holds the carrier level with a time
-constant of at least 250 us. Send an unmodulated preamble long enough for TRACK to fall, at most
-15 us after EN at every corner, before the first data bit.
+1 us. TRACK falls 8 REF cycles after LOCK. AVG then holds the carrier level: once a bit, on CKS, an
+8 fF capacitor takes DAT and shares it with AVG's 1.2 pF, so AVG averages the data with a time
+constant near 610 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
+TRACK to fall, at most 15 us after EN at every corner, before the first data bit.
 
 Clock CKS at the bit centre. The slicer decides on the rising edge, and DATA is valid 1 us after it.
-A one is the upper tone (+300 kHz).
+A one is the upper tone (+300 kHz). Keep CKS running through the packet, because it also clocks the
+hold of AVG.
 
 ## Characteristics
 
-Schematic, acceptance run of `bench/demod.sp` and the block benches, at the corners of the
-specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff,
-1.32 V, 70 C, best passives).
+Acceptance run of `bench/demod.sp` and the block benches at the corners of the specification: tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff, 1.32 V, 70 C, best
+passives). "VCO extracted" means the drawn VCO's extracted netlist with the other blocks on their
+schematics.
 
-| Figure | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 |
-| Lock time from EN | 5.09 us | 8.11 us | 3.83 us | 20 us |
-| TRACK low after EN | 7.47 us | 10.36 us | 6.21 us | 15 us (own row) |
-| Control swing at ±300 kHz | 47.1 mV | 46.8 mV | 58.8 mV | at least 35 mV |
-| Supply power, locked | 23.7 uW | | | 30 uW at tt |
-| Loop phase margin | 54.0 deg | 54.9 deg | 51.6 deg | at least 45 deg |
-| OTA phase margin in the network | 68.7 deg | 70.5 deg | 68.7 deg | at least 45 deg |
-| VCO at 0.15 V | 3.62 MHz | 2.87 MHz | 4.20 MHz | at most 6 MHz, extracted |
-| VCO at VDD - 0.15 V | 15.97 MHz | 12.58 MHz | 15.35 MHz | at least 10 MHz, extracted |
-| Start-up after a 10 us ramp | 0 us | 0 us | 0.5 us | 10 us |
-| AVG hold time constant | 69 000 us | 609 000 us | 1 500 us | at least 250 us (own row) |
-| Slicer offset, 3 sigma of 40 samples | -5.9 to +7.8 mV | | | 10 mV |
+| Figure | tt | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | VCO extracted |
+| Lock time from EN | 4.47 us | 7.99 us | 3.33 us | 20 us | VCO extracted |
+| TRACK low after EN | 6.84 us | 10.24 us | 5.71 us | 15 us (own row) | VCO extracted |
+| Control swing at ±300 kHz | 42.2 mV | 43.4 mV | 45.3 mV | at least 35 mV | VCO extracted |
+| AVG walk a slicer clock over the pattern | -33.9 uV | -28.5 uV | -20.5 uV | ±50 uV (own row) | VCO extracted |
+| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | VCO extracted |
+| Supply power, locked | 20.6 uW | | | 30 uW at tt | VCO extracted |
+| Loop phase margin | 52.9 deg | no figure | 47.5 deg | at least 45 deg | VCO extracted |
+| OTA phase margin in the network | 68.4 deg | 70.2 deg | 68.4 deg | at least 45 deg | VCO extracted |
+| VCO at 0.15 V | 4.17 MHz | 3.01 MHz | 5.22 MHz | at most 6 MHz | extracted |
+| VCO at VDD - 0.15 V | 17.49 MHz | 12.85 MHz | 18.61 MHz | at least 10 MHz | extracted |
+| Start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | VCO extracted |
+| AVG hold time constant | 612 us | 625 us | 606 us | 250 to 700 us (own rows) | schematic |
+| Slicer offset, 3 sigma of 40 samples | -4.5 to +5.7 mV | | | 10 mV | schematic |
+| Slicer walk on AVG, alternating input, 40 samples | mean -2.2 uV, -9.6 to +5.7 uV a clock | | | | schematic |
 
-The power at tt splits into 12.0 uW of transistors, from the transient from 16 to 20 us after EN,
-and 11.8 uW of logic, from OpenSTA's report_power on the synthesised logic at the run's activity.
-The logic figure is an estimate. The VCO rows are held on the schematic until the drawn VCO exists.
-The specification's stretch row of 12 uW is not met.
+The power at tt splits into 12.3 uW of transistors, from the transient from 16 to 20 us after EN,
+and 8.3 uW of logic, from OpenSTA's report_power on the synthesised netlist at the run's own
+activity. The logic figure is an estimate. It leaves out the loads across the cosimulation's
+bridges and a clock tree. The specification's stretch row of 12 uW is not met. The supply power at
+the other corners is not a row of the specification. It reads 14.0 uW at slow_cold and 31.4 uW at
+fast_hot (21.3 uW of transistors and 10.1 uW of logic).
+
+The AVG walk includes the hold's own averaging of the pattern, which leaves one bit unbalanced over
+its seven clocks. The slicer bench, with an input that alternates about AVG every clock, shows the
+slicer's own share.
 
 ### Loop
 
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
 8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter.
-The phase margin includes the PFD's sampling delay of half a REF period.
+The phase margin includes the PFD's sampling delay of half a REF period. At slow_cold the bench's AC
+deck finds no operating point with the extracted VCO, so that column is open.
 
-| Figure | tt | slow_cold | fast_hot | Plan |
-|---|---|---|---|---|
-| Kf | 97.3 mV/rad | 87.0 mV/rad | 108.5 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
-| Kv at the lock point | 13.5 MHz/V | 14.2 MHz/V | 10.4 MHz/V | 8.2 to 13 MHz/V |
-| Lock point | 0.456 V | 0.579 V | 0.462 V | near VREF |
-| fn | 284 kHz | 228 kHz | 337 kHz | 170 to 370 kHz |
-| Damping | 0.98 | 0.93 | 0.95 | 0.75 to 1.1 |
-| OTA GBW | 5.1 MHz | 3.8 MHz | 6.8 MHz | 5 MHz (3 at slow) |
-| OTA DC gain | 55.7 dB | 55.9 dB | 55.3 dB | |
+| Figure | tt | fast_hot | Plan |
+|---|---|---|---|
+| Kf | 97.3 mV/rad | 108.5 mV/rad | VDD/4 pi: 95, 105 mV/rad |
+| Kv at the lock point | 14.9 MHz/V | 13.6 MHz/V | 8.2 to 13 MHz/V |
+| Lock point | 0.39 V | 0.31 V | near VREF |
+| fn | 298 kHz | 384 kHz | 170 to 370 kHz |
+| Damping | 1.03 | 1.08 | 0.75 to 1.1 |
+| OTA GBW | 5.1 MHz | 6.7 MHz | 5 MHz (3 at slow) |
 
-Kv at tt and slow_cold lies above the plan's window, and the lock point sits below VREF. Both are
-listed as open in `signoff/pending`.
+Kv lies above the plan's window and the lock point below VREF. The drawn ring needed its current
+raised by half to keep the top of its range at slow_cold, and re-centring it would cost that
+headroom again. The vco bench gives Kv 14.4 MHz/V and a lock point of 0.56 V at slow_cold.
 
-The supply power at the other corners is not a row of the specification. It reads 16.4 uW at
-slow_cold and 35.0 uW at fast_hot (20.7 uW of transistors and 14.4 uW of logic).
+### Layout
+
+The VCO with its V-to-I, mid-supply divider, bias mirror, ring and output stage is drawn by
+`layout/vco.py` in 92.6 um by 57.3 um (5303 um2). The degenerated pair and the tail mirror are
+common-centroid with dummies, the five ring stages are identical, in one row and one orientation, and
+the degeneration resistors are 25 equal segments a side with dummy ends. DRC in the kit's KLayout
+deck is clean and LVS matches.
+
+![VCO layout](vco_layout.png)
 
 ## Production test
 

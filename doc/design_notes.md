@@ -69,12 +69,12 @@ With the slicer clock stopped AVG walked just as fast. The kickback dummy on AVG
 its channel at VDD for half of every bit, about 0.6 V above its gate, and leaked 21 pA at tt and
 167 pA at fast_hot into the 1.2 pF. Fix: a static PMOS preamplifier in weak inversion in front of the
 latch, so AVG and DAT see only two gates that never switch, and no dummies. In the 40-sample slicer
-run at tt the walk measured with an alternating input is -1.1 uV a clock on average, within -10.8 to
-+5.4 uV (`signoff sim slicer --corner tt --samples 40`, before the bias sink fix below).
+run at tt of the last CI run the walk measured with an alternating input is -2.2 uV a clock on
+average, within -9.6 to +5.7 uV, and the offset's 3 sigma is -4.5 to +5.7 mV.
 
 **Hold time constant undefined.** The pseudo-resistor hold gave 1.5 ms at fast_hot and 609 ms at
 slow_cold. Fix: an 8 fF share capacitor that CKS switches between DAT and AVG once a bit, so the time
-constant is a capacitor ratio. `signoff sim filter` gives 613, 625 and 606 us at tt, slow_cold and
+constant is a capacitor ratio. The filter bench in the last CI run gives 612, 625 and 606 us at tt, slow_cold and
 fast_hot. The effective share capacitance includes about 2 fF of switch junctions and wire, which is
 why 8 fF of MIM gives about 610 us rather than the 755 us of the MIM alone.
 
@@ -128,6 +128,15 @@ lock point 0.39, 0.56 and 0.31 V.
 **Operating point of the extracted VCO.** With the extracted VCO the operating point did not converge
 at slow_cold (gmin and source stepping both failed). Fix: `itl1=1000` in both configurations' options,
 which only raises the operating point's iteration limit.
+
+**Loop bench without an operating point at slow_cold.** With the extracted VCO the loop bench's AC
+deck (`bench/loop_f.sp`) finds no operating point at slow_cold: gmin and source stepping fail and the
+transient fallback stops with "timestep too small" in the bias block's mirror (xbias.nb, xbias.nm).
+Node sets on the bias and ring nodes, and a DC sweep that enables the VCO from a disabled start,
+did not help, and the deck fails in the same way with the VCO disabled, so the ring's oscillation is
+not the cause. The cause is not found yet, so the phase margin at slow_cold is open in
+`signoff/pending`. At tt and fast_hot the same deck gives 52.9 and 47.5 degrees
+(`signoff sim loop --corner C`).
 
 ## Logic power
 
