@@ -1,14 +1,12 @@
 * PI filter response with its real load
 
-* The operating point fails with the extracted VCO without a path from the gigohm nodes to
-* ground; 100 TOhm on every node gives one, far above the resistance of any node in the design.
-.option rshunt=1e14
-
 * supply, bias and enable
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VOPEN open 0 0
-VTRACK track 0 0
+* TRACK high, as while the loop acquires: AVG then joins DAT, the heavier load on VCTRL.
+* With TRACK low the held AVG has no DC path but leakage, and the operating point fails at ss 0 C.
+VTRACK track 0 {vdd}
 VCKS cks 0 0
 VAT atest 0 {vdd/2}
 XBIAS vdd 0 iota ivco vref bias

@@ -13,13 +13,13 @@ XMPB iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u 
 XMPV ivco ivco vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input: carrier while tracking, then +-10 mV alternating each clock for the walk,
-* then -20 mV and a 0.25 mV per clock ramp to +20 mV for the offset
+* then -15 mV and a 0.5 mV per clock ramp to +15 mV for the offset
 VSTEP src mid pwl(0 0 21u 0 21.001u 10m 26.000u 10m 26.001u -10m 31.000u -10m 31.001u 10m
 + 36.000u 10m 36.001u -10m 41.000u -10m 41.001u 10m 46.000u 10m 46.001u -10m 51.000u -10m
 + 51.001u 10m 56.000u 10m 56.001u -10m 61.000u -10m 61.001u 10m 66.000u 10m 66.001u -10m
 + 71.000u -10m 71.001u 10m 76.000u 10m 76.001u -10m 81.000u -10m 81.001u 10m 86.000u 10m
-+ 86.001u -10m 91.000u -10m 91.001u 10m 96.000u 10m 96.001u -10m 101.000u -10m 101.001u -20m
-+ 110u -20m 910u 20m)
++ 86.001u -10m 91.000u -10m 91.001u 10m 96.000u 10m 96.001u -10m 101.000u -10m 101.001u -15m
++ 110u -15m 410u 15m)
 RSRC src in 1k
 
 * TRACK through a kit buffer, low from 20 us
@@ -38,7 +38,7 @@ XBO data out vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(dat) v(avg) v(out) v(clk) i(VDDS)
-tran 5n 910u 0 100n
+tran 5n 410u 0 100n
 
 * offset, walk and current, measured by mastlock.slicer
 set wr_singlescale

@@ -13,7 +13,7 @@ WALK_START = 21e-6
 # an odd count, so the first and last reads see DAT on the same side
 WALK_CLOCKS = 15
 OFFSET_START = 103e-6
-RAMP = (110e-6, 910e-6)
+RAMP = (110e-6, 410e-6)
 READ_DELAY = 1e-6
 BEFORE_EDGE = 20e-9
 

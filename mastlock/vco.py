@@ -23,20 +23,23 @@ LEAST_EDGES = 4
 COLUMNS = ["v(out)", "v(ctrl)", "v(vdd)", "i(vivco)"]
 
 
-def windows():
-    """Measuring window of each control level: the bottom one, the grid, the top one."""
+def windows(levels=LEVELS):
+    """Measuring window of each control level: the bottom one, the grid, the top one.
+
+    The range deck, bench/vco_range.sp, has only the bottom and the top.
+    """
     spans = [(ENABLE + 2 * SETTLE, FIRST_END)]
-    for index in range(1, LEVELS):
+    for index in range(1, levels):
         start = FIRST_END + (index - 1) * STEP
         spans.append((start + SETTLE, start + STEP))
     return spans
 
 
-def levels(time, out, ctrl, supply, threshold):
+def levels(time, out, ctrl, supply, threshold, spans=None):
     """Control level, frequency and mean supply current in each window, over whole periods."""
     edges = measure.crossings(time, out, threshold, "rise")
     result = []
-    for start, stop in windows():
+    for start, stop in spans or windows():
         inside = edges[(edges >= start) & (edges <= stop)]
         if len(inside) < LEAST_EDGES:
             raise measure.MeasureError(f"the VCO gave {len(inside)} edges from {start:.3g} to {stop:.3g} s")
@@ -102,10 +105,24 @@ def figures(path, vdd):
     return result, table
 
 
+def range_figures(path, vdd):
+    """Bottom and top of the range from the range deck's table."""
+    time, wave = measure.read_table(path, COLUMNS)
+    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, windows(2))
+    if table[1, 0] - table[0, 0] < vdd / 2:
+        raise measure.MeasureError("CTRL did not step from the bottom to the top of the range")
+    return {"fmin_mhz": table[0, 1] / 1e6, "fmax_mhz": table[1, 1] / 1e6}, table
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    result, table = figures(folder / "vco.txt", vdd)
+    if sys.argv[1:] == ["range"]:
+        result, table = range_figures(folder / "vco.txt", vdd)
+    elif sys.argv[1:]:
+        raise measure.MeasureError(f"unknown arguments {sys.argv[1:]}")
+    else:
+        result, table = figures(folder / "vco.txt", vdd)
     for level, frequency, _ in table:
         print(f"tuning {level:.4f} V {frequency / 1e6:.4f} MHz")
     for name, value in result.items():

@@ -7,7 +7,7 @@ from mastlock import measure, slicer
 from test_measure import square, write_table
 
 VDD = 1.2
-EDGES = 4e-6 + 5e-6 * np.arange(182)
+EDGES = 4e-6 + 5e-6 * np.arange(82)
 
 
 def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
@@ -16,7 +16,7 @@ def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
     DAT alternates +-10 mV each clock from 21 us and AVG steps by its share of the
     difference plus walk after each rise, then DAT ramps from 110 us.
     """
-    time = np.arange(0, 910e-6 + 10e-9, 20e-9)
+    time = np.arange(0, 410e-6 + 10e-9, 20e-9)
     clock = square(time, EDGES, 2.5e-6)
     dat = np.full_like(time, 0.6)
     avg = np.full_like(time, 0.6)
@@ -30,7 +30,7 @@ def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
             level += (drive - level) / 125 + walk
         avg[later] = level
     ramp = time >= 101e-6
-    dat[ramp] = 0.6 - 0.02 + np.clip((time[ramp] - 110e-6) / 800e-6, 0, 1) * 0.04
+    dat[ramp] = 0.6 - 0.015 + np.clip((time[ramp] - 110e-6) / 300e-6, 0, 1) * 0.03
     for edge in EDGES[EDGES >= 103e-6]:
         difference = np.interp(edge, time, dat) - np.interp(edge, time, avg)
         high = difference > offset or (early_high and edge < 110e-6)
@@ -47,13 +47,13 @@ def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
 def test_offset_of_either_sign(tmp_path):
     for offset in (3.1e-3, -4.2e-3):
         result = slicer.figures(slicer_table(tmp_path / "slicer.txt", offset), VDD)
-        # The ramp moves 0.25 mV a clock, which bounds the reading.
-        assert offset * 1e3 < result["offset_mv"] <= offset * 1e3 + 0.26
+        # The ramp moves 0.5 mV a clock, which bounds the reading.
+        assert offset * 1e3 < result["offset_mv"] <= offset * 1e3 + 0.51
 
 
 def test_offset_ignores_a_glitch_at_the_edge(tmp_path):
     result = slicer.figures(slicer_table(tmp_path / "slicer.txt", 5e-3, glitch=True), VDD)
-    assert 5 < result["offset_mv"] <= 5.26
+    assert 5 < result["offset_mv"] <= 5.51
 
 
 def test_output_high_before_the_ramp_fails(tmp_path):

@@ -86,3 +86,29 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("time v(out) v(ctrl) v(vdd) i(VIVCO)\n0 0 0.15 1.2 oops\n")
     with pytest.raises(measure.MeasureError):
         vco.figures(path, VDD)
+
+
+def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
+    """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
+    time = np.arange(0, 5e-6 + STEP / 2, STEP)
+    ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
+    frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
+    phase = np.cumsum(frequency) * STEP
+    out = np.where((phase % 1) < 0.5, 0.0, VDD)
+    wave = [out, ctrl, np.full_like(time, VDD), np.full_like(time, 2e-6)]
+    lines = ["time v(out) v(ctrl) v(vdd) i(VIVCO)"]
+    lines += [" ".join(f"{x:.9e}" for x in row) for row in np.column_stack([time] + wave)]
+    path = tmp_path / "vco.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_range_deck_reads_both_ends(tmp_path):
+    result, _ = vco.range_figures(range_table(tmp_path, linear), VDD)
+    assert result["fmin_mhz"] == pytest.approx(3.0, rel=2e-3)
+    assert result["fmax_mhz"] == pytest.approx(linear(VDD - 0.15) / 1e6, rel=2e-3)
+
+
+def test_range_deck_with_its_levels_swapped_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.range_figures(range_table(tmp_path, linear, levels=(VDD - 0.15, 0.15)), VDD)

@@ -19,6 +19,14 @@ below 100 kHz. It gives tau1 = 2.59 us, tau2 = 1.10 us and 55.7 dB at tt (`signo
 --corner tt`). The phase margin always
 came from F(jw) directly and did not change.
 
+**No operating point for F(jw) at the slow corner.** Once the hold became a switched capacitor, the
+F(jw) deck found no operating point at slow_cold (NaN on every node, and "timestep too small" in the
+bias mirror, which was only where ngspice gave up). Cause: the deck held TRACK and CKS low, so AVG had
+no DC path but the leakage of four off switches at 0 C, and the matrix had no usable solution. Fix:
+TRACK high in the deck, the state in which the loop acquires, so AVG joins DAT. It then converges at
+once without the rshunt option, and gives 55.2 deg at slow_cold and 47.5 deg at fast_hot with the VCO
+extracted (`signoff sim loop --corner slow_cold` and `--corner fast_hot`).
+
 ## PFD
 
 **WIDE set on every short pulse.** The width flag read high at a 4 ns offset. Cause: the starved
