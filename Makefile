@@ -6,7 +6,7 @@ CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps cosim synth layout test signoff demod crossings crossing-runs clean FORCE
+.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs clean FORCE
 
 all: deps synth cosim layout
 
@@ -47,6 +47,10 @@ build/layout/deps.stamp: requirements.txt
 
 build/layout/vco.gds: layout/vco.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/vco.py $@
+
+# logic placed and routed by the stock OpenROAD flow, outside sign-off
+flow:
+	python3 -m mastlock.flow --work build/flow
 
 # picture of the layout for the documents
 doc/vco_layout.png: build/layout/vco.gds layout/plot.py
