@@ -91,6 +91,13 @@ def antenna_violations(log_text, name="route log"):
     return counts[-1]
 
 
+def timing_checks(text, name="timing checks"):
+    """Nothing may be unclocked, looped or generated, or the slacks leave paths out."""
+    warnings = [line.strip() for line in text.splitlines() if line.strip()]
+    if warnings:
+        raise MeasureError(f"{name}: {'; '.join(warnings[:4])}")
+
+
 def design_size(metrics, name="final metrics"):
     """Cells, cell area, core area and utilisation from the flow's final metrics."""
     keys = {"cells": "finish__design__instance__count__stdcell",
@@ -141,9 +148,11 @@ def time_corners(work):
     reports = {}
     for corner, (library, check) in CORNERS.items():
         report = work / f"timing_{corner}.rpt"
+        checks = work / f"timing_{corner}_checks.rpt"
         report.unlink(missing_ok=True)
+        checks.unlink(missing_ok=True)
         env = dict(os.environ, CORNER_LIB=str(platform / library), CORNER_CHECK=check,
-                   CORNER_REPORT=str(report), CTRL_SDC=str(SDC),
+                   CORNER_REPORT=str(report), CORNER_CHECKS=str(checks), CTRL_SDC=str(SDC),
                    RESULTS_DIR=str(work / "results" / STAGE))
         run(["sta", "-no_init", "-no_splash", "-exit", str(CORNER_SCRIPT)],
             work / f"timing_{corner}.log", env)
@@ -163,6 +172,8 @@ def figures(work):
         metrics = json.loads(read(logs / "6_report.json"))
     except json.JSONDecodeError as error:
         raise MeasureError(f"6_report.json: {error}") from error
+    for corner in CORNERS:
+        timing_checks(read(work / f"timing_{corner}_checks.rpt"), f"{corner} timing checks")
     result = {
         "setup_slack_ns": worst_slack(read(work / "timing_slow.rpt"), "max", "slow timing"),
         "hold_slack_ns": worst_slack(read(work / "timing_fast.rpt"), "min", "fast timing"),

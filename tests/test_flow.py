@@ -33,6 +33,8 @@ def flow_folder(tmp_path, route_log=None, drc=None):
     shutil.copy(CASES / "flow_report.json", logs / "6_report.json")
     shutil.copy(CASES / "flow_timing_slow.rpt", tmp_path / "timing_slow.rpt")
     shutil.copy(CASES / "flow_timing_fast.rpt", tmp_path / "timing_fast.rpt")
+    for corner in flow.CORNERS:
+        (tmp_path / f"timing_{corner}_checks.rpt").write_text("")
     return tmp_path
 
 
@@ -123,9 +125,17 @@ def test_violations_add_routing_and_antennas(tmp_path):
     assert result["violations"] == 3
 
 
+def test_unclocked_register_fails(tmp_path):
+    folder = flow_folder(tmp_path)
+    (folder / "timing_slow_checks.rpt").write_text(
+        "Warning: There is 1 unclocked register/latch pin.\n  bit_index[0]$_DFFE_PN0P_/CLK\n")
+    with pytest.raises(MeasureError):
+        flow.figures(folder)
+
+
 def test_missing_report_fails(tmp_path):
     folder = flow_folder(tmp_path)
-    for report in ("timing_fast.rpt", "reports/" + str(flow.STAGE) + "/5_route_drc.rpt",
+    for report in ("timing_fast.rpt", "timing_slow_checks.rpt", "reports/" + str(flow.STAGE) + "/5_route_drc.rpt",
                    "logs/" + str(flow.STAGE) + "/6_report.json"):
         (folder / report).rename(folder / "aside")
         with pytest.raises(MeasureError):
