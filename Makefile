@@ -49,8 +49,17 @@ build/layout/vco.gds: layout/vco.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/vco.py $@
 
 # logic placed and routed by the stock OpenROAD flow, outside sign-off
+FLOW_GDS := build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
 flow:
 	python3 -m mastlock.flow --work build/flow
+
+$(FLOW_GDS): $(wildcard rtl/*.sv) $(wildcard flow/*) mastlock/flow.py
+	python3 -m mastlock.flow --work build/flow
+
+# picture of the routed logic
+doc/ctrl_layout.png: $(FLOW_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # picture of the layout for the documents
 doc/vco_layout.png: build/layout/vco.gds layout/plot.py
