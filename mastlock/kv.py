@@ -61,8 +61,11 @@ def check_code(code):
     return code
 
 
-def decode(time, cks, data, ready_us=READY_US):
-    """The 12-bit code shifted out MSB first, one bit a CKS rise, read at the next fall."""
+def decode(time, cks, data, ready_us=READY_US, entry=None):
+    """The 12-bit code shifted out MSB first, one bit a CKS rise, read at the next fall.
+
+    entry is the time of the entry to count mode, by default the first sample.
+    """
     time = np.asarray(time, dtype=float)
     cks = np.asarray(cks, dtype=float)
     data = np.asarray(data, dtype=float)
@@ -74,17 +77,21 @@ def decode(time, cks, data, ready_us=READY_US):
     if peak <= 0:
         raise CaptureError("CKS never rises")
     threshold = float(np.median(cks[cks > peak / 2])) / 2
-    if cks[0] > threshold:
+    entry = time[0] if entry is None else float(entry)
+    if not time[0] <= entry < time[-1]:
+        raise CaptureError(f"the entry to count mode at {entry:g} s lies outside the record")
+    start = np.searchsorted(time, entry)
+    if cks[start] > threshold:
         raise CaptureError("CKS is high at the entry to count mode, where it stays low until the count "
                            "is ready: CKS inverted, or a capture on the swapped edge")
 
     # edges after the wait
-    rises = crossings(time, cks, threshold, "rise")
-    falls = crossings(time, cks, threshold, "fall")
-    ready = time[0] + ready_us * 1e-6
+    rises = crossings(time[start:], cks[start:], threshold, "rise")
+    falls = crossings(time[start:], cks[start:], threshold, "fall")
+    ready = entry + ready_us * 1e-6
     early = rises[rises < ready]
     if len(early):
-        raise CaptureError(f"CKS rises {(early[0] - time[0]) * 1e6:.3g} us after entry, "
+        raise CaptureError(f"CKS rises {(early[0] - entry) * 1e6:.3g} us after entry, "
                            f"before the count is ready at {ready_us:g} us")
     if len(rises) < BITS:
         raise CaptureError(f"{len(rises)} CKS rising edges after the wait, fewer than {BITS}")
@@ -104,7 +111,7 @@ def decode(time, cks, data, ready_us=READY_US):
     changes = changes[(time[changes] > rises[0]) & (changes <= last)]
     low = changes[cks[changes] < threshold]
     if len(low):
-        raise CaptureError(f"DATA changes {(time[low[0]] - time[0]) * 1e6:.6g} us after entry while CKS is low: "
+        raise CaptureError(f"DATA changes {(time[low[0]] - entry) * 1e6:.6g} us after entry while CKS is low: "
                            "a capture on the swapped CKS edge")
 
     # bits, MSB first

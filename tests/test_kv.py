@@ -57,6 +57,17 @@ def test_decode_on_arrays_with_their_own_time_origin():
     assert kv.decode(time + 3e-3, cks, data) == 640
 
 
+def test_decode_from_a_later_entry():
+    time, cks, data = kv.read_capture(CASES / "kv_640.csv")
+    before = np.linspace(-20e-6, -1e-6, 5)
+    time = np.concatenate([before, time])
+    cks = np.concatenate([np.zeros(5), cks])
+    data = np.concatenate([np.ones(5) * 1.2, data])
+    assert kv.decode(time, cks, data, entry=0.0) == 640
+    with pytest.raises(kv.CaptureError):
+        kv.decode(time, cks, data, entry=10e-6)
+
+
 # refusals
 def test_swapped_edge_is_refused():
     for name in ("kv_falling_shift.csv", "kv_inverted_cks.csv"):
