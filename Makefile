@@ -5,6 +5,7 @@ CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilo
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs clean FORCE
 
