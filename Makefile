@@ -5,8 +5,9 @@ CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilo
 CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all deps cosim synth layout test signoff demod crossings crossing-runs clean FORCE
+.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs clean FORCE
 
 all: deps synth cosim layout
 
@@ -47,6 +48,19 @@ build/layout/deps.stamp: requirements.txt
 
 build/layout/vco.gds: layout/vco.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/vco.py $@
+
+# logic placed and routed by the stock OpenROAD flow, outside sign-off
+FLOW_GDS := build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
+flow:
+	python3 -m mastlock.flow --work build/flow
+
+$(FLOW_GDS): $(wildcard rtl/*.sv) $(wildcard flow/*) mastlock/flow.py
+	python3 -m mastlock.flow --work build/flow
+
+# picture of the routed logic
+doc/ctrl_layout.png: $(FLOW_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # picture of the layout for the documents
 doc/vco_layout.png: build/layout/vco.gds layout/plot.py
