@@ -193,3 +193,14 @@ whole periods in the window and accept one.
 
 **Current vector name.** The demod post-processing missed i(vdd) because ngspice writes the name in
 the case it was saved in, i(VDD). Fix: the table reader matches names without case.
+
+## Logic flow and tester code
+
+**Stock power grid on a small block.** The platform's power grid stopped with PDN-0185 in
+`make flow`, because its TopMetal straps need a core wider than 50 um. Fix: the flow's own grid in
+`flow/pdn.tcl`, a Metal4 and Metal5 ring with Metal1 rails.
+
+**Good captures refused as read on the swapped edge.** The first check of `mastlock/kv.py`
+interpolated crossing times, so a 10 ns digitiser step that held both a CKS rise and the DATA change
+behind it read as a change while CKS was low. Fix: each DATA change is judged at the first sample
+after it.
