@@ -1,13 +1,4 @@
 // mast-lock loop model
-//
-// Real-number model of the analog loop: limiter, PFD and resistor pair, PI filter with its
-// OTA, test mux, VCO, data filter, hold and slicer. It is event driven: every input change
-// and every internal edge advances the continuous states exactly from the last event, then
-// schedules the next REF or VCO edge. Between events UP and DN are constant, so the
-// integrator, the data filter and the track filter have closed-form solutions.
-//
-// Parameters come from +model_params=FILE, one "name value" pair a line in SI units, with
-// "#" comments. Without the plusarg the typical values below are used.
 
 `timescale 1ns / 1ps
 
@@ -127,6 +118,27 @@ module loop_model (
         return line.substr(first, last);
     endfunction
 
+    // one scalar parameter by name; 0 for an unknown name
+    function automatic bit set_scalar(input string name, input real value);
+        if (name == "vdd_v") vdd = value;
+        else if (name == "vref_v") vref = value;
+        else if (name == "kf_v_per_rad") kf = value;
+        else if (name == "tau1_s") tau1 = value;
+        else if (name == "tau2_s") tau2 = value;
+        else if (name == "leak") leak = value;
+        else if (name == "vota_min_v") vota_min = value;
+        else if (name == "vota_max_v") vota_max = value;
+        else if (name == "wide_s") wide_t = value;
+        else if (name == "dat_tau_s") dat_tau = value;
+        else if (name == "track_tau_s") track_tau = value;
+        else if (name == "hold_tau_s") hold_tau = value;
+        else if (name == "walk_v_per_clock") walk = value;
+        else if (name == "track_inject_v") inject = value;
+        else if (name == "slicer_offset_v") offset = value;
+        else return 0;
+        return 1;
+    endfunction
+
     task automatic read_params(input string path);
         int fd;
         int count;
@@ -172,24 +184,8 @@ module loop_model (
                 if (index < 0 || index >= MAX_POINTS) $fatal(1, "loop_model: %s is out of range", name);
                 tab_f[index] = value;
                 point_f[index] = 1;
-            end else case (name)
-                "vdd_v": vdd = value;
-                "vref_v": vref = value;
-                "kf_v_per_rad": kf = value;
-                "tau1_s": tau1 = value;
-                "tau2_s": tau2 = value;
-                "leak": leak = value;
-                "vota_min_v": vota_min = value;
-                "vota_max_v": vota_max = value;
-                "wide_s": wide_t = value;
-                "dat_tau_s": dat_tau = value;
-                "track_tau_s": track_tau = value;
-                "hold_tau_s": hold_tau = value;
-                "walk_v_per_clock": walk = value;
-                "track_inject_v": inject = value;
-                "slicer_offset_v": offset = value;
-                default: $fatal(1, "loop_model: %s line %0d has an unknown name %s", path, number, name);
-            endcase
+            end else if (!set_scalar(name, value))
+                $fatal(1, "loop_model: %s line %0d has an unknown name %s", path, number, name);
         end
         $fclose(fd);
 
@@ -248,13 +244,19 @@ module loop_model (
     endfunction
 
     // PI filter output, F(s) = (1 + s tau2) / (s tau1 + leak) on the pair drive
+    function automatic real vota_free(input real state, input real drive);
+        return vref + state + tau2 / tau1 * (drive - leak * state);
+    endfunction
+
+    // The OTA clips to its range; from VSS at enable it rises into it.
     function automatic real vota_of(input real state, input real drive);
         real v;
-        v = vref + state + tau2 / tau1 * (drive - leak * state);
+        real low;
+        v = vota_free(state, drive);
+        low = (vref + state < vota_min) ? 0.0 : vota_min;
         if (!en_q) return 0.0;
-        // The OTA clips; from VSS at enable it rises into its range.
         if (v > vota_max) return vota_max;
-        if (v < vota_min) return (vref + state < vota_min) ? (v < 0 ? 0.0 : v) : vota_min;
+        if (v < low) return low;
         return v;
     endfunction
 
@@ -271,6 +273,9 @@ module loop_model (
     // ------------------------------------------------------------------
     // exact advance from t_last to t
     // ------------------------------------------------------------------
+    // Every input change and every REF or VCO edge is an event. Between events UP, DN and the
+    // inputs hold, so the integrator and the filters have closed forms, and the VCO's frequency
+    // moves linearly with VCTRL.
     task automatic advance(input real t);
         real dt;
         real z_new;
@@ -292,11 +297,11 @@ module loop_model (
                 z_new = z + (u / leak - z) * one_less_exp(leak * dt / tau1);
             else
                 z_new = z + u * dt / tau1;
-            // The integrator stops where the OTA output clips.
-            z_limit = (vota_max - vref - tau2 / tau1 * u) / (1 - leak * tau2 / tau1);
+            // C charges on while a pulse clips the output, but not past the OTA's range.
+            z_limit = vota_max - vref;
             if (z_new > z && z_new > z_limit) z_new = (z > z_limit) ? z : z_limit;
-            z_limit = (vota_min - vref - tau2 / tau1 * u) / (1 - leak * tau2 / tau1);
-            if (z_new < z && z_new < z_limit && vref + z >= vota_min) z_new = (z < z_limit) ? z : z_limit;
+            z_limit = vota_min - vref;
+            if (z_new < z && z_new < z_limit) z_new = (z < z_limit) ? z : z_limit;
             z = z_new;
         end
 
@@ -422,8 +427,8 @@ module loop_model (
         if (!en || open_loop) vctrl_rate = 0;
         else begin
             vctrl_rate = (1 - leak * tau2 / tau1) * (u - leak * z) / tau1;
-            if ((vctrl >= vota_max && vctrl_rate > 0) || (vctrl <= vota_min && vctrl_rate < 0
-                && vref + z >= vota_min))
+            if (vctrl != vota_free(z, u) || (z >= vota_max - vref && vctrl_rate > 0)
+                || (z <= vota_min - vref && vctrl_rate < 0))
                 vctrl_rate = 0;
         end
         vco_f = vco_hz(vctrl);
@@ -440,6 +445,7 @@ module loop_model (
             d = edge_delay(vco_ph, vco_clk, vco_f, vco_fdot);
             if (d < next) next = d;
         end
+        // Only the latest wake-up counts, so an input change cancels the one pending.
         seq = seq + 1;
         wake <= #(next * 1e9) seq;
     endtask
@@ -447,6 +453,7 @@ module loop_model (
     // ------------------------------------------------------------------
     // start and events
     // ------------------------------------------------------------------
+    // Parameters come from +model_params=FILE, one "name value" pair a line in SI units.
     initial begin
         string path;
         defaults();

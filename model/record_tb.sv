@@ -1,18 +1,4 @@
 // Loop model record bench
-//
-// Drives loop_model on the acceptance timeline: EN at 1 us, 8 MHz IF to the first bit, then
-// the bits at +-300 kHz, 5 us a bit, CKS rising 3.0 us into each bit. A one is the upper tone.
-//
-// Plusargs:
-//   +bits=0110...      the bits after the preamble (default the acceptance pattern 10111000)
-//   +prbs=N            N bits of PRBS-15 instead
-//   +track_ns=T        TRACK falls at T ns; without it, 8 REF cycles after lock as the logic
-//                      does (16 REF cycles in a row without WIDE)
-//   +wave=FILE         VCTRL, DAT and AVG every 10 ns, with a vector-name header
-//   +step_hz=F         no bits: the IF steps by F from the carrier at the first bit's start
-//   +atest_v=V +open   loop open, VCTRL from ATEST
-//   +stop_ns=T         end of the run (default the end of the bits)
-// It prints the figures as "name = value" lines.
 
 `timescale 1ns / 1ps
 
@@ -38,12 +24,15 @@ module record_tb;
 
     string bits;
     string wave_path;
+    string edges_path;
+    int edges_fd;
     int count;
     int prbs;
     int errors;
     int wave_fd;
     real track_ns;
     real step_hz;
+    real step_ns;
     real stop_ns;
     real lock_ns;
     real track_fall_ns;
@@ -53,6 +42,10 @@ module record_tb;
     int quiet;
     int after_lock;
     bit locked;
+    bit counting;
+    int ref_count;
+    int vco_count;
+    int slip;
 
     // PRBS-15, x^15 + x^14 + 1
     function automatic bit prbs_next();
@@ -83,6 +76,36 @@ module record_tb;
         end
     end
 
+    // edge counts after a step
+    // They differ by at most one while the loop follows the step, and by two after a slip.
+    task automatic count_slip();
+        int gap;
+        gap = ref_count - vco_count;
+        if (gap < 0) gap = -gap;
+        if (gap > slip) slip = gap;
+    endtask
+
+    always @(posedge ref_clk) if (counting) begin
+        ref_count++;
+        count_slip();
+    end
+
+    always @(posedge vco_clk) if (counting) begin
+        vco_count++;
+        count_slip();
+    end
+
+    // VCO edge times
+    initial begin
+        edges_fd = 0;
+        if ($value$plusargs("edges=%s", edges_path)) begin
+            edges_fd = $fopen(edges_path, "w");
+            if (edges_fd == 0) $fatal(1, "record_tb: cannot write %s", edges_path);
+        end
+    end
+
+    always @(posedge vco_clk) if (edges_fd) $fdisplay(edges_fd, "%.12e", $realtime * 1e-9);
+
     // slicer clock, 200 kHz, rising 3 us into each bit
     initial begin
         #(DATA_NS + CKS_DELAY_NS - 4 * BIT_NS);
@@ -108,11 +131,19 @@ module record_tb;
         end
     end
 
+    // timeline and plusargs
+    // +bits=0110... or +prbs=N after the preamble; +track_ns=T drops TRACK at T rather than
+    // after lock; +step_hz=F steps the IF at +step_ns=T instead of sending bits; +open with
+    // +atest_v=V drives the VCO from ATEST; +stop_ns=T ends the run; +wave=FILE and
+    // +edges=FILE write VCTRL, DAT and AVG every 10 ns and the VCO's rising edges.
     initial begin
         bit value;
-        bit expected [$];
         real t;
         lfsr = 15'h7fff;
+        counting = 0;
+        ref_count = 0;
+        vco_count = 0;
+        slip = 0;
         errors = 0;
         lock_ns = -1;
         track_fall_ns = -1;
@@ -144,13 +175,15 @@ module record_tb;
             end
         join_none
 
-        #(DATA_NS);
+        if (!$value$plusargs("step_ns=%f", step_ns)) step_ns = DATA_NS;
         if (stepped) begin
+            #(step_ns);
             if_hz = CARRIER + step_hz;
+            counting = 1;
         end else begin
+            #(DATA_NS);
             for (int k = 0; k < count; k++) begin
                 value = prbs ? prbs_next() : (bits[k] == "1");
-                expected.push_back(value);
                 if_hz = value ? CARRIER + DEVIATION : CARRIER - DEVIATION;
                 #(CKS_DELAY_NS + 1);
                 // the decision made at this bit's clock rise
@@ -166,7 +199,9 @@ module record_tb;
         if (lock_ns >= 0) $display("lock_us = %.6g", (lock_ns - ENABLE_NS) / 1000);
         if (track_fall_ns >= 0) $display("track_us = %.6g", (track_fall_ns - ENABLE_NS) / 1000);
         $display("vctrl_end_v = %.6g", vctrl_v);
+        if (stepped) $display("slip_cycles = %0d", slip);
         if (wave_fd) $fclose(wave_fd);
+        if (edges_fd) $fclose(edges_fd);
         $finish;
     end
 endmodule
