@@ -6,7 +6,7 @@ CONFIG := signoff/mast-lock.toml
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps cosim synth layout test signoff demod crossings crossing-runs clean FORCE
+.PHONY: all deps cosim synth layout test signoff demod crossings crossing-runs prbs lockin model-params clean FORCE
 
 all: deps synth cosim layout
 
@@ -91,6 +91,26 @@ build/crossings/%.log: FORCE
 	  status=$$?; echo "exit status $$status" >> $@.part; mv $@.part $@; exit $$status
 
 FORCE:
+
+# long records of the loop model, outside CI
+# Each corner's parameters come from its own block benches, with the VCO extracted.
+MODEL_CONFIG := model/records.toml
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_PARAMS := $(MODEL_CORNERS:%=build/model/%/loop_model.params)
+MODEL_RECORD = python3 -m mastlock.records $(1) $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/$(corner)/loop_model.params) --out doc/$(1).md
+
+model-params: all
+	$(MAKE) --no-print-directory -j2 $(MODEL_PARAMS)
+
+build/model/%/loop_model.params: model/loop_model.sv model/records.toml mastlock/model.py
+	signoff sim $(MODEL_CONFIG) model_params --corner $* --out build/model/$*/sim
+	cp build/model/$*/sim/spec/model_params/$*/loop_model.params $@
+
+prbs: model-params
+	$(call MODEL_RECORD,prbs)
+
+lockin: model-params
+	$(call MODEL_RECORD,lockin)
 
 clean:
 	rm -rf build

@@ -45,6 +45,7 @@ module loop_model (
     real offset;       // slicer input offset, DAT side
     real tab_v [MAX_POINTS];  // VCO tuning curve, VCTRL
     real tab_f [MAX_POINTS];  // VCO tuning curve, frequency
+    real tab_m [MAX_POINTS];  // its slopes at the points
     int  tab_n;
 
     // ------------------------------------------------------------------
@@ -214,6 +215,7 @@ module loop_model (
         if (kf <= 0 || tau1 <= 0 || tau2 <= 0 || leak < 0 || dat_tau <= 0 || track_tau <= 0 || hold_tau <= 0)
             $fatal(1, "loop_model: Kf, the time constants and the leak must be positive");
         if (vota_min >= vota_max || vdd <= 0) $fatal(1, "loop_model: the OTA range is empty");
+        tuning_slopes();
     endtask
 
     // ------------------------------------------------------------------
@@ -225,23 +227,61 @@ module loop_model (
         return x < 1e-6 ? x - x * x / 2 : 1.0 - $exp(-x);
     endfunction
 
-    // VCO tuning curve, linear between points and beyond the ends
-    function automatic real vco_hz(input real v);
+    // VCO tuning curve
+    // A monotone cubic through the table keeps Kv continuous between its points; beyond the
+    // ends the curve goes on along its end slopes.
+    function automatic int segment(input real v);
         int i;
-        real f;
         i = 0;
         while (i < tab_n - 2 && v > tab_v[i + 1]) i++;
-        f = tab_f[i] + (v - tab_v[i]) * (tab_f[i + 1] - tab_f[i]) / (tab_v[i + 1] - tab_v[i]);
+        return i;
+    endfunction
+
+    function automatic real vco_hz(input real v);
+        int i;
+        real h;
+        real t;
+        real f;
+        i = segment(v);
+        h = tab_v[i + 1] - tab_v[i];
+        t = (v - tab_v[i]) / h;
+        if (t < 0) f = tab_f[i] + (v - tab_v[i]) * tab_m[i];
+        else if (t > 1) f = tab_f[i + 1] + (v - tab_v[i + 1]) * tab_m[i + 1];
+        else f = (2 * t ** 3 - 3 * t ** 2 + 1) * tab_f[i] + (t ** 3 - 2 * t ** 2 + t) * h * tab_m[i]
+               + (3 * t ** 2 - 2 * t ** 3) * tab_f[i + 1] + (t ** 3 - t ** 2) * h * tab_m[i + 1];
         // a starved ring slows but does not stop below the table
         return f < 0.1 * tab_f[0] ? 0.1 * tab_f[0] : f;
     endfunction
 
     function automatic real vco_slope(input real v);
         int i;
-        i = 0;
-        while (i < tab_n - 2 && v > tab_v[i + 1]) i++;
-        return (tab_f[i + 1] - tab_f[i]) / (tab_v[i + 1] - tab_v[i]);
+        real h;
+        real t;
+        i = segment(v);
+        h = tab_v[i + 1] - tab_v[i];
+        t = (v - tab_v[i]) / h;
+        if (t < 0) return tab_m[i];
+        if (t > 1) return tab_m[i + 1];
+        return (6 * t ** 2 - 6 * t) * (tab_f[i] - tab_f[i + 1]) / h
+               + (3 * t ** 2 - 4 * t + 1) * tab_m[i] + (3 * t ** 2 - 2 * t) * tab_m[i + 1];
     endfunction
+
+    // slopes at the table's points, Fritsch and Carlson's weighted harmonic mean
+    task automatic tuning_slopes();
+        real left;
+        real right;
+        real wl;
+        real wr;
+        tab_m[0] = (tab_f[1] - tab_f[0]) / (tab_v[1] - tab_v[0]);
+        tab_m[tab_n - 1] = (tab_f[tab_n - 1] - tab_f[tab_n - 2]) / (tab_v[tab_n - 1] - tab_v[tab_n - 2]);
+        for (int i = 1; i < tab_n - 1; i++) begin
+            left = (tab_f[i] - tab_f[i - 1]) / (tab_v[i] - tab_v[i - 1]);
+            right = (tab_f[i + 1] - tab_f[i]) / (tab_v[i + 1] - tab_v[i]);
+            wl = 2 * (tab_v[i + 1] - tab_v[i]) + (tab_v[i] - tab_v[i - 1]);
+            wr = (tab_v[i + 1] - tab_v[i]) + 2 * (tab_v[i] - tab_v[i - 1]);
+            tab_m[i] = (wl + wr) / (wl / left + wr / right);
+        end
+    endtask
 
     // PI filter output, F(s) = (1 + s tau2) / (s tau1 + leak) on the pair drive
     function automatic real vota_free(input real state, input real drive);

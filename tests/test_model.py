@@ -250,3 +250,50 @@ def test_model_demodulates_the_acceptance_pattern(binary, tmp_path):
     assert "bit_errors = 0" in result.stdout
     # 600 kHz between the tones over the built-in Kv of 14.9 MHz/V
     assert model.swing_mv(tmp_path / "wave.txt") == pytest.approx(600e3 / 14.9e6 * 1e3, rel=0.05)
+
+
+def test_open_loop_vco_meets_a_point_of_a_bent_curve(binary, tmp_path):
+    result = vvp(binary, tmp_path, "+open", "+atest_v=0.39", "+bits=", "+stop_ns=20000",
+                 "+edges=edges.txt")
+    assert result.returncode == 0, result.stdout
+    assert edge_frequency(tmp_path / "edges.txt", 5e-6, 20e-6) == pytest.approx(8e6, rel=1e-3)
+
+
+# VCO tuning curve
+
+def synthetic_vco(path, levels, frequency, vdd=1.2):
+    """A ring output whose frequency steps with the control as the tuning deck's timeline does."""
+    pwl, stop, windows = model.vco_steps(levels)
+    points = np.array(pwl.split(), dtype=float).reshape(-1, 2)
+    time = np.arange(0, float(stop), 0.2e-9)
+    control = np.interp(time, points[:, 0], points[:, 1])
+    rate = np.interp(control, levels, frequency)
+    phase = np.cumsum(rate) * 0.2e-9
+    out = np.where(np.sin(2 * math.pi * phase) > 0, vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, out, control]), header="time v(out) v(ctrl)",
+               comments="")
+    return windows
+
+
+def test_tuning_curve_of_a_known_ring(tmp_path):
+    levels = model.vco_levels(1.2)
+    frequency = 4e6 + 15e6 * (np.array(levels) - 0.15) + 2e6 * (np.array(levels) - 0.15) ** 2
+    windows = synthetic_vco(tmp_path / "vco.txt", levels, frequency)
+    table = model.tuning_curve(tmp_path / "vco.txt", windows, 1.2)
+    assert table[:, 0] == pytest.approx(levels, abs=1e-6)
+    assert table[:, 1] == pytest.approx(frequency, rel=2e-3)
+
+
+def test_tuning_curve_refuses_a_falling_step(tmp_path):
+    levels = model.vco_levels(1.2)
+    frequency = 4e6 + 15e6 * (np.array(levels) - 0.15)
+    frequency[5], frequency[6] = frequency[6], frequency[5]
+    windows = synthetic_vco(tmp_path / "vco.txt", levels, frequency)
+    with pytest.raises(measure.MeasureError):
+        model.tuning_curve(tmp_path / "vco.txt", windows, 1.2)
+
+
+def test_tuning_levels_end_at_the_ota_range():
+    assert model.vco_levels(1.2)[-1] == pytest.approx(1.05)
+    assert model.vco_levels(1.08)[-1] == pytest.approx(0.93)
+    assert all(step > 0 for step in np.diff(model.vco_levels(1.08)))

@@ -1,0 +1,75 @@
+# Loop model
+
+`model/loop_model.sv` is a real-number SystemVerilog model of the analog loop: limiter, PFD with its resistor pair, PI filter and OTA, test mux, VCO, data filter, hold and slicer. You use it for records too long for the transistors (PRBS error counts and the lock-in range) and as the analog side of the logic bench. It runs in Icarus Verilog (`iverilog -g2012`), and a 10,000-bit record (50 ms) takes about a minute.
+
+The model is event driven. Every input change and every REF or VCO edge is an event, and between events the integrator, the data filter and the track filter are advanced by their closed-form solutions, so no fixed time step is needed.
+
+## Ports
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| en | in | logic | EN pin. Low holds INN at VREF and VOTA at VSS, resets the PFD and stops the VCO |
+| open_loop | in | logic | OPEN from the logic. High makes VCTRL follow ATEST instead of VOTA |
+| track | in | logic | TRACK from the logic. AVG follows DAT while high and holds while low |
+| cks | in | logic | slicer clock (CKS pin) |
+| if_hz | in | real | instantaneous IF frequency in Hz. 0 stops REF |
+| atest_v | in | real | ATEST level in V |
+| ref_clk | out | logic | limiter output REF, its phase continuous when if_hz changes |
+| vco_clk | out | logic | VCO output FB |
+| wide | out | logic | PFD WIDE, set at the end of each UP or DN pulse that lasted longer than wide_s |
+| slice | out | logic | slicer decision, DAT > AVG + offset at the CKS rising edge |
+| vctrl_v | out | real | VCTRL |
+| dat_v | out | real | DAT |
+| avg_v | out | real | AVG |
+
+## Equations
+
+| Block | Model |
+|---|---|
+| PFD and pair | UP drives +2π·Kf and DN drives −2π·Kf into the filter for the length of each pulse, so the mean drive is Kf times the phase error |
+| PI filter | F(s) = (1 + s·τ2)/(s·τ1 + leak). The output clips to vota_min and vota_max. C charges on while a pulse clips the output, but it cannot carry VOTA outside that range at rest |
+| Enable | While EN is low, C holds VREF and VOTA sits at VSS, so VCTRL rises from 0 V once EN rises |
+| VCO | Frequency from the tuning table, through a monotone cubic, so Kv is continuous. Beyond the table the end slopes continue |
+| Data filter | DAT is VCTRL through a first-order low-pass of dat_tau_s |
+| Track and hold | While TRACK is high, AVG is DAT through a low-pass of track_tau_s. When TRACK falls, AVG steps by track_inject_v. After that, at each CKS rising edge, AVG moves by (DAT − AVG)·(1 − exp(−5 µs/hold_tau_s)) + walk_v_per_clock |
+| Slicer | SLICE takes DAT > AVG + slicer_offset_v at each CKS rising edge, before the hold's share |
+
+## Parameters
+
+You give the parameter file with the plusarg `+model_params=FILE`. Each line holds one name and one number in SI units, and `#` starts a comment. An unknown name, a repeated name, a missing name or a line that is not one name and one number stops the run with `$fatal`. Without the plusarg the model uses the typical values below and says so.
+
+| Name | Typical | Meaning |
+|---|---|---|
+| vdd_v | 1.2 | supply |
+| vref_v | 0.6 | VCTRL with no phase error |
+| kf_v_per_rad | 0.0973 | PFD and pair gain |
+| tau1_s, tau2_s | 2.60e-6, 1.10e-6 | R1·C and R2·C |
+| leak | 1e-3 | the integrator's leak, the inverse of the OTA's gain |
+| vota_min_v, vota_max_v | 0.15, 1.05 | OTA output range |
+| wide_s | 8e-9 | pulse length that sets WIDE |
+| dat_tau_s | 0.3e-6 | data low-pass |
+| track_tau_s | 0.5e-6 | AVG while TRACK is high |
+| hold_tau_s | 612e-6 | AVG while TRACK is low, at the 200 kHz slicer clock |
+| walk_v_per_clock | -33.9e-6 | AVG step each slicer clock while held |
+| track_inject_v | 0 | AVG step when TRACK falls |
+| slicer_offset_v | 0 | slicer offset on the DAT side |
+| vco_v_N, vco_hz_N | 4.17 MHz at 0.15 V to 17.49 MHz at 1.05 V | tuning curve, N from 0 up, rising in both |
+
+The `model` bench (`python3 -m mastlock.model`) writes this file from the block benches at its corner and prints every parameter it used. With `--params-only` it stops there. It then runs the model on the acceptance timeline and prints `swing_error_pct`, the model's control swing against that of a transistor run of the loop's blocks on the same timeline.
+
+## Record bench
+
+`model/record_tb.sv` drives the model on the acceptance timeline: EN rises at 1 µs, the 8 MHz carrier runs to 21 µs, and the bits follow at ±300 kHz, 5 µs a bit, with CKS rising 3.0 µs into each bit. TRACK falls 8 REF cycles after the bench's lock (16 REF cycles in a row without WIDE), unless you give `+track_ns`. It prints its figures as `name = value` lines.
+
+| Plusarg | Effect |
+|---|---|
+| +bits=0110... | the bits after the preamble (default 10111000) |
+| +prbs=N | N bits of PRBS-15 instead |
+| +track_ns=T | TRACK falls at T ns |
+| +step_hz=F, +step_ns=T | no bits, the IF steps by F at T ns, and slip_cycles is printed |
+| +open, +atest_v=V | the loop open with VCTRL at V |
+| +stop_ns=T | end of the run |
+| +wave=FILE | VCTRL, DAT, AVG, FB and CKS every 10 ns |
+| +edges=FILE | the time of every VCO rising edge |
+
+`make prbs` and `make lockin` run the long records at tt, slow_cold and fast_hot and write `doc/prbs.md` and `doc/lockin.md`.
