@@ -48,6 +48,12 @@ module loop_model (
     real tab_m [MAX_POINTS];  // its slopes at the points
     int  tab_n;
 
+    // An unknown logic input counts as low.
+    wire en_on = en === 1'b1;
+    wire open_on = open_loop === 1'b1;
+    wire track_on = track === 1'b1;
+    wire cks_on = cks === 1'b1;
+
     // ------------------------------------------------------------------
     // state
     // ------------------------------------------------------------------
@@ -345,7 +351,7 @@ module loop_model (
             z = z_new;
         end
 
-        // test mux, then data filter and track filter on the ramp between events
+        // test mux, then data filter and track_on filter on the ramp between events
         vctrl_new = open_q ? atest_q : vota_of(z, u);
         dat_new = lowpass(dat, vctrl, vctrl_new, dt, dat_tau);
         if (track_q) avg = lowpass(avg, dat, dat_new, dt, track_tau);
@@ -362,7 +368,7 @@ module loop_model (
     endtask
 
     task automatic ref_rise(input real t);
-        if (!en) return;
+        if (!en_on) return;
         if (dn) begin
             dn = 0;
             pulse_end(t);
@@ -373,7 +379,7 @@ module loop_model (
     endtask
 
     task automatic vco_rise(input real t);
-        if (!en) return;
+        if (!en_on) return;
         if (up) begin
             up = 0;
             pulse_end(t);
@@ -407,35 +413,35 @@ module loop_model (
         advance(t);
 
         // enable
-        if (en !== en_q) begin
+        if (en_on !== en_q) begin
             up = 0;
             dn = 0;
             wide = 0;
-            if (!en) begin
+            if (!en_on) begin
                 // C holds VREF across it, so VOTA sits at VSS and restarts from there.
                 z = -vref;
                 vco_ph = 0.5;
                 vco_clk = 0;
             end
         end
-        en_q = en;
-        open_q = open_loop;
+        en_q = en_on;
+        open_q = open_on;
         if_q = if_hz;
         atest_q = atest_v;
 
         // track gate; its charge steps AVG as it opens
-        if (track !== track_q) begin
-            if (track_q === 1'b1 && track === 1'b0) avg = avg + inject;
-            track_q = track;
+        if (track_on !== track_q) begin
+            if (track_q === 1'b1 && track_on === 1'b0) avg = avg + inject;
+            track_q = track_on;
         end
 
         // slicer and hold on the clock's rising edge
-        if (cks !== cks_q) begin
-            if (cks_q === 1'b0 && cks === 1'b1) begin
+        if (cks_on !== cks_q) begin
+            if (cks_q === 1'b0 && cks_on === 1'b1) begin
                 slice = dat > avg + offset;
-                if (!track) avg = avg + (dat - avg) * one_less_exp(CKS_PERIOD / hold_tau) + walk;
+                if (!track_on) avg = avg + (dat - avg) * one_less_exp(CKS_PERIOD / hold_tau) + walk;
             end
-            cks_q = cks;
+            cks_q = cks_on;
         end
 
         // edges due now
@@ -450,7 +456,7 @@ module loop_model (
                     ref_rise(t);
                 end
             end
-            if (en && vco_ph >= (vco_clk ? 0.5 : 1.0) - vco_f * EDGE_TOL) begin
+            if (en_on && vco_ph >= (vco_clk ? 0.5 : 1.0) - vco_f * EDGE_TOL) begin
                 fired = 1;
                 if (vco_clk) vco_clk = 0;
                 else begin
@@ -463,8 +469,8 @@ module loop_model (
 
         // drive and rates from now on
         u = up ? 2 * PI * kf : (dn ? -2 * PI * kf : 0.0);
-        vctrl = open_loop ? atest_v : vota_of(z, u);
-        if (!en || open_loop) vctrl_rate = 0;
+        vctrl = open_on ? atest_v : vota_of(z, u);
+        if (!en_on || open_on) vctrl_rate = 0;
         else begin
             vctrl_rate = (1 - leak * tau2 / tau1) * (u - leak * z) / tau1;
             if (vctrl != vota_free(z, u) || (z >= vota_max - vref && vctrl_rate > 0)
@@ -481,7 +487,7 @@ module loop_model (
         // next edge
         next = 1.0;
         if (if_q > 0) next = edge_delay(ref_ph, ref_clk, if_q, 0.0);
-        if (en) begin
+        if (en_on) begin
             d = edge_delay(vco_ph, vco_clk, vco_f, vco_fdot);
             if (d < next) next = d;
         end
@@ -536,6 +542,6 @@ module loop_model (
     end
 
     always @(wake) if (wake == seq) step();
-    always @(en, open_loop, track, cks, if_hz, atest_v) if (seq > 0) step();
+    always @(en_on, open_on, track_on, cks_on, if_hz, atest_v) if (seq > 0) step();
 
 endmodule
