@@ -64,6 +64,7 @@ PRINTED = {
     "vota_max_v": ("vota_max_v", 1),
     "wide_s": ("wide_ns", 1e9),
     "dat_tau_s": ("dat_tau_us", 1e6),
+    "dat_track_tau_s": ("dat_track_tau_us", 1e6),
     "track_tau_s": ("track_tau_us", 1e6),
     "hold_tau_s": ("hold_tau_us", 1e6),
     "walk_v_per_clock": ("walk_uv_per_clock", 1e6),
@@ -232,9 +233,11 @@ def hold_figures(path, vdd):
     """DAT's and AVG's time constants, the step as TRACK falls, the walk and the hold's time constant."""
     time, wave = measure.read_table(path, ["v(vctrl)", "v(dat)", "v(avg)", "v(cks)"])
     half = vdd / 2
-    dat_tau = rise_time(time, wave["v(dat)"], STEP, STEP_END)
+    # While TRACK is high AVG's capacitor hangs on DAT, so DAT is slower than when held.
+    dat_track_tau = rise_time(time, wave["v(dat)"], STEP, STEP_END)
     avg_time = rise_time(time, wave["v(avg)"], STEP, STEP_END)
-    track_tau = cascade_tau(dat_tau, avg_time)
+    track_tau = cascade_tau(dat_track_tau, avg_time)
+    dat_tau = rise_time(time, wave["v(dat)"], WALK_START, WALK_START + CLOCK_PERIOD)
 
     before, after = measure.sample(time, wave["v(avg)"], [TRACK_FALL - BEFORE_EDGE,
                                                           WALK_START + 3e-6 - BEFORE_EDGE])
@@ -251,6 +254,7 @@ def hold_figures(path, vdd):
                           1 - math.exp(-1 / clocks))
     return {
         "dat_tau_s": dat_tau,
+        "dat_track_tau_s": dat_track_tau,
         "track_tau_s": track_tau,
         "hold_tau_s": clocks * CLOCK_PERIOD,
         "walk_v_per_clock": walk,

@@ -37,7 +37,8 @@ module loop_model (
     real vota_min;     // OTA output range
     real vota_max;
     real wide_t;       // pulse length that sets WIDE
-    real dat_tau;      // data low-pass
+    real dat_tau;      // data low-pass while AVG holds
+    real dat_track_tau;  // data low-pass with AVG's capacitor on DAT while TRACK is high
     real track_tau;    // AVG while TRACK is high
     real hold_tau;     // AVG while TRACK is low
     real walk;         // AVG step a slicer clock while held
@@ -92,6 +93,7 @@ module loop_model (
         vota_max = 1.05;
         wide_t = 8e-9;
         dat_tau = 0.3e-6;
+        dat_track_tau = 0.66e-6;
         track_tau = 0.5e-6;
         hold_tau = 612e-6;
         walk = -33.9e-6;
@@ -137,6 +139,7 @@ module loop_model (
         else if (name == "vota_max_v") vota_max = value;
         else if (name == "wide_s") wide_t = value;
         else if (name == "dat_tau_s") dat_tau = value;
+        else if (name == "dat_track_tau_s") dat_track_tau = value;
         else if (name == "track_tau_s") track_tau = value;
         else if (name == "hold_tau_s") hold_tau = value;
         else if (name == "walk_v_per_clock") walk = value;
@@ -198,7 +201,7 @@ module loop_model (
 
         // every scalar and a whole tuning table
         required = '{"vdd_v", "vref_v", "kf_v_per_rad", "tau1_s", "tau2_s", "leak", "vota_min_v",
-                     "vota_max_v", "wide_s", "dat_tau_s", "track_tau_s", "hold_tau_s",
+                     "vota_max_v", "wide_s", "dat_tau_s", "dat_track_tau_s", "track_tau_s", "hold_tau_s",
                      "walk_v_per_clock", "track_inject_v", "slicer_offset_v"};
         foreach (required[i]) begin
             found = 0;
@@ -218,7 +221,7 @@ module loop_model (
             if (tab_v[i] <= tab_v[i - 1] || tab_f[i] <= tab_f[i - 1])
                 $fatal(1, "loop_model: the VCO table must rise in level and frequency at point %0d", i);
         if (tab_f[0] <= 0) $fatal(1, "loop_model: the VCO table has a frequency at or below zero");
-        if (kf <= 0 || tau1 <= 0 || tau2 <= 0 || leak < 0 || dat_tau <= 0 || track_tau <= 0 || hold_tau <= 0)
+        if (kf <= 0 || tau1 <= 0 || tau2 <= 0 || leak < 0 || dat_tau <= 0 || dat_track_tau <= 0 || track_tau <= 0 || hold_tau <= 0)
             $fatal(1, "loop_model: Kf, the time constants and the leak must be positive");
         if (vota_min >= vota_max || vdd <= 0) $fatal(1, "loop_model: the OTA range is empty");
         tuning_slopes();
@@ -353,7 +356,7 @@ module loop_model (
 
         // test mux, then data filter and track_on filter on the ramp between events
         vctrl_new = open_q ? atest_q : vota_of(z, u);
-        dat_new = lowpass(dat, vctrl, vctrl_new, dt, dat_tau);
+        dat_new = lowpass(dat, vctrl, vctrl_new, dt, track_q === 1'b1 ? dat_track_tau : dat_tau);
         if (track_q) avg = lowpass(avg, dat, dat_new, dt, track_tau);
         dat = dat_new;
         vctrl = vctrl_new;

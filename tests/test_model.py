@@ -54,8 +54,8 @@ def test_cascade_tau_refuses_a_response_faster_than_its_input():
         model.cascade_tau(1e-6, 0.5e-6)
 
 
-def synthetic_hold(path, dat_tau=0.3e-6, track_tau=0.6e-6, hold_tau=600e-6, walk=-30e-6,
-                   inject=2e-3, vdd=1.2):
+def synthetic_hold(path, dat_tau=0.3e-6, dat_track_tau=0.66e-6, track_tau=0.6e-6,
+                   hold_tau=600e-6, walk=-30e-6, inject=2e-3, vdd=1.2):
     """The hold deck's timeline on an ideal filter, written as ngspice writes it."""
     step = 5e-9
     time = np.arange(0, 300e-6 + step / 2, step)
@@ -73,7 +73,8 @@ def synthetic_hold(path, dat_tau=0.3e-6, track_tau=0.6e-6, hold_tau=600e-6, walk
     dat[0] = avg[0] = vdd / 2
     ratio = math.exp(-5e-6 / hold_tau)
     for k in range(1, len(time)):
-        dat[k] = dat[k - 1] + (vctrl[k] - dat[k - 1]) * (1 - math.exp(-step / dat_tau))
+        tau = dat_track_tau if time[k] < model.TRACK_FALL else dat_tau
+        dat[k] = dat[k - 1] + (vctrl[k] - dat[k - 1]) * (1 - math.exp(-step / tau))
         if time[k] < model.TRACK_FALL:
             avg[k] = avg[k - 1] + (dat[k] - avg[k - 1]) * (1 - math.exp(-step / track_tau))
         else:
@@ -90,6 +91,7 @@ def test_hold_figures_of_an_ideal_filter(tmp_path):
     synthetic_hold(tmp_path / "hold.txt")
     figures = model.hold_figures(tmp_path / "hold.txt", 1.2)
     assert figures["dat_tau_s"] == pytest.approx(0.3e-6, rel=0.03)
+    assert figures["dat_track_tau_s"] == pytest.approx(0.66e-6, rel=0.03)
     assert figures["track_tau_s"] == pytest.approx(0.6e-6, rel=0.03)
     assert figures["hold_tau_s"] == pytest.approx(600e-6, rel=0.02)
     assert figures["walk_v_per_clock"] == pytest.approx(-30e-6, rel=0.05)
