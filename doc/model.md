@@ -1,6 +1,6 @@
 # Loop model
 
-`model/loop_model.sv` is a real-number SystemVerilog model of the analog loop: limiter, PFD with its resistor pair, PI filter and OTA, test mux, VCO, data filter, hold and slicer. You use it for records too long for the transistors (PRBS error counts and the lock-in range) and as the analog side of the logic bench. It runs in Icarus Verilog (`iverilog -g2012`), and a 10,000-bit record (50 ms) takes about a minute.
+`model/loop_model.sv` is a real-number SystemVerilog model of the analog loop: limiter, PFD with its resistor pair, PI filter and OTA, test mux, VCO, data filter, hold and slicer. You use it for records too long for the transistors (PRBS error counts and the lock-in range) and as the analog side of the logic bench. It runs in Icarus Verilog (`iverilog -g2012`), and a 10,000-bit record (50 ms) takes about a minute and a half.
 
 The model is event driven. Every input change and every REF or VCO edge is an event, and between events the integrator, the data filter and the track filter are advanced by their closed-form solutions, so no fixed time step is needed.
 
@@ -30,7 +30,7 @@ The model is event driven. Every input change and every REF or VCO edge is an ev
 | PI filter | F(s) = (1 + s·τ2)/(s·τ1 + leak). The output clips to vota_min and vota_max. C charges on while a pulse clips the output, but it cannot carry VOTA outside that range at rest |
 | Enable | While EN is low, C holds VREF and VOTA sits at VSS, so VCTRL rises from 0 V once EN rises |
 | VCO | Frequency from the tuning table, through a monotone cubic, so Kv is continuous. Beyond the table the end slopes continue |
-| Data filter | DAT is VCTRL through a first-order low-pass of dat_tau_s |
+| Data filter | DAT is VCTRL through a first-order low-pass, of dat_track_tau_s while TRACK is high (AVG's capacitor hangs on DAT then) and of dat_tau_s after |
 | Track and hold | While TRACK is high, AVG is DAT through a low-pass of track_tau_s. When TRACK falls, AVG steps by track_inject_v. After that, at each CKS rising edge, AVG moves by (DAT − AVG)·(1 − exp(−5 µs/hold_tau_s)) + walk_v_per_clock |
 | Slicer | SLICE takes DAT > AVG + slicer_offset_v at each CKS rising edge, before the hold's share |
 
@@ -47,8 +47,9 @@ You give the parameter file with the plusarg `+model_params=FILE`. Each line hol
 | leak | 1e-3 | the integrator's leak, the inverse of the OTA's gain |
 | vota_min_v, vota_max_v | 0.15, 1.05 | OTA output range |
 | wide_s | 8e-9 | pulse length that sets WIDE |
-| dat_tau_s | 0.3e-6 | data low-pass |
-| track_tau_s | 0.5e-6 | AVG while TRACK is high |
+| dat_tau_s | 0.3e-6 | data low-pass while AVG holds |
+| dat_track_tau_s | 0.66e-6 | data low-pass while TRACK is high |
+| track_tau_s | 0.5e-6 | AVG from DAT while TRACK is high |
 | hold_tau_s | 612e-6 | AVG while TRACK is low, at the 200 kHz slicer clock |
 | walk_v_per_clock | -33.9e-6 | AVG step each slicer clock while held |
 | track_inject_v | 0 | AVG step when TRACK falls |
