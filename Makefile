@@ -99,8 +99,9 @@ MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_PARAMS := $(MODEL_CORNERS:%=build/model/%/loop_model.params)
 MODEL_RECORD = python3 -m mastlock.records $(1) $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/$(corner)/loop_model.params) --out doc/$(1).md
 
+# A corner whose block benches fail leaves no file, and the records list its rows as failed.
 model-params: all
-	$(MAKE) --no-print-directory -j2 $(MODEL_PARAMS)
+	-$(MAKE) --no-print-directory -j2 -k $(MODEL_PARAMS)
 
 build/model/%/loop_model.params: model/loop_model.sv model/records.toml mastlock/model.py
 	signoff sim $(MODEL_CONFIG) model_params --corner $* --out build/model/$*/sim

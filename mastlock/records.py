@@ -24,12 +24,19 @@ PRBS_TIMEOUT = 3600
 
 
 def corners(pairs):
-    """Corner names and parameter files from NAME=FILE arguments."""
+    """Corner names and parameters from NAME=FILE arguments.
+
+    A corner whose file is missing keeps the reason in place of its parameters, so that its
+    rows are written as failed runs.
+    """
     result = {}
     for pair in pairs:
         name, _, path = pair.partition("=")
         if not name or not path:
             raise measure.MeasureError(f"{pair!r} is not CORNER=FILE")
+        if not Path(path).is_file():
+            result[name] = f"no parameters, the block benches at {name} gave no {path}"
+            continue
         result[name] = model.read_params(path)
     return result
 
@@ -56,6 +63,8 @@ def trial(binary, params, folder, args, timeout=model.MODEL_TIMEOUT):
 # PRBS error counts
 # ----------------------------------------------------------------------
 def prbs_run(binary, name, params, offset, folder):
+    if isinstance(params, str):
+        return {"failed": params}
     params = dict(params, slicer_offset_v=offset)
     where = folder / f"prbs_{name}_{offset * 1e3:+.0f}mv"
     try:
@@ -108,6 +117,8 @@ def follows(binary, params, step, folder):
 def lockin_side(binary, name, params, sign, folder):
     """Largest step of one sign followed without a slip, by bisection to the resolution."""
     where = folder / f"lockin_{name}_{'up' if sign > 0 else 'down'}"
+    if isinstance(params, str):
+        return {"failed": params}
     try:
         if not follows(binary, params, sign * LEAST_STEP, where):
             return {"failed": f"slips at {LEAST_STEP / 1e3:.0f} kHz"}

@@ -54,6 +54,10 @@ def test_corners_need_name_and_file():
     assert records.corners([f"tt={CASES / 'model_step.params'}"])["tt"]["kf_v_per_rad"] == 0.0973
     with pytest.raises(measure.MeasureError):
         records.corners([str(CASES / "model_step.params")])
+    missing = records.corners([f"slow_cold={CASES / 'none.params'}"])["slow_cold"]
+    assert "no parameters" in missing
+    assert "failed" in records.lockin_side(None, "slow_cold", missing, 1, CASES)
+    assert "failed" in records.prbs_run(None, "slow_cold", missing, 10e-3, CASES)
     with pytest.raises(measure.MeasureError):
         records.corners([f"tt={CASES / 'model_garbled.params'}"])
 
