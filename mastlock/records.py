@@ -189,6 +189,9 @@ slip. The loop model locks on the 8 MHz carrier, the IF steps at 30 us, and the 
 edges are counted from the step for 50 us. A difference of two or more is a slip. The step is
 found by bisection to 10 kHz, upward and downward, at each corner.
 
+Downward, a step ends where it asks the VCO for less than it gives at the OTA's lower limit of
+0.15 V, so that side of the range is the tuning range's.
+
 You repeat the run with `make lockin`. Each corner's parameters come from that corner's block
 benches (`python3 -m mastlock.model --params-only`, VCO {source}).
 
