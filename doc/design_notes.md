@@ -204,3 +204,18 @@ the case it was saved in, i(VDD). Fix: the table reader matches names without ca
 interpolated crossing times, so a 10 ns digitiser step that held both a CKS rise and the DATA change
 behind it read as a change while CKS was low. Fix: each DATA change is judged at the first sample
 after it.
+
+## Loop model
+
+**Integrator stuck at the OTA's limit.** The first model stopped integrating while a pulse clipped
+VOTA, so the acquisition from VSS was slower than on transistors. Cause: the clip was applied to C's
+voltage instead of to the output. Fix: C charges on while the output clips, and the output alone is
+held in the OTA's range.
+
+**DAT slower while tracking.** The model's swing agreed, but its TRACK release came early. Cause:
+while TRACK is high AVG's 1.2 pF hangs on DAT, so DAT's time constant is 0.66 us and not 0.34 us at
+tt. Fix: two DAT time constants, both measured by `bench/model_hold.sp`.
+
+**Kit buffers missing in a command bench.** The model's transistor deck failed on `sg13g2_buf_1`,
+because a command bench's netlist holds only the listed cells. Fix: the deck includes the kit's
+cell netlist itself.
