@@ -32,7 +32,7 @@ build/cosim/ctrl: build/synth/ctrl.v bench/ctrl_cosim.sv
 # synthesised logic
 synth: build/synth/ctrl.v
 
-build/synth/ctrl.v: rtl/ctrl.sv flow/synth.ys
+build/synth/ctrl.v: $(wildcard rtl/*.sv) flow/synth.ys
 	mkdir -p build/synth
 	cp $(LIBERTY) build/synth/typ.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys

@@ -1,18 +1,22 @@
 """Control logic in Icarus: reset, lock, and a pass through a test mode."""
 
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = [str(CELLS / "sg13g2_stdcell.v"), str(CELLS / "sg13g2_udp.v")]
 
 
 def run_bench(bench, tmp_path, source=ROOT / "rtl" / "ctrl.sv"):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is missing"
     binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(source)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(source),
+                    str(ROOT / "rtl" / "ctrl_cg.sv"), *CELL_MODELS],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60, check=True)
     print(run.stdout)
