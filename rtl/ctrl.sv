@@ -1,24 +1,24 @@
 // mast-lock control logic
 //
 // Clocks REF, VCO and CKS are asynchronous to each other. EN low resets everything at
-// once; each domain releases on its own clock. Every domain but the VCO prescaler runs on
-// a gated clock, so that once the loop is locked the logic draws little more than the
-// prescaler.
+// once. Every domain on REF or VCO runs on a gated clock, so that once the loop is locked
+// and TRACK is low the logic clocks only a few flip-flops on CKS, and the gates' latches.
 //
 // Domains and their gates
-//   vco      VCO, always on      reset release, prescaler
-//   slow     VCO/8, always on    mode, lock-check schedule, count-mode flag
-//   busy     REF, on while acquiring, while TRACK is high, in a test mode or on a loss of lock
-//            (its enable takes the test mode from the pins, so a short pass through 01 still
-//            clears LOCK)
-//   check    REF, on for the lock check, 14 slow ticks in every 64
-//   cseq     REF, count mode     count window and wait
-//   cvco     VCO, count mode     VCO edge counter
-//   shift    CKS, count mode     bit index of the serial code
+//   busy     REF    acquiring, TRACK high, a test mode or a loss of lock
+//   check    REF    the lock check's window of 64 REF periods
+//   vcheck   VCO    VCO edges in that window
+//   sched    CKS    always      lock-check schedule, one check every 16 CKS rises
+//   cseq     REF    count mode  count window and wait
+//   cvco     VCO    count mode  VCO edge counter
+//   shift    CKS    count mode  bit index of the serial code
+// All REF domains sit behind one gate on REF, and both VCO domains behind one on VCO, so
+// that their own gates see few edges.
 //
 // Each enable that comes from another domain changes only while every flip-flop it gates
 // holds its state (D = Q), except the first stage of a synchroniser, so a short gated pulse
-// at that change cannot corrupt state.
+// at that change cannot corrupt state. The VCO domains are gated off whenever EN rises, so
+// they need no synchronised release.
 module ctrl (
     input  logic en,
     input  logic tm1,
@@ -36,12 +36,12 @@ module ctrl (
 
   localparam int LOCK_CYCLES = 16;
   localparam int TRACK_CYCLES = 8;
-  // lock check in slow ticks of 8 VCO periods: window of 64 VCO periods, read, then idle
-  localparam int CHECK_PERIOD = 64;
+  // lock check: window of 64 REF periods from REF count 2, done 8 periods after it
+  localparam int CHECK_EVERY = 16;
+  localparam int CHECK_TIMEOUT = 6;
   localparam int WINDOW_FROM = 2;
-  localparam int WINDOW_TO = 10;
-  localparam int READ_AT = 13;
-  localparam int ARM_TO = 14;
+  localparam int WINDOW_PERIODS = 64;
+  localparam int DONE_AT = WINDOW_FROM + WINDOW_PERIODS + 4;
   localparam int NOMINAL = 64;
   localparam int SLIP = 4;
   // count mode in REF periods from the release of its domain
@@ -52,112 +52,32 @@ module ctrl (
 
   logic lock_q;
   logic track_q;
+  logic busy_en;
+  logic arm_q;
+  logic lost_q;
+  logic done_q;
+  logic count_pin;
+  logic count_en;
+  logic count_q;
+  logic ref_gated;
+  logic vco_gated;
 
-  // ---------------------------------------------------------------- vco domain
-  logic [1:0] vsync;
-  logic       vrst_n;
-  logic [2:0] prescale;
-  logic       slow_clk;
+  assign open_loop = tm1 ^ tm0;
+  assign count_pin = tm1 & ~tm0;
 
-  // release EN low on VCO
-  always_ff @(posedge vco_clk or negedge en) begin
-    if (!en) vsync <= 2'b00;
-    else vsync <= {vsync[0], 1'b1};
-  end
-  assign vrst_n = vsync[1];
-
-  // divide by 8 for the slow domain
-  always_ff @(posedge vco_clk or negedge vrst_n) begin
-    if (!vrst_n) prescale <= '0;
-    else prescale <= prescale + 3'd1;
-  end
-
-  ctrl_cg slow_gate (
-      .clk (vco_clk),
-      .en  (prescale == 3'd7),
-      .gclk(slow_clk)
-  );
-
-  // ---------------------------------------------------------------- slow domain
-  logic [1:0] tm1_sync;
-  logic [1:0] tm0_sync;
-  logic [1:0] lock_sync;
-  logic       test_q;
-  logic       count_q;
-  logic [5:0] schedule;
-  logic       arm_q;
-  logic       window_q;
-  logic       lost_q;
-  logic       checking;
-  logic [6:0] ref_count;
-
-  assign checking = lock_sync[1] && !test_q && !lost_q;
-
-  // bring the mode pins and LOCK in
-  always_ff @(posedge slow_clk or negedge vrst_n) begin
-    if (!vrst_n) begin
-      tm1_sync <= '0;
-      tm0_sync <= '0;
-      lock_sync <= '0;
-      test_q <= 1'b0;
-      count_q <= 1'b0;
-    end else begin
-      tm1_sync <= {tm1_sync[0], tm1};
-      tm0_sync <= {tm0_sync[0], tm0};
-      lock_sync <= {lock_sync[0], lock_q};
-      test_q <= tm1_sync[1] ^ tm0_sync[1];
-      count_q <= tm1_sync[1] & ~tm0_sync[1];
-    end
-  end
-
-  // lock check, the first window from the rise of LOCK
-  // REF edges are counted over a window of 64 VCO periods; a count 4 or more away from 64
-  // is a loss of lock, and so is a REF that has stopped, which leaves the count at 0.
-  always_ff @(posedge slow_clk or negedge vrst_n) begin
-    if (!vrst_n) begin
-      schedule <= '0;
-      arm_q <= 1'b0;
-      window_q <= 1'b0;
-    end else if (!checking) begin
-      schedule <= '0;
-      arm_q <= 1'b0;
-      window_q <= 1'b0;
-    end else begin
-      schedule <= schedule + 6'd1;
-      arm_q <= schedule < ARM_TO;
-      window_q <= schedule >= WINDOW_FROM && schedule < WINDOW_TO;
-    end
-  end
-
-  // hold the loss until the busy domain has cleared LOCK
-  always_ff @(posedge slow_clk or negedge vrst_n) begin
-    if (!vrst_n) lost_q <= 1'b0;
-    else if (!lock_sync[1]) lost_q <= 1'b0;
-    else if (checking && schedule == READ_AT &&
-             (ref_count <= NOMINAL - SLIP || ref_count >= NOMINAL + SLIP))
-      lost_q <= 1'b1;
-  end
-
-  // ---------------------------------------------------------------- check domain
-  logic       check_clk;
-  logic [1:0] window_sync;
-
-  ctrl_cg check_gate (
+  // ---------------------------------------------------------------- ref gate
+  ctrl_cg ref_gate (
       .clk (ref_clk),
-      .en  (arm_q),
-      .gclk(check_clk)
+      .en  (busy_en || (arm_q && !done_q) || count_en),
+      .gclk(ref_gated)
   );
 
-  // count REF edges in the window; cleared between checks
-  always_ff @(posedge check_clk or negedge arm_q) begin
-    if (!arm_q) begin
-      window_sync <= '0;
-      ref_count <= '0;
-    end else begin
-      window_sync <= {window_sync[0], window_q};
-      if (window_sync[1] && ref_count != 7'h7f) ref_count <= ref_count + 7'd1;
-    end
-  end
+  // ---------------------------------------------------------------- vco gate
+  ctrl_cg vco_gate (
+      .clk (vco_clk),
+      .en  ((arm_q && !done_q) || count_q),
+      .gclk(vco_gated)
+  );
 
   // ---------------------------------------------------------------- busy domain
   logic       busy_clk;
@@ -166,12 +86,15 @@ module ctrl (
   logic [1:0] wide_sync;
   logic [1:0] test_sync;
   logic [1:0] lost_sync;
-  logic [4:0] quiet_count;
-  logic [3:0] track_count;
+  logic [3:0] cycle_count;
+
+  // The enable takes the test mode from the pins, so that a short pass through 01 still
+  // clears LOCK.
+  assign busy_en = !lock_q || track_q || lost_q || open_loop || test_sync != 2'b00;
 
   ctrl_cg busy_gate (
-      .clk (ref_clk),
-      .en  (!lock_q || track_q || lost_q || open_loop || test_sync != 2'b00),
+      .clk (ref_gated),
+      .en  (busy_en),
       .gclk(busy_clk)
   );
 
@@ -196,52 +119,162 @@ module ctrl (
   end
 
   // count quiet REF cycles up to lock, then hold TRACK a few cycles past it
-  // A test mode or a loss of lock clears LOCK, so it is earned again before TRACK falls.
+  // One counter serves both. A test mode or a loss of lock clears LOCK, so it is earned
+  // again before TRACK falls.
   always_ff @(posedge busy_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      quiet_count <= '0;
+      cycle_count <= '0;
       lock_q <= 1'b0;
-      track_count <= '0;
       track_q <= 1'b1;
     end else if (test_sync[1] || lost_sync[1]) begin
-      quiet_count <= '0;
+      cycle_count <= '0;
       lock_q <= 1'b0;
-      track_count <= '0;
       track_q <= 1'b1;
     end else if (!lock_q) begin
-      if (wide_sync[1]) quiet_count <= '0;
-      else if (quiet_count == LOCK_CYCLES - 1) lock_q <= 1'b1;
-      else quiet_count <= quiet_count + 5'd1;
+      if (wide_sync[1]) cycle_count <= '0;
+      else if (cycle_count == LOCK_CYCLES - 1) begin
+        cycle_count <= '0;
+        lock_q <= 1'b1;
+      end else cycle_count <= cycle_count + 4'd1;
     end else if (track_q) begin
-      if (track_count == TRACK_CYCLES - 1) track_q <= 1'b0;
-      else track_count <= track_count + 4'd1;
+      if (cycle_count == TRACK_CYCLES - 1) track_q <= 1'b0;
+      else cycle_count <= cycle_count + 4'd1;
+    end
+  end
+
+  // ---------------------------------------------------------------- sched domain
+  logic [1:0] cks_reset_sync;
+  logic       cks_rst_n;
+  logic [1:0] lock_sync;
+  logic [1:0] done_sync;
+  logic [3:0] schedule;
+  logic       checking;
+  logic [6:0] vco_check_count;
+
+  // release EN low on CKS
+  always_ff @(posedge cks or negedge en) begin
+    if (!en) cks_reset_sync <= 2'b00;
+    else cks_reset_sync <= {cks_reset_sync[0], 1'b1};
+  end
+  assign cks_rst_n = cks_reset_sync[1];
+
+  always_ff @(posedge cks or negedge cks_rst_n) begin
+    if (!cks_rst_n) begin
+      lock_sync <= '0;
+      done_sync <= '0;
+    end else begin
+      lock_sync <= {lock_sync[0], lock_q};
+      done_sync <= {done_sync[0], done_q};
+    end
+  end
+
+  assign checking = lock_sync[1] && !lost_q;
+
+  // one check every 16 CKS rises, the first as LOCK is seen high
+  // The VCO count is read once the REF side is done; a REF side that is not done by the
+  // time-out has lost REF.
+  always_ff @(posedge cks or negedge cks_rst_n) begin
+    if (!cks_rst_n) begin
+      schedule <= '0;
+      arm_q <= 1'b0;
+      lost_q <= 1'b0;
+    end else if (!checking) begin
+      schedule <= '0;
+      arm_q <= 1'b0;
+      if (!lock_sync[1]) lost_q <= 1'b0;
+    end else begin
+      schedule <= schedule + 4'd1;
+      if (schedule == 0) arm_q <= 1'b1;
+      else if (arm_q && done_sync[1]) begin
+        arm_q <= 1'b0;
+        if (vco_check_count <= NOMINAL - SLIP || vco_check_count >= NOMINAL + SLIP)
+          lost_q <= 1'b1;
+      end else if (arm_q && schedule == CHECK_TIMEOUT) begin
+        arm_q <= 1'b0;
+        lost_q <= 1'b1;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- check domain
+  logic       check_clk;
+  logic [1:0] arm_sync;
+  logic [6:0] check_time;
+  logic       window_q;
+
+  ctrl_cg check_gate (
+      .clk (ref_gated),
+      .en  (arm_q && !done_q),
+      .gclk(check_clk)
+  );
+
+  // release on arming
+  always_ff @(posedge check_clk or negedge arm_q) begin
+    if (!arm_q) arm_sync <= 2'b00;
+    else arm_sync <= {arm_sync[0], 1'b1};
+  end
+
+  // window of 64 REF periods, then done once the VCO side has seen it close
+  always_ff @(posedge check_clk or negedge arm_sync[1]) begin
+    if (!arm_sync[1]) begin
+      check_time <= '0;
+      window_q <= 1'b0;
+      done_q <= 1'b0;
+    end else begin
+      check_time <= check_time + 7'd1;
+      window_q <= check_time >= WINDOW_FROM && check_time < WINDOW_FROM + WINDOW_PERIODS;
+      done_q <= check_time == DONE_AT;
+    end
+  end
+
+  // ---------------------------------------------------------------- vcheck domain
+  logic       vcheck_clk;
+  logic [1:0] check_window_sync;
+
+  ctrl_cg vcheck_gate (
+      .clk (vco_gated),
+      .en  (arm_q && !done_q),
+      .gclk(vcheck_clk)
+  );
+
+  // count VCO edges in the window; cleared between checks
+  always_ff @(posedge vcheck_clk or negedge arm_q) begin
+    if (!arm_q) begin
+      check_window_sync <= '0;
+      vco_check_count <= '0;
+    end else begin
+      check_window_sync <= {check_window_sync[0], window_q};
+      if (check_window_sync[1] && vco_check_count != 7'h7f)
+        vco_check_count <= vco_check_count + 7'd1;
     end
   end
 
   // ---------------------------------------------------------------- cseq domain
   logic       cseq_clk;
   logic [1:0] count_sync;
-  logic       count_rst_n;
   logic [9:0] count_time;
   logic       count_window;
   logic       ready_q;
 
+  // on while the pins ask for count mode, and until the domain has seen them leave it
+  assign count_en = count_pin || count_sync != 2'b00;
+
   ctrl_cg cseq_gate (
-      .clk (ref_clk),
-      .en  (count_q),
+      .clk (ref_gated),
+      .en  (count_en),
       .gclk(cseq_clk)
   );
 
-  // release on entry to count mode
-  always_ff @(posedge cseq_clk or negedge count_q) begin
-    if (!count_q) count_sync <= 2'b00;
-    else count_sync <= {count_sync[0], 1'b1};
+  // bring the mode in
+  always_ff @(posedge cseq_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) count_sync <= 2'b00;
+    else count_sync <= {count_sync[0], count_pin};
   end
-  assign count_rst_n = count_sync[1];
+  assign count_q = count_sync[1];
 
-  // one window of 512 REF periods, then the wait for the VCO side to settle
-  always_ff @(posedge cseq_clk or negedge count_rst_n) begin
-    if (!count_rst_n) begin
+  // one window of 512 REF periods per entry, then the wait for the VCO side to settle
+  always_ff @(posedge cseq_clk or negedge count_q) begin
+    if (!count_q) begin
       count_time <= '0;
       count_window <= 1'b0;
       ready_q <= 1'b0;
@@ -258,7 +291,7 @@ module ctrl (
   logic [BITS-1:0] vco_count;
 
   ctrl_cg cvco_gate (
-      .clk (vco_clk),
+      .clk (vco_gated),
       .en  (count_q),
       .gclk(cvco_clk)
   );
@@ -298,7 +331,6 @@ module ctrl (
   end
 
   // ---------------------------------------------------------------- pins
-  assign open_loop = tm1 ^ tm0;
   assign lock = lock_q & ~lost_q;
   assign track = track_q | lost_q;
   assign data = count_q ? count_bit : slice;

@@ -2,7 +2,9 @@
 `timescale 1ns / 1ps
 module ctrl_modes_tb;
 
-  logic en = 0, tm1 = 0, tm0 = 0, ref_clk = 0, vco_clk = 0, wide = 0, cks = 0, slice = 0;
+  // EN starts unknown so that driving it low is an edge, as on the pin
+  logic en;
+  logic tm1 = 0, tm0 = 0, ref_clk = 0, vco_clk = 0, wide = 0, cks = 0, slice = 0;
   logic open_loop, lock, track, data;
   int failures = 0;
 
@@ -26,6 +28,7 @@ module ctrl_modes_tb;
   initial begin
     $timeformat(-9, 1, " ns", 10);
     // reset
+    en = 0;
     #300;
     check("LOCK low in reset", lock, 1'b0);
     check("TRACK high in reset", track, 1'b1);
