@@ -1,9 +1,11 @@
 """Acceptance-run figures from the demod bench."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 from mastlock import measure
@@ -19,6 +21,14 @@ SETTLE_CHECK = 125e-9
 LEAST_ANNOTATED = 0.9
 # AVG is read this long before each slicer clock rise, clear of the edge's own coupling.
 BEFORE_EDGE = 20e-9
+# Clock tree: one kit buffer (sg13g2_buf_1) for every eight flip-flops on a clock net, or part
+# of eight. Its energy a clock cycle at 1.2 V and 25 C, from the kit's typical Liberty: internal
+# 6.1 fJ rising and 6.1 fJ falling into about 8 clock pins, and 2.26 fF of input pin at 1.2 V.
+FLOPS_PER_BUFFER = 8
+BUFFER_ENERGY = 6.1e-15 + 6.1e-15 + 2.26e-15 * 1.2 ** 2
+SCOPE = ("ctrl_cosim", "dut")
+FLOP = re.compile(r"^\s*(sg13g2_s?df\w*)\s+\S+\s*\((.*?)\);", re.M | re.S)
+CLOCK_PIN = re.compile(r"\.CLK\(([^()]*)\)")
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
@@ -48,6 +58,9 @@ def figures(path, vdd):
                                                    DATA_START, len(PATTERN), BEFORE_EDGE) * 1e6
     result["swing_mv"] = measure.swing(time, wave["v(xcore.vctrl)"], PATTERN, DATA_START,
                                        BIT_TIME) * 1e3
+    drops = measure.lock_drops(time, wave["v(lock)"], half, enable)
+    if drops is not None:
+        result["lock_drops"] = drops
     pulse = measure.shortest_pulse(time, wave["v(data)"], half, DATA_START)
     if pulse is not None:
         result["data_shortest_pulse_us"] = pulse * 1e6
@@ -81,6 +94,100 @@ def logic_power(vcd, vdd):
     return float(found.group(4)) * 1e6 * (vdd / 1.2) ** 2, share
 
 
+def net_name(name):
+    """A net's name as the netlist and the VCD both spell it: no escape, no spaces."""
+    return name.strip().lstrip("\\").replace(" ", "")
+
+
+def clock_loads(netlist):
+    """Flip-flops on each clock net of a gate netlist's text."""
+    loads = Counter()
+    for _, pins in FLOP.findall(netlist):
+        clock = CLOCK_PIN.search(pins)
+        if not clock:
+            raise measure.MeasureError("a flip-flop in the netlist has no clock pin")
+        loads[net_name(clock.group(1))] += 1
+    if not loads:
+        raise measure.MeasureError("the netlist has no flip-flops")
+    return dict(loads)
+
+
+def vcd_rises(path, scope, nets):
+    """Rising edges of each named one-bit net in a VCD scope, and the record's length in s."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no VCD {path}")
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    tokens = path.read_text().split()
+    step = None
+    stack = []
+    codes = {}
+    rises = {name: 0 for name in nets}
+    now = first = 0
+    i = 0
+    while i < len(tokens):
+        token = tokens[i]
+        if token == "$timescale":
+            text = "".join(tokens[i + 1:tokens.index("$end", i)])
+            found = re.fullmatch(r"(\d+)(s|ms|us|ns|ps|fs)", text)
+            if not found:
+                raise measure.MeasureError(f"{path} has an unread timescale {text!r}")
+            step = int(found.group(1)) * units[found.group(2)]
+            i = tokens.index("$end", i) + 1
+        elif token == "$scope":
+            stack.append(tokens[i + 2])
+            i += 4
+        elif token == "$upscope":
+            stack.pop()
+            i += 2
+        elif token == "$var":
+            width, code, name = tokens[i + 2], tokens[i + 3], net_name(tokens[i + 4])
+            if tuple(stack) == tuple(scope) and name in rises and width == "1":
+                codes.setdefault(code, []).append(name)
+            i = tokens.index("$end", i) + 1
+        elif token.startswith("$"):
+            i = tokens.index("$end", i) + 1 if token not in ("$end",) else i + 1
+        elif token[0] in "bBrR":
+            # a vector or real change names its net in the next token
+            i += 2
+        elif token.startswith("#"):
+            try:
+                now = int(token[1:])
+            except ValueError as error:
+                raise measure.MeasureError(f"{path} has an unread time {token!r}") from error
+            i += 1
+        else:
+            if token[0] == "1" and token[1:] in codes:
+                for name in codes[token[1:]]:
+                    rises[name] += 1
+            i += 1
+    if step is None:
+        raise measure.MeasureError(f"{path} has no timescale")
+    missing = sorted(set(nets) - {name for names in codes.values() for name in names})
+    if missing:
+        raise measure.MeasureError(f"{path} lacks clock nets {', '.join(missing)}")
+    if now <= first:
+        raise measure.MeasureError(f"{path} spans no time")
+    return rises, (now - first) * step
+
+
+def clock_tree_uw(loads, rises, duration, vdd):
+    """Power of the clock buffers that a flow would add, in uW, at each net's own rate."""
+    energy = BUFFER_ENERGY * (vdd / 1.2) ** 2
+    return sum(math.ceil(count / FLOPS_PER_BUFFER) * rises[net] / duration * energy
+               for net, count in loads.items()) * 1e6
+
+
+def clock_tree(vcd, vdd):
+    """Clock-tree share of the logic power at the run's activity, in uW."""
+    netlist = ROOT / "build" / "synth" / "ctrl.v"
+    if not netlist.is_file():
+        raise measure.MeasureError(f"missing {netlist}")
+    loads = clock_loads(netlist.read_text())
+    rises, duration = vcd_rises(vcd, SCOPE, loads)
+    return clock_tree_uw(loads, rises, duration, vdd)
+
+
 def annotated_share(report):
     """Share of the netlist's pins whose activity came from the VCD, from report_activity_annotation."""
     counts = dict(re.findall(r"^([a-z]+)\s+(\d+)\s*$",
@@ -103,7 +210,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = figures(folder / "demod.txt", vdd)
-    result["logic_uw"], result["logic_annotated"] = logic_power(folder / "ctrl.vcd", vdd)
+    result["logic_cells_uw"], result["logic_annotated"] = logic_power(folder / "ctrl.vcd", vdd)
+    result["clock_tree_uw"] = clock_tree(folder / "ctrl.vcd", vdd)
+    result["logic_uw"] = result["logic_cells_uw"] + result["clock_tree_uw"]
     result["power_uw"] = result["transistor_uw"] + result["logic_uw"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
@@ -111,6 +220,8 @@ def main():
         print("the VCO never stayed within 1% of the carrier for 2 us before the data")
     if "track_us" not in result:
         print("TRACK never fell after enable")
+    if "lock_drops" not in result:
+        print("LOCK never rose after enable, so lock_drops has no figure")
 
 
 if __name__ == "__main__":

@@ -191,3 +191,16 @@ def hold_fit(values):
     final = float((after.mean() - ratio * now.mean()) / (1 - ratio))
     return -1 / math.log(ratio), final
 
+
+
+def lock_drops(time, wave, threshold, after):
+    """Falls of a flag between its first rise after a time and the end of the record.
+
+    None when it never rises after that time.
+    """
+    rises = crossings(time, wave, threshold, "rise")
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        return None
+    falls = crossings(time, wave, threshold, "fall")
+    return int(np.sum(falls > rises[0]))

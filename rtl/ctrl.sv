@@ -7,7 +7,7 @@
 // Domains and their gates
 //   busy     REF    acquiring, TRACK high, a test mode or a loss of lock
 //   check    REF    the lock check's window of 64 REF periods
-//   vcheck   VCO    VCO edges in that window
+//   vcheck   VCO    VCO edges in that window (on the shared VCO gate)
 //   sched    CKS    always      lock-check schedule, one check every 16 CKS rises
 //   cseq     REF    count mode  count window and wait
 //   cvco     VCO    count mode  VCO edge counter
@@ -98,21 +98,41 @@ module ctrl (
       .gclk(busy_clk)
   );
 
-  // release EN low on REF
-  always_ff @(posedge busy_clk or negedge en) begin
+  // release EN low on REF, on a gate that closes once released
+  logic reset_clk;
+
+  ctrl_cg reset_gate (
+      .clk (busy_clk),
+      .en  (!ref_rst_n),
+      .gclk(reset_clk)
+  );
+
+  always_ff @(posedge reset_clk or negedge en) begin
     if (!en) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
   assign ref_rst_n = reset_sync[1];
 
-  // bring WIDE, the test mode and a loss of lock in
+  // bring WIDE in
   always_ff @(posedge busy_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) wide_sync <= 2'b11;
+    else wide_sync <= {wide_sync[0], wide};
+  end
+
+  // bring the test mode and a loss of lock in, on a gate open only around such an event
+  logic event_clk;
+
+  ctrl_cg event_gate (
+      .clk (busy_clk),
+      .en  (open_loop || lost_q || test_sync != 2'b00 || lost_sync != 2'b00),
+      .gclk(event_clk)
+  );
+
+  always_ff @(posedge event_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      wide_sync <= 2'b11;
       test_sync <= 2'b00;
       lost_sync <= 2'b00;
     end else begin
-      wide_sync <= {wide_sync[0], wide};
       test_sync <= {test_sync[0], open_loop};
       lost_sync <= {lost_sync[0], lost_q};
     end
@@ -149,7 +169,7 @@ module ctrl (
   logic [1:0] done_sync;
   logic [3:0] schedule;
   logic       checking;
-  logic [6:0] vco_check_count;
+  logic [8:0] vco_check_count;
 
   // release EN low on CKS
   always_ff @(posedge cks or negedge en) begin
@@ -215,39 +235,45 @@ module ctrl (
   end
 
   // window of 64 REF periods, then done once the VCO side has seen it close
+  ctrl_count #(
+      .W(7)
+  ) check_timer (
+      .clk  (check_clk),
+      .en   (1'b1),
+      .rst_n(arm_sync[1]),
+      .q    (check_time)
+  );
+
   always_ff @(posedge check_clk or negedge arm_sync[1]) begin
     if (!arm_sync[1]) begin
-      check_time <= '0;
       window_q <= 1'b0;
       done_q <= 1'b0;
     end else begin
-      check_time <= check_time + 7'd1;
       window_q <= check_time >= WINDOW_FROM && check_time < WINDOW_FROM + WINDOW_PERIODS;
       done_q <= check_time == DONE_AT;
     end
   end
 
   // ---------------------------------------------------------------- vcheck domain
-  logic       vcheck_clk;
   logic [1:0] check_window_sync;
 
-  ctrl_cg vcheck_gate (
-      .clk (vco_gated),
-      .en  (arm_q && !done_q),
-      .gclk(vcheck_clk)
-  );
-
   // count VCO edges in the window; cleared between checks
-  always_ff @(posedge vcheck_clk or negedge arm_q) begin
-    if (!arm_q) begin
-      check_window_sync <= '0;
-      vco_check_count <= '0;
-    end else begin
-      check_window_sync <= {check_window_sync[0], window_q};
-      if (check_window_sync[1] && vco_check_count != 7'h7f)
-        vco_check_count <= vco_check_count + 7'd1;
-    end
+  // Nine bits hold the count of a 20 MHz VCO against a REF down to 2.5 MHz; a slower REF
+  // leaves the check undone by its time-out. The flip-flops sit on the shared VCO gate, which
+  // is open in count mode as well, while they are held cleared.
+  always_ff @(posedge vco_gated or negedge arm_q) begin
+    if (!arm_q) check_window_sync <= '0;
+    else check_window_sync <= {check_window_sync[0], window_q};
   end
+
+  ctrl_count #(
+      .W(9)
+  ) vco_check_counter (
+      .clk  (vco_gated),
+      .en   (check_window_sync[1]),
+      .rst_n(arm_q),
+      .q    (vco_check_count)
+  );
 
   // ---------------------------------------------------------------- cseq domain
   logic       cseq_clk;

@@ -16,7 +16,7 @@ def run_bench(bench, tmp_path, source=ROOT / "rtl" / "ctrl.sv"):
         assert shutil.which(tool), f"{tool} is missing"
     binary = tmp_path / "bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(source),
-                    str(ROOT / "rtl" / "ctrl_cg.sv"), *CELL_MODELS],
+                    str(ROOT / "rtl" / "ctrl_cg.sv"), str(ROOT / "rtl" / "ctrl_count.sv"), *CELL_MODELS],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60, check=True)
     print(run.stdout)
