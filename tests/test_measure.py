@@ -292,3 +292,50 @@ def test_hold_fit_refuses_a_node_that_does_not_settle():
     with pytest.raises(measure.MeasureError):
         measure.hold_fit([0.6, 0.61, 0.62])
 
+
+
+# LOCK falls after its first rise
+
+def lock_wave(time, rises_and_falls):
+    """A 0 to 1.2 V flag that toggles at the given times, starting low."""
+    wave = np.zeros_like(time)
+    for index, at in enumerate(rises_and_falls):
+        wave[time >= at] = 1.2 if index % 2 == 0 else 0.0
+    return wave
+
+
+def test_lock_drops_of_a_lock_that_never_falls():
+    time = np.linspace(0, 61e-6, 6101)
+    assert measure.lock_drops(time, lock_wave(time, [6e-6]), 0.6, 1e-6) == 0
+
+
+def test_lock_drops_of_a_lock_that_falls_once_after_its_first_rise():
+    time = np.linspace(0, 61e-6, 6101)
+    wave = lock_wave(time, [6e-6, 30e-6, 32e-6])
+    assert measure.lock_drops(time, wave, 0.6, 1e-6) == 1
+
+
+def test_lock_drops_ignore_a_fall_before_the_first_rise_after_enable():
+    time = np.linspace(0, 61e-6, 6101)
+    wave = lock_wave(time, [0.2e-6, 0.5e-6, 6e-6, 40e-6])
+    assert measure.lock_drops(time, wave, 0.6, 1e-6) == 1
+
+
+def test_lock_drops_of_a_lock_that_never_rises():
+    time = np.linspace(0, 61e-6, 6101)
+    assert measure.lock_drops(time, np.zeros_like(time), 0.6, 1e-6) is None
+
+
+def test_run_figures_give_lock_drops(tmp_path):
+    assert demod.figures(synthetic_run(tmp_path), 1.2)["lock_drops"] == 0
+
+
+def test_run_whose_lock_never_rises_gives_no_lock_drops(tmp_path):
+    path = synthetic_run(tmp_path)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(lock)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert "lock_drops" not in demod.figures(path, 1.2)

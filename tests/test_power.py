@@ -37,3 +37,100 @@ def test_report_without_annotation_section_fails():
 def test_garbled_annotation_section_fails():
     with pytest.raises(measure.MeasureError):
         demod.annotated_share(POWER_TABLE + "vcd  many\nunannotated none\n")
+
+
+# clock-tree share
+
+NETLIST = r"""module ctrl (a, b);
+  sg13g2_dfrbpq_1 _1_ (
+    .CLK(busy_clk),
+    .D(x),
+    .Q(y),
+    .RESET_B(r)
+  );
+  sg13g2_lgcp_1 \busy_gate.latch_gate  (
+    .CLK(ref_clk),
+    .GATE(e),
+    .GCLK(busy_clk)
+  );
+""" + "".join(f"""  sg13g2_dfrbpq_1 _{i}_ (
+    .CLK(\\check_timer.count_gate.gclk ),
+    .D(x),
+    .Q(y{i}),
+    .RESET_B(r)
+  );
+""" for i in range(2, 11)) + "endmodule\n"
+
+VCD = """$timescale 1ps $end
+$scope module ctrl_cosim $end
+$scope module dut $end
+$var wire 1 ! busy_clk $end
+$var wire 1 " \\check_timer.count_gate.gclk $end
+$var wire 4 # count [3:0] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+0!
+0"
+b0000 #
+#1000
+1!
+b0001 #
+#2000
+0!
+1"
+#3000
+1!
+0"
+#4000
+0!
+1"
+#1000000
+0!
+"""
+
+
+def test_clock_loads_count_flip_flops_only():
+    assert demod.clock_loads(NETLIST) == {"busy_clk": 1, "check_timer.count_gate.gclk": 9}
+
+
+def test_netlist_without_flip_flops_fails():
+    with pytest.raises(measure.MeasureError):
+        demod.clock_loads("module ctrl; endmodule\n")
+
+
+def test_vcd_rises_of_two_nets(tmp_path):
+    path = tmp_path / "ctrl.vcd"
+    path.write_text(VCD)
+    rises, duration = demod.vcd_rises(path, demod.SCOPE, ["busy_clk", "check_timer.count_gate.gclk"])
+    assert rises == {"busy_clk": 2, "check_timer.count_gate.gclk": 2}
+    assert duration == pytest.approx(1e-6)
+
+
+def test_clock_tree_counts_a_buffer_for_each_eight_flip_flops_or_part():
+    loads = {"busy_clk": 1, "check_clk": 9}
+    rises = {"busy_clk": 8, "check_clk": 4}
+    # one buffer at 8 MHz and two at 4 MHz
+    expected = (1 * 8e6 + 2 * 4e6) * demod.BUFFER_ENERGY * 1e6
+    assert demod.clock_tree_uw(loads, rises, 1e-6, 1.2) == pytest.approx(expected)
+    assert expected == pytest.approx(0.25, rel=0.1)
+
+
+def test_vcd_without_a_clock_net_fails(tmp_path):
+    path = tmp_path / "ctrl.vcd"
+    path.write_text(VCD)
+    with pytest.raises(measure.MeasureError):
+        demod.vcd_rises(path, demod.SCOPE, ["busy_clk", "shift_clk"])
+
+
+def test_missing_vcd_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        demod.vcd_rises(tmp_path / "absent.vcd", demod.SCOPE, ["busy_clk"])
+
+
+def test_garbled_vcd_fails(tmp_path):
+    path = tmp_path / "ctrl.vcd"
+    path.write_text(VCD.replace("#3000", "#3x00"))
+    with pytest.raises(measure.MeasureError):
+        demod.vcd_rises(path, demod.SCOPE, ["busy_clk"])
