@@ -36,7 +36,8 @@ module ctrl (
 
   localparam int LOCK_CYCLES = 16;
   localparam int TRACK_CYCLES = 8;
-  // lock check: window of 64 REF periods from REF count 2, done 8 periods after it
+  // lock check every 16 CKS rises: window of 64 REF periods from REF count 2, done 4
+  // periods after it. The time-out of 6 CKS periods holds for CKS up to 400 kHz.
   localparam int CHECK_EVERY = 16;
   localparam int CHECK_TIMEOUT = 6;
   localparam int WINDOW_FROM = 2;
@@ -167,7 +168,7 @@ module ctrl (
   logic       cks_rst_n;
   logic [1:0] lock_sync;
   logic [1:0] done_sync;
-  logic [3:0] schedule;
+  logic [$clog2(CHECK_EVERY)-1:0] schedule;
   logic       checking;
   logic [8:0] vco_check_count;
 
@@ -203,7 +204,7 @@ module ctrl (
       arm_q <= 1'b0;
       if (!lock_sync[1]) lost_q <= 1'b0;
     end else begin
-      schedule <= schedule + 4'd1;
+      schedule <= schedule + 1'b1;
       if (schedule == 0) arm_q <= 1'b1;
       else if (arm_q && done_sync[1]) begin
         arm_q <= 1'b0;
