@@ -15,7 +15,7 @@ module logic_tb;
   localparam real TRACK_AFTER_MIN_NS = 8 * REF_NS;
   localparam real TRACK_AFTER_MAX_NS = 11 * REF_NS;
   localparam real DETECT_NS = 110000;     // worst-case loss-of-lock detection at CKS 200 kHz
-  localparam real COUNT_WAIT_NS = 80000;  // count ready from the mode entry or from EN
+  localparam real COUNT_WAIT_NS = 70000;  // count ready from the mode entry or from EN
   localparam int COUNT_WINDOW = 512;
 
   // EN starts unknown so that driving it low is an edge, as on the pin
