@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 125e-9
 CARRIER = 8e6
 KF_SPAN = 1.01e-9
-SETTLE = 3e-6
-DWELL = 3e-6
+SETTLE = 1e-6
+DWELL = 2e-6
 COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KV_STEP = 0.05
 

@@ -44,7 +44,7 @@ SETTLED = 1 - math.exp(-1)
 # A 50 mV grid where the lock point lies at every corner, coarser above.
 VCO_LEVELS = (0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 0.85, 1.05)
 VCO_START = 0.2e-6
-VCO_STEP = 1.3e-6
+VCO_STEP = 2e-6
 VCO_SETTLE = 0.3e-6
 VCO_EDGES = 4
 
