@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs prbs lockin model-params clean FORCE
+.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs prbs lockin model-params plots clean FORCE
 
 all: deps synth cosim layout
 
@@ -61,6 +61,14 @@ $(FLOW_GDS): $(wildcard rtl/*.sv) $(wildcard flow/*) mastlock/flow.py
 # picture of the routed logic
 doc/ctrl_layout.png: $(FLOW_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# datasheet plots from a whole sign-off run and the model's parameter files
+SPEC ?= build/signoff/mast-lock/spec
+plots:
+	python3 -m mastlock.plots tuning $(SPEC)
+	python3 -m mastlock.plots loop $(SPEC)
+	python3 -m mastlock.plots count $(SPEC) build/model
+	python3 -m mastlock.plots demod $(SPEC)/demod/tt
 
 # picture of the layout for the documents
 doc/vco_layout.png: build/layout/vco.gds layout/plot.py

@@ -58,12 +58,14 @@ Architecture review
      - serious
      - LOCK falls on a count mismatch or a stopped REF, TRACK re-arms when LOCK falls or the mode
        returns to normal.
-     - Not built yet: the logic bench around the model (listed in ``signoff/pending``).
+     - ``logic`` bench around the loop model: an IF gap, an IF step and every mode change, with
+       LOCK and TRACK checked (row logic_failures).
    * - 8
      - Count mode clocked on REF aliased the VCO (10 MHz and 6 MHz both read 128).
      - serious
      - A VCO-clocked counter gated by a synchronised 512-period REF window.
-     - Not built yet: count mode, its logic bench and its count bench (listed).
+     - ``logic`` bench: count reads at 0.25, 0.60 and 0.90 V of ATEST against the model's VCO;
+       ``count`` bench on transistors with the extracted VCO at every corner.
    * - 9
      - The V-to-I lost about 0.5 V of control range at the slow corner, so the VCO could not span 6
        to 10 MHz.
@@ -108,13 +110,15 @@ Second review of the plan
        after it.
      - ``tests/test_ctrl.py``: a pass through 01 between 00 and 11 clears LOCK and re-arms TRACK,
        and both are earned again; the planted ``tests/faults/ctrl_mode_keeps_lock.patch`` must
-       fail it. The case in the logic bench around the model comes with that bench (listed).
+       fail it. The ``logic`` bench runs the passes 00 to 01 to 11 and 11 to 01 to 00 around the
+       loop model.
    * - 3
      - Count mode did not say when a count starts, when it is valid, or which CKS edge gives the MSB.
      - serious
      - One window per entry to mode 10, its result held until exit, a stated wait before reading,
        and the first CKS edge gives the MSB with no edge spent on reset release.
-     - Not built yet: count mode (listed with this rule).
+     - ``logic`` bench: a count read from enable and one from normal mode, the first CKS edge giving
+       the MSB; the planted ``tests/faults/ctrl_lsb_first.patch`` fails it.
 
 Review of the first cut
 -----------------------
@@ -232,3 +236,123 @@ with no part in them, who had only the specification and the changed plan and wo
      - The estimate is labelled an estimate. The clock tree's share comes with the logic's clock
        gating.
      - ``demod``: logic_uw.
+
+Review of the plan for count mode, loss of lock and the logic's power
+---------------------------------------------------------------------
+
+The plan for the corners, the layout, the model and the logic was read by a reviewer with no part
+in it. The cases below are those it found in count mode, the loss-of-lock check and the logic, each
+with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Two 64 us count windows in one run of the whole core would take about an hour of CPU a corner.
+     - serious
+     - The count bench holds only what count mode uses (bias, mux, extracted VCO, PFD as FB's load,
+       logic and buffers), sets TM 10 from enable and reads one window with a 10 MHz CKS.
+     - ``count`` bench, every corner, about 9 minutes of CPU at tt.
+   * - 2
+     - A test-mode pass that slips fewer than 4 cycles leaves LOCK high, so TRACK re-armed on the
+       return could never fall.
+     - serious
+     - A test mode clears LOCK straight from the pins, so it is earned again.
+     - ``logic`` bench: passes through 01 between two normal codes; ``tests/test_ctrl.py``.
+   * - 3
+     - A planted window one period short hides inside the count's own ±1.
+     - serious
+     - The planted logic fault shifts the code out LSB first.
+     - ``[[fault]]`` ctrl_lsb_first, failing logic_failures.
+   * - 5
+     - The loss-of-lock check must run while locked, so about 20 flip-flops at 8 MHz would break a
+       2 uW logic budget.
+     - serious
+     - Logic budget 3 uW. Every REF and VCO domain sits behind the kit's clock gate, and the check
+       runs once every 16 CKS rises.
+     - ``demod``: logic_uw 2.82 uW at tt with the clock tree's share; ``logic`` bench prints the
+       same estimate from its own run.
+   * - 7
+     - A mismatch window counted from reset contains the acquisition, so LOCK falls right after it
+       first rises.
+     - medium
+     - The first check starts when the CKS domain sees LOCK high.
+     - Own row ``lock_holds``: demod lock_drops 0 at every corner.
+   * - 8
+     - The logic power left out the clock tree.
+     - minor
+     - One kit buffer for every eight flip-flops on a clock net, at that net's activity.
+     - ``demod``: clock_tree_uw; ``tests/test_power.py``.
+
+Review of the changed logic
+---------------------------
+
+The loss-of-lock check moved from REF to a schedule on CKS, its stopped-REF test became a time-out
+in CKS periods, and count mode and the clock gating took their final form. A reviewer with no part
+in the change read only the specification and the changed plan and worked cases by hand. Each
+finding was then checked against ``rtl/ctrl.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - A loss flagged on CKS could stay set for good if the REF domain earned LOCK again within one
+       CKS period, before the CKS domain saw it low.
+     - serious
+     - None needed: the REF domain holds LOCK clear for as long as its synchronised copy of the
+       loss flag is high, and the flag clears only once the CKS domain has seen LOCK low, a
+       four-phase handshake.
+     - ``logic`` bench: loss by an IF gap and by an IF step, LOCK earned again and TRACK falling.
+   * - 2
+     - With REF taken as a fixed reference, a run of equal bits at an offset IF reads a count 4 off
+       and drops LOCK mid-packet.
+     - medium
+     - None needed: REF is the limited IF itself, so the VCO follows REF through the data and the two
+       counts differ by the loop's phase error alone.
+     - ``demod``: lock_drops 0 over the pattern at every corner; ``logic`` bench data case.
+   * - 3
+     - With TM 10 from enable, a CKS-domain reset released on CKS would use up the first two shift
+       edges and read a code four times low.
+     - serious
+     - None needed: the bit index is held in reset by the REF-domain ready level, released at REF
+       count 540, about 68 us, and its clock gate opens on the count-mode level, so no CKS edge is
+       spent.
+     - ``logic`` bench: a count read from enable; ``count`` bench reads from enable at every corner.
+   * - 4
+     - A gated domain cannot wake itself if its gate's enable comes from its own flip-flops.
+     - medium
+     - None needed: the enables of the REF and VCO gates come from the pins and from other domains,
+       and change only while the flip-flops behind them hold their state.
+     - ``logic`` bench: every mode change after TRACK has fallen.
+   * - 5
+     - A WIDE that is a short pulse could fall between REF samples, so LOCK would rise off frequency.
+     - medium
+     - None needed: WIDE is a level held for the REF cycle in which a pulse was long.
+     - ``demod``: lock_us and bit errors at every corner, with LOCK from the transistor PFD.
+   * - 6
+     - The plan said DATA is low after the twelfth edge, which would clear the LSB.
+     - minor
+     - Wording: DATA returns low on the thirteenth rising edge, so the LSB is read on the twelfth
+       edge's falling edge.
+     - ``logic`` bench count reads; ``tests/test_kv.py``.
+   * - 7
+     - TM 11 was not defined, and a pin skew passes through 00 or 11 between 01 and 10.
+     - minor
+     - None needed: 11 is normal, as in the modes table, and a skew shorter than the 16 REF cycles
+       that LOCK needs changes nothing.
+     - ``logic`` bench: all twelve mode changes.
+
+The reviewer also confirmed the detection time of 22 CKS periods, the 400 kHz limit on CKS in
+normal mode, the count window's timing against the 70 us wait, and the counter sizes.

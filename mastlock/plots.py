@@ -95,12 +95,47 @@ def loop_gain_plot(spec, output):
     print(f"wrote {output}")
 
 
-USAGE = "usage: python3 -m mastlock.plots demod RUN_FOLDER | tuning SPEC_FOLDER | loop SPEC_FOLDER"
+def tuning_table(path):
+    """Tuning points of a loop model parameter file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no parameter file {path}")
+    values = dict(re.findall(r"^(vco_[vh]z?_\d+)\s+(\S+)$", path.read_text(), re.M))
+    points = []
+    index = 0
+    while f"vco_v_{index}" in values:
+        points.append((float(values[f"vco_v_{index}"]), float(values[f"vco_hz_{index}"])))
+        index += 1
+    if len(points) < 3:
+        raise measure.MeasureError(f"no tuning table in {path}")
+    return np.array(points)
+
+
+def count_plot(spec, models, output):
+    """Count code against ATEST: each corner's tuning table over one window, and the count bench."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        table = tuning_table(Path(models) / corner / "loop_model.params")
+        line, = axis.plot(table[:, 0], table[:, 1] * 512 / 8e6, label=f"{corner}, tuning table x 64 us")
+        figures = printed(Path(spec) / "count" / corner / "post.log")
+        axis.plot(figures["vctrl_v"], figures["code"], marker="o", ls="none", color=line.get_color(),
+                  label=f"{corner}, count bench")
+    axis.set_xlabel("ATEST (V)")
+    axis.set_ylabel("count code")
+    axis.legend(fontsize=7)
+    axis.set_title("Count code against ATEST, VCO extracted", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+USAGE = ("usage: python3 -m mastlock.plots demod RUN_FOLDER | tuning SPEC_FOLDER | loop SPEC_FOLDER"
+         " | count SPEC_FOLDER MODEL_FOLDER")
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(USAGE)
-    kind, folder = sys.argv[1:]
+    kind, folder = sys.argv[1:3]
     try:
         if kind == "demod":
             demod_plot(folder, Path("doc") / f"demod_{Path(folder).name}.png")
@@ -108,6 +143,8 @@ if __name__ == "__main__":
             tuning_plot(folder, Path("doc") / "vco_tuning.png")
         elif kind == "loop":
             loop_gain_plot(folder, Path("doc") / "loop_gain.png")
+        elif kind == "count" and len(sys.argv) == 4:
+            count_plot(folder, sys.argv[3], Path("doc") / "count_code.png")
         else:
             sys.exit(USAGE)
     except measure.MeasureError as error:

@@ -11,13 +11,13 @@ Downward, a step ends where it asks the VCO for less than it gives at the OTA's 
 You repeat the run with `make lockin`. Each corner's parameters come from that corner's block
 benches (`python3 -m mastlock.model --params-only`, VCO extracted).
 
-Run of 2026-12-23 16:35 UTC, commit 45f6a48.
+Run of 2026-12-23 16:58 UTC, commit 84f313f with uncommitted changes.
 
 | Corner | Step | Lock-in range | First step that slips |
 |---|---|---|---|
-| tt | upward | 5.09 MHz | 5.10 MHz |
+| tt | upward | 5.08 MHz | 5.09 MHz |
 | tt | downward | 3.82 MHz | 3.83 MHz |
-| slow_cold | upward | run failed: no parameters, the block benches at slow_cold gave no build/model/slow_cold/loop_model.params | |
-| slow_cold | downward | run failed: no parameters, the block benches at slow_cold gave no build/model/slow_cold/loop_model.params | |
-| fast_hot | upward | 6.50 MHz | 6.51 MHz |
+| slow_cold | upward | 3.60 MHz | 3.61 MHz |
+| slow_cold | downward | 4.01 MHz | 4.02 MHz |
+| fast_hot | upward | 6.48 MHz | 6.49 MHz |
 | fast_hot | downward | 2.78 MHz | 2.79 MHz |
