@@ -9,13 +9,13 @@ lock, which is 16 REF cycles in a row without WIDE, as the logic does. A one is 
 You repeat the run with `make prbs`. Each corner's parameters come from that corner's block
 benches (`python3 -m mastlock.model --params-only`, VCO extracted).
 
-Run of 2026-12-23 16:22 UTC, commit 45f6a48.
+Run of 2026-12-23 17:28 UTC, commit 84f313f with uncommitted changes.
 
 | Corner | Slicer offset | Bits | Errors | Lock | TRACK low |
 |---|---|---|---|---|---|
 | tt | +10 mV | 10000 | 0 | 5.56 us | 6.56 us |
 | tt | -10 mV | 10000 | 0 | 5.56 us | 6.56 us |
-| slow_cold | +10 mV | | run failed: no parameters, the block benches at slow_cold gave no build/model/slow_cold/loop_model.params | | |
-| slow_cold | -10 mV | | run failed: no parameters, the block benches at slow_cold gave no build/model/slow_cold/loop_model.params | | |
-| fast_hot | +10 mV | 10000 | 0 | 4.06 us | 5.06 us |
-| fast_hot | -10 mV | 10000 | 0 | 4.06 us | 5.06 us |
+| slow_cold | +10 mV | 10000 | 0 | 8.31 us | 9.31 us |
+| slow_cold | -10 mV | 10000 | 0 | 8.31 us | 9.31 us |
+| fast_hot | +10 mV | 10000 | 0 | 3.94 us | 4.94 us |
+| fast_hot | -10 mV | 10000 | 0 | 3.94 us | 4.94 us |
