@@ -20,83 +20,99 @@ CKS ----------------->|<------------------------- slicer <--------------+
 
 Every analog block is a hand-written SPICE subcircuit in `circuit/`, and `circuit/mast_lock_core.sp`
 wires them. The VCO is also drawn, by `layout/vco.py`, and every bench that uses it simulates its
-extracted netlist. The logic is `rtl/ctrl.sv`. In the benches its synthesised gate netlist runs in
-Icarus on the kit's cell models through d_cosim, and each of its outputs reaches the analog blocks
-through a kit standard-cell buffer on transistors. The datasheet is `doc/datasheet.md`.
+extracted netlist. The logic is `rtl/ctrl.sv` with `rtl/ctrl_cg.sv` and `rtl/ctrl_count.sv`. In the
+benches its synthesised gate netlist runs in Icarus on the kit's cell models through d_cosim, and
+each of its outputs reaches the analog blocks through a kit standard-cell buffer on transistors. The
+loop model is `model/loop_model.sv`, described in `doc/model.md`. The datasheet, with the tester
+procedure, is `doc/datasheet.md`.
 
 ## Results
 
 The figures below were printed by `signoff run signoff/mast-lock.toml` and
-`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of c770c03 on 2026-12-23, and are
+`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of d5f815c on 2026-12-23, and are
 kept in each run's `build/signoff/NAME/spec/values.csv` and logs. The Source column says whether the
 block that sets the figure was simulated from its schematic (junction areas and estimated wire
-loads) or from its extracted layout. Only the VCO is drawn, so "VCO extracted" means the VCO's
-extracted netlist with every other block on its schematic.
+loads), from its extracted layout, or from the loop model. Only the VCO is drawn, so "VCO extracted"
+means the VCO's extracted netlist with every other block on its schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | VCO extracted |
 | Lock time from EN | at most 20 us | 4.47 us | 7.99 us | 3.33 us | VCO extracted |
 | TRACK low after EN (own row) | at most 15 us | 6.84 us | 10.24 us | 5.71 us | VCO extracted |
+| LOCK falls after its first rise (own row) | never | never | never | never | VCO extracted |
 | Control swing, ±300 kHz | at least 35 mV | 42.2 mV | 43.4 mV | 45.3 mV | VCO extracted |
 | AVG walk a slicer clock (own row) | within ±50 uV | -33.9 uV | -28.5 uV | -20.5 uV | VCO extracted |
 | VCTRL one REF period after EN (own row) | -0.05 to 0.15 V | -0.025 V | -0.014 V | 0.002 V | VCO extracted |
-| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 20.6 uW | | | VCO extracted |
-| Supply power, stretch | at most 12 uW | 20.6 uW, missed | | | VCO extracted |
-| Loop phase margin | at least 45 deg | 52.9 deg | no figure, pending | 47.5 deg | VCO extracted |
-| OTA phase margin in the network | at least 45 deg | 68.4 deg | 70.2 deg | 68.4 deg | VCO extracted |
+| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 15.1 uW | | | VCO extracted |
+| Supply power, stretch | at most 12 uW | 15.1 uW, missed | | | VCO extracted |
+| Loop phase margin | at least 45 deg | 52.8 deg | 55.2 deg | 47.5 deg | VCO extracted |
+| OTA phase margin in the network | at least 45 deg | 68.4 deg | 70.2 deg | 68.4 deg | schematic |
 | VCO at 0.15 V | at most 6 MHz | 4.17 MHz | 3.01 MHz | 5.22 MHz | extracted |
 | VCO at VDD - 0.15 V | at least 10 MHz | 17.49 MHz | 12.85 MHz | 18.61 MHz | extracted |
-| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.5 to +5.7 mV | | | schematic |
-| Start-up after a 10 us supply ramp | at most 10 us | 0 us | 0 us | 0 us | VCO extracted |
+| Count against FB's frequency, stretch | within ±0.5% | +0.08% | -0.20% | -0.02% | VCO extracted |
+| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.3 to +5.8 mV | | | schematic |
+| Start-up after a 10 us supply ramp | at most 10 us | 0 us | 0 us | 0 us | schematic |
 | AVG hold time constant (own rows) | 250 to 700 us | 612 us | 625 us | 606 us | schematic |
+| Model against transistors, swing | within ±10% | -1.96% | | | model |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gate netlist |
+| Flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 9.22 ns, 0.095 ns, 0 | | | routed logic |
 
-The power at tt is 12.3 uW of transistors, from the transient, and 8.3 uW of logic, which is
-OpenSTA's estimate from the synthesised netlist at the run's own activity (every one of its 243
-pins annotated from the run). The loop bench's AC deck finds no operating point at slow_cold with
-the extracted VCO, so that corner has no phase margin and the row stands in `signoff/pending`. The
-drawn VCO's own configuration, `signoff/vco.toml`, ends SIGNOFF PASS: DRC clean, LVS matched,
-5303 um2, and 12.85 MHz at the top of the range at slow_cold.
+The power at tt is 12.3 uW of transistors, from the transient, and 2.82 uW of logic, OpenSTA's
+estimate from the synthesised netlist at the run's own activity with a clock tree's share. The
+three planted faults of mast-lock (R2 shorted to a tenth, the OTA's Miller capacitor at a tenth, the
+code shifted out LSB first) were each caught, and so was the VCO's layout fault. The drawn VCO's own
+configuration, `signoff/vco.toml`, ends SIGNOFF PASS: DRC clean, LVS matched, 5303 um2.
 
 ![Acceptance run at tt](doc/demod_tt.png)
 
 The plot is the acceptance run at tt with the VCO extracted, from the same CI run, drawn by
-`mastlock/plots.py`; `make demod` draws the same plot from its own `signoff sim` run. DAT follows the tones, and AVG
-holds the carrier level that it had when TRACK fell.
-
-![VCO layout](doc/vco_layout.png)
-
-The VCO layout, drawn by `make doc/vco_layout.png` from the GDS that `layout/vco.py` writes.
+`make plots`; `make demod` draws the same plot from its own `signoff sim` run. DAT follows the
+tones, and AVG holds the carrier level that it had when TRACK fell.
 
 ## Quick start
 
-You need the tools of this machine's image: ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP
-SG13G2 kit under `$PDK_ROOT` and `signoff`. The project needs `signoff` as its sign-off tool. Only
-a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` it
-ends SIGNOFF OPEN.
+You need the tools of this machine's image: ngspice 45, Icarus Verilog, Yosys, OpenSTA, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff`. The project needs `signoff` as its sign-off tool. Only a run whose last line is
+SIGNOFF PASS is signed off. While items stand in `signoff/pending` it ends SIGNOFF OPEN.
+
+Pass the tests (pytest on the measurements, the logic, the Kv code and the flow's report reading):
+
+    make test
 
 Run the acceptance run at the typical corner and plot VCTRL, DAT, AVG, DATA and LOCK into
 `doc/demod_tt.png`:
 
     make demod
 
-Pass the tests (pytest on the measurements and the logic):
+Run the logic's flow alone (about 14 minutes on two cores, output in `build/flow`):
 
-    make test
+    make flow
 
-Both commands install the Python packages of `requirements.txt` first. `make all` also draws the
-VCO into `build/layout/vco.gds` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is installed
-into it from `requirements.txt`). One acceptance run at tt with the VCO extracted took about 22 minutes (1330 s) of CPU time on one
-core, read from its ngspice process inside that CI run while other runs shared the cores. That is
-over the 15-minute target. The same run with the schematic VCO took 14.8 minutes alone on a core.
+Turn two count-mode captures into Kv (the datasheet gives the capture format):
+
+    python3 -m mastlock.kv first.csv 0.35 second.csv 0.55
+
+Both `make` commands install the Python packages of `requirements.txt` first. `make all` also draws
+the VCO into `build/layout/vco.gds` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is
+installed into it from `requirements.txt`). One acceptance run at tt with the VCO extracted takes about 22 minutes of CPU time on one core,
+over the 15-minute target.
+
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`, side by side. On a clean clone it took 1921 s on this machine, over the 30-minute aim, in the
-last run and ended SIGNOFF OPEN for mast-lock, with only the items of `signoff/pending` open, and
-SIGNOFF PASS for the VCO.
+configuration in `signoff/`, side by side. On a clean clone of d5f815c it took 2748 s on this
+machine, over the 30-minute aim, and exited 0: pytest passed 180 tests, and both
+`signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
+stretch power row is missed and printed, and gates nothing.
 
-The crossings of the specification's ranges (slow devices at high supply, fast devices at low
-supply, and devices against passives) run outside CI with `make crossings`, about two hours on two
-cores. `doc/crossings.md` records their figures and misses.
+Longer runs are make targets outside CI, whose results are kept in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make prbs` | 10,000 bits of PRBS-15 in the loop model at each corner, slicer offset ±10 mV | `doc/prbs.md` |
+| `make lockin` | lock-in range against an IF step in the loop model at each corner | `doc/lockin.md` |
+| `make crossings` | block benches at the crossings of the ranges, about two hours on two cores | `doc/crossings.md` |
+| `make plots` | the datasheet's plots from the last whole sign-off run | `doc/*.png` |
 
 ## Layout of the project
 
@@ -104,17 +120,17 @@ cores. `doc/crossings.md` records their figures and misses.
 |---|---|
 | circuit/ | one SPICE subcircuit a file |
 | rtl/ | the control logic |
-| bench/ | ngspice decks, the loop bench's templates, the cosimulation wrapper |
+| model/ | the loop model and its record bench |
+| bench/ | ngspice decks, the command benches' templates, the logic benches, the cosimulation wrapper |
 | mastlock/ | sizing from gm/ID and delay tables, measurements, plots |
 | layout/ | the VCO's layout script and its picture |
-| flow/ | synthesis and the power estimate of the logic |
+| flow/ | synthesis, the power estimate and the OpenROAD flow of the logic |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, with cases/ and faults/ |
 | doc/ | datasheet, design review, design notes, plots |
 
-## What is not built yet
+## What is open
 
-`signoff/pending` lists every open item with its reason: the loop model, the logic bench and
-flow, count mode, LOCK falling on a loss of lock, the Kv tester code, the logic fault, the loop
-phase margin at slow_cold with the extracted VCO (and so the R2 fault there), the misses and open
-runs at the crossings, the stretch power and the PFD's current budget.
+`signoff/pending` lists every open item with its reason and best figure, and CI prints it. The binding rows are met at every corner, and both configurations end SIGNOFF PASS. The open items are the stretch power, the PFD's current
+budget, the crossings not yet rerun with the drawn VCO, the model deck's EN drive, a circuit fault
+that moves a model figure, and the CPU and CI times.

@@ -3,13 +3,26 @@
 mast-lock is a binary FSK demodulator for an 8 MHz IF on IHP SG13G2 with sg13_lv devices at 1.2 V.
 It recovers 200 kb/s data at ±300 kHz deviation with a type 2, second-order PLL. In lock the VCO
 follows the input frequency, so the control voltage of the PI loop filter carries the data. A
-StrongARM slicer compares that voltage with its own average at the bit centre.
+StrongARM slicer compares that voltage with its own average at the bit centre. The PFD drives the
+filter through a pair of resistors switched rail to rail, and the slicer's reference is released by
+the loop's own lock detection, so it settles on the preamble and holds through the data.
 
-The VCO is drawn and extracted, and every figure that involves it comes from its extracted netlist
-with every other block on its schematic (junction areas and estimated wire loads). The tables say
-which. Every figure was printed by `signoff run signoff/mast-lock.toml` and
-`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of c770c03 on 2026-12-23, in
-their benches' logs.
+```
+        +----------------------------- VCO clock <----------------------------------+
+        v                                                                           |
+IF -> limiter -REF-> pfd -UPN,DN-> pi_network + ota -VOTA-> test_mux -VCTRL-+-> vco -+
+                      | WIDE                                  ^ ATEST       |
+                      v                                       | OPEN        v
+EN, TM1, TM0 ----> ctrl (logic) ------------------------------+       data_filter <- TRACK
+                      | LOCK, TRACK, DATA                          DAT  |  AVG
+CKS ----------------->|<------------------------- slicer <--------------+
+```
+
+The VCO is drawn and extracted. Every figure that involves it comes from its extracted netlist, with
+every other block on its schematic (junction areas and estimated wire loads). Each table says where
+its figures come from. Unless a line says otherwise, every figure was printed by
+`signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` inside `.ci/run` on a clean
+clone of d5f815c on 2026-12-23.
 
 ## Pins
 
@@ -30,11 +43,11 @@ their benches' logs.
 |---|---|---|---|
 | 0 0 | normal | loop filter | slicer |
 | 0 1 | loop open | ATEST | slicer |
-| 1 0 | VCO count | ATEST | 12-bit count, MSB first (not built yet) |
+| 1 0 | VCO count | ATEST | 12-bit count, MSB first, one bit a CKS rising edge |
 | 1 1 | normal | loop filter | slicer |
 
-Any code other than 00 and 11 clears LOCK, so after a test mode LOCK must be earned again before
-the slicer's reference is released.
+Codes 01 and 10 clear LOCK, so after a test mode LOCK must be earned again before the slicer's
+reference is released.
 
 ## Normal operation
 
@@ -43,44 +56,58 @@ loop slews to the carrier. LOCK rises after 16 REF cycles in which neither PFD o
 than about 8 ns. While TRACK is high, AVG follows the filtered control voltage DAT within about
 1 us. TRACK falls 8 REF cycles after LOCK. AVG then holds the carrier level: once a bit, on CKS, an
 8 fF capacitor takes DAT and shares it with AVG's 1.2 pF, so AVG averages the data with a time
-constant near 610 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
+constant near 620 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
 TRACK to fall, at most 15 us after EN at every corner, before the first data bit.
 
-Clock CKS at the bit centre. The slicer decides on the rising edge, and DATA is valid 1 us after it.
-A one is the upper tone (+300 kHz). Keep CKS running through the packet, because it also clocks the
-hold of AVG.
+Clock CKS at the bit centre, at 200 kHz and never above 400 kHz in normal mode. The slicer decides
+on the rising edge, and DATA is valid 1 us after it. A one is the upper tone (+300 kHz). Keep CKS
+running through the packet and while you rely on LOCK, because it clocks the hold of AVG and the
+loss-of-lock check.
+
+### Loss of lock
+
+Once LOCK is high, the logic checks the loop once every 16 CKS rising edges (80 us at 200 kHz). A
+check counts VCO edges over 64 REF periods and drops LOCK when the count differs from 64 by 4 or
+more. A check whose REF window has not closed 6 CKS periods after it started means that REF has
+stopped, and drops LOCK too. When LOCK falls, TRACK rises at once, so AVG tracks again, and LOCK and
+TRACK are earned again as after enable. The worst-case detection time is 22 CKS periods, 110 us at
+200 kHz. In the logic bench around the loop model an IF gap was detected after 94 us and a step of
+the IF to 20 MHz after 54 us. A loss that recovers between two checks is not reported.
 
 ## Characteristics
 
 Acceptance run of `bench/demod.sp` and the block benches at the corners of the specification: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff, 1.32 V, 70 C, best
-passives). "VCO extracted" means the drawn VCO's extracted netlist with the other blocks on their
-schematics.
+passives).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
 | Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | VCO extracted |
 | Lock time from EN | 4.47 us | 7.99 us | 3.33 us | 20 us | VCO extracted |
 | TRACK low after EN | 6.84 us | 10.24 us | 5.71 us | 15 us (own row) | VCO extracted |
+| LOCK falls after its first rise | never | never | never | never (own row) | VCO extracted |
 | Control swing at ±300 kHz | 42.2 mV | 43.4 mV | 45.3 mV | at least 35 mV | VCO extracted |
 | AVG walk a slicer clock over the pattern | -33.9 uV | -28.5 uV | -20.5 uV | ±50 uV (own row) | VCO extracted |
+| VCTRL one REF period after EN | -0.025 V | -0.014 V | 0.002 V | -0.05 to 0.15 V (own row) | VCO extracted |
 | Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | VCO extracted |
-| Supply power, locked | 20.6 uW | | | 30 uW at tt | VCO extracted |
-| Loop phase margin | 52.9 deg | no figure | 47.5 deg | at least 45 deg | VCO extracted |
-| OTA phase margin in the network | 68.4 deg | 70.2 deg | 68.4 deg | at least 45 deg | VCO extracted |
+| Supply power, locked | 15.1 uW | 9.8 uW | 24.6 uW | 30 uW at tt | VCO extracted |
+| of which logic | 2.82 uW | 2.54 uW | 3.29 uW | | synthesised netlist |
+| Loop phase margin | 52.8 deg | 55.2 deg | 47.5 deg | at least 45 deg | VCO extracted |
+| OTA phase margin in the network | 68.4 deg | 70.2 deg | 68.4 deg | at least 45 deg | schematic |
+| OTA GBW | 5.1 MHz | 3.8 MHz | 6.7 MHz | | schematic |
 | VCO at 0.15 V | 4.17 MHz | 3.01 MHz | 5.22 MHz | at most 6 MHz | extracted |
 | VCO at VDD - 0.15 V | 17.49 MHz | 12.85 MHz | 18.61 MHz | at least 10 MHz | extracted |
-| Start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | VCO extracted |
+| Count against FB's frequency, ATEST 0.45 V | +0.08% (570) | -0.20% (411) | -0.02% (620) | ±0.5% (stretch) | VCO extracted |
+| Start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | schematic |
 | AVG hold time constant | 612 us | 625 us | 606 us | 250 to 700 us (own rows) | schematic |
-| Slicer offset, 3 sigma of 40 samples | -4.5 to +5.7 mV | | | 10 mV | schematic |
+| Slicer offset, 3 sigma of 40 samples | -4.3 to +5.8 mV | | | 10 mV | schematic |
 | Slicer walk on AVG, alternating input, 40 samples | mean -2.2 uV, -9.6 to +5.7 uV a clock | | | | schematic |
 
 The power at tt splits into 12.3 uW of transistors, from the transient from 16 to 20 us after EN,
-and 8.3 uW of logic, from OpenSTA's report_power on the synthesised netlist at the run's own
-activity. The logic figure is an estimate. It leaves out the loads across the cosimulation's
-bridges and a clock tree. The specification's stretch row of 12 uW is not met. The supply power at
-the other corners is not a row of the specification. It reads 14.0 uW at slow_cold and 31.4 uW at
-fast_hot (21.3 uW of transistors and 10.1 uW of logic).
+and 2.82 uW of logic (2.69 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
+the synthesised netlist at the run's own activity. The logic figure is an estimate. The
+specification's stretch row of 12 uW is missed by 3.1 uW. The supply power at the other corners is
+not a row of the specification.
 
 The AVG walk includes the hold's own averaging of the pattern, which leaves one bit unbalanced over
 its seven clocks. The slicer bench, with an input that alternates about AVG every clock, shows the
@@ -89,22 +116,69 @@ slicer's own share.
 ### Loop
 
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
-8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter.
-The phase margin includes the PFD's sampling delay of half a REF period. At slow_cold the bench's AC
-deck finds no operating point with the extracted VCO, so that column is open.
+8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter
+(TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. VCO
+extracted, every other block schematic.
 
-| Figure | tt | fast_hot | Plan |
-|---|---|---|---|
-| Kf | 97.3 mV/rad | 108.5 mV/rad | VDD/4 pi: 95, 105 mV/rad |
-| Kv at the lock point | 14.9 MHz/V | 13.6 MHz/V | 8.2 to 13 MHz/V |
-| Lock point | 0.39 V | 0.31 V | near VREF |
-| fn | 298 kHz | 384 kHz | 170 to 370 kHz |
-| Damping | 1.03 | 1.08 | 0.75 to 1.1 |
-| OTA GBW | 5.1 MHz | 6.7 MHz | 5 MHz (3 at slow) |
+| Figure | tt | slow_cold | fast_hot | Plan |
+|---|---|---|---|---|
+| Phase margin | 52.8 deg | 55.2 deg | 47.5 deg | at least 45 deg (row) |
+| Kf | 97.4 mV/rad | 87.1 mV/rad | 108.6 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
+| Kv at the lock point | 14.9 MHz/V | 14.4 MHz/V | 13.6 MHz/V | 8.2 to 13 MHz/V |
+| Lock point | 0.39 V | 0.56 V | 0.31 V | near VREF |
+| tau1, tau2 | 2.59, 1.10 us | 3.77, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
+| fn | 298 kHz | 230 kHz | 384 kHz | 170 to 370 kHz |
+| Damping | 1.03 | 0.92 | 1.08 | 0.75 to 1.1 |
+| Crossover | 649 kHz | 453 kHz | 878 kHz | |
+| OTA gain | 55.7 dB | 55.9 dB | 55.3 dB | |
 
-Kv lies above the plan's window and the lock point below VREF. The drawn ring needed its current
-raised by half to keep the top of its range at slow_cold, and re-centring it would cost that
-headroom again. The vco bench gives Kv 14.4 MHz/V and a lock point of 0.56 V at slow_cold.
+![Loop gain](loop_gain.png)
+
+The loop gain and the tuning curves below are drawn by `make plots` from the CI run of d5f815c.
+
+Kv lies above the plan's window of 8.2 to 13 MHz/V and the lock point below VREF. The drawn ring
+needed its current raised by half to keep the top of its range at slow_cold, and re-centring it
+would cost that headroom again.
+
+![VCO tuning](vco_tuning.png)
+
+### Logic
+
+| Figure | Value | Source |
+|---|---|---|
+| Logic power at tt, acceptance run's activity | 2.82 uW | OpenSTA on the synthesised netlist, `demod` at tt |
+| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model |
+| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench |
+| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed |
+| Hold slack, fast corner, 5% derate | 0.095 ns | `flow` bench, routed |
+| Routing and antenna violations | 0 | `flow` bench, routed |
+
+The logic has 80 flip-flops and 25 clock gates. Routed, it has 739 cells with fill, 12737 um2 of cells in a core of
+15386 um2. Every REF and VCO domain sits behind the kit's
+clock-gating cell, so once the loop is locked and TRACK is low only a few flip-flops on CKS run
+continuously. The power estimate includes a clock tree of one kit buffer for every eight flip-flops
+on a clock net. It leaves out the loads across the cosimulation's bridges.
+
+![Routed logic](ctrl_layout.png)
+
+The picture of the routed logic was drawn from a flow run of an earlier cut of the logic (88 cells),
+before count mode and the clock gating; `make doc/ctrl_layout.png` draws it again from the flow.
+
+### Model
+
+`model/loop_model.sv` is a real-number model of the loop whose parameters come from the block
+benches of each corner. `doc/model.md` is its guide. At tt its control swing is 42.13 mV against 42.98 mV in the
+transistors' own run of the loop's blocks, an error of -1.96% (the row allows ±10%), in the `model`
+bench. The bench used 1490 s of CPU (1086 s of wall time) inside the CI run, with the cores shared,
+over the 15 minutes it was meant to stay near.
+
+| Record | tt | slow_cold | fast_hot | Where |
+|---|---|---|---|---|
+| Errors in 10,000 bits of PRBS-15, slicer offset +10 mV and -10 mV | 0 and 0 | 0 and 0 | 0 and 0 | `doc/prbs.md` |
+| Lock-in range, IF step from lock, up and down | 5.08 and 3.82 MHz | 3.60 and 4.01 MHz | 6.48 and 2.78 MHz | `doc/lockin.md` |
+
+The records are model runs with parameters from the schematic and extracted block benches, made by
+`make prbs` and `make lockin` outside CI.
 
 ### Layout
 
@@ -118,14 +192,50 @@ deck is clean and LVS matches.
 
 ## Production test
 
-You screen the part in three steps. The third needs count mode, which is not built yet, and the
-Python that turns two counts into Kv is not written yet. The procedure below is the one they will
-follow.
+You screen the part with an 8 MHz clock on IF (50 mV peak or more behind 10 kOhm), a digitiser on
+DATA and CKS, and a source on ATEST.
 
-1. Normal mode: with EN high and the 8 MHz IF applied, LOCK must be high within 20 us.
-2. Loop open (TM 01): drive ATEST and observe the VCO through count mode, or the loop's response
-   when you return to normal mode.
-3. VCO count (TM 10): set ATEST to the first voltage, enter mode 10 and wait at least 70 us, which
-   covers one 512-period window of the 8 MHz clock (64 us) and its synchronisation. Then give 12
-   rising CKS edges. The first edge shifts out the MSB. The count is held until you leave mode 10,
-   so leave and re-enter it for the second voltage. Kv is (N2 - N1) x 8 MHz / 512 / (V2 - V1).
+1. Power-up: apply VDD with EN low and TM1 TM0 at 00, then raise EN.
+2. Lock: LOCK must be high 20 us after EN and stay high while you keep CKS running at 200 kHz.
+3. Loop open (TM 01): LOCK must fall. Return to 00: LOCK must rise again within 20 us.
+4. First count: set ATEST to V1 (0.35 V), hold CKS low and set TM 10. Start the capture at that
+   moment. Wait at least 70 us, then give 12 CKS pulses at up to 10 MHz. The first rising edge
+   puts the MSB on DATA and each later one the next bit, so read each bit on the falling edge that
+   follows its rising edge. DATA is low before the first rising edge and returns low on the
+   thirteenth. The count is held until you leave mode 10.
+5. Second count: leave mode 10 (TM 00), set ATEST to V2 (0.55 V), and repeat step 4.
+6. Kv: write each capture as a CSV with the header `time,cks,data` (seconds, volts, volts) and run
+
+       python3 -m mastlock.kv first.csv 0.35 second.csv 0.55
+
+   It prints both codes, both frequencies (code x 8 MHz / 512, 15.625 kHz a count) and
+   `kv_mhz_per_v`. It refuses a capture with a CKS edge before 70 us, fewer than 12 bits, DATA that
+   changes while CKS is low (a capture on the swapped edge), a stuck or overflowed count, and a pair
+   of levels whose frequency falls as ATEST rises. The extracted VCO gives 13.6 to 14.9 MHz/V (loop bench) at the lock
+   point over the corners.
+7. Loss of lock: with the part locked and CKS running, remove the IF. LOCK must fall within 110 us.
+
+The count bench checks steps 4 and 6 on transistors with the extracted VCO at one ATEST level at
+every corner. The CKS rates that you may use are up to 10 MHz in count mode (the logic is timed to
+it in the flow) and up to 400 kHz in normal mode.
+
+![Count code against ATEST](count_code.png)
+
+The lines are each corner's tuning table from `make model-params` (the model bench's VCO deck,
+extracted), over a 64 us window. The points are the count bench's codes on transistors in the CI run
+of d5f815c. `make plots` draws both.
+
+## What is not met
+
+Every binding row of the specification is met at every corner in the CI run of d5f815c, and so are
+the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS there. `signoff/pending` lists what is still open, with its reason and best figure:
+
+- the stretch power row: 15.1 uW at tt against 12 uW;
+- the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
+- the block benches at the crossings of the ranges, which are not yet rerun with the drawn VCO, and
+  whose last runs missed the swing and phase margin at ff, 70 C and 1.08 V and stopped at ss with
+  bcs passives;
+- the model bench's transistor deck, which drives EN from its source without a series resistance;
+- a planted circuit fault that moves a figure of the model;
+- the CPU time of one acceptance run (about 22 minutes against 15) and the CI time (over 30
+  minutes).

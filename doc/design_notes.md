@@ -191,6 +191,27 @@ vector's bits most significant first. Fix: the deck lists the bridge nets as
 more than a 0.5 us window holds at 7.5 MHz, so ready_us was never printed in `signoff sim startup --corner slow_cold`. Fix: count
 whole periods in the window and accept one.
 
+**Logic power over its budget.** A VCO prescaler and a reset synchroniser on free-running clocks
+gave 7.4 uW of logic, and 6.1 uW with a gated divider, because a flip-flop clocked at 8 MHz draws
+about 0.5 uW at tt even when its data stays put. Fix: the loss-of-lock check is scheduled on CKS,
+each raw clock has one kit clock gate and each domain another behind it, and the counters clock a
+bit only when it changes. The logic then reads 2.82 uW at tt in `signoff sim demod --corner tt`.
+
+**Resets that never fired in Icarus.** A testbench that declared EN as 0 gave Icarus no falling
+edge, so the asynchronous resets stayed unknown. Fix: the benches start EN unknown and then drive it
+low.
+
+**Schematic acceptance run without lock.** `signoff sim demod --corner tt --schematic` never locks:
+the schematic VCO runs at about 13.3 MHz with VCTRL near 0 V. Cause: the schematic lost its
+estimated wire loads when the VCO was drawn, and its ring current was raised for the extracted
+range, so without parasitics it runs far too fast. The rows are judged with the VCO extracted, which
+locks. Runs that use `--schematic` (the crossings) need the extracted VCO or wire loads back.
+
+**Acceptance runs timed out in CI.** With the count, model and flow benches added, the three demod
+runs shared eight cores with about eleven other processes and passed signoff's 30-minute limit
+(29 minutes of wall time at tt in the CI run before). Fix: the demod bench's limit is 45 minutes.
+The runs still take about 22 minutes of CPU each, over the 15-minute target.
+
 **Current vector name.** The demod post-processing missed i(vdd) because ngspice writes the name in
 the case it was saved in, i(VDD). Fix: the table reader matches names without case.
 
