@@ -71,7 +71,7 @@ Architecture review
        to 10 MHz.
      - serious
      - The V-to-I is degenerated about VDD/2 so the whole range tunes; Kv window 8.2 to 13 MHz/V.
-     - ``vco`` bench at every corner; the extracted VCO is not built yet (listed).
+     - ``vco`` bench at every corner, on the extracted layout in both configurations.
    * - 10
      - The test mux and the data filter load VCTRL inside the loop and were left out of F(jw).
      - minor
