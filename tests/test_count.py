@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from mastlock import count, measure
+from test_measure import write_table
 
 VDD = 1.2
 STEP = 2e-9
@@ -33,12 +34,8 @@ def table(tmp_path, frequency, code, columns=None, cks_high_first=False, shift=0
         data[later] = VDD * bit
     wave = {"v(fb)": fb, "v(cks)": cks, "v(data)": data, "v(vctrl)": np.full_like(time, 0.45),
             "v(en)": en}
-    names = columns or list(wave)
-    lines = [" ".join(["time"] + names)]
-    lines += [" ".join(f"{x:.9e}" for x in row)
-              for row in np.column_stack([time] + [wave[name] for name in names])]
     path = tmp_path / "count.txt"
-    path.write_text("\n".join(lines) + "\n")
+    write_table(path, time, {name: wave[name] for name in (columns or wave)})
     return path
 
 
