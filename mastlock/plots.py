@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from mastlock import demod, loop, measure  # noqa: E402
+from mastlock import demod, loop, measure, model  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -95,28 +95,14 @@ def loop_gain_plot(spec, output):
     print(f"wrote {output}")
 
 
-def tuning_table(path):
-    """Tuning points of a loop model parameter file."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"no parameter file {path}")
-    values = dict(re.findall(r"^(vco_[vh]z?_\d+)\s+(\S+)$", path.read_text(), re.M))
-    points = []
-    index = 0
-    while f"vco_v_{index}" in values:
-        points.append((float(values[f"vco_v_{index}"]), float(values[f"vco_hz_{index}"])))
-        index += 1
-    if len(points) < 3:
-        raise measure.MeasureError(f"no tuning table in {path}")
-    return np.array(points)
-
-
 def count_plot(spec, models, output):
     """Count code against ATEST: each corner's tuning table over one window, and the count bench."""
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
-        table = tuning_table(Path(models) / corner / "loop_model.params")
-        line, = axis.plot(table[:, 0], table[:, 1] * 512 / 8e6, label=f"{corner}, tuning table x 64 us")
+        levels, hertz = model.vco_table(model.read_params(Path(models) / corner / "loop_model.params"))
+        if len(levels) < 3:
+            raise measure.MeasureError(f"no tuning table for {corner} in {models}")
+        line, = axis.plot(levels, hertz * 512 / 8e6, label=f"{corner}, tuning table x 64 us")
         figures = printed(Path(spec) / "count" / corner / "post.log")
         axis.plot(figures["vctrl_v"], figures["code"], marker="o", ls="none", color=line.get_color(),
                   label=f"{corner}, count bench")
