@@ -11,31 +11,8 @@ module ctrl_cosim;
   localparam real DEVIATION = 300e3;
   localparam string PATTERN = "10111000";
 
-  logic en;
-  logic tm1 = 0, tm0 = 0, cks = 0;
-  real if_hz = CARRIER;
   real atest_v = 0.6;
-  logic ref_clk, vco_clk, wide, slice;
-  logic open_loop, lock, track, data;
-  real vctrl_v, dat_v, avg_v;
-
-  loop_model model (
-      .en(en),
-      .open_loop(open_loop),
-      .track(track),
-      .cks(cks),
-      .if_hz(if_hz),
-      .atest_v(atest_v),
-      .ref_clk(ref_clk),
-      .vco_clk(vco_clk),
-      .wide(wide),
-      .slice(slice),
-      .vctrl_v(vctrl_v),
-      .dat_v(dat_v),
-      .avg_v(avg_v)
-  );
-
-  ctrl dut (.*);
+`include "logic_loop.svh"
 
   // CKS: high for 2.5 us from 4 us, every 5 us
   initial begin

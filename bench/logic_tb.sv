@@ -18,32 +18,8 @@ module logic_tb;
   localparam real COUNT_WAIT_NS = 70000;  // count ready from the mode entry or from EN
   localparam int COUNT_WINDOW = 512;
 
-  // EN starts unknown so that driving it low is an edge, as on the pin
-  logic en;
-  logic tm1 = 0, tm0 = 0, cks = 0;
-  real if_hz = CARRIER;
   real atest_v = 0.39;
-  logic ref_clk, vco_clk, wide, slice;
-  logic open_loop, lock, track, data;
-  real vctrl_v, dat_v, avg_v;
-
-  loop_model model (
-      .en(en),
-      .open_loop(open_loop),
-      .track(track),
-      .cks(cks),
-      .if_hz(if_hz),
-      .atest_v(atest_v),
-      .ref_clk(ref_clk),
-      .vco_clk(vco_clk),
-      .wide(wide),
-      .slice(slice),
-      .vctrl_v(vctrl_v),
-      .dat_v(dat_v),
-      .avg_v(avg_v)
-  );
-
-  ctrl dut (.*);
+`include "logic_loop.svh"
 
   int failures = 0;
 
@@ -116,6 +92,21 @@ module logic_tb;
     end
   endtask
 
+  // LOCK must fall within the detection time of a loss that starts now
+  task automatic loss(input string name);
+    realtime loss_at;
+    loss_at = $realtime;
+    fork
+      wait (lock === 1'b0);
+      #200000;
+    join_any
+    disable fork;
+    check({name, ": LOCK falls"}, lock === 1'b0);
+    check({name, ": TRACK rises with it"}, track === 1'b1);
+    check({name, ": detected within 110 us"}, $realtime - loss_at <= DETECT_NS);
+    $display("     %s: LOCK fell %.1f us after it began", name, ($realtime - loss_at) / 1000);
+  endtask
+
   // set a mode and check OPEN at once
   task automatic mode(input logic [1:0] code);
     {tm1, tm0} = code;
@@ -181,7 +172,6 @@ module logic_tb;
 
   // ---------------------------------------------------------------- sequence
   initial begin
-    realtime loss_at;
     real step_hz;
     int bit_errors;
     int edges_then;
@@ -217,16 +207,7 @@ module logic_tb;
 
     // IF gap: REF stops
     if_hz = 0;
-    loss_at = $realtime;
-    fork
-      wait (lock === 1'b0);
-      #200000;
-    join_any
-    disable fork;
-    check("IF gap: LOCK falls", lock === 1'b0);
-    check("IF gap: TRACK rises with it", track === 1'b1);
-    check("IF gap: detected within 110 us", $realtime - loss_at <= DETECT_NS);
-    $display("     IF gap: LOCK fell %.1f us after REF stopped", ($realtime - loss_at) / 1000);
+    loss("IF gap");
     #5000 if_hz = CARRIER;
     relock("IF gap");
 
@@ -281,16 +262,7 @@ module logic_tb;
     // IF step above the VCO's range
     if (!$value$plusargs("step_hz=%f", step_hz)) step_hz = 20e6;
     if_hz = step_hz;
-    loss_at = $realtime;
-    fork
-      wait (lock === 1'b0);
-      #200000;
-    join_any
-    disable fork;
-    check("IF step: LOCK falls", lock === 1'b0);
-    check("IF step: TRACK rises with it", track === 1'b1);
-    check("IF step: detected within 110 us", $realtime - loss_at <= DETECT_NS);
-    $display("     IF step: LOCK fell %.1f us after the step", ($realtime - loss_at) / 1000);
+    loss("IF step");
     #5000 if_hz = CARRIER;
     relock("IF step");
 

@@ -59,7 +59,8 @@ def run(sources, top_name, folder, plusargs=()):
         if not Path(source).is_file():
             raise LogicError(f"missing {source}")
     binary = Path(folder) / f"{top_name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "bench"), "-o", str(binary),
+                                  *map(str, sources)],
                                  capture_output=True, text=True, timeout=TIMEOUT)
     if compile_run.returncode != 0:
         raise LogicError(f"{top_name} did not compile:\n{compile_run.stderr[-2000:]}")

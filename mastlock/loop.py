@@ -20,21 +20,22 @@ COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KV_STEP = 0.05
 
 
-def deck(name, folder, replace=None):
-    """A bench template behind the corner's header and the listed cells."""
+def deck(name, folder, replace=None, includes=()):
+    """A bench template behind the corner's header, the listed cells and any further includes."""
     body = (ROOT / "bench" / name).read_text()
     for key, value in (replace or {}).items():
         body = body.replace(key, value)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"* {name}\n.include {header}\n.include {netlist}\n" + body.split("\n", 1)[1]
+    extra = "".join(f".include {path}\n" for path in includes)
+    return f"* {name}\n{extra}.include {header}\n.include {netlist}\n" + body.split("\n", 1)[1]
 
 
-def run(name, folder, replace=None):
+def run(name, folder, replace=None, includes=(), timeout=1800):
     """Run one template in its own subfolder and return that folder and the log."""
     where = Path(folder) / Path(name).stem
     where.mkdir(parents=True, exist_ok=True)
-    log = gmid.run_ngspice(deck(name, folder, replace), where, timeout=1800)
+    log = gmid.run_ngspice(deck(name, folder, replace, includes), where, timeout=timeout)
     (where / "run.log").write_text(log)
     return where, log
 

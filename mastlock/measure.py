@@ -1,6 +1,7 @@
 """Waveform measurements of the acceptance run."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,27 @@ def read_table(path, columns):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")
     return time, {name: data[:, header.index(name.lower())] for name in columns}
+
+
+def printed(text):
+    """Every 'name = value' line of a log as a dict; a value that is not a number fails."""
+    figures = {}
+    for name, value in re.findall(r"^([\w().]+)\s*=\s*(\S+)\s*$", text, re.M):
+        if name in figures:
+            raise MeasureError(f"the log prints {name} more than once")
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"'{name} = {value}' is not a number") from error
+    return figures
+
+
+def printed_value(text, name):
+    """The one value a log printed as 'name = value'."""
+    figures = printed(text)
+    if name not in figures:
+        raise MeasureError(f"the log does not print {name}")
+    return figures[name]
 
 
 def crossings(time, wave, level, edge):

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import demod, gmid, loop, measure, vco
+from mastlock import demod, loop, measure, vco
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -77,31 +76,11 @@ SCALARS = list(PRINTED)
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------
-def spice(name, folder, replace=None, sub=None):
+def spice(name, folder, replace=None):
     """Run a bench template behind the corner's header in its own subfolder; return folder and log."""
-    where = Path(folder) / (sub or Path(name).stem)
-    where.mkdir(parents=True, exist_ok=True)
     print(f"model: running {name}", file=sys.stderr, flush=True)
     # A command bench's header carries no standard cells, and the decks use the kit's buffers.
-    header, body = loop.deck(name, folder, replace).split("\n", 1)
-    text = f"{header}\n.include {STDCELLS}\n{body}"
-    gmid.spiceinit(where)
-    (where / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True,
-                            timeout=SPICE_TIMEOUT)
-    log = result.stdout + result.stderr
-    (where / "run.log").write_text(log)
-    if result.returncode != 0 or "Error" in log.replace("Errors: 0", ""):
-        raise RuntimeError(f"ngspice failed in {where}:\n{log[-1500:]}")
-    return where, log
-
-
-def printed_value(log, name):
-    """A value ngspice printed as 'name = value'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise measure.MeasureError(f"the log prints {name} {len(found)} times, not once")
-    return float(found[0])
+    return loop.run(name, folder, replace, includes=[STDCELLS], timeout=SPICE_TIMEOUT)
 
 
 def block_runs(folder):
@@ -111,7 +90,7 @@ def block_runs(folder):
     kd, _, _ = loop.pfd_gain(log)
     where, log = spice("loop_f.sp", folder)
     frequency, response, conductance = loop.filter_response(where)
-    vref = printed_value(log, "v(vctrl)")
+    vref = measure.printed_value(log, "v(vctrl)")
     pwl, stop, windows = vco_steps(vco_levels(vdd))
     where, _ = spice("model_vco.sp", folder, {"@STEPS@": pwl, "@STOP@": stop})
     table = tuning_curve(where / "vco.txt", windows, vdd)
@@ -339,7 +318,7 @@ def run_model(binary, params_path, args, folder, timeout=MODEL_TIMEOUT):
     (Path(folder) / "model.log").write_text(log)
     if result.returncode != 0 or "FATAL" in log or "$finish called" not in log:
         raise RuntimeError(f"the loop model failed:\n{log[-2000:]}")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+    return measure.printed(log)
 
 
 def swing_mv(path):

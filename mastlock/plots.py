@@ -40,12 +40,12 @@ def demod_plot(folder, output):
     print(f"wrote {output}")
 
 
-def printed(path, pattern=r"^(\w+) = (\S+)$"):
+def printed(path):
     """Figures a bench printed as name = value."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"no log {path}")
-    return {name: float(value) for name, value in re.findall(pattern, path.read_text(), re.M)}
+    return measure.printed(path.read_text())
 
 
 def tuning_plot(spec, output):

@@ -339,3 +339,28 @@ def test_run_whose_lock_never_rises_gives_no_lock_drops(tmp_path):
         row[column] = "0"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     assert "lock_drops" not in demod.figures(path, 1.2)
+
+
+# printed figures
+def test_printed_reads_every_figure():
+    log = "Circuit: x\nswing_mv = 4.2e+01\nv(vctrl) = 6.012e-01\nnote: text\n"
+    assert measure.printed(log) == {"swing_mv": pytest.approx(42.0), "v(vctrl)": pytest.approx(0.6012)}
+
+
+def test_printed_value_reads_one_print():
+    assert measure.printed_value("x\nv(vctrl) = 6.012e-01\n", "v(vctrl)") == pytest.approx(0.6012)
+
+
+def test_printed_value_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value("x\n", "v(vctrl)")
+
+
+def test_printed_twice_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value("a = 1\na = 2\n", "a")
+
+
+def test_printed_garbled_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.printed("swing_mv = 4.2e+0x1\n")

@@ -122,12 +122,6 @@ def test_swing_error_needs_a_transistor_swing():
         model.swing_error(40.0, 0.0)
 
 
-def test_printed_value_reads_one_print():
-    assert model.printed_value("x\nv(vctrl) = 6.012e-01\n", "v(vctrl)") == pytest.approx(0.6012)
-    with pytest.raises(measure.MeasureError):
-        model.printed_value("x\n", "v(vctrl)")
-
-
 # parameter file
 
 def step_params():

@@ -105,7 +105,9 @@ passives).
 
 The power at tt splits into 12.3 uW of transistors, from the transient from 16 to 20 us after EN,
 and 2.82 uW of logic (2.69 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
-the synthesised netlist at the run's own activity. The logic figure is an estimate. The
+the synthesised netlist at the run's own activity. The logic figure is an estimate. At slow_cold
+and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of the supply, since the
+kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
 specification's stretch row of 12 uW is missed by 3.1 uW. The supply power at the other corners is
 not a row of the specification.
 
@@ -161,8 +163,8 @@ on a clock net. It leaves out the loads across the cosimulation's bridges.
 
 ![Routed logic](ctrl_layout.png)
 
-The picture of the routed logic was drawn from a flow run of an earlier cut of the logic (88 cells),
-before count mode and the clock gating; `make doc/ctrl_layout.png` draws it again from the flow.
+The picture of the routed logic comes from `make doc/ctrl_layout.png` on the logic of this
+release (739 cells; that flow run gave the same slacks and sizes as the `flow` bench above).
 
 ### Model
 
