@@ -96,8 +96,9 @@ Turn two count-mode captures into Kv (the datasheet gives the capture format):
 
 Both `make` commands install the Python packages of `requirements.txt` first. `make all` also draws
 the VCO into `build/layout/vco.gds` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is
-installed into it from `requirements.txt`). One acceptance run at tt with the VCO extracted takes about 22 minutes of CPU time on one core,
-over the 15-minute target.
+installed into it from `requirements.txt`). One acceptance run at tt with the VCO extracted takes about 25 minutes of CPU time on one core
+(`signoff sim signoff/mast-lock.toml demod --corner tt` alone on an idle machine), over the
+15-minute target.
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
 configuration in `signoff/`, side by side. On a clean clone of d5f815c it took 2748 s on this

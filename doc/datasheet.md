@@ -239,5 +239,5 @@ the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS 
   bcs passives;
 - the model bench's transistor deck, which drives EN from its source without a series resistance;
 - a planted circuit fault that moves a figure of the model;
-- the CPU time of one acceptance run (about 22 minutes against 15) and the CI time (over 30
+- the CPU time of one acceptance run (about 25 minutes against 15) and the CI time (over 30
   minutes).

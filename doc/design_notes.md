@@ -210,7 +210,16 @@ locks. Runs that use `--schematic` (the crossings) need the extracted VCO or wir
 **Acceptance runs timed out in CI.** With the count, model and flow benches added, the three demod
 runs shared eight cores with about eleven other processes and passed signoff's 30-minute limit
 (29 minutes of wall time at tt in the CI run before). Fix: the demod bench's limit is 45 minutes.
-The runs still take about 22 minutes of CPU each, over the 15-minute target.
+The runs still take about 25 minutes of CPU each (1520 s in `signoff sim demod --corner tt` alone),
+over the 15-minute target.
+
+**Faster acceptance runs that did not converge.** Two ways to shorten the demod run failed at tt.
+With reltol 1e-3 in the deck in place of 1e-4, ngspice stopped with "timestep too small" at 44 us.
+With a 5 ns or a 10 ns print step, so a larger largest step, a 12 us run of the model bench's loop
+deck stopped the same way at the ATEST node (3.5 us) and at the IF node (7.0 us). Cause: not
+found; a `rusage` of a 4 us run shows three quarters of the time in the transistor models' loads,
+5.2 Newton iterations a time point and a quarter of the points rejected. Fix: none yet; the decks
+keep reltol 1e-4 and a 2 ns step, and `demod_cpu` and `ci_time` stay open.
 
 **Current vector name.** The demod post-processing missed i(vdd) because ngspice writes the name in
 the case it was saved in, i(VDD). Fix: the table reader matches names without case.
