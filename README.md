@@ -29,7 +29,7 @@ procedure, is `doc/datasheet.md`.
 ## Results
 
 The figures below were printed by `signoff run signoff/mast-lock.toml` and
-`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of d5f815c on 2026-12-23, and are
+`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of 780823f on 2026-12-23, and are
 kept in each run's `build/signoff/NAME/spec/values.csv` and logs. The Source column says whether the
 block that sets the figure was simulated from its schematic (junction areas and estimated wire
 loads), from its extracted layout, or from the loop model. Only the VCO is drawn, so "VCO extracted"
@@ -97,12 +97,12 @@ Turn two count-mode captures into Kv (the datasheet gives the capture format):
 Both `make` commands install the Python packages of `requirements.txt` first. `make all` also draws
 the VCO into `build/layout/vco.gds` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is
 installed into it from `requirements.txt`). One acceptance run at tt with the VCO extracted takes about 25 minutes of CPU time on one core
-(`signoff sim signoff/mast-lock.toml demod --corner tt` alone on an idle machine), over the
+(`signoff sim signoff/mast-lock.toml demod --corner tt` with fewer jobs than cores), over the
 15-minute target.
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`, side by side. On a clean clone of d5f815c it took 2748 s on this
-machine, over the 30-minute aim, and exited 0: pytest passed 180 tests, and both
+configuration in `signoff/`, side by side. On a clean clone of 780823f it took 2500 s on this
+machine, over the 30-minute aim, and exited 0: pytest passed 184 tests, and both
 `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
 stretch power row is missed and printed, and gates nothing.
 

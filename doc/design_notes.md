@@ -210,7 +210,7 @@ locks. Runs that use `--schematic` (the crossings) need the extracted VCO or wir
 **Acceptance runs timed out in CI.** With the count, model and flow benches added, the three demod
 runs shared eight cores with about eleven other processes and passed signoff's 30-minute limit
 (29 minutes of wall time at tt in the CI run before). Fix: the demod bench's limit is 45 minutes.
-The runs still take about 25 minutes of CPU each (1520 s in `signoff sim demod --corner tt` alone),
+The runs still take about 25 minutes of CPU each (1520 s in `signoff sim demod --corner tt` with fewer jobs than cores),
 over the 15-minute target.
 
 **Faster acceptance runs that did not converge.** Two ways to shorten the demod run failed at tt.
