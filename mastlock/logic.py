@@ -24,17 +24,14 @@ class LogicError(Exception):
 
 
 def figure(log, name):
-    """The one integer figure 'name = N' of a bench log."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise LogicError(f"the log has {len(found)} lines '{name} = N', not one")
+    """The one count a bench log printed as 'name = N'."""
     try:
-        value = int(found[0])
-    except ValueError as error:
-        raise LogicError(f"'{name} = {found[0]}' is not a count") from error
-    if value < 0:
-        raise LogicError(f"'{name} = {value}' is negative")
-    return value
+        value = measure.printed_value(log, name)
+    except measure.MeasureError as error:
+        raise LogicError(str(error)) from error
+    if value != int(value) or value < 0:
+        raise LogicError(f"'{name} = {value:g}' is not a count")
+    return int(value)
 
 
 def failed_checks(log):

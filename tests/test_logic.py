@@ -48,9 +48,14 @@ def test_reset_log_cut_short_fails():
         logic.figure("unknown LOCK after reset\n", "reset_unknowns")
 
 
-def test_repeated_figure_fails():
+def test_fractional_figure_fails():
     with pytest.raises(logic.LogicError):
-        logic.figure("reset_unknowns = 0\nreset_unknowns = 0\n", "reset_unknowns")
+        logic.figure("reset_unknowns = 1.5\n", "reset_unknowns")
+
+
+def test_negative_figure_fails():
+    with pytest.raises(logic.LogicError):
+        logic.figure("reset_unknowns = -1\n", "reset_unknowns")
 
 
 def test_missing_source_fails(tmp_path):
