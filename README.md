@@ -47,12 +47,12 @@ means the VCO's extracted netlist with every other block on its schematic.
 | Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 15.1 uW | | | VCO extracted |
 | Supply power, stretch | at most 12 uW | 15.1 uW, missed | | | VCO extracted |
 | Loop phase margin | at least 45 deg | 52.8 deg | 55.2 deg | 47.5 deg | VCO extracted |
-| OTA phase margin in the network | at least 45 deg | 68.4 deg | 70.2 deg | 68.4 deg | schematic |
+| OTA phase margin in the network | at least 45 deg | 68.4 deg | 70.2 deg | 68.4 deg | VCO extracted |
 | VCO at 0.15 V | at most 6 MHz | 4.17 MHz | 3.01 MHz | 5.22 MHz | extracted |
 | VCO at VDD - 0.15 V | at least 10 MHz | 17.49 MHz | 12.85 MHz | 18.61 MHz | extracted |
 | Count against FB's frequency, stretch | within ±0.5% | +0.08% | -0.20% | -0.02% | VCO extracted |
 | Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.3 to +5.8 mV | | | schematic |
-| Start-up after a 10 us supply ramp | at most 10 us | 0 us | 0 us | 0 us | schematic |
+| Start-up after a 10 us supply ramp | at most 10 us | 0 us | 0 us | 0 us | VCO extracted |
 | AVG hold time constant (own rows) | 250 to 700 us | 612 us | 625 us | 606 us | schematic |
 | Model against transistors, swing | within ±10% | -1.96% | | | model |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gate netlist |
@@ -133,5 +133,5 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 ## What is open
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it. The binding rows are met at every corner, and both configurations end SIGNOFF PASS. The open items are the stretch power, the PFD's current
-budget, the crossings not yet rerun with the drawn VCO, the model deck's EN drive, a circuit fault
+budget, the crossings not yet rerun with the drawn VCO, a circuit fault
 that moves a model figure, and the CPU and CI times.

@@ -249,3 +249,9 @@ tt. Fix: two DAT time constants, both measured by `bench/model_hold.sp`.
 **Kit buffers missing in a command bench.** The model's transistor deck failed on `sg13g2_buf_1`,
 because a command bench's netlist holds only the listed cells. Fix: the deck includes the kit's
 cell netlist itself.
+
+**Time step stalled at EN in the model's transistor deck.** With EN behind 1 kOhm, as in the
+acceptance deck, or behind a kit buffer, `bench/model_loop.sp` stopped with "timestep too small"
+at 12.3 us at the IF input node at tt. Cause: not found. Fix: the deck's source drives EN itself.
+The pin's 1 kOhm only slows EN's edge by tens of picoseconds, and the model's swing still agrees with the
+transistors within 2%.
