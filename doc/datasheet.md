@@ -217,8 +217,9 @@ DATA and CKS, and a source on ATEST.
    point over the corners.
 7. Loss of lock: with the part locked and CKS running, remove the IF. LOCK must fall within 110 us.
 
-The count bench checks steps 4 and 6 on transistors with the extracted VCO at one ATEST level at
-every corner. The CKS rates that you may use are up to 10 MHz in count mode (the logic is timed to
+The count bench runs step 4 on transistors with the extracted VCO at one ATEST level at every
+corner, and decodes its capture with the reader and the frequency of `mastlock/kv.py`; Kv from two
+counts is tested on captures in `tests/cases/`, not on transistors. The CKS rates that you may use are up to 10 MHz in count mode (the logic is timed to
 it in the flow) and up to 400 kHz in normal mode.
 
 ![Count code against ATEST](count_code.png)
