@@ -29,7 +29,7 @@ procedure, is `doc/datasheet.md`.
 ## Results
 
 The figures below were printed by `signoff run signoff/mast-lock.toml` and
-`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of 780823f on 2026-12-23, and are
+`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of 09c0f23 on 2026-12-23, and are
 kept in each run's `build/signoff/NAME/spec/values.csv` and logs. The Source column says whether the
 block that sets the figure was simulated from its schematic (junction areas and estimated wire
 loads), from its extracted layout, or from the loop model. Only the VCO is drawn, so "VCO extracted"
@@ -101,8 +101,8 @@ installed into it from `requirements.txt`). One acceptance run at tt with the VC
 15-minute target.
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`, side by side. On a clean clone of 780823f it took 2500 s on this
-machine, over the 30-minute aim, and exited 0: pytest passed 184 tests, and both
+configuration in `signoff/`, side by side. On a clean clone of 09c0f23 it took 2340 s on this
+machine, over the 30-minute aim, and exited 0: pytest passed 185 tests, and both
 `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
 stretch power row is missed and printed, and gates nothing.
 

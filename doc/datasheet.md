@@ -22,7 +22,7 @@ The VCO is drawn and extracted. Every figure that involves it comes from its ext
 every other block on its schematic (junction areas and estimated wire loads). Each table says where
 its figures come from. Unless a line says otherwise, every figure was printed by
 `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` inside `.ci/run` on a clean
-clone of 780823f on 2026-12-23.
+clone of 09c0f23 on 2026-12-23.
 
 ## Pins
 
@@ -136,7 +136,7 @@ extracted, every other block schematic.
 
 ![Loop gain](loop_gain.png)
 
-The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 780823f.
+The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 09c0f23.
 
 Kv lies above the plan's window of 8.2 to 13 MHz/V and the lock point below VREF. The drawn ring
 needed its current raised by half to keep the top of its range at slow_cold, and re-centring it
@@ -171,7 +171,7 @@ release (739 cells; that flow run gave the same slacks and sizes as the `flow` b
 `model/loop_model.sv` is a real-number model of the loop whose parameters come from the block
 benches of each corner. `doc/model.md` is its guide. At tt its control swing is 42.13 mV against 42.98 mV in the
 transistors' own run of the loop's blocks, an error of -1.96% (the row allows ±10%), in the `model`
-bench. The bench used 1399 s of CPU (1038 s of wall time) inside the CI run, with the cores shared,
+bench. The bench used 1219 s of CPU (908 s of wall time) inside the CI run, with the cores shared,
 over the 15 minutes it was meant to stay near.
 
 | Record | tt | slow_cold | fast_hot | Where |
@@ -226,11 +226,11 @@ it in the flow) and up to 400 kHz in normal mode.
 
 The lines are each corner's tuning table from `make model-params` (the model bench's VCO deck,
 extracted), over a 64 us window. The points are the count bench's codes on transistors in the CI run
-of 780823f. `make plots` draws both.
+of 09c0f23. `make plots` draws both.
 
 ## What is not met
 
-Every binding row of the specification is met at every corner in the CI run of 780823f, and so are
+Every binding row of the specification is met at every corner in the CI run of 09c0f23, and so are
 the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS there. `signoff/pending` lists what is still open, with its reason and best figure:
 
 - the stretch power row: 15.1 uW at tt against 12 uW;
@@ -239,5 +239,5 @@ the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS 
   whose last runs missed the swing and phase margin at ff, 70 C and 1.08 V and stopped at ss with
   bcs passives;
 - a planted circuit fault that moves a figure of the model;
-- the CPU time of one acceptance run (about 25 minutes against 15) and the CI time (2500 s, over 30
+- the CPU time of one acceptance run (about 25 minutes against 15) and the CI time (2340 s, over 30
   minutes).
