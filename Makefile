@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs prbs lockin model-params plots clean FORCE
+.PHONY: all deps cosim synth layout flow test signoff demod crossings crossing-runs prbs lockin model-params plots sizing clean FORCE
 
 all: deps synth cosim layout
 
@@ -134,6 +134,11 @@ prbs: model-params
 
 lockin: model-params
 	$(call MODEL_RECORD,lockin)
+
+# design-time sizing, run while choosing sizes and never by CI
+SIZING := bias limiter pfd ota vco slicer filter
+sizing: deps
+	for block in $(SIZING); do python3 -m sizing.size_$$block || exit 1; done
 
 clean:
 	rm -rf build

@@ -71,5 +71,6 @@ tran 1n 73.3u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata count.txt v(fb) v(cks) v(data) v(vctrl) v(en)
+rusage all
 .endc
 .end

@@ -44,5 +44,6 @@ tran 2n 61u
 set wr_singlescale
 set wr_vecnames
 wrdata demod.txt v(xcore.vctrl) v(xcore.dat) v(xcore.avg) v(data) v(lock) v(xcore.track) v(fb) v(ref) v(cks) v(en) i(VDD)
+rusage all
 .endc
 .end

@@ -73,5 +73,6 @@ print run16_mv
 set wr_singlescale
 set wr_vecnames
 wrdata filter.txt v(dat) v(avg) v(cks)
+rusage all
 .endc
 .end

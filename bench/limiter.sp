@@ -110,5 +110,6 @@ if freq[3] > 0 and duty[3] > 0
   let duty_25mv_pct = duty[3]
   print freq_25mv_mhz duty_25mv_pct
 end
+rusage all
 .endc
 .end

@@ -35,5 +35,6 @@ ac dec 20 1k 100meg
 let filter = -v(vctrl)
 let pair = -(i(VUP) + i(VDN))
 wrdata f.txt real(filter) imag(filter) real(pair) imag(pair)
+rusage all
 .endc
 .end

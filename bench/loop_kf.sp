@@ -35,5 +35,6 @@ foreach value -4e-9 -2e-9 -1e-9 -0.5e-9 -0.25e-9 0 0.25e-9 0.5e-9 1e-9 2e-9 4e-9
   meas tran current avg i(VINN) from=0.52u to=1.52u
   echo "kf_point $value $&current"
 end
+rusage all
 .endc
 .end

@@ -23,5 +23,6 @@ set wr_singlescale
 save v(fb)
 tran 1n @STOP@
 wrdata kv.txt v(fb)
+rusage all
 .endc
 .end

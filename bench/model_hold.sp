@@ -45,5 +45,6 @@ tran 5n 300u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(vctrl) v(dat) v(avg) v(cks)
+rusage all
 .endc
 .end

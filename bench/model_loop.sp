@@ -54,5 +54,6 @@ tran 2n 61u
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(vctrl) v(dat) v(avg) v(fb) v(cks) v(en)
+rusage all
 .endc
 .end

@@ -35,5 +35,6 @@ tran 1n @STOP@
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl)
+rusage all
 .endc
 .end

@@ -74,5 +74,6 @@ meas ac phase_deg find loop_deg at=cross_hz
 let phase_margin_deg = 180 + phase_deg
 let cross_mhz = cross_hz/1e6
 print phase_margin_deg cross_mhz
+rusage all
 .endc
 .end

@@ -66,5 +66,6 @@ print wide_at_4ns wide_at_20ns
 meas tran isup avg i(v.x1.vdd) from=0.25u to=1.25u
 let i_ua = isup * 1e6
 print i_ua
+rusage all
 .endc
 .end

@@ -44,5 +44,6 @@ tran 5n 410u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata slicer.txt v(dat) v(avg) v(out) v(clk) i(VDDS)
+rusage all
 .endc
 .end

@@ -203,5 +203,6 @@ if settled > 0
 else
   echo "startup: a block never settled, so ready_us is not printed"
 end
+rusage all
 .endc
 .end

@@ -51,5 +51,6 @@ tran 0.5n 35u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)
+rusage all
 .endc
 .end

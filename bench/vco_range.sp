@@ -43,5 +43,6 @@ tran 0.5n 5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)
+rusage all
 .endc
 .end

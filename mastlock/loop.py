@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import gmid, measure
+from mastlock import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 125e-9
@@ -35,7 +35,7 @@ def run(name, folder, replace=None, includes=(), timeout=1800):
     """Run one template in its own subfolder and return that folder and the log."""
     where = Path(folder) / Path(name).stem
     where.mkdir(parents=True, exist_ok=True)
-    log = gmid.run_ngspice(deck(name, folder, replace, includes), where, timeout=timeout)
+    log = spice.run_ngspice(deck(name, folder, replace, includes), where, timeout=timeout)
     (where / "run.log").write_text(log)
     return where, log
 

@@ -6,8 +6,8 @@ import tempfile
 
 import numpy as np
 
-from mastlock import gmid
-from mastlock.size_ota import resistance
+from sizing import gmid
+from sizing.size_ota import resistance
 
 K = 4
 W1_UM, L_UM = 2.5, 10.0

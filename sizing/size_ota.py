@@ -4,7 +4,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from mastlock import gmid
+from sizing import gmid
 
 VDD = 1.2
 IBIAS = 250e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import gmid
+from sizing import gmid
 
 LENGTHS = (1.0, 2.0, 4.0, 8.0)
 DRAWN_L = 4.0

@@ -3,7 +3,7 @@
 import math
 import tempfile
 
-from mastlock.gmid import MODELS, junctions, run_ngspice
+from sizing.gmid import MODELS, junctions, run_ngspice
 
 MUX_LIMIT = 20e3
 DAT_TAU = 0.3e-6

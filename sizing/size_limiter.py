@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from mastlock.gmid import junctions, sweep
+from sizing.gmid import junctions, sweep
 
 WIDTH_UM = 0.15
 CMIM_F_PER_UM2 = 1.5e-15

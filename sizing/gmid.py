@@ -1,38 +1,17 @@
 """gm/ID tables of the sg13_lv devices."""
 
-import os
-import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from mastlock.spice import MODELS, run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "tables"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 WIDTH_UM = 2.0
-
-
-def spiceinit(folder):
-    """Write the kit's OSDI loader beside a deck."""
-    text = "\n".join(f"osdi '{MODELS / 'osdi' / name}'" for name in
-                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
-    (Path(folder) / ".spiceinit").write_text(text + "\n")
-
-
-def run_ngspice(deck, folder, timeout=300):
-    """Run one batch deck and fail loudly on any error."""
-    spiceinit(folder)
-    path = Path(folder) / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "Error" in log.replace("Errors: 0", ""):
-        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
-    return log
 
 
 def _deck(kind, l_um, process, temp, vds, vsb):

@@ -3,7 +3,7 @@
 import math
 import re
 
-from mastlock.gmid import MODELS, junctions
+from sizing.gmid import MODELS, junctions
 
 TARGET_3SIGMA_MV = 7.0
 INPUT_SHARE = 0.7

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import gmid, size_bias
-from mastlock.size_ota import resistance
+from sizing import gmid, size_bias
+from sizing.size_ota import resistance
 
 UNIT = 250e-9
 TAIL_UNITS, OFFSET_UNITS, LOAD_UNITS = 2, 1, 6

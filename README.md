@@ -123,7 +123,8 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 | rtl/ | the control logic |
 | model/ | the loop model and its record bench |
 | bench/ | ngspice decks, the command benches' templates, the logic benches, the cosimulation wrapper |
-| mastlock/ | sizing from gm/ID and delay tables, measurements, plots |
+| sizing/ | design-time sizing from gm/ID and delay tables, run once while choosing sizes |
+| mastlock/ | what the benches, the records and the tester run: measurements, the model's runs, plots, the Kv code |
 | layout/ | the VCO's layout script and its picture |
 | flow/ | synthesis, the power estimate and the OpenROAD flow of the logic |
 | signoff/ | the configurations, the locked limits and the pending list |

@@ -179,7 +179,7 @@ PMOS in weak triode gave about 2.5 MOhm for 10 um of length, but each stage need
 feedback conductance. Fix: back-to-back diode-connected NMOS and PMOS from output to input.
 
 **First coupling capacitor too small.** 54 fF was only 7.8 times the first stage's input
-capacitance, by `mastlock/size_limiter.py`. Fix: 6.5 um by 6.5 um, 63 fF.
+capacitance, by `sizing/size_limiter.py`. Fix: 6.5 um by 6.5 um, 63 fF.
 
 ## Benches and logic
 
