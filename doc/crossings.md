@@ -153,3 +153,31 @@ constant stays inside its rows.
 The demod runs at the supply crossings, and the vco and loop benches at all four, have not been run
 again with the drawn VCO. `make crossings` runs them with `--schematic`, so it simulates the VCO's
 schematic, which has lost its wire loads to the layout. They stay open in `signoff/pending`.
+
+## The drawn VCO at fast_hot_vmin
+
+The drawn VCO, extracted, fails inside the specified range. These runs used `bench/crossings.toml`
+without `--schematic`, so the VCO came from its extraction and every other block from its
+schematic, on a clean clone of 886c69c:
+
+| Run | Figure | Value | Limit |
+|---|---|---|---|
+| `signoff sim bench/crossings.toml vco --corner fast_hot_vmin` | fmin_mhz, VCO at 0.15 V | 6.46 MHz, missed | at most 6 (vco_fmin) |
+| same | f_vref_mhz, VCO at VREF | 14.6 MHz | no row |
+| same | vlock_v, lock point | 0.20 V | no row |
+| same | kv_mhz_per_v at the lock point | 29 MHz/V | no row |
+| `signoff sim bench/crossings.toml loop --corner fast_hot_vmin` | phase_margin_deg | 27.3 deg, missed | at least 45 (phase_margin) |
+| same | crossover_khz | 1490 kHz | no row |
+| `signoff sim bench/crossings.toml demod --corner fast_hot_vmin` | swing_mv | 19.7 mV, missed | at least 35 (demod_swing) |
+| same | bit_errors | 0 | at most 0 (demod_errors) |
+| same | lock_us | 2.97 us | at most 20 (lock_time) |
+
+At slow_cold_vmax the same vco run gives 3.33 to 14.97 MHz, with Kv at 12.8 MHz/V and the lock point
+at 0.60 V, so the range rows hold there.
+
+The cause is the VCO's centre, not its layout. The ring runs at 14.6 MHz at VREF, so the loop locks
+0.4 V below VREF, where the tuning curve is steep. The crossover then rises to 1.49 MHz, where the
+PFD's sampling delay and the OTA's pole take most of the zero's lead, and the swing falls as 1/Kv.
+The first-cut schematic VCO showed the same direction here with 12.1 MHz at VREF (the table above).
+The VCO is re-centred next, with I0 from a source that tracks the ring's capacitor, and these three
+rows stay open in `signoff/pending` until the crossings run again with the new VCO drawn.
