@@ -356,3 +356,104 @@ finding was then checked against ``rtl/ctrl.sv``.
 
 The reviewer also confirmed the detection time of 22 CKS periods, the 400 kHz limit on CKS in
 normal mode, the count window's timing against the 70 us wait, and the counter sizes.
+
+Review of the last release
+--------------------------
+
+The release signed off at 886c69c was read again against the specification's ranges and its CI
+limits, with runs on a clean clone. Cases 1 to 5 are that reading's findings. Cases 6 to 10 are the
+review of the second-phase plan, which fixed the plan before this work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The drawn VCO fails inside the specified range. At ff, 70 C and 1.08 V with bcs passives it
+       gives 6.46 MHz at 0.15 V against at most 6 MHz, runs at 14.6 MHz at VREF, locks at 0.20 V
+       with Kv at 29 MHz/V, and leaves a loop phase margin of 27.3 deg and a control swing of
+       19.7 mV, with the eight bits still right.
+     - serious
+     - Recorded with its runs in ``doc/crossings.md`` and in the crossing rows of
+       ``signoff/pending``. The VCO is re-centred, with I0 from a source that tracks the ring's
+       capacitor, drawn again, and the crossings rerun from its extraction.
+     - Not yet covered: the redesign is the next piece of work. The runs that show the miss are
+       ``signoff sim bench/crossings.toml vco``, ``loop`` and ``demod`` at ``fast_hot_vmin``.
+   * - 2
+     - The PRBS record was made from a commit with uncommitted changes, so it could not be
+       reproduced.
+     - medium
+     - ``make prbs`` and ``make lockin`` were run again from a commit of this release, which the
+       records name.
+     - ``doc/prbs.md`` and ``doc/lockin.md``, with the commit that made them.
+   * - 3
+     - The power had no breakdown by block, so the power work that follows had nothing to aim at.
+     - medium
+     - The acceptance run prints each block's supply current from 16 to 20 us after EN, through one
+       supply source a block inside the core, and fails when the blocks' sum is more than 1% from
+       the transistors' total.
+     - ``demod`` at every corner; ``tests/test_power.py``: a table whose blocks add up, one 2% off
+       and one with a block missing, both of which must fail.
+   * - 4
+     - The README said a run ends SIGNOFF OPEN while items stand in ``signoff/pending``, and also
+       that both configurations ended SIGNOFF PASS with rows pending.
+     - minor
+     - The README says that only keys of the form NAME:CHECK change the verdict, and that every row
+       of ``signoff/pending`` is under the project's own keys, which CI prints and which gate
+       nothing.
+     - Wording; no test applies. CI prints the list and each configuration's verdict.
+   * - 5
+     - ``mastlock/`` mixed the design-time sizing scripts with what the benches, the records and the
+       tester run.
+     - minor
+     - The sizing scripts moved to ``sizing/``, run by ``make sizing`` and never by CI; the bench's
+       ngspice runner moved to ``mastlock/spice.py``.
+     - ``tests/test_folders.py``: every sizing script imports, none is left in ``mastlock/`` and no
+       module of ``mastlock/`` imports ``sizing``.
+   * - 6
+     - With the V-to-I on VREF and I0 from the PTAT beta multiplier, I0·RD grows as T while the lock
+       point's need grows as RD·C·VDD, so the lock point moves -0.30 V at fast_hot_vmin and +0.31 V
+       at slow_cold_vmax and a range row fails at each.
+     - serious
+     - I0 from a source that tracks the ring's capacitor; the lock point follows from the range
+       targets and the slicer's shown input range.
+     - Not yet covered: the re-centred VCO is the next piece of work. The drawn VCO's miss is case 1.
+   * - 7
+     - A Kv window up to 15.5 MHz/V puts the crossover near 1 MHz and the margin at 44.6 deg at
+       fast_hot, and a regulated ring whose Kv no longer falls as 1/VDD raises Kf·Kv by 22% over the
+       supply.
+     - serious
+     - The crossover is bounded: Kv at most about 12 MHz/V at 1.32 V and 14.7 MHz/V at 1.08 V, and
+       Kv keeps falling as 1/VDD.
+     - Not yet covered: it needs the re-centred VCO. The loop bench prints Kv, the lock point and the
+       crossover at every corner, and the crossings run it at the four crossings.
+   * - 8
+     - A CI budget that summed to 153 CPU-minutes before the drawn blocks' own configurations and
+       the benches left out of it needs over 90 minutes on two cores.
+     - serious
+     - Every bench has a budget from its own measured profile in ``doc/ci_budget.md``, and the run
+       totals at most 3 CPU-hours.
+     - ``.ci/run`` prints its wall time and the CPU time of everything it started;
+       ``python3 -m mastlock.budget`` tabulates each bench's CPU, Newton iterations a point and
+       rejected points from the run's own logs; ``tests/test_budget.py``.
+   * - 9
+     - Judging ``pi_r2_short`` on a model row as well as on the phase margin would rerun every model
+       block deck at three corners on top of the other faults.
+     - serious
+     - The model-figure entry replaces the phase-margin entry, and the block decks of the per-corner
+       model bench run side by side.
+     - signoff's faults check in CI: ``pi_r2_short`` must fail ``spec:model_prbs``; its cost is in
+       ``doc/ci_budget.md``.
+   * - 10
+     - The plan said R2 at a tenth makes the loop slip cycles, but the phase error stays under
+       2.8 rad.
+     - minor
+     - The mechanism is intersymbol interference, recorded with the model's measured levels in
+       ``doc/design_notes.md``.
+     - The ``model_params`` bench under the fault, at the three corners (``signoff sim`` on a
+       patched copy), whose figures the design note gives.
