@@ -1,9 +1,12 @@
 """Loop phase margin from measured block gains."""
 
+import concurrent.futures
 import math
 import os
 import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +21,16 @@ SETTLE = 1e-6
 DWELL = 2e-6
 COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KV_STEP = 0.05
+# decks side by side
+JOBS = 3
+# figures of ngspice's 'rusage all' that the profile keeps; its times are wall-clock times
+USAGE = {
+    "iterations": "Total iterations",
+    "timepoints": "Transient timepoints",
+    "rejected": "Rejected timepoints",
+    "analysis_s": "Total analysis time (seconds)",
+    "elapsed_s": "Total elapsed time (seconds)",
+}
 
 
 def deck(name, folder, replace=None, includes=()):
@@ -31,12 +44,80 @@ def deck(name, folder, replace=None, includes=()):
     return f"* {name}\n{extra}.include {header}\n.include {netlist}\n" + body.split("\n", 1)[1]
 
 
-def run(name, folder, replace=None, includes=(), timeout=1800):
+def ngspice(deck_text, where, timeout):
+    """Run one batch deck as spice.run_ngspice does; return the log and ngspice's CPU seconds."""
+    spice.spiceinit(where)
+    path = where / "deck.sp"
+    path.write_text(deck_text)
+    output = where / "ngspice.out"
+    with open(output, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=where, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which threads side by side can't tell apart otherwise.
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = output.read_text(errors="replace")
+    if expired.is_set():
+        raise RuntimeError(f"ngspice passed its time-out of {timeout} s in {where}")
+    if process.returncode != 0 or "Error" in log.replace("Errors: 0", ""):
+        raise RuntimeError(f"ngspice failed in {where}:\n{log[-2000:]}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def deck_usage(log, cpu):
+    """The last 'rusage all' figures of a log, with ngspice's CPU seconds."""
+    figures = {}
+    for label, text in USAGE.items():
+        found = re.findall(rf"^{re.escape(text)}\s*=\s*(\S+)\s*$", log, re.M)
+        if not found:
+            raise measure.MeasureError(f"the deck's log has no '{text}' line of rusage")
+        try:
+            figures[label] = float(found[-1])
+        except ValueError:
+            raise measure.MeasureError(f"'{text} = {found[-1]}' is not a number") from None
+    # After a reset the counts and the analysis time are those of the last analysis alone.
+    figures["cpu_s"] = cpu
+    return figures
+
+
+class Profile:
+    """Each deck's CPU seconds and ngspice figures, from threads side by side."""
+
+    def __init__(self):
+        self.decks = {}
+        self.lock = threading.Lock()
+
+    def add(self, label, figures):
+        with self.lock:
+            if label in self.decks:
+                raise RuntimeError(f"two decks under the label {label}")
+            self.decks[label] = figures
+
+    def printed(self):
+        """Figures named DECK_FIGURE, in the order the decks ended."""
+        return {f"{label}_{name}": value for label, figures in self.decks.items()
+                for name, value in figures.items()}
+
+
+def run(name, folder, replace=None, includes=(), timeout=1800, profile=None, label=None):
     """Run one template in its own subfolder and return that folder and the log."""
     where = Path(folder) / Path(name).stem
     where.mkdir(parents=True, exist_ok=True)
-    log = spice.run_ngspice(deck(name, folder, replace, includes), where, timeout=timeout)
+    log, cpu = ngspice(deck(name, folder, replace, includes), where, timeout)
     (where / "run.log").write_text(log)
+    if profile is not None:
+        profile.add(label or Path(name).stem, deck_usage(log, cpu))
     return where, log
 
 
@@ -95,18 +176,19 @@ def steps(levels):
     return " ".join(points), f"{len(levels) * hold:.9g}", windows
 
 
-def vco_gain(folder):
+def vco_gain(folder, profile=None):
     """Control level at the carrier and Kv there, in Hz/V, from two stepped runs."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     coarse = [level if level < 0.9 else vdd - 0.15 for level in COARSE]
     pwl, stop, windows = steps(coarse)
-    where, _ = run("loop_kv.sp", folder, {"@STEPS@": pwl, "@STOP@": stop})
+    where, _ = run("loop_kv.sp", folder, {"@STEPS@": pwl, "@STOP@": stop}, profile=profile)
     frequency = vco_frequency(where, windows)
     if not (frequency[0] < CARRIER < frequency[-1]) or np.any(np.diff(frequency) <= 0):
         raise measure.MeasureError(f"the VCO does not tune monotonically across 8 MHz: {frequency}")
     level = float(np.interp(CARRIER, frequency, coarse))
     pwl, stop, windows = steps([level - KV_STEP, level + KV_STEP])
-    where, _ = run("loop_kv.sp", Path(folder) / "fine", {"@STEPS@": pwl, "@STOP@": stop})
+    where, _ = run("loop_kv.sp", Path(folder) / "fine", {"@STEPS@": pwl, "@STOP@": stop},
+                   profile=profile, label="loop_kv_fine")
     low, high = vco_frequency(where, windows)
     return level, (high - low) / (2 * KV_STEP)
 
@@ -144,13 +226,27 @@ def margin(frequency, filter_gain, kf, kv):
     return 180 + math.degrees(angle), crossing
 
 
+def kf_run(folder, profile):
+    _, log = run("loop_kf.sp", folder, profile=profile)
+    return pfd_gain(log)
+
+
+def f_run(folder, profile):
+    where, log = run("loop_f.sp", folder, profile=profile)
+    return filter_response(where), log
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    _, log = run("loop_kf.sp", folder)
-    kd, kd_wide, _ = pfd_gain(log)
-    where, _ = run("loop_f.sp", folder)
-    frequency, response, conductance = filter_response(where)
-    level, kv = vco_gain(folder)
+    profile = Profile()
+    # Kf, F(jw) and Kv side by side
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        kf_job = pool.submit(kf_run, folder, profile)
+        f_job = pool.submit(f_run, folder, profile)
+        kv_job = pool.submit(vco_gain, folder, profile)
+        kd, kd_wide, _ = kf_job.result()
+        (frequency, response, conductance), _ = f_job.result()
+        level, kv = kv_job.result()
 
     # Kf in V/rad is the PFD's current gain over the pair's conductance.
     kf = kd / conductance
@@ -171,6 +267,7 @@ def main():
         "fn_khz": wn / (2 * math.pi) / 1e3,
         "zeta": tau2 * wn / 2,
     }
+    figures.update(profile.printed())
     for name, value in figures.items():
         print(f"{name} = {measure.finite(value, name):.6g}")
 

@@ -1,6 +1,7 @@
 """Loop-bench measurements against known answers."""
 
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -122,3 +123,89 @@ def test_vco_frequency_from_a_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "kv.txt").write_text("time v(fb)\n1e-9 oops\n")
     with pytest.raises((measure.MeasureError, ValueError)):
         loop.vco_frequency(tmp_path, [(0, 1e-6)])
+
+
+# deck profile
+
+USAGE_LOG = """No. of Data Rows : 7378
+Total elapsed time (seconds) = 53.500
+Total iterations = 21763
+Transient iterations = 20650
+Transient timepoints = 8024
+Accepted timepoints = 7378
+Rejected timepoints = 646
+Total analysis time (seconds) = 5.03632
+Transient analysis time = 4.82152
+"""
+
+
+def test_deck_usage_reads_the_rusage_figures():
+    figures = loop.deck_usage(USAGE_LOG, 7.5)
+    assert figures == {"iterations": 21763, "timepoints": 8024, "rejected": 646,
+                       "analysis_s": 5.03632, "elapsed_s": 53.5, "cpu_s": 7.5}
+
+
+def test_deck_usage_keeps_the_last_analysis():
+    figures = loop.deck_usage(USAGE_LOG.replace("646", "10") + USAGE_LOG, 7.5)
+    assert figures["rejected"] == 646
+
+
+@pytest.mark.parametrize("line", ["Total iterations", "Rejected timepoints", "Total analysis time",
+                                  "Total elapsed time"])
+def test_deck_usage_without_a_figure_fails(line):
+    log = "\n".join(text for text in USAGE_LOG.splitlines() if not text.startswith(line))
+    with pytest.raises(measure.MeasureError):
+        loop.deck_usage(log, 7.5)
+
+
+def test_deck_usage_with_a_garbled_figure_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.deck_usage(USAGE_LOG.replace("= 646", "= six"), 7.5)
+
+
+def test_profile_refuses_a_label_twice():
+    profile = loop.Profile()
+    profile.add("loop_kf", {"cpu_s": 1.0})
+    profile.add("loop_f", {"cpu_s": 2.0})
+    assert profile.printed() == {"loop_kf_cpu_s": 1.0, "loop_f_cpu_s": 2.0}
+    with pytest.raises(RuntimeError):
+        profile.add("loop_kf", {"cpu_s": 3.0})
+
+
+RC_DECK = """* RC step
+V1 in 0 pulse(0 1 1u 1n 1n 1 2)
+R1 in out 1k
+C1 out 0 1n
+.control
+tran 1n {stop}
+meas tran level find v(out) at={stop}
+rusage all
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+def test_ngspice_gives_the_log_and_its_cpu(ngspice, tmp_path):
+    log, cpu = loop.ngspice(RC_DECK.format(stop="300u"), tmp_path, timeout=120)
+    assert measure.printed_value(log, "level") == pytest.approx(1 - math.exp(-299), abs=1e-6)
+    figures = loop.deck_usage(log, cpu)
+    assert figures["timepoints"] >= 3e5
+    # ngspice's analysis time is wall-clock time, which a busy machine stretches past the CPU time.
+    assert 0.1 < cpu < 3 * figures["analysis_s"]
+
+
+def test_ngspice_error_fails(ngspice, tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.ngspice(RC_DECK.format(stop="3u").replace("C1 out 0 1n", "X1 out 0 nosuch"), tmp_path,
+                     timeout=120)
+
+
+def test_ngspice_time_out_fails(ngspice, tmp_path):
+    with pytest.raises(RuntimeError, match="time-out"):
+        loop.ngspice(RC_DECK.format(stop="1"), tmp_path, timeout=1)
