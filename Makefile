@@ -123,9 +123,9 @@ MODEL_RECORD = python3 -m mastlock.records $(1) $(foreach corner,$(MODEL_CORNERS
 
 # A corner whose block benches fail leaves no file, and the records list its rows as failed.
 model-params: all
-	-$(MAKE) --no-print-directory -j2 -k $(MODEL_PARAMS)
+	-$(MAKE) --no-print-directory -j1 -k $(MODEL_PARAMS)
 
-build/model/%/loop_model.params: model/loop_model.sv model/records.toml mastlock/model.py
+build/model/%/loop_model.params: model/loop_model.sv model/record_tb.sv model/records.toml mastlock/model.py mastlock/loop.py
 	signoff sim $(MODEL_CONFIG) model_params --corner $* --out build/model/$*/sim
 	cp build/model/$*/sim/spec/model_params/$*/loop_model.params $@
 

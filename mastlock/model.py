@@ -1,4 +1,4 @@
-"""Loop model parameters from the block benches, and the model against transistors."""
+"""Loop model benches: parameters and PRBS figures at a corner, and the model against transistors."""
 
 import argparse
 import concurrent.futures
@@ -23,8 +23,11 @@ PARAMS = "loop_model.params"
 TRACK_NS = 8000
 SPICE_TIMEOUT = 3600
 MODEL_TIMEOUT = 600
-# The transistor run on one process, the block decks in turn on another.
-JOBS = 2
+# ngspice runs side by side
+JOBS = 3
+# PRBS check of the model_params bench
+PRBS_BITS = 2000
+PRBS_OFFSETS = {"plus_10mv": 10e-3, "minus_10mv": -10e-3}
 
 # Timeline of bench/model_hold.sp
 STEP = 8e-6
@@ -42,10 +45,12 @@ SETTLED = 1 - math.exp(-1)
 # Timeline of bench/model_vco.sp: the first level from enable, then one level a step
 # A 50 mV grid where the lock point lies at every corner, coarser above.
 VCO_LEVELS = (0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 0.85, 1.05)
+# The deck's cost goes with the simulated time, so each level lasts no longer than needed for
+# three whole periods at the lowest frequency.
 VCO_START = 0.2e-6
-VCO_STEP = 2e-6
+VCO_STEP = 1.2e-6
 VCO_SETTLE = 0.3e-6
-VCO_EDGES = 4
+VCO_EDGES = 3
 
 # Design values that no block bench here measures
 OTA_MARGIN = 0.15
@@ -76,33 +81,60 @@ SCALARS = list(PRINTED)
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------
-def spice(name, folder, replace=None):
+def spice(name, folder, profile, replace=None, label=None):
     """Run a bench template behind the corner's header in its own subfolder; return folder and log."""
     print(f"model: running {name}", file=sys.stderr, flush=True)
     # A command bench's header carries no standard cells, and the decks use the kit's buffers.
-    return loop.run(name, folder, replace, includes=[STDCELLS], timeout=SPICE_TIMEOUT)
+    return loop.run(name, folder, replace, includes=[STDCELLS], timeout=SPICE_TIMEOUT,
+                    profile=profile, label=label)
 
 
-def block_runs(folder):
-    """Kf, the filter, the tuning curve and the data filter; the block figures as a dict."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    _, log = spice("loop_kf.sp", folder)
+def kf_deck(folder, profile):
+    _, log = spice("loop_kf.sp", folder, profile)
     kd, _, _ = loop.pfd_gain(log)
-    where, log = spice("loop_f.sp", folder)
-    frequency, response, conductance = loop.filter_response(where)
-    vref = measure.printed_value(log, "v(vctrl)")
-    pwl, stop, windows = vco_steps(vco_levels(vdd))
-    where, _ = spice("model_vco.sp", folder, {"@STEPS@": pwl, "@STOP@": stop})
-    table = tuning_curve(where / "vco.txt", windows, vdd)
-    vlock, kv = vco.lock_point(np.column_stack([table, np.zeros(len(table))]))
-    where, _ = spice("model_hold.sp", folder)
-    hold = hold_figures(where / "hold.txt", vdd)
+    return {"kd": kd}
 
-    tau1, tau2, leak = loop.pi_constants(frequency, response)
+
+def filter_deck(folder, profile):
+    where, log = spice("loop_f.sp", folder, profile)
+    frequency, response, conductance = loop.filter_response(where)
+    return {"frequency": frequency, "response": response, "conductance": conductance,
+            "vref": measure.printed_value(log, "v(vctrl)")}
+
+
+def vco_deck(folder, profile, vdd):
+    pwl, stop, windows = vco_steps(vco_levels(vdd))
+    where, _ = spice("model_vco.sp", folder, profile, {"@STEPS@": pwl, "@STOP@": stop})
+    return {"table": tuning_curve(where / "vco.txt", windows, vdd)}
+
+
+def hold_deck(folder, profile, vdd):
+    where, _ = spice("model_hold.sp", folder, profile)
+    return {"hold": hold_figures(where / "hold.txt", vdd)}
+
+
+def block_jobs(pool, folder, profile):
+    """Start the block decks, the longest first; their futures."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return [pool.submit(vco_deck, folder, profile, vdd),
+            pool.submit(kf_deck, folder, profile),
+            pool.submit(hold_deck, folder, profile, vdd),
+            pool.submit(filter_deck, folder, profile)]
+
+
+def block_params(jobs):
+    """The model's parameters and the VCO's lock figures from the block decks' results."""
+    blocks = {}
+    for job in jobs:
+        blocks.update(job.result())
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = blocks["table"]
+    vlock, kv = vco.lock_point(np.column_stack([table, np.zeros(len(table))]))
+    tau1, tau2, leak = loop.pi_constants(blocks["frequency"], blocks["response"])
     params = {
         "vdd_v": vdd,
-        "vref_v": vref,
-        "kf_v_per_rad": kd / conductance,
+        "vref_v": blocks["vref"],
+        "kf_v_per_rad": blocks["kd"] / blocks["conductance"],
         "tau1_s": tau1,
         "tau2_s": tau2,
         "leak": leak,
@@ -111,7 +143,7 @@ def block_runs(folder):
         "wide_s": WIDE,
         "slicer_offset_v": 0.0,
     }
-    params.update(hold)
+    params.update(blocks["hold"])
     for index, (level, hertz) in enumerate(table):
         params[f"vco_v_{index}"] = float(level)
         params[f"vco_hz_{index}"] = float(hertz)
@@ -335,12 +367,65 @@ def swing_error(model, transistor):
     return 100 * (model - transistor) / transistor
 
 
-def transistor_run(folder):
+def transistor_run(folder, profile):
     """The loop's blocks on the acceptance timeline; the swing in mV."""
-    where, _ = spice("model_loop.sp", folder)
+    where, _ = spice("model_loop.sp", folder, profile)
     return swing_mv(where / "loop.txt")
 
 
+# ----------------------------------------------------------------------
+# PRBS check
+# ----------------------------------------------------------------------
+def lock_time(figures):
+    """The model's lock time in us, from the log's figures; a run that never locked fails."""
+    if "lock_us" not in figures:
+        raise measure.MeasureError("the model never locked")
+    return measure.finite(figures["lock_us"], "lock_us")
+
+
+def prbs_errors(figures, bits):
+    """Bit errors of one PRBS run, which must have decided all its bits."""
+    for name in ("bits", "bit_errors"):
+        if name not in figures:
+            raise measure.MeasureError(f"the model's log does not print {name}")
+    if figures["bits"] != bits:
+        raise measure.MeasureError(f"the model decided {figures['bits']:.0f} bits, not {bits}")
+    errors = figures["bit_errors"]
+    if errors != int(errors) or not 0 <= errors <= bits:
+        raise measure.MeasureError(f"{errors} is not a count of errors in {bits} bits")
+    return int(errors)
+
+
+def prbs_figures(runs, bits):
+    """Errors at each offset, their total and the slower lock, from each run's figures."""
+    figures = {}
+    for name, result in runs.items():
+        figures[f"prbs_errors_{name}"] = prbs_errors(result, bits)
+    figures["prbs_errors"] = sum(figures.values())
+    figures["lock_us"] = max(lock_time(result) for result in runs.values())
+    return figures
+
+
+def prbs_run(binary, params, offset, folder, bits):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / PARAMS
+    write_params(path, dict(params, slicer_offset_v=offset), f"slicer offset {offset * 1e3:+.0f} mV")
+    return run_model(binary, path, [f"+prbs={bits}"], folder)
+
+
+def prbs_check(binary, params, folder, bits=PRBS_BITS, offsets=None):
+    """bits of PRBS-15 after the preamble at each slicer offset, side by side."""
+    offsets = offsets or PRBS_OFFSETS
+    with concurrent.futures.ThreadPoolExecutor(len(offsets)) as pool:
+        jobs = {name: pool.submit(prbs_run, binary, params, offset, Path(folder) / f"prbs_{name}", bits)
+                for name, offset in offsets.items()}
+        runs = {name: job.result() for name, job in jobs.items()}
+    return prbs_figures(runs, bits)
+
+
+# ----------------------------------------------------------------------
+# benches
+# ----------------------------------------------------------------------
 def cpu_seconds():
     """CPU time of this process and every child it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -348,41 +433,61 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--params-only", action="store_true",
-                        help="write the parameter file and stop, without the model and transistor runs")
-    options = parser.parse_args(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    started = time.time()
-
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        blocks = pool.submit(block_runs, folder)
-        transistors = None if options.params_only else pool.submit(transistor_run, folder)
-        params, vco_figures = blocks.result()
-        params_path = folder / PARAMS
-        write_params(params_path, params, f"block benches at {corner}")
-        figures = {}
-        if not options.params_only:
-            binary = build_model(folder)
-            result = run_model(binary, params_path, [f"+track_ns={TRACK_NS}", "+wave=model.txt"],
-                               folder)
-            figures["model_swing_mv"] = swing_mv(folder / "model.txt")
-            figures["model_bit_errors"] = result["bit_errors"]
-            figures["transistor_swing_mv"] = transistors.result()
-            figures["swing_error_pct"] = swing_error(figures["model_swing_mv"],
-                                                     figures["transistor_swing_mv"])
-
-    figures.update(printed(params))
-    figures["kv_mhz_per_v"] = vco_figures["kv_mhz_per_v"]
-    figures["vlock_v"] = vco_figures["vlock_v"]
+def loop_figures(params, vco_figures):
+    """Kv, the lock point, fn and the damping of the parameters."""
+    figures = dict(vco_figures)
     wn = math.sqrt(params["kf_v_per_rad"] * 2 * math.pi * vco_figures["kv_mhz_per_v"] * 1e6
                    / params["tau1_s"])
     figures["fn_khz"] = wn / (2 * math.pi) / 1e3
     figures["zeta"] = params["tau2_s"] * wn / 2
+    return figures
+
+
+def agreement(folder, corner, profile):
+    """The model bench: the model's swing on the acceptance timeline against the transistors'."""
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        transistors = pool.submit(transistor_run, folder, profile)
+        params, vco_figures = block_params(block_jobs(pool, folder, profile))
+        params_path = folder / PARAMS
+        write_params(params_path, params, f"block benches at {corner}")
+        binary = build_model(folder)
+        result = run_model(binary, params_path, [f"+track_ns={TRACK_NS}", "+wave=model.txt"], folder)
+        figures = {"model_swing_mv": swing_mv(folder / "model.txt"),
+                   "model_bit_errors": result["bit_errors"],
+                   "transistor_swing_mv": transistors.result()}
+    figures["swing_error_pct"] = swing_error(figures["model_swing_mv"], figures["transistor_swing_mv"])
+    figures.update(printed(params))
+    figures.update(loop_figures(params, vco_figures))
+    return figures
+
+
+def parameters(folder, corner, profile):
+    """The model_params bench: the parameter file, and the model's lock time and PRBS errors."""
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        params, vco_figures = block_params(block_jobs(pool, folder, profile))
+    write_params(folder / PARAMS, params, f"block benches at {corner}")
+    binary = build_model(folder)
+    figures = prbs_check(binary, params, folder)
+    figures.update(printed(params))
+    figures.update(loop_figures(params, vco_figures))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["model", "model_params"],
+                        help="model: the swing against the transistors; model_params: the "
+                             "parameter file, lock time and PRBS errors")
+    options = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    started = time.time()
+    profile = loop.Profile()
+    run = agreement if options.bench == "model" else parameters
+    figures = run(folder, corner, profile)
     figures["cpu_s"] = cpu_seconds()
     figures["wall_s"] = time.time() - started
+    figures.update(profile.printed())
     for name, value in figures.items():
         print(f"{name} = {measure.finite(value, name):.6g}")
 

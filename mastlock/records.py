@@ -175,7 +175,7 @@ lock, which is 16 REF cycles in a row without WIDE, as the logic does. A one is 
 +300 kHz, each bit lasts 5 us, and SLICE is read at the CKS rise 3.0 us into the bit.
 
 You repeat the run with `make prbs`. Each corner's parameters come from that corner's block
-benches (`python3 -m mastlock.model --params-only`, VCO {source}).
+benches (the model_params bench, VCO {source}).
 
 Run of {date}, commit {commit}.
 
@@ -193,7 +193,7 @@ Downward, a step ends where it asks the VCO for less than it gives at the OTA's 
 0.15 V, so that side of the range is the tuning range's.
 
 You repeat the run with `make lockin`. Each corner's parameters come from that corner's block
-benches (`python3 -m mastlock.model --params-only`, VCO {source}).
+benches (the model_params bench, VCO {source}).
 
 Run of {date}, commit {commit}.
 

@@ -293,3 +293,84 @@ def test_tuning_levels_end_at_the_ota_range():
     assert model.vco_levels(1.2)[-1] == pytest.approx(1.05)
     assert model.vco_levels(1.08)[-1] == pytest.approx(0.93)
     assert all(step > 0 for step in np.diff(model.vco_levels(1.08)))
+
+
+# PRBS check and lock time
+
+def test_prbs_figures_add_both_offsets_and_keep_the_slower_lock():
+    runs = {"plus_10mv": {"bits": 2000, "bit_errors": 3, "lock_us": 5.5},
+            "minus_10mv": {"bits": 2000, "bit_errors": 460, "lock_us": 7.25}}
+    figures = model.prbs_figures(runs, 2000)
+    assert figures["prbs_errors_plus_10mv"] == 3
+    assert figures["prbs_errors_minus_10mv"] == 460
+    assert figures["prbs_errors"] == 463
+    assert figures["lock_us"] == 7.25
+    runs["plus_10mv"]["lock_us"], runs["minus_10mv"]["lock_us"] = 7.25, 5.5
+    assert model.prbs_figures(runs, 2000)["lock_us"] == 7.25
+
+
+@pytest.mark.parametrize("change", [{"bits": 1999}, {"bit_errors": 2.5}, {"bit_errors": -1},
+                                    {"bit_errors": None}, {"bits": None}, {"lock_us": None}])
+def test_prbs_figures_refuse_a_short_or_garbled_run(change):
+    good = {"bits": 2000, "bit_errors": 0, "lock_us": 5.5}
+    bad = {name: value for name, value in dict(good, **change).items() if value is not None}
+    with pytest.raises(measure.MeasureError):
+        model.prbs_figures({"plus_10mv": good, "minus_10mv": bad}, 2000)
+
+
+def test_prbs_figures_need_a_number():
+    with pytest.raises(measure.MeasureError):
+        measure.printed("bits = 2000\nbit_errors = x3\nlock_us = 5.5\n")
+
+
+def test_lock_time_of_a_vco_aligned_with_ref(binary, tmp_path):
+    # 8 MHz at ATEST, both first rising edges 62.5 ns after an edge of REF's 125 ns grid: no
+    # pulse sets WIDE, so the bench locks at the 16th REF rise after EN, 1.9375 us.
+    params = CASES / "model_step.params"
+    figures = model.run_model(binary, params, ["+open", f"+atest_v={0.15 + 4 / 15:.10f}", "+bits="],
+                              tmp_path)
+    assert model.lock_time(figures) == pytest.approx(1.9375, abs=0.01)
+
+
+def test_lock_time_fails_for_a_loop_that_never_locks(binary, tmp_path):
+    # 9.25 MHz against 8 MHz: the pulses grow by 17 ns a REF cycle.
+    params = CASES / "model_step.params"
+    figures = model.run_model(binary, params, ["+open", "+atest_v=0.5", "+bits="], tmp_path)
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(figures)
+
+
+def prbs_ones(count):
+    """Ones among the first bits of PRBS-15 from an all-ones seed, x^15 + x^14 + 1."""
+    state = [1] * 15
+    ones = 0
+    for _ in range(count):
+        bit = state[14] ^ state[13]
+        state = [bit] + state[:14]
+        ones += bit
+    return ones
+
+
+def test_prbs_check_of_the_typical_loop(binary, tmp_path):
+    params = model.read_params(CASES / "model_typical.params")
+    figures = model.prbs_check(binary, params, tmp_path, bits=100)
+    assert figures["prbs_errors"] == 0
+    assert 3 < figures["lock_us"] < 10
+
+
+def test_prbs_check_counts_each_offset_apart(binary, tmp_path):
+    # An offset beyond the whole swing of about 40 mV loses a tone: 16 ones and 84 zeros in the
+    # first 100 bits.
+    params = model.read_params(CASES / "model_typical.params")
+    figures = model.prbs_check(binary, params, tmp_path, bits=100,
+                               offsets={"up": 60e-3, "down": -60e-3})
+    assert prbs_ones(100) == 16
+    assert figures["prbs_errors_up"] == 16
+    assert figures["prbs_errors_down"] == 84
+    assert figures["prbs_errors"] == figures["prbs_errors_up"] + figures["prbs_errors_down"]
+
+
+def test_prbs_check_fails_a_loop_with_little_damping(binary, tmp_path):
+    params = dict(model.read_params(CASES / "model_typical.params"), tau2_s=0.11e-6)
+    figures = model.prbs_check(binary, params, tmp_path, bits=400)
+    assert figures["prbs_errors_minus_10mv"] > 0

@@ -56,7 +56,18 @@ You give the parameter file with the plusarg `+model_params=FILE`. Each line hol
 | slicer_offset_v | 0 | slicer offset on the DAT side |
 | vco_v_N, vco_hz_N | 4.17 MHz at 0.15 V to 17.49 MHz at 1.05 V | tuning curve, N from 0 up, rising in both |
 
-The `model` bench (`python3 -m mastlock.model`) writes this file from the block benches at its corner and prints every parameter it used. With `--params-only` it stops there. It then runs the model on the acceptance timeline and prints `swing_error_pct`, the model's control swing against that of a transistor run of the loop's blocks on the same timeline.
+## Benches
+
+Two benches of `signoff/mast-lock.toml` run the model. Both take the parameters from the same four block decks at their corner, run side by side, at most three at once: `bench/loop_kf.sp` (Kf), `bench/loop_f.sp` (F(jw), VREF), `bench/model_vco.sp` (the tuning curve) and `bench/model_hold.sp` (the data filter and hold).
+
+| Bench | Corners | Command | What it prints |
+|---|---|---|---|
+| model_params | every corner | `python3 -m mastlock.model model_params` | every parameter, Kv, the lock point, fn, the damping, `lock_us`, `prbs_errors` and its two parts |
+| model | tt | `python3 -m mastlock.model model` | every parameter, and `swing_error_pct`: the model's control swing on the acceptance timeline against that of a transistor run of the loop's blocks (`bench/model_loop.sp`) on the same timeline |
+
+The model_params bench writes `loop_model.params` into its run folder. It then runs the record bench on 2,000 bits of PRBS-15 after the acceptance preamble, once with the slicer's offset at +10 mV and once at -10 mV, side by side. `prbs_errors_plus_10mv` and `prbs_errors_minus_10mv` are the errors of each run, and `prbs_errors` their total, which the row `model_prbs` holds at 0 at every corner. `lock_us` is the later of the two runs' lock times, from EN to 16 REF cycles in a row without WIDE. A run that never locks, decides fewer bits or prints no count fails the bench. The model bench carries the row `model_agreement`, at tt alone.
+
+Both print their CPU seconds (`cpu_s`, ngspice and Icarus included) and wall time (`wall_s`), and for each deck DECK its CPU seconds `DECK_cpu_s` and the figures of the `rusage all` at the deck's end: `DECK_iterations`, `DECK_timepoints`, `DECK_rejected` and `DECK_analysis_s`, with `DECK_elapsed_s` for the whole deck. After a `reset` these are the last analysis's alone, and ngspice's times are wall-clock times, which a busy machine stretches past the CPU time. The loop bench (`python3 -m mastlock.loop`) prints the same for its Kf, F(jw) and Kv decks, which it also runs side by side.
 
 ## Record bench
 
@@ -73,4 +84,4 @@ The `model` bench (`python3 -m mastlock.model`) writes this file from the block 
 | +wave=FILE | VCTRL, DAT, AVG, FB and CKS every 10 ns |
 | +edges=FILE | the time of every VCO rising edge |
 
-`make prbs` and `make lockin` run the long records at tt, slow_cold and fast_hot and write `doc/prbs.md` and `doc/lockin.md`.
+`make prbs` and `make lockin` run the model_params bench at tt, slow_cold and fast_hot (through `model/records.toml`, which includes `signoff/mast-lock.toml`), then the long records, and write `doc/prbs.md` and `doc/lockin.md`.
