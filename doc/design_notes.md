@@ -255,3 +255,78 @@ acceptance deck, or behind a kit buffer, `bench/model_loop.sp` stopped with "tim
 at 12.3 us at the IF input node at tt. Cause: not found. Fix: the deck's source drives EN itself.
 The pin's 1 kOhm only slows EN's edge by tens of picoseconds, and the model's swing still agrees with the
 transistors within 2%.
+
+## CI cost: the model and loop benches
+
+**One model bench for two jobs.** The model bench ran the block decks and the transistors' swing
+run at tt alone, and no planted circuit fault moved one of its figures. Fix: two benches. The
+model_params bench runs the four block decks at every corner and prints the model's lock time and
+its errors in 2,000 bits of PRBS-15 at slicer offsets of +10 and -10 mV; the row `model_prbs`
+holds their total at 0. The model bench keeps the swing against the transistors at tt.
+
+**Block decks in turn.** The loop bench ran its Kf, F(jw) and Kv decks one after the other, and the
+model bench its four block decks on one thread beside the transistor run. Fix: both run their
+decks side by side, at most three at once. `signoff sim signoff/mast-lock.toml loop --corner tt`
+took 172 s of CPU and 2:59 of wall time before, 201 s and 2:13 after, with the same phase margin
+of 52.79 deg. The CPU rose because three decks shared a machine whose load was 8 to 10 on eight
+cores: the Kf deck took 53.5 s alone and 68.3 s beside the others. The CPU figures below vary by
+about 20% with that load.
+
+**Tuning deck too long.** `bench/model_vco.sp` held each control level for 2 us and took 236 s of
+CPU at tt, three quarters of the model_params bench. With 1.25 us a level, which still gives at
+least three whole periods at 4.2 MHz in each measuring window, it takes 145 to 190 s at tt, and
+the tuning curve moved by at most 3e-4. At 1.2 us a level the deck stopped at fast_hot with
+"timestep too small" at node ibias, 3.57 us in, in the level at 0.3 V (`signoff sim
+signoff/mast-lock.toml model_params --corner fast_hot`). Cause: not found; the same deck with
+1.25 us and with 2 us levels runs through. Fix: 1.25 us. The deck's convergence there depends on
+where its breakpoints fall, so a change of the levels must be run at all three corners.
+
+**Where the time goes.** Loading the kit's models is not the cost: the block decks spend 0.34 to
+0.70 s of CPU before their first analysis (each deck with its analyses removed). ngspice's "load
+time" in `rusage` is the devices' evaluation, not the loading of model files. The cost is the
+transient time points, with 4 to 4.5 Newton iterations a point and 16% to 21% of the points
+rejected. `signoff sim signoff/mast-lock.toml model_params --corner C`:
+
+| Corner | Deck | CPU s | Iterations | Time points | Rejected |
+|---|---|---|---|---|---|
+| tt | model_vco | 162 to 190 | 166205 | 39211 | 8086 |
+| tt | loop_kf | 67 to 73 | 21763 a run of 11 | 8024 | 646 |
+| tt | model_hold | 52 to 61 | 117018 | 35832 | 5851 |
+| tt | loop_f | 3.4 | 2402 (operating point) | 0 | 0 |
+| slow_cold | model_vco | 121 | 129049 | 31957 | 5657 |
+| fast_hot | model_vco | 188 | 203829 | 46197 | 9948 |
+
+The Kf deck's counts are those of the last of its eleven runs, since each `reset` clears them. The
+two PRBS runs in Icarus take about 13 s of CPU each. A whole model_params run took 267 to 355 s of
+CPU and 2:20 to 3:37 of wall time. Its three corners under the R2 fault cost about 15 CPU
+minutes, against about 10 for the loop bench's three corners that judged the fault before.
+
+**R2 fault not seen by the model.** With R2 at a tenth the fault failed only phase_margin, and no
+figure of the model moved. Fix: the fault is judged on `model_prbs`. With the fault applied to a
+copy, `signoff sim signoff/mast-lock.toml model_params --corner C` gives:
+
+| Corner | tau2 | Damping | Lock | Errors at +10 mV | Errors at -10 mV | Clean copy |
+|---|---|---|---|---|---|---|
+| tt | 0.073 us | 0.069 | 31.5 us | 205 | 509 | 0 and 0, lock 5.56 us |
+| slow_cold | 0.057 us | 0.041 | 56.0 us | 46 | 227 | 0 and 0, lock 8.31 us |
+| fast_hot | 0.062 us | 0.075 | 16.3 us | 291 | 452 | 0 and 0, lock 3.94 us |
+
+The mechanism is ringing from bit to bit, with no cycle slip. In the model's run at tt with the
+-10 mV offset, the VCO's phase less REF's stays within -0.59 and +0.60 cycles of its mean from
+40 us to the end of the 2,000 bits, and the mean does not move; at slow_cold the bounds are -0.61
+and +0.61. The loop rings at about fn, 298 kHz at tt, a period of 3.4 us, so the slicer's clock
+3 us into a bit meets VCTRL on its way back. In a 1 0 1 run at tt VCTRL runs 57 mV below AVG 1.5 us
+into the zero and is back 16 mV above it at 3 us; DAT at the clock is only 4.2 mV (63 kHz) below
+AVG on average, against 19.5 mV on the clean copy, so the -10 mV offset reads 175 of the 217
+such zeros as ones. Every error at -10 mV is a zero read as a one. In a 0 1 0 run the one lies
+14.1 mV above AVG on average, at least 1.5 mV, and the +10 mV offset misreads 68 of 231. At
+slow_cold the ringing is slower (229 kHz), isolated bits read well (42.8 mV below and 48.9 mV
+above AVG), and 214 of the 224 errors at -10 mV are zeros after two zeros, where the swing back
+after a one to zero step peaks. So the level falls for the zero after a one, not for the one as
+was expected, and the figures differ from the expected +120 kHz; the cause, intersymbol
+interference by the undamped loop, is the one expected.
+
+**Offset test that kept a tone.** A first test of the PRBS count set the slicer's offset to
++-30 mV and expected every one, or every zero, read wrong; 13 of the 16 ones were. Cause: AVG
+walks toward the zeros over a record that holds mostly zeros, so 30 mV is less than the way from
+AVG to the ones. Fix: the test sets +-60 mV, beyond the whole swing of about 40 mV.
