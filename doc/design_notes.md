@@ -296,7 +296,7 @@ rejected. `signoff sim signoff/mast-lock.toml model_params --corner C`:
 | slow_cold | model_vco | 121 | 129049 | 31957 | 5657 |
 | fast_hot | model_vco | 188 | 203829 | 46197 | 9948 |
 
-The Kf deck's counts are those of the last of its eleven runs, since each `reset` clears them. The
+`signoff sim signoff/mast-lock.toml model --corner tt` took 1097 s of CPU and 13:55 of wall time, 833 s of it in the transistor deck `bench/model_loop.sp` (622004 iterations, 118471 time points, 29932 rejected, 0.93 s before its analysis), with the swing error at -1.96%. The Kf deck's counts are those of the last of its eleven runs, since each `reset` clears them. The
 two PRBS runs in Icarus take about 13 s of CPU each. A whole model_params run took 267 to 355 s of
 CPU and 2:20 to 3:37 of wall time. Its three corners under the R2 fault cost about 15 CPU
 minutes, against about 10 for the loop bench's three corners that judged the fault before.
