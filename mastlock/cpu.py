@@ -1,6 +1,7 @@
 """CPU time of the calling ngspice run."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -31,6 +32,13 @@ def ancestor_cpu(name, read, pid, depth=DEPTH):
             break
         pid = parent
     raise LookupError(f"no {name} among the {depth} nearest ancestors")
+
+
+def process_seconds():
+    """CPU time of this process and of every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mastlock import demod, measure
+from mastlock import cpu, demod, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
@@ -104,6 +104,7 @@ def main():
     print(f"clock_tree_uw = {tree:.6g}")
     print(f"logic_uw = {cells + tree:.6g}")
     print(f"logic_annotated = {share:.6g}")
+    print(f"cpu_s = {cpu.process_seconds():.6g}")
 
 
 if __name__ == "__main__":

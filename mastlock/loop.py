@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import measure, spice
+from mastlock import cpu, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 125e-9
@@ -268,6 +268,7 @@ def main():
         "zeta": tau2 * wn / 2,
     }
     figures.update(profile.printed())
+    figures["cpu_s"] = cpu.process_seconds()
     for name, value in figures.items():
         print(f"{name} = {measure.finite(value, name):.6g}")
 

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastlock import demod, loop, measure, vco
+from mastlock import cpu, demod, loop, measure, vco
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -427,13 +426,6 @@ def prbs_check(binary, params, folder, bits=PRBS_BITS, offsets=None):
 # ----------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------
-def cpu_seconds():
-    """CPU time of this process and every child it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def loop_figures(params, vco_figures):
     """Kv, the lock point, fn and the damping of the parameters."""
     figures = dict(vco_figures)
@@ -486,7 +478,7 @@ def main(argv=None):
     profile = loop.Profile()
     run = agreement if options.bench == "model" else parameters
     figures = run(folder, corner, profile)
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = cpu.process_seconds()
     figures["wall_s"] = time.time() - started
     figures.update(profile.printed())
     for name, value in figures.items():
