@@ -13,21 +13,20 @@ XMPB iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u 
 XMPV ivco ivco vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input: carrier while tracking, then +-10 mV alternating each clock for the walk,
-* then -15 mV and a 0.5 mV per clock ramp to +15 mV for the offset
-VSTEP src mid pwl(0 0 21u 0 21.001u 10m 26.000u 10m 26.001u -10m 31.000u -10m 31.001u 10m
-+ 36.000u 10m 36.001u -10m 41.000u -10m 41.001u 10m 46.000u 10m 46.001u -10m 51.000u -10m
-+ 51.001u 10m 56.000u 10m 56.001u -10m 61.000u -10m 61.001u 10m 66.000u 10m 66.001u -10m
-+ 71.000u -10m 71.001u 10m 76.000u 10m 76.001u -10m 81.000u -10m 81.001u 10m 86.000u 10m
-+ 86.001u -10m 91.000u -10m 91.001u 10m 96.000u 10m 96.001u -10m 101.000u -10m 101.001u -15m
-+ 110u -15m 410u 15m)
+* then -12 mV and a 1 mV per clock ramp to +12 mV for the offset
+VSTEP src mid pwl(0 0 3u 0 3.001u 10m 8u 10m 8.001u -10m 13u -10m 13.001u 10m 18u 10m
++ 18.001u -10m 23u -10m 23.001u 10m 28u 10m 28.001u -10m 33u -10m 33.001u 10m 38u 10m
++ 38.001u -10m 43u -10m 43.001u 10m 48u 10m 48.001u -10m 53u -10m 53.001u 10m 58u 10m
++ 58.001u -10m 63u -10m 63.001u 10m 68u 10m 68.001u -10m 73u -10m 73.001u 10m 78u 10m
++ 78.001u -10m 83u -10m 83.001u -12m 88u -12m 208u 12m)
 RSRC src in 1k
 
-* TRACK through a kit buffer, low from 20 us
-VTRACK tracksrc 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+* TRACK through a kit buffer, low from 2 us
+VTRACK tracksrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 XBT track tracksrc vdd 0 sg13g2_buf_1
 
 * 200 kHz clock, 1 ns edges behind 1 kOhm; TRACK falls while it is high, the worse case for AVG
-VCLK clksrc 0 pulse(0 {vdd} 4u 1n 1n 2.499u 5u)
+VCLK clksrc 0 pulse(0 {vdd} 1u 1n 1n 2.499u 5u)
 RCLK clksrc clk 1k
 
 * device under test, loaded by a kit buffer
@@ -38,7 +37,7 @@ XBO data out vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(dat) v(avg) v(out) v(clk) i(VDDS)
-tran 5n 410u 0 100n
+tran 5n 208u 0 100n
 
 * offset, walk and current, measured by mastlock.slicer
 set wr_singlescale

@@ -9,11 +9,11 @@ import numpy as np
 from mastlock import measure
 
 # Timeline of bench/slicer.sp
-WALK_START = 21e-6
+WALK_START = 3e-6
 # an odd count, so the first and last reads see DAT on the same side
 WALK_CLOCKS = 15
-OFFSET_START = 103e-6
-RAMP = (110e-6, 410e-6)
+OFFSET_START = 85e-6
+RAMP = (88e-6, 208e-6)
 READ_DELAY = 1e-6
 BEFORE_EDGE = 20e-9
 
@@ -21,9 +21,11 @@ COLUMNS = ["v(dat)", "v(avg)", "v(out)", "v(clk)", "i(vdds)"]
 
 
 def offset(time, dat, avg, out, clock, threshold, first):
-    """DAT - AVG at the first clock rise whose decision, read a delay later, is high.
+    """DAT - AVG midway between the last clock rise read low and the first read high.
 
-    The first rise must read low, so that the ramp, not the start, sets the answer.
+    Each decision is read a delay after its rise. The first rise must read low, so that the
+    ramp, not the start, sets the answer. The midpoint reads the ramp's step as +-half a step
+    about the trip point, with no bias of half a step upwards.
     """
     edges = measure.crossings(time, clock, threshold, "rise")
     edges = edges[(edges >= first) & (edges + READ_DELAY <= time[-1])]
@@ -34,8 +36,9 @@ def offset(time, dat, avg, out, clock, threshold, first):
         raise measure.MeasureError("OUT never read high on the ramp")
     if high[0] == 0:
         raise measure.MeasureError("OUT read high before the ramp")
-    edge = edges[high[0]]
-    return float(measure.sample(time, dat, edge)[0] - measure.sample(time, avg, edge)[0])
+    pair = edges[high[0] - 1:high[0] + 1]
+    difference = measure.sample(time, dat, pair) - measure.sample(time, avg, pair)
+    return float(np.mean(difference))
 
 
 def figures(path, vdd):

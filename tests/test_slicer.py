@@ -7,33 +7,37 @@ from mastlock import measure, slicer
 from test_measure import square, write_table
 
 VDD = 1.2
-EDGES = 4e-6 + 5e-6 * np.arange(82)
+EDGES = 1e-6 + 5e-6 * np.arange(42)
+STOP = 208e-6
 
 
 def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
     """A slicer bench record whose decisions flip where DAT - AVG passes offset.
 
-    DAT alternates +-10 mV each clock from 21 us and AVG steps by its share of the
-    difference plus walk after each rise, then DAT ramps from 110 us.
+    DAT alternates +-10 mV each clock from 3 us and AVG steps by its share of the
+    difference plus walk after each rise, then DAT ramps 1 mV a clock from 88 us.
     """
-    time = np.arange(0, 410e-6 + 10e-9, 20e-9)
+    time = np.arange(0, STOP + 10e-9, 20e-9)
     clock = square(time, EDGES, 2.5e-6)
     dat = np.full_like(time, 0.6)
     avg = np.full_like(time, 0.6)
     out = np.zeros_like(time)
     level = 0.6
-    for index, edge in enumerate(EDGES):
+    walk_edges = 0
+    for edge in EDGES:
         later = time >= edge + 100e-9
-        if 21e-6 <= edge < 101e-6:
-            drive = 0.6 + (0.01 if index % 2 == 0 else -0.01)
+        if 3e-6 <= edge < 83e-6:
+            # the first shared level is +10 mV
+            drive = 0.6 + (0.01 if walk_edges % 2 == 0 else -0.01)
+            walk_edges += 1
             dat[(time >= edge - 3e-6) & (time < edge + 2e-6)] = drive
             level += (drive - level) / 125 + walk
         avg[later] = level
-    ramp = time >= 101e-6
-    dat[ramp] = 0.6 - 0.015 + np.clip((time[ramp] - 110e-6) / 300e-6, 0, 1) * 0.03
-    for edge in EDGES[EDGES >= 103e-6]:
+    ramp = time >= 83e-6
+    dat[ramp] = 0.6 - 0.012 + np.clip((time[ramp] - 88e-6) / 120e-6, 0, 1) * 0.024
+    for edge in EDGES[EDGES >= 85e-6]:
         difference = np.interp(edge, time, dat) - np.interp(edge, time, avg)
-        high = difference > offset or (early_high and edge < 110e-6)
+        high = difference > offset or (early_high and edge < 88e-6)
         out[(time >= edge + 20e-9) & (time < edge + 5e-6)] = VDD if high else 0.0
         if glitch:
             # A pulse right after the edge that the bench must not read as a decision.
@@ -45,15 +49,26 @@ def slicer_table(path, offset, walk=0.0, glitch=False, early_high=False):
 
 
 def test_offset_of_either_sign(tmp_path):
-    for offset in (3.1e-3, -4.2e-3):
+    for offset in (3.1e-3, -4.2e-3, 7.45e-3):
         result = slicer.figures(slicer_table(tmp_path / "slicer.txt", offset), VDD)
-        # The ramp moves 0.5 mV a clock, which bounds the reading.
-        assert offset * 1e3 < result["offset_mv"] <= offset * 1e3 + 0.51
+        # The ramp moves 1 mV a clock, and the midpoint reads within half of it.
+        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=0.51)
+
+
+def test_offset_reads_the_midpoint_of_the_step(tmp_path):
+    # Trip points just above and just below a read level give readings a step apart.
+    ramp_at_read = [0.6 - 0.012 + (edge - 88e-6) / 120e-6 * 0.024 - 0.6 for edge in EDGES
+                    if edge >= 88e-6]
+    level = ramp_at_read[10]
+    above = slicer.figures(slicer_table(tmp_path / "a.txt", level + 0.05e-3), VDD)["offset_mv"]
+    below = slicer.figures(slicer_table(tmp_path / "b.txt", level - 0.05e-3), VDD)["offset_mv"]
+    assert above - below == pytest.approx(1.0, abs=0.05)
+    assert below < level * 1e3 < above
 
 
 def test_offset_ignores_a_glitch_at_the_edge(tmp_path):
     result = slicer.figures(slicer_table(tmp_path / "slicer.txt", 5e-3, glitch=True), VDD)
-    assert 5 < result["offset_mv"] <= 5.51
+    assert result["offset_mv"] == pytest.approx(5, abs=0.51)
 
 
 def test_output_high_before_the_ramp_fails(tmp_path):
