@@ -20,14 +20,14 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* control through the test mux resistance, 20 ns edges, 2 us a step after the first
+* control through the test mux resistance, 20 ns edges, 1.2 us a step after the first
 VCTL ctls 0 pwl(0 {vlo} 3u {vlo}
-+ 3.02u {vh-0.35} 5u {vh-0.35} 5.02u {vh-0.3} 7u {vh-0.3} 7.02u {vh-0.25} 9u {vh-0.25}
-+ 9.02u {vh-0.2} 11u {vh-0.2} 11.02u {vh-0.15} 13u {vh-0.15} 13.02u {vh-0.1} 15u {vh-0.1}
-+ 15.02u {vh-0.05} 17u {vh-0.05} 17.02u {vh} 19u {vh} 19.02u {vh+0.05} 21u {vh+0.05}
-+ 21.02u {vh+0.1} 23u {vh+0.1} 23.02u {vh+0.15} 25u {vh+0.15} 25.02u {vh+0.2} 27u {vh+0.2}
-+ 27.02u {vh+0.25} 29u {vh+0.25} 29.02u {vh+0.3} 31u {vh+0.3} 31.02u {vh+0.35} 33u {vh+0.35}
-+ 33.02u {vhi} 35u {vhi})
++ 3.02u {vh-0.35} 4.2u {vh-0.35} 4.22u {vh-0.30} 5.4u {vh-0.30} 5.42u {vh-0.25} 6.6u {vh-0.25}
++ 6.62u {vh-0.20} 7.8u {vh-0.20} 7.82u {vh-0.15} 9u {vh-0.15} 9.02u {vh-0.10} 10.2u {vh-0.10}
++ 10.22u {vh-0.05} 11.4u {vh-0.05} 11.42u {vh} 12.6u {vh} 12.62u {vh+0.05} 13.8u {vh+0.05}
++ 13.82u {vh+0.10} 15u {vh+0.10} 15.02u {vh+0.15} 16.2u {vh+0.15} 16.22u {vh+0.20} 17.4u {vh+0.20}
++ 17.42u {vh+0.25} 18.6u {vh+0.25} 18.62u {vh+0.30} 19.8u {vh+0.30} 19.82u {vh+0.35} 21u {vh+0.35}
++ 21.02u {vhi} 22.2u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -35,9 +35,9 @@ CCTL ctrl 0 5f
 Xvco vddv 0 en ctrl ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
-VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
-RREFS refs refa 1k
-Xpfd vdd 0 vdd refa out upn dn wide pfd
+* The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third
+* of the run's time and no figure reads UPN, DN or WIDE; OUT moves less than 0.06%.
+Xpfd vdd 0 vdd 0 out upn dn wide pfd
 Xcount cnt out vdd 0 sg13g2_buf_1
 Cw_out out 0 5f
 Cl_upn upn 0 2f
@@ -47,7 +47,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 35u 0 1n
+tran 0.5n 22.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

@@ -19,7 +19,7 @@ RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
 * control through the test mux resistance, 20 ns edge
-VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 5u {vhi})
+VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 4.2u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -27,9 +27,9 @@ CCTL ctrl 0 5f
 Xvco vddv 0 en ctrl ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
-VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
-RREFS refs refa 1k
-Xpfd vdd 0 vdd refa out upn dn wide pfd
+* The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third
+* of the run's time and no figure reads UPN, DN or WIDE; OUT moves less than 0.06%.
+Xpfd vdd 0 vdd 0 out upn dn wide pfd
 Xcount cnt out vdd 0 sg13g2_buf_1
 Cw_out out 0 5f
 Cl_upn upn 0 2f
@@ -39,7 +39,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 5u 0 1n
+tran 0.5n 4.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

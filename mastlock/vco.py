@@ -11,9 +11,10 @@ from mastlock import measure
 # Timeline of bench/vco.sp
 ENABLE = 0.5e-6
 DISABLED = (0.2e-6, 0.45e-6)
+FIRST_START = 1.5e-6
 FIRST_END = 3e-6
-STEP = 2e-6
-SETTLE = 0.5e-6
+STEP = 1.2e-6
+SETTLE = 0.2e-6
 LEVELS = 17
 CENTRE = 8
 CARRIER = 8e6
@@ -28,10 +29,11 @@ def windows(levels=LEVELS):
 
     The range deck, bench/vco_range.sp, has only the bottom and the top.
     """
-    spans = [(ENABLE + 2 * SETTLE, FIRST_END)]
+    spans = [(FIRST_START, FIRST_END)]
     for index in range(1, levels):
-        start = FIRST_END + (index - 1) * STEP
-        spans.append((start + SETTLE, start + STEP))
+        # rounded to the picosecond, so the last window ends on the record's last point
+        start = round(FIRST_END + (index - 1) * STEP, 12)
+        spans.append((round(start + SETTLE, 12), round(start + STEP, 12)))
     return spans
 
 
@@ -77,10 +79,13 @@ def lock_point(table, target=CARRIER):
     else:
         points = [low, high]
     curve = np.polynomial.Polynomial.fit(level[points], frequency[points], len(points) - 1)
+    # A target on a grid point may put the root a rounding error outside the pair.
+    margin = 1e-3 * (level[high] - level[low])
     roots = [root.real for root in (curve - target).roots()
-             if abs(root.imag) < 1e-12 and level[low] <= root.real <= level[high]]
+             if abs(root.imag) < 1e-12 and level[low] - margin <= root.real <= level[high] + margin]
     if len(roots) != 1:
-        raise measure.MeasureError("the tuning curve crosses the target more than once between grid points")
+        raise measure.MeasureError(f"the tuning curve crosses the target {len(roots)} times "
+                                   "between grid points")
     return roots[0], curve.deriv()(roots[0])
 
 

@@ -6,7 +6,8 @@ import pytest
 from mastlock import measure, vco
 
 VDD = 1.2
-STEP = 2e-9
+# the deck's maximum step
+STEP = 1e-9
 
 
 def schedule(time):
@@ -20,7 +21,7 @@ def schedule(time):
 
 def table(tmp_path, tuning, current=lambda v: 2e-6 + 1e-6 * v, stop_after=None, columns=None):
     """A bench table for a VCO whose frequency follows tuning(CTRL), enabled at 0.5 us."""
-    time = np.arange(0, 35e-6 + STEP / 2, STEP)
+    time = np.arange(0, 22.2e-6 + STEP / 2, STEP)
     ctrl = schedule(time)
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     if stop_after is not None:
@@ -90,7 +91,7 @@ def test_garbled_table_fails(tmp_path):
 
 def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
     """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
-    time = np.arange(0, 5e-6 + STEP / 2, STEP)
+    time = np.arange(0, 4.2e-6 + STEP / 2, STEP)
     ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     phase = np.cumsum(frequency) * STEP
