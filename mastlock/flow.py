@@ -189,7 +189,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", help="flow folder (default $SIGNOFF_DIR/orfs)")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the *.sv sources")
-    parser.add_argument("--cores", type=int, default=2)
+    # One thread: the router's second thread saved no wall time on a shared machine and cost CPU.
+    parser.add_argument("--cores", type=int, default=1)
     arguments = parser.parse_args()
     if arguments.work:
         work = Path(arguments.work).resolve()
