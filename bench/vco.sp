@@ -20,14 +20,16 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* control through the test mux resistance, 20 ns edges, 1.2 us a step after the first
+* control through the test mux resistance, 20 ns edges; after the first level, 1.6 us a step
+* for the four lowest grid levels, 1.2 us for the next three and 0.9 us from VDD/2 up,
+* so that each window holds four VCO periods at slow_cold
 VCTL ctls 0 pwl(0 {vlo} 3u {vlo}
-+ 3.02u {vh-0.35} 4.2u {vh-0.35} 4.22u {vh-0.30} 5.4u {vh-0.30} 5.42u {vh-0.25} 6.6u {vh-0.25}
-+ 6.62u {vh-0.20} 7.8u {vh-0.20} 7.82u {vh-0.15} 9u {vh-0.15} 9.02u {vh-0.10} 10.2u {vh-0.10}
-+ 10.22u {vh-0.05} 11.4u {vh-0.05} 11.42u {vh} 12.6u {vh} 12.62u {vh+0.05} 13.8u {vh+0.05}
-+ 13.82u {vh+0.10} 15u {vh+0.10} 15.02u {vh+0.15} 16.2u {vh+0.15} 16.22u {vh+0.20} 17.4u {vh+0.20}
-+ 17.42u {vh+0.25} 18.6u {vh+0.25} 18.62u {vh+0.30} 19.8u {vh+0.30} 19.82u {vh+0.35} 21u {vh+0.35}
-+ 21.02u {vhi} 22.2u {vhi})
++ 3.02u {vh-0.35} 4.6u {vh-0.35} 4.62u {vh-0.30} 6.2u {vh-0.30} 6.22u {vh-0.25} 7.8u {vh-0.25}
++ 7.82u {vh-0.20} 9.4u {vh-0.20} 9.42u {vh-0.15} 10.6u {vh-0.15} 10.62u {vh-0.10} 11.8u {vh-0.10}
++ 11.82u {vh-0.05} 13u {vh-0.05} 13.02u {vh} 13.9u {vh} 13.92u {vh+0.05} 14.8u {vh+0.05}
++ 14.82u {vh+0.10} 15.7u {vh+0.10} 15.72u {vh+0.15} 16.6u {vh+0.15} 16.62u {vh+0.20} 17.5u {vh+0.20}
++ 17.52u {vh+0.25} 18.4u {vh+0.25} 18.42u {vh+0.30} 19.3u {vh+0.30} 19.32u {vh+0.35} 20.2u {vh+0.35}
++ 20.22u {vhi} 21.1u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -47,7 +49,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 22.2u 0 1n
+tran 0.5n 21.1u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

@@ -13,9 +13,12 @@ ENABLE = 0.5e-6
 DISABLED = (0.2e-6, 0.45e-6)
 FIRST_START = 1.5e-6
 FIRST_END = 3e-6
-STEP = 1.2e-6
 SETTLE = 0.2e-6
-LEVELS = 17
+# Each window must hold four rises at every corner. At slow_cold the four lowest grid levels
+# run near 3 MHz and get 1.4 us windows, the next three 4.7 to 7 MHz and get 1 us, and the
+# grid from VDD/2 up runs over 7.7 MHz and gets 0.7 us, as does the top of the range deck.
+STEPS = (1.6e-6,) * 4 + (1.2e-6,) * 3 + (0.9e-6,) * 9
+RANGE_STEPS = (0.9e-6,)
 CENTRE = 8
 CARRIER = 8e6
 FLAT = 5e-3
@@ -24,16 +27,18 @@ LEAST_EDGES = 4
 COLUMNS = ["v(out)", "v(ctrl)", "v(vdd)", "i(vivco)"]
 
 
-def windows(levels=LEVELS):
+def windows(steps=STEPS):
     """Measuring window of each control level: the bottom one, the grid, the top one.
 
-    The range deck, bench/vco_range.sp, has only the bottom and the top.
+    steps are the lengths of the levels after the first. The range deck, bench/vco_range.sp,
+    has only the bottom and the top, so its steps are RANGE_STEPS.
     """
     spans = [(FIRST_START, FIRST_END)]
-    for index in range(1, levels):
+    start = FIRST_END
+    for step in steps:
         # rounded to the picosecond, so the last window ends on the record's last point
-        start = round(FIRST_END + (index - 1) * STEP, 12)
-        spans.append((round(start + SETTLE, 12), round(start + STEP, 12)))
+        spans.append((round(start + SETTLE, 12), round(start + step, 12)))
+        start = round(start + step, 12)
     return spans
 
 
@@ -113,7 +118,7 @@ def figures(path, vdd):
 def range_figures(path, vdd):
     """Bottom and top of the range from the range deck's table."""
     time, wave = measure.read_table(path, COLUMNS)
-    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, windows(2))
+    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, windows(RANGE_STEPS))
     if table[1, 0] - table[0, 0] < vdd / 2:
         raise measure.MeasureError("CTRL did not step from the bottom to the top of the range")
     return {"fmin_mhz": table[0, 1] / 1e6, "fmax_mhz": table[1, 1] / 1e6}, table

@@ -14,14 +14,14 @@ def schedule(time):
     """CTRL of bench/vco.sp: the bottom, a 50 mV grid about VDD/2, the top."""
     grid = [0.15] + [VDD / 2 + 0.05 * k for k in range(-7, 8)] + [VDD - 0.15]
     # Each step holds through its last instant, as the deck's 20 ns edges do.
-    index = np.where(time <= vco.FIRST_END, 0,
-                     1 + np.floor((time - vco.FIRST_END - 1e-12) / vco.STEP).astype(int))
+    ends = vco.FIRST_END + np.cumsum(vco.STEPS)
+    index = np.where(time <= vco.FIRST_END, 0, 1 + np.searchsorted(ends, time - 1e-12))
     return np.array(grid)[np.minimum(index, len(grid) - 1)]
 
 
 def table(tmp_path, tuning, current=lambda v: 2e-6 + 1e-6 * v, stop_after=None, columns=None):
     """A bench table for a VCO whose frequency follows tuning(CTRL), enabled at 0.5 us."""
-    time = np.arange(0, 22.2e-6 + STEP / 2, STEP)
+    time = np.arange(0, 21.1e-6 + STEP / 2, STEP)
     ctrl = schedule(time)
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     if stop_after is not None:
@@ -91,7 +91,7 @@ def test_garbled_table_fails(tmp_path):
 
 def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
     """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
-    time = np.arange(0, 4.2e-6 + STEP / 2, STEP)
+    time = np.arange(0, 3.9e-6 + STEP / 2, STEP)
     ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     phase = np.cumsum(frequency) * STEP
