@@ -109,20 +109,45 @@ while k < nwin
     let tb = -1
     let tn = -1
     let fw = 0
+    * A rise just before the window can come back as the first one after it, so then the
+    * window starts at the second.
+    let first = 1
     if sig = 0
       meas tran ta when v(ref)=$&vth rise=1 td=$&ws
-      meas tran tb when v(ref)=$&vth rise=2 td=$&ws
     else
       meas tran ta when v(fb)=$&vth rise=1 td=$&ws
-      meas tran tb when v(fb)=$&vth rise=2 td=$&ws
+    end
+    if ta <= ws
+      let first = 2
+      if sig = 0
+        meas tran ta when v(ref)=$&vth rise=2 td=$&ws
+      else
+        meas tran ta when v(fb)=$&vth rise=2 td=$&ws
+      end
+    end
+    let edge = first + 1
+    if sig = 0
+      meas tran tb when v(ref)=$&vth rise=$&edge td=$&ws
+    else
+      meas tran tb when v(fb)=$&vth rise=$&edge td=$&ws
     end
     if ta > ws and tb > ta and tb < we
       let count = floor((we - ta) / (tb - ta))
-      let edge = count + 1
+      let edge = first + count
       if sig = 0
         meas tran tn when v(ref)=$&vth rise=$&edge td=$&ws
       else
         meas tran tn when v(fb)=$&vth rise=$&edge td=$&ws
+      end
+      * The first period only estimates the count, so one fewer if the last rise is late.
+      if tn > we and count > 1
+        let count = count - 1
+        let edge = first + count
+        if sig = 0
+          meas tran tn when v(ref)=$&vth rise=$&edge td=$&ws
+        else
+          meas tran tn when v(fb)=$&vth rise=$&edge td=$&ws
+        end
       end
       if tn > ta and tn <= we
         let fw = count / (tn - ta)
