@@ -18,7 +18,8 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* control through the test mux resistance, 20 ns edge; 0.9 us at the top, over 7.7 MHz at every corner
+* control through the test mux resistance, 20 ns edge; 0.9 us at the top, where every
+* corner runs over 7.7 MHz
 VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 3.9u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
@@ -28,7 +29,7 @@ Xvco vddv 0 en ctrl ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
 * The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third
-* of the run's time and no figure reads UPN, DN or WIDE; OUT moves less than 0.06%.
+* of the run's time and no figure reads UPN, DN or WIDE; OUT's frequency moves under 0.06%.
 Xpfd vdd 0 vdd 0 out upn dn wide pfd
 Xcount cnt out vdd 0 sg13g2_buf_1
 Cw_out out 0 5f
