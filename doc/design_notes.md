@@ -255,3 +255,110 @@ acceptance deck, or behind a kit buffer, `bench/model_loop.sp` stopped with "tim
 at 12.3 us at the IF input node at tt. Cause: not found. Fix: the deck's source drives EN itself.
 The pin's 1 kOhm only slows EN's edge by tens of picoseconds, and the model's swing still agrees with the
 transistors within 2%.
+
+## CI cost: block benches and the flow
+
+CPU is the user time of one `signoff sim` on this eight-core machine while other runs shared it.
+"Before" is the same command on the commit before these changes. The decks print `rusage all`,
+which gives the time points and Newton iterations quoted here.
+
+| Bench, tt | CPU before | CPU after | What was cut |
+|---|---|---|---|
+| slicer, one sample | 48.9 s | 25.4 s | 82 clocks down to 42 |
+| vco | 379 s | 140 s | REF pulses into the PFD, 35 us down to 21.1 us |
+| startup | 201 s | 56 s | 0.5 ns largest step, 3 us after the window, reltol |
+| count | 292 s | 292 s | nothing that converged |
+| flow | 1281 s | 591 s | routing congestion, second router thread |
+
+**Slicer bench: clocks that no figure read.** `signoff sim signoff/mast-lock.toml slicer --corner tt
+--samples 0` spent 48.9 s on 82 clocks, about 300 time points a clock, nearly all in the 50 ns
+after each edge where the latch and the share switches move. The largest step is not the cause:
+5 ns clock edges in place of 1 ns gave 5278 points against 5074 over 60 us. Fix: the clock starts
+at 1 us and TRACK falls at 2 us, still while the clock is high; the walk keeps its 15 clocks of
+alternating +-10 mV; the ramp runs from -12 mV to +12 mV at 1 mV a clock instead of -15 mV to
++15 mV at 0.5 mV. The offset is now the midpoint of DAT - AVG at the last rise read low and the
+first read high, so its error is within +-0.5 mV with no bias, where the old reading lay 0 to
++0.5 mV above the trip point. Against the 40-sample 3 sigma of -4.3 to +5.8 mV this step adds
+0.29 mV rms in quadrature to a sigma near 1.7 mV, and should move the range by about -0.25 mV. The ramp
+still reads any sample within +-11.6 mV, past the specification's +-10 mV. 42 clocks take 25.4 s
+with 13310 accepted points and 67159 iterations (25653 and 129973 before).
+
+| Slicer, one sample | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| offset, mV | 0.143 | 0.201 | 0.066 | 0.123 | 0.485 | 0.451 |
+| walk, uV a clock | -0.705 | -0.670 | -1.93 | -1.86 | -7.34 | -7.27 |
+| current, uA | 0.193 | 0.194 | 0.122 | 0.123 | 0.366 | 0.368 |
+| CPU, s | 48.9 | 25.4 | | 23.4 | | 25.6 |
+
+`signoff sim -j 2 signoff/mast-lock.toml slicer --corner tt` with 40 samples then read a 3 sigma
+range of -4.66 to +5.70 mV (mean 0.52 mV, sigma 1.73 mV), against -4.3 to +5.8 mV in the last CI
+run (mean 0.75 mV, sigma near 1.68 mV): the mean moved by the half step the midpoint removes, and
+sigma by 3%. The 40 samples took 1140 s of CPU, 28.5 s a sample, while the flow ran beside them.
+
+**VCO bench: REF pulses into the PFD.** The 8 MHz REF clocked the PFD's other flip-flop and its
+reset in every period, and no figure reads UPN, DN or WIDE. A 9 us cut of the deck took 70.9 s
+with REF running and 45.1 s with REF held low, and the frequency moved by 0.001% to 0.054%. Fix:
+REF held low in `bench/vco.sp` and `bench/vco_range.sp`, as the count bench already did.
+
+**VCO bench: a larger step moves the frequency and stalls.** The 1 ns largest step is forced on
+almost every point (11625 accepted in 9 us). With 10 ns and REF low, ngspice stopped with
+"timestep too small" at 0.66 us at node xvco.bn; with 10 ns and REF running it ran but the ring
+read 1.3% slow at 0.15 V, and with 2 ns 0.2% to 0.5% slow for no saving in CPU (44.3 s against
+45.1 s). The step stays at 1 ns.
+
+**VCO bench: levels longer than their windows need.** Each level held 2 us with a 0.5 us settle.
+The ring settles within 200 ns of a control step at tt (each period after that is within 0.1% of
+the last). A first cut to 1.2 us a level with a 0.2 us settle failed in
+`signoff sim signoff/mast-lock.toml vco --corner slow_cold`: "the VCO gave 3 edges from 3.2e-06 to
+4.2e-06 s", since at slow_cold the grid from 0.25 V to 0.4 V runs at 3.0 to 4.7 MHz. Fix: each
+level lasts as long as four periods at slow_cold need, 1.6 us for the four lowest grid levels,
+1.2 us for the next three and 0.9 us from VDD/2 up, where slow_cold runs over 7.7 MHz; the first
+level keeps its 1.5 us window. The run is 21.1 us in place of 35 us. `mastlock/vco.py` takes the
+step lengths from one list, rounds each window to the picosecond so the last one ends on the
+record's last point, and no longer refuses a target that lands on a grid point within rounding.
+
+| VCO, extracted | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| at 0.15 V, MHz | 4.17 | 4.17 | 3.01 | 3.01 | 5.22 | 5.22 |
+| at VDD - 0.15 V, MHz | 17.49 | 17.49 | 12.85 | 12.83 | 18.61 | 18.58 |
+| Kv at the lock point, MHz/V | 14.86 | 14.83 | 14.4 | 14.34 | 13.6 | 13.73 |
+| lock point, V | 0.385 | 0.386 | 0.56 | 0.558 | 0.31 | 0.313 |
+| CPU, s | 379 | 140 | | 109 | | 177 |
+
+The tt "before" figures are the vco bench's own; at slow_cold and fast_hot the range is the last
+CI run's and Kv and the lock point are the loop bench's, which reads Kv at +-50 mV.
+
+**Start-up bench: step, length and tolerance.** `signoff sim signoff/mast-lock.toml startup
+--corner tt` took 201 s with 64652 points in 25 us, and all four blocks ready at 0 us. A 2 ns
+largest step took 160 s and 5 ns 161 s, so the forced step was a fifth of the cost. Ending 12 us
+after the ramp in place of 15 us, still long enough to show a time up to the specification's
+10 us with its 2 us check, took 133 s. The rest is the limiter's and the ring's own edges at
+reltol 1e-4, about 4 iterations a point. The windows judge each block to 1% or 5 mV or wider against its
+own settled value, so reltol 1e-3 in the deck leaves every verdict as it was and the run takes
+50 to 60 s. The VCO then reads 0.7% lower in absolute terms, which no window compares.
+
+**Start-up bench: a window read a rise from before it.** With the new step,
+`signoff sim signoff/mast-lock.toml startup --corner slow_cold` printed vco_us = 6, and fast_hot
+1.5, from a single failing window each. Cause: `meas ... rise=1 td=` returned a rise 32 ns before
+the window's start, so the window got no frequency; every other window read 7.72 MHz within
+0.15%. Fix: a rise reported before the window starts the count at the next one, and the count
+drops by one when the estimated last rise falls past the window. All three corners then read 0 us.
+
+**Count bench: a larger step stalls the cosimulation.** Half the count bench's 53722 points sit on
+its 2 ns largest step, and REF's edges add about 22 points a REF period. With a 10 ns step ngspice
+stopped with "timestep too small" at 10.9 us at node en, with 5 ns at 3.9 us, cause unrecorded;
+with EN driven by its source it stopped at 14.7 us at node atest, and with every pin driven by
+its source at 3.7 us, cause unrecorded (`signoff sim signoff/mast-lock.toml count --corner tt`).
+Not fixed: the bench keeps its 2 ns step at 292 s, over the 3-minute target, and the cause is
+the same open one as the demod deck's.
+
+**Flow: detailed routing on a dense core.** Detailed routing took 1201 s of the flow's 1281 s of
+CPU in `signoff sim signoff/mast-lock.toml flow --corner tt`: four passes of about 2.5 minutes
+each brought 931 violations down to 10, and ten minutes of stubborn-tile passes then cleared ten
+Metal2 spacing violations at one spot. The placer packed 44% of cells at its 0.60 target density,
+and the second router thread saved no wall time on the shared machine. Fix: 35% core utilisation
+and a 0.45 placement density, and one thread. The passes then read 594, 179, 174, 7 and 0
+violations, and routing takes 512 s. `signoff sim signoff/mast-lock.toml flow --corner tt` then
+took 591 s of user CPU (603 s with the system's) in place of 1281 s. Setup slack at slow stays
+9.22 ns, hold slack at fast is 0.107 ns (0.095 before), 0 violations; the core grows from 15386 to
+17972 um2, with 740 cells in place of 739.
