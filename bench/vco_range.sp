@@ -18,9 +18,9 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* control through the test mux resistance, 20 ns edge; 0.9 us at the top, where every
-* corner runs over 7.7 MHz
-VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 3.9u {vhi})
+* control through the test mux resistance, 20 ns edge; 1.5 us at the top, of which the
+* ring's ringing after the full-range step takes the first 0.5 us
+VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 4.5u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -40,7 +40,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 3.9u 0 1n
+tran 0.5n 4.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

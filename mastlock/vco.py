@@ -16,9 +16,11 @@ FIRST_END = 3e-6
 SETTLE = 0.2e-6
 # Each window must hold four rises at every corner. At slow_cold the four lowest grid levels
 # run near 3 MHz and get 1.4 us windows, the next three 4.7 to 7 MHz and get 1 us, and the
-# grid from VDD/2 up runs over 7.7 MHz and gets 0.7 us, as does the top of the range deck.
+# grid from VDD/2 up runs over 7.7 MHz and gets 0.7 us.
 STEPS = (1.6e-6,) * 4 + (1.2e-6,) * 3 + (0.9e-6,) * 9
-RANGE_STEPS = (0.9e-6,)
+# The range deck's one step spans the whole range, and the ring rings for about 0.5 us after it.
+RANGE_STEPS = (1.5e-6,)
+RANGE_SETTLE = 0.7e-6
 CENTRE = 8
 CARRIER = 8e6
 FLAT = 5e-3
@@ -27,17 +29,18 @@ LEAST_EDGES = 4
 COLUMNS = ["v(out)", "v(ctrl)", "v(vdd)", "i(vivco)"]
 
 
-def windows(steps=STEPS):
+def windows(steps=STEPS, settle=SETTLE):
     """Measuring window of each control level: the bottom one, the grid, the top one.
 
-    steps are the lengths of the levels after the first. The range deck, bench/vco_range.sp,
-    has only the bottom and the top, so its steps are RANGE_STEPS.
+    steps are the lengths of the levels after the first, each measured from settle after its
+    start. The range deck, bench/vco_range.sp, has only the bottom and the top, so it takes
+    RANGE_STEPS and RANGE_SETTLE.
     """
     spans = [(FIRST_START, FIRST_END)]
     start = FIRST_END
     for step in steps:
         # rounded to the picosecond, so the last window ends on the record's last point
-        spans.append((round(start + SETTLE, 12), round(start + step, 12)))
+        spans.append((round(start + settle, 12), round(start + step, 12)))
         start = round(start + step, 12)
     return spans
 
@@ -118,7 +121,8 @@ def figures(path, vdd):
 def range_figures(path, vdd):
     """Bottom and top of the range from the range deck's table."""
     time, wave = measure.read_table(path, COLUMNS)
-    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, windows(RANGE_STEPS))
+    spans = windows(RANGE_STEPS, RANGE_SETTLE)
+    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, spans)
     if table[1, 0] - table[0, 0] < vdd / 2:
         raise measure.MeasureError("CTRL did not step from the bottom to the top of the range")
     return {"fmin_mhz": table[0, 1] / 1e6, "fmax_mhz": table[1, 1] / 1e6}, table

@@ -91,7 +91,7 @@ def test_garbled_table_fails(tmp_path):
 
 def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
     """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
-    time = np.arange(0, 3.9e-6 + STEP / 2, STEP)
+    time = np.arange(0, 4.5e-6 + STEP / 2, STEP)
     ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     phase = np.cumsum(frequency) * STEP
