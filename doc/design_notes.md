@@ -328,6 +328,15 @@ record's last point, and no longer refuses a target that lands on a grid point w
 The tt "before" figures are the vco bench's own; at slow_cold and fast_hot the range is the last
 CI run's and Kv and the lock point are the loop bench's, which reads Kv at +-50 mV.
 
+**VCO range deck: ringing after the full-range step.** `bench/vco_range.sp` steps CTRL from
+0.15 V to VDD - 0.15 V in one go. With the grid's 0.2 us settle and 0.9 us at the top,
+`signoff sim signoff/vco.toml vco --corner tt` read 17.444 MHz against 17.489 MHz before, since the
+periods run up to 0.6% long for about 0.5 us after that step. Fix: the range deck has its own
+1.5 us top level measured from 0.7 us. It then reads 4.17 and 17.45 MHz at tt, 3.01 and 12.83 MHz
+at slow_cold and 5.22 and 18.59 MHz at fast_hot, for 31, 27 and 33 s of CPU (50.5 s at tt
+before). The 0.2% left at tt's top is REF held low: with REF running the periods scatter by
++-0.2% about 17.49 MHz, and held low they settle 0.21% longer.
+
 **Start-up bench: step, length and tolerance.** `signoff sim signoff/mast-lock.toml startup
 --corner tt` took 201 s with 64652 points in 25 us, and all four blocks ready at 0 us. A 2 ns
 largest step took 160 s and 5 ns 161 s, so the forced step was a fifth of the cost. Ending 12 us
