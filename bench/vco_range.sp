@@ -29,7 +29,7 @@ Xvco vddv 0 en ctrl ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
 * The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third
-* of the run's time and no figure reads UPN, DN or WIDE; OUT's frequency moves under 0.06%.
+* of the run's time and no figure reads UPN, DN or WIDE; OUT's frequency moves by 0.2% at most.
 Xpfd vdd 0 vdd 0 out upn dn wide pfd
 Xcount cnt out vdd 0 sg13g2_buf_1
 Cw_out out 0 5f
