@@ -358,8 +358,9 @@ its 2 ns largest step, and REF's edges add about 22 points a REF period. With a 
 stopped with "timestep too small" at 10.9 us at node en, with 5 ns at 3.9 us, cause unrecorded;
 with EN driven by its source it stopped at 14.7 us at node atest, and with every pin driven by
 its source at 3.7 us, cause unrecorded (`signoff sim signoff/mast-lock.toml count --corner tt`).
-Not fixed: the bench keeps its 2 ns step at 292 s, over the 3-minute target, and the cause is
-the same open one as the demod deck's.
+A 3 ns step ran, code 569 against 570 and error +0.075% against +0.076%, but took 274 s against
+292 s, too little to be worth the margin it gives up. Not fixed: the bench keeps its 2 ns step at
+292 s, over the 3-minute target, and the cause is the same open one as the demod deck's.
 
 **Flow: detailed routing on a dense core.** Detailed routing took 1201 s of the flow's 1281 s of
 CPU in `signoff sim signoff/mast-lock.toml flow --corner tt`: four passes of about 2.5 minutes
