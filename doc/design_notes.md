@@ -266,8 +266,8 @@ which gives the time points and Newton iterations quoted here.
 |---|---|---|---|
 | slicer, one sample | 48.9 s | 25.4 s | 82 clocks down to 42 |
 | vco | 379 s | 140 s | REF pulses into the PFD, 35 us down to 21.1 us |
-| startup | 201 s | 56 s | 0.5 ns largest step, 3 us after the window, reltol |
-| count | 292 s | 292 s | nothing that converged |
+| startup | 201 s | 56 s | 0.5 ns largest step, 3 us of the run, reltol 1e-4 |
+| count | 292 s | 292 s (unchanged) | nothing that converged and paid |
 | flow | 1281 s | 591 s | routing congestion, second router thread |
 
 **Slicer bench: clocks that no figure read.** `signoff sim signoff/mast-lock.toml slicer --corner tt
