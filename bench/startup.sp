@@ -4,7 +4,8 @@ Start-up testbench: bias, VREF, limiter self-bias and VCO after a 10 us supply r
 * periods) is compared with its settled value. A block is ready at the end of its last
 * failing window; a block that still fails in the last 2 us, or whose VCO or REF never
 * toggles, prints no time, and then ready_us is not printed either. A time of 0 means the
-* block was settled when the ramp ended.
+* block was settled when the ramp ended. The run ends 12 us after the ramp, so a block
+* that settles at the specification's 10 us still shows its time.
 
 * supply ramp
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -38,27 +39,27 @@ Cl_fbb fbb 0 2f
 .control
 set num_threads=1
 save v(vdd) i(VIOTA) v(vref) v(xlim.g1) v(xlim.g2) v(xlim.g3) v(ref) v(fb)
-tran 0.1n 25u 0 0.5n
+tran 0.1n 22u 0 2n
 
 * settled values over the last 1 us
 let tramp = 10u
-let tstop = 25u
+let tstop = 22u
 let vdd_v = 0
 let iota_end = 0
 let g1_end = 0
 let g2_end = 0
 let g3_end = 0
-meas tran vdd_v avg v(vdd) from=24u to=25u
+meas tran vdd_v avg v(vdd) from=21u to=22u
 let vth = vdd_v / 2
-meas tran iota_end avg i(VIOTA) from=24u to=25u
-meas tran g1_end avg v(xlim.g1) from=24u to=25u
-meas tran g2_end avg v(xlim.g2) from=24u to=25u
-meas tran g3_end avg v(xlim.g3) from=24u to=25u
+meas tran iota_end avg i(VIOTA) from=21u to=22u
+meas tran g1_end avg v(xlim.g1) from=21u to=22u
+meas tran g2_end avg v(xlim.g2) from=21u to=22u
+meas tran g3_end avg v(xlim.g3) from=21u to=22u
 let iota_final_na = iota_end * 1e9
 print iota_final_na g1_end g2_end g3_end
 
 * windows from the end of the ramp
-let nwin = 30
+let nwin = 24
 let width = 0.5u
 let bias_bad = vector(nwin) * 0
 let vref_bad = vector(nwin) * 0
@@ -103,20 +104,45 @@ while k < nwin
     let tb = -1
     let tn = -1
     let fw = 0
+    * A rise just before the window can come back as the first one after it, so then the
+    * window starts at the second.
+    let first = 1
     if sig = 0
       meas tran ta when v(ref)=$&vth rise=1 td=$&ws
-      meas tran tb when v(ref)=$&vth rise=2 td=$&ws
     else
       meas tran ta when v(fb)=$&vth rise=1 td=$&ws
-      meas tran tb when v(fb)=$&vth rise=2 td=$&ws
+    end
+    if ta <= ws
+      let first = 2
+      if sig = 0
+        meas tran ta when v(ref)=$&vth rise=2 td=$&ws
+      else
+        meas tran ta when v(fb)=$&vth rise=2 td=$&ws
+      end
+    end
+    let edge = first + 1
+    if sig = 0
+      meas tran tb when v(ref)=$&vth rise=$&edge td=$&ws
+    else
+      meas tran tb when v(fb)=$&vth rise=$&edge td=$&ws
     end
     if ta > ws and tb > ta and tb < we
       let count = floor((we - ta) / (tb - ta))
-      let edge = count + 1
+      let edge = first + count
       if sig = 0
         meas tran tn when v(ref)=$&vth rise=$&edge td=$&ws
       else
         meas tran tn when v(fb)=$&vth rise=$&edge td=$&ws
+      end
+      * The first period only estimates the count, so one fewer if the last rise is late.
+      if tn > we and count > 1
+        let count = count - 1
+        let edge = first + count
+        if sig = 0
+          meas tran tn when v(ref)=$&vth rise=$&edge td=$&ws
+        else
+          meas tran tn when v(fb)=$&vth rise=$&edge td=$&ws
+        end
       end
       if tn > ta and tn <= we
         let fw = count / (tn - ta)

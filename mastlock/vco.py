@@ -11,10 +11,16 @@ from mastlock import measure
 # Timeline of bench/vco.sp
 ENABLE = 0.5e-6
 DISABLED = (0.2e-6, 0.45e-6)
+FIRST_START = 1.5e-6
 FIRST_END = 3e-6
-STEP = 2e-6
-SETTLE = 0.5e-6
-LEVELS = 17
+SETTLE = 0.2e-6
+# Each window must hold four rises at every corner. At slow_cold the four lowest grid levels
+# run near 3 MHz and get 1.4 us windows, the next three 4.7 to 7 MHz and get 1 us, and the
+# grid from VDD/2 up runs over 7.7 MHz and gets 0.7 us.
+STEPS = (1.6e-6,) * 4 + (1.2e-6,) * 3 + (0.9e-6,) * 9
+# The range deck's one step spans the whole range, and the ring rings for about 0.5 us after it.
+RANGE_STEPS = (1.5e-6,)
+RANGE_SETTLE = 0.7e-6
 CENTRE = 8
 CARRIER = 8e6
 FLAT = 5e-3
@@ -23,15 +29,19 @@ LEAST_EDGES = 4
 COLUMNS = ["v(out)", "v(ctrl)", "v(vdd)", "i(vivco)"]
 
 
-def windows(levels=LEVELS):
+def windows(steps=STEPS, settle=SETTLE):
     """Measuring window of each control level: the bottom one, the grid, the top one.
 
-    The range deck, bench/vco_range.sp, has only the bottom and the top.
+    steps are the lengths of the levels after the first, each measured from settle after its
+    start. The range deck, bench/vco_range.sp, has only the bottom and the top, so it takes
+    RANGE_STEPS and RANGE_SETTLE.
     """
-    spans = [(ENABLE + 2 * SETTLE, FIRST_END)]
-    for index in range(1, levels):
-        start = FIRST_END + (index - 1) * STEP
-        spans.append((start + SETTLE, start + STEP))
+    spans = [(FIRST_START, FIRST_END)]
+    start = FIRST_END
+    for step in steps:
+        # rounded to the picosecond, so the last window ends on the record's last point
+        spans.append((round(start + settle, 12), round(start + step, 12)))
+        start = round(start + step, 12)
     return spans
 
 
@@ -77,10 +87,13 @@ def lock_point(table, target=CARRIER):
     else:
         points = [low, high]
     curve = np.polynomial.Polynomial.fit(level[points], frequency[points], len(points) - 1)
+    # A target on a grid point may put the root a rounding error outside the pair.
+    margin = 1e-3 * (level[high] - level[low])
     roots = [root.real for root in (curve - target).roots()
-             if abs(root.imag) < 1e-12 and level[low] <= root.real <= level[high]]
+             if abs(root.imag) < 1e-12 and level[low] - margin <= root.real <= level[high] + margin]
     if len(roots) != 1:
-        raise measure.MeasureError("the tuning curve crosses the target more than once between grid points")
+        raise measure.MeasureError(f"the tuning curve crosses the target {len(roots)} times "
+                                   "between grid points")
     return roots[0], curve.deriv()(roots[0])
 
 
@@ -108,7 +121,8 @@ def figures(path, vdd):
 def range_figures(path, vdd):
     """Bottom and top of the range from the range deck's table."""
     time, wave = measure.read_table(path, COLUMNS)
-    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, windows(2))
+    spans = windows(RANGE_STEPS, RANGE_SETTLE)
+    table = levels(time, wave["v(out)"], wave["v(ctrl)"], wave["i(vivco)"], vdd / 2, spans)
     if table[1, 0] - table[0, 0] < vdd / 2:
         raise measure.MeasureError("CTRL did not step from the bottom to the top of the range")
     return {"fmin_mhz": table[0, 1] / 1e6, "fmax_mhz": table[1, 1] / 1e6}, table
