@@ -72,5 +72,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata count.txt v(fb) v(cks) v(data) v(vctrl) v(en)
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -74,5 +74,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata filter.txt v(dat) v(avg) v(cks)
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

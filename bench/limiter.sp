@@ -111,5 +111,6 @@ if freq[3] > 0 and duty[3] > 0
   print freq_25mv_mhz duty_25mv_pct
 end
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -75,5 +75,6 @@ let phase_margin_deg = 180 + phase_deg
 let cross_mhz = cross_hz/1e6
 print phase_margin_deg cross_mhz
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -67,5 +67,6 @@ meas tran isup avg i(v.x1.vdd) from=0.25u to=1.25u
 let i_ua = isup * 1e6
 print i_ua
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -44,5 +44,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata slicer.txt v(dat) v(avg) v(out) v(clk) i(VDDS)
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -230,5 +230,6 @@ else
   echo "startup: a block never settled, so ready_us is not printed"
 end
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

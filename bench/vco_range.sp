@@ -45,5 +45,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)
 rusage all
+shell python3 $ROOT/mastlock/cpu.py
 .endc
 .end

@@ -11,6 +11,7 @@ import sys
 import time
 from pathlib import Path
 
+from mastlock import cpu
 from mastlock.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,7 +212,9 @@ def main():
           f"{usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
 
     # figures
-    for name, value in figures(work).items():
+    result = figures(work)
+    result["cpu_s"] = cpu.process_seconds()
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 
