@@ -9,9 +9,9 @@ Downward, a step ends where it asks the VCO for less than it gives at the OTA's 
 0.15 V, so that side of the range is the tuning range's.
 
 You repeat the run with `make lockin`. Each corner's parameters come from that corner's block
-benches (`python3 -m mastlock.model --params-only`, VCO extracted).
+benches (the model_params bench, VCO extracted).
 
-Run of 2026-12-23 16:58 UTC, commit 84f313f with uncommitted changes.
+Run of 2026-12-24 03:25 UTC, commit b0624d0.
 
 | Corner | Step | Lock-in range | First step that slips |
 |---|---|---|---|

@@ -7,9 +7,9 @@ lock, which is 16 REF cycles in a row without WIDE, as the logic does. A one is 
 +300 kHz, each bit lasts 5 us, and SLICE is read at the CKS rise 3.0 us into the bit.
 
 You repeat the run with `make prbs`. Each corner's parameters come from that corner's block
-benches (`python3 -m mastlock.model --params-only`, VCO extracted).
+benches (the model_params bench, VCO extracted).
 
-Run of 2026-12-23 17:28 UTC, commit 84f313f with uncommitted changes.
+Run of 2026-12-24 03:16 UTC, commit b0624d0.
 
 | Corner | Slicer offset | Bits | Errors | Lock | TRACK low |
 |---|---|---|---|---|---|
