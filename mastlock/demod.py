@@ -30,9 +30,17 @@ SCOPE = ("ctrl_cosim", "dut")
 FLOP = re.compile(r"^\s*(sg13g2_s?df\w*)\s+\S+\s*\((.*?)\);", re.M | re.S)
 CLOCK_PIN = re.compile(r"\.CLK\(([^()]*)\)")
 
+# Blocks of the core, each behind its own 0 V supply source; the buffers are the logic outputs' kit cells.
+BLOCKS = ("bias", "limiter", "pfd", "pi_network", "ota", "test_mux", "vco", "data_filter", "slicer",
+          "buffers")
+BLOCK_COLUMNS = {block: f"i(v.xcore.vsupply_{block})" for block in BLOCKS}
+# The blocks' supply currents add up to the core's by construction; a wider gap means a lost column.
+BLOCK_SUM_TOLERANCE = 0.01
+
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
-           "v(xcore.track)", "v(fb)", "v(ref)", "v(cks)", "v(en)", "i(vdd)"]
+           "v(xcore.track)", "v(fb)", "v(ref)", "v(cks)", "v(en)", "i(vdd)",
+           *BLOCK_COLUMNS.values()]
 
 
 def figures(path, vdd):
@@ -66,10 +74,32 @@ def figures(path, vdd):
         result["data_shortest_pulse_us"] = pulse * 1e6
     result["vctrl_after_en_v"] = float(measure.sample(time, wave["v(xcore.vctrl)"],
                                                       enable + SETTLE_CHECK)[0])
-    current = measure.average(time, wave["i(vdd)"], enable + POWER_WINDOW[0],
-                              enable + POWER_WINDOW[1])
-    result["transistor_uw"] = measure.finite(-current * vdd * 1e6, "transistor power")
+    total, blocks = power_by_block(time, wave, vdd, enable + POWER_WINDOW[0],
+                                   enable + POWER_WINDOW[1])
+    result["transistor_uw"] = total
+    for block, power in blocks.items():
+        result[f"power_{block}_uw"] = power
     return result
+
+
+def power_by_block(time, wave, vdd, start, stop):
+    """Supply power of the core and of each block in uW over a window; the blocks must add up."""
+    missing = [column for column in ["i(vdd)", *BLOCK_COLUMNS.values()] if column not in wave]
+    if missing:
+        raise measure.MeasureError(f"no supply current {', '.join(missing)}")
+    # The bench's source delivers negative current; each block's source carries it into the block.
+    total = measure.finite(-measure.average(time, wave["i(vdd)"], start, stop) * vdd * 1e6,
+                           "transistor power")
+    if total <= 0:
+        raise measure.MeasureError(f"the core draws {total:.6g} uW")
+    blocks = {block: measure.finite(measure.average(time, wave[column], start, stop) * vdd * 1e6,
+                                    f"{block} power")
+              for block, column in BLOCK_COLUMNS.items()}
+    gap = sum(blocks.values()) - total
+    if abs(gap) > BLOCK_SUM_TOLERANCE * total:
+        raise measure.MeasureError(f"the blocks draw {sum(blocks.values()):.6g} uW, the core "
+                                   f"{total:.6g} uW, {gap / total:+.1%} apart")
+    return total, blocks
 
 
 def logic_power(vcd, vdd):

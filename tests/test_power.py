@@ -134,3 +134,73 @@ def test_garbled_vcd_fails(tmp_path):
     path.write_text(VCD.replace("#3000", "#3x00"))
     with pytest.raises(measure.MeasureError):
         demod.vcd_rises(path, demod.SCOPE, ["busy_clk"])
+
+
+# power by block
+
+# Supply current of each block in uA inside the window; outside it every block draws twice as much.
+BLOCK_CURRENTS = {"bias": 1.0, "limiter": 2.5, "pfd": 1.25, "pi_network": 0.25, "ota": 3.0,
+                  "test_mux": 0.05, "vco": 2.0, "data_filter": 0.1, "slicer": 0.75, "buffers": 0.1}
+WINDOW = (2e-6, 4e-6)
+
+
+def power_table(path, currents, total=None, drop=None):
+    """A wrdata table of the supply currents, the core's source carrying the negative sum."""
+    total = sum(currents.values()) if total is None else total
+    names = [column for block, column in demod.BLOCK_COLUMNS.items() if block != drop]
+    lines = [" time i(VDD) " + " ".join(names)]
+    for step in range(61):
+        time = step * 1e-7
+        scale = 1.0 if WINDOW[0] <= time <= WINDOW[1] else 2.0
+        values = [-total * scale] + [currents[block] * scale for block in demod.BLOCKS if block != drop]
+        lines.append(f" {time:.6e} " + " ".join(f"{value * 1e-6:.9e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_power(path):
+    time, wave = measure.read_table(path, ["i(vdd)", *demod.BLOCK_COLUMNS.values()])
+    return demod.power_by_block(time, wave, 1.2, *WINDOW)
+
+
+def test_blocks_that_add_up(tmp_path):
+    total, blocks = read_power(power_table(tmp_path / "demod.txt", BLOCK_CURRENTS))
+    assert total == pytest.approx(11.0 * 1.2, rel=1e-6)
+    for block, current in BLOCK_CURRENTS.items():
+        assert blocks[block] == pytest.approx(current * 1.2, rel=1e-6), block
+
+
+def test_blocks_two_percent_over_the_core_fail(tmp_path):
+    path = power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, total=11.0 / 1.02)
+    with pytest.raises(measure.MeasureError):
+        read_power(path)
+
+
+def test_blocks_two_percent_under_the_core_fail(tmp_path):
+    path = power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, total=11.0 * 1.02)
+    with pytest.raises(measure.MeasureError):
+        read_power(path)
+
+
+def test_half_a_percent_apart_passes(tmp_path):
+    total, _ = read_power(power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, total=11.0 * 1.005))
+    assert total == pytest.approx(11.0 * 1.005 * 1.2, rel=1e-6)
+
+
+def test_missing_block_column_fails(tmp_path):
+    path = power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, drop="slicer")
+    with pytest.raises(measure.MeasureError):
+        read_power(path)
+
+
+def test_missing_block_in_the_waveforms_fails():
+    time = [0.0, 1e-6, 5e-6]
+    wave = {"i(vdd)": [-1e-5] * 3}
+    with pytest.raises(measure.MeasureError):
+        demod.power_by_block(time, wave, 1.2, *WINDOW)
+
+
+def test_core_current_of_the_wrong_sign_fails(tmp_path):
+    path = power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, total=-11.0)
+    with pytest.raises(measure.MeasureError):
+        read_power(path)
