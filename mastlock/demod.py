@@ -39,18 +39,14 @@ BLOCK_SUM_TOLERANCE = 0.01
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
-           "v(xcore.track)", "v(fb)", "v(ref)", "v(cks)", "v(en)", "i(vdd)",
-           *BLOCK_COLUMNS.values()]
+           "v(xcore.track)", "v(fb)", "v(ref)", "v(cks)", "v(en)", "i(vdd)"]
 
 
 def figures(path, vdd):
     """Every figure of the run from its waveform table."""
     time, wave = measure.read_table(path, COLUMNS)
     half = vdd / 2
-    enable = measure.crossings(time, wave["v(en)"], half, "rise")
-    if len(enable) != 1:
-        raise measure.MeasureError(f"EN rose {len(enable)} times")
-    enable = float(enable[0])
+    enable = enable_time(time, wave["v(en)"], half)
 
     result = {}
     result["bit_errors"] = measure.bit_errors(time, wave["v(data)"], wave["v(cks)"], PATTERN,
@@ -74,12 +70,26 @@ def figures(path, vdd):
         result["data_shortest_pulse_us"] = pulse * 1e6
     result["vctrl_after_en_v"] = float(measure.sample(time, wave["v(xcore.vctrl)"],
                                                       enable + SETTLE_CHECK)[0])
-    total, blocks = power_by_block(time, wave, vdd, enable + POWER_WINDOW[0],
-                                   enable + POWER_WINDOW[1])
-    result["transistor_uw"] = total
-    for block, power in blocks.items():
-        result[f"power_{block}_uw"] = power
+    current = measure.average(time, wave["i(vdd)"], enable + POWER_WINDOW[0],
+                              enable + POWER_WINDOW[1])
+    result["transistor_uw"] = measure.finite(-current * vdd * 1e6, "transistor power")
     return result
+
+
+def enable_time(time, en, half):
+    """The one rise of EN."""
+    enable = measure.crossings(time, en, half, "rise")
+    if len(enable) != 1:
+        raise measure.MeasureError(f"EN rose {len(enable)} times")
+    return float(enable[0])
+
+
+def block_figures(path, vdd):
+    """Each block's supply power in uW over the power window, as power_BLOCK_uw."""
+    time, wave = measure.read_table(path, ["v(en)", "i(vdd)", *BLOCK_COLUMNS.values()])
+    enable = enable_time(time, wave["v(en)"], vdd / 2)
+    _, blocks = power_by_block(time, wave, vdd, enable + POWER_WINDOW[0], enable + POWER_WINDOW[1])
+    return {f"power_{block}_uw": power for block, power in blocks.items()}
 
 
 def power_by_block(time, wave, vdd, start, stop):
@@ -240,6 +250,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = figures(folder / "demod.txt", vdd)
+    result.update(block_figures(folder / "demod.txt", vdd))
     result["logic_cells_uw"], result["logic_annotated"] = logic_power(folder / "ctrl.vcd", vdd)
     result["clock_tree_uw"] = clock_tree(folder / "ctrl.vcd", vdd)
     result["logic_uw"] = result["logic_cells_uw"] + result["clock_tree_uw"]

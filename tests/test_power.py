@@ -204,3 +204,28 @@ def test_core_current_of_the_wrong_sign_fails(tmp_path):
     path = power_table(tmp_path / "demod.txt", BLOCK_CURRENTS, total=-11.0)
     with pytest.raises(measure.MeasureError):
         read_power(path)
+
+
+def run_table(path, drop=None):
+    """A run's table: EN rising at 1 us, then the blocks' currents of BLOCK_CURRENTS."""
+    names = [column for block, column in demod.BLOCK_COLUMNS.items() if block != drop]
+    lines = [" time v(en) i(VDD) " + " ".join(names)]
+    for step in range(251):
+        time = step * 1e-7
+        values = [-sum(BLOCK_CURRENTS.values()) * 1e-6]
+        values += [BLOCK_CURRENTS[block] * 1e-6 for block in demod.BLOCKS if block != drop]
+        lines.append(f" {time:.6e} {1.2 if time > 1.05e-6 else 0.0} " + " ".join(f"{v:.9e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_block_figures_of_a_run(tmp_path):
+    result = demod.block_figures(run_table(tmp_path / "demod.txt"), 1.2)
+    assert result["power_ota_uw"] == pytest.approx(3.6, rel=1e-6)
+    assert result["power_buffers_uw"] == pytest.approx(0.12, rel=1e-6)
+    assert len(result) == len(demod.BLOCKS)
+
+
+def test_block_figures_without_a_block_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        demod.block_figures(run_table(tmp_path / "demod.txt", drop="vco"), 1.2)
