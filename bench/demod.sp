@@ -5,10 +5,6 @@ mast-lock acceptance run
 * 100 TOhm on every node gives one, far above the resistance of any node in the design.
 .option rshunt=1e14
 
-* KLU factors this matrix in a quarter of the time of the default sparse solver, with the same
-* time points and figures.
-.option klu
-
 * supply, steady from t = 0
 VDD vdd 0 {vdd}
 
