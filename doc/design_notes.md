@@ -255,3 +255,112 @@ acceptance deck, or behind a kit buffer, `bench/model_loop.sp` stopped with "tim
 at 12.3 us at the IF input node at tt. Cause: not found. Fix: the deck's source drives EN itself.
 The pin's 1 kOhm only slows EN's edge by tens of picoseconds, and the model's swing still agrees with the
 transistors within 2%.
+
+## CI cost: the acceptance run
+
+**Profile at tt.** `signoff sim signoff/mast-lock.toml demod --corner tt` before the changes below
+(VCO extracted, sparse solver) took 1545 s by ngspice's own clock, of which about 5 s came before
+the transient: 1.8 s to read, expand and parse the netlist and 1134 iterations for the operating
+point. The transient's figures:
+
+| Item | Figure |
+|---|---|
+| Newton iterations | 927,206 |
+| Time points tried, accepted, rejected | 247,469, 171,896, 75,573 (30.5% rejected) |
+| Iterations a point tried, a point accepted | 3.75, 5.39 |
+| Device load, factor, solve, truncation | 1166 s, 241 s, 42 s, 27 s |
+| Circuit equations | 1335 |
+| Step: median, steps at the 2 ns maximum | 37 ps, 4788 |
+| Points a microsecond: before EN, after | 1291, 2700 to 3000 |
+
+The steps follow the circuit's own edges. 70% of the accepted points lie within 1 ns before and
+4 ns after one of the 1933 REF or FB crossings, which is 16% of the time. A save-everything trial
+shows the steps of 10 to 30 ps there follow the PFD's reset chain (its up, down, reset and wide
+nodes) for about 2.5 ns after each rising pair. Breakpoints are few: the PWL and pulse corners
+(11 of VPH, 3 of VEN, 48 of the slicer clock), and the logic's output ramps, 10 changes in the
+VCD (DATA 5, LOCK 2, TRACK 2, OPEN 1), so about 20 breakpoints if each ramp sets two (estimated).
+The logic's inputs change at 1987 times in the VCD (REF 977, FB 958, CKS 24, WIDE 11, SLICE 5,
+EN 2); the input bridges' events set no breakpoint, since no step ends 1 ns after a crossing.
+The 2 ns maximum step binds on 2.8% of the steps. The bridges do cost time another way: with any
+XSPICE device ngspice cuts trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for
+xspice 'A' devices"), which doubles the points of every edge.
+
+**Short trials at tt.** The run's deck stopped at 6 us; CPU is user time.
+
+| Trial | CPU | Iterations | Accepted | Rejected | Iterations an accepted point |
+|---|---|---|---|---|---|
+| As it was | 124.2 s | 89,421 | 16,764 | 7,254 (30%) | 5.33 |
+| trtol kept at 7 (`set xtrtol=7`) | 86.4 s | 62,657 | 8,903 | 3,039 (25%) | 7.04 |
+| KLU solver | 102.6 s | 89,707 | 16,770 | 7,300 (30%) | 5.35 |
+| KLU and trtol 7 | 83.3 s | 63,311 | 8,893 | 3,004 (25%) | 7.12 |
+| KLU, trtol 7, itl4 20 or 50 | 81 s | 63,311 | 8,893 | 3,004 | 7.12 |
+| KLU, trtol 7, maxord 3 or 4 | 78 to 79 s | 63,311 | 8,893 | 3,004 | 7.12 |
+
+KLU cuts the factor time from 22.1 to 5.1 s with the same time points. A larger itl4 changes
+nothing, so no point is rejected for want of Newton iterations: the rejections are all on the
+truncation error. maxord changes nothing with gear. Device load stays three quarters of the time at
+about 1.15 ms an iteration, so only fewer iterations cut more.
+
+**trtol kept at 7 stalled the run.** With the default trtol of 7 in place of the bridges' 1, full
+runs at tt stopped with "timestep too small" (step 2.5e-21 s) at the onset of an FB or REF edge
+after 1 to 2 ns steps: at 36.5 us with KLU (`signoff sim signoff/mast-lock.toml demod --corner tt
+--out build/k1`, 500 s to there), at 28.3 us with the sparse solver (468 s CPU) and at 7.97 us with
+KLU and trtol 3. The same deck with EN driven by its source, as the model deck does, had not passed
+1.2 us after 11.6 CPU minutes and was stopped. Cause: not found; the run with trtol 1 passes the
+same edges with smaller steps. Not fixed; the deck keeps ngspice's trtol.
+
+**KLU cut tt and slow_cold but doubled fast_hot.** With `.option klu` in the acceptance deck,
+`signoff sim signoff/mast-lock.toml demod --corner C` used, in CPU seconds of the whole command:
+
+| Corner | CPU | Iterations | Accepted | Rejected | Iterations an accepted point |
+|---|---|---|---|---|---|
+| tt | 1233 s | 929,568 | 171,848 | 75,572 (30.5%) | 5.41 |
+| slow_cold | 1219 s | 914,903 | 166,965 | 76,161 (31.3%) | 5.48 |
+| fast_hot | 2531 s | 1,992,940 | 179,705 | 81,438 (31.2%) | 11.09 |
+
+The same decks without KLU, run by `ngspice -b run.sp` on the deck that signoff wrote, used 1453 s
+at slow_cold (913,887 iterations, 166,842 accepted, 75,983 rejected) and 1461 s at fast_hot
+(948,681 iterations, 172,200 accepted, 79,740 rejected, 5.51 an accepted point).
+
+At tt and slow_cold the time points are those of the sparse solver within a few in ten thousand,
+and the cut is the factor time (241 to 60 s at tt). At fast_hot the points are much the same, but
+Newton needs twice the iterations. Cause: not found; KLU refactors on its first pivot order, which
+likely loses accuracy as the edges change the matrix at this corner. Fix: the deck keeps the
+default solver. KLU also moved the AVG walk at fast_hot to -17.18 uV against -20.33 uV with the
+default solver; the other figures agreed within 0.2%. The figures with KLU, against the run before at tt: 0 errors in both, lock
+4.46600 against 4.46592 us, TRACK 6.84405 us in both, swing 42.1929 against 42.2024 mV, walk
+-33.81 against -33.91 uV, VCTRL -0.025215 against -0.025213 V, transistors 12.3018 against
+12.3014 uW.
+
+**KLU in the model's transistor deck stalled.** `bench/model_loop.sp` with KLU stopped at 10.2 us
+with "timestep too small", trouble with node IF, at tt, where the sparse solver runs through (950 s
+by ngspice's clock, 620,875 iterations, 88,539 accepted and 29,932 rejected points, factor 175 s,
+in `signoff sim signoff/mast-lock.toml model --corner tt`). That deck has no XSPICE device, so
+trtol is already 7 there. Not fixed; the model deck keeps the sparse solver.
+
+**Result: the 15-minute target is not met.** The acceptance deck keeps ngspice's solver and trtol,
+so one run stays near 24 CPU minutes at each corner (1453 s at slow_cold and 1461 s at fast_hot with
+the block sources below). The profile shows why: 76% of the time is device load at about 1.2 ms an
+iteration, 5.4 iterations an accepted point, and the points sit on the REF, FB and PFD edges,
+about 90 a crossing with trtol 1. Breakpoints, the maximum step and the saved vectors cost little.
+The only large cut found, trtol 7, stalls the run at edge onsets.
+
+**Power by block.** The acceptance run prints `power_BLOCK_uw`, each block's supply power from 16
+to 20 us after EN, read through a 0 V source for each block in `mast_lock_core`; the
+post-processing fails when the blocks and the core's supply differ by more than 1%. Figures in uW,
+with tt from `signoff sim signoff/mast-lock.toml demod --corner tt` with KLU and the other corners
+from the deck without it:
+
+| Block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Bias | 0.617 | 0.412 | 0.951 |
+| Limiter | 2.134 | 0.822 | 4.930 |
+| PFD | 2.347 | 1.633 | 3.554 |
+| PI network | 0.000 | 0.000 | 0.002 |
+| OTA | 3.816 | 2.644 | 5.788 |
+| Test mux | 0.000 | 0.000 | 0.001 |
+| VCO | 3.107 | 1.613 | 5.495 |
+| Data filter | 0.024 | 0.015 | 0.076 |
+| Slicer | 0.257 | 0.148 | 0.511 |
+| Kit buffers of the logic outputs | 0.000 | 0.000 | 0.018 |
+| Sum, and transistor_uw | 12.302 | 7.288 | 21.327 |
