@@ -342,7 +342,7 @@ trtol is already 7 there. Not fixed; the model deck keeps the sparse solver.
 so one run stays near 24 CPU minutes at each corner (1453 s at slow_cold and 1461 s at fast_hot with
 the block sources below). The profile shows why: 76% of the time is device load at about 1.2 ms an
 iteration, 5.4 iterations an accepted point, and the points sit on the REF, FB and PFD edges,
-about 90 a crossing with trtol 1. Breakpoints, the maximum step and the saved vectors cost little.
+about 60 a crossing with trtol 1. Breakpoints, the maximum step and the saved vectors cost little.
 The only large cut found, trtol 7, stalls the run at edge onsets.
 
 **Power by block.** The acceptance run prints `power_BLOCK_uw`, each block's supply power from 16
