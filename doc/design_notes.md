@@ -339,8 +339,9 @@ in `signoff sim signoff/mast-lock.toml model --corner tt`). That deck has no XSP
 trtol is already 7 there. Not fixed; the model deck keeps the sparse solver.
 
 **Result: the 15-minute target is not met.** The acceptance deck keeps ngspice's solver and trtol,
-so one run stays near 24 CPU minutes at each corner (1453 s at slow_cold and 1461 s at fast_hot with
-the block sources below). The profile shows why: 76% of the time is device load at about 1.2 ms an
+so one run stays near 24 CPU minutes at each corner with the block sources below: 1465 s at tt
+(`signoff sim signoff/mast-lock.toml demod --corner tt`, figures as before within 0.06 uV of
+walk), 1453 s at slow_cold and 1461 s at fast_hot. The profile shows why: 76% of the time is device load at about 1.2 ms an
 iteration, 5.4 iterations an accepted point, and the points sit on the REF, FB and PFD edges,
 about 60 a crossing with trtol 1. Breakpoints, the maximum step and the saved vectors cost little.
 The only large cut found, trtol 7, stalls the run at edge onsets.
@@ -348,8 +349,8 @@ The only large cut found, trtol 7, stalls the run at edge onsets.
 **Power by block.** The acceptance run prints `power_BLOCK_uw`, each block's supply power from 16
 to 20 us after EN, read through a 0 V source for each block in `mast_lock_core`; the
 post-processing fails when the blocks and the core's supply differ by more than 1%. Figures in uW,
-with tt from `signoff sim signoff/mast-lock.toml demod --corner tt` with KLU and the other corners
-from the deck without it:
+from the deck as committed: tt from `signoff sim signoff/mast-lock.toml demod --corner tt`, the
+other corners from ngspice on the deck that signoff wrote for them:
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -361,6 +362,6 @@ from the deck without it:
 | Test mux | 0.000 | 0.000 | 0.001 |
 | VCO | 3.107 | 1.613 | 5.495 |
 | Data filter | 0.024 | 0.015 | 0.076 |
-| Slicer | 0.257 | 0.148 | 0.511 |
+| Slicer | 0.256 | 0.148 | 0.511 |
 | Kit buffers of the logic outputs | 0.000 | 0.000 | 0.018 |
 | Sum, and transistor_uw | 12.302 | 7.288 | 21.327 |
