@@ -30,6 +30,13 @@ SCOPE = ("ctrl_cosim", "dut")
 FLOP = re.compile(r"^\s*(sg13g2_s?df\w*)\s+\S+\s*\((.*?)\);", re.M | re.S)
 CLOCK_PIN = re.compile(r"\.CLK\(([^()]*)\)")
 
+# Blocks of the core, each behind its own 0 V supply source; the buffers are the logic outputs' kit cells.
+BLOCKS = ("bias", "limiter", "pfd", "pi_network", "ota", "test_mux", "vco", "data_filter", "slicer",
+          "buffers")
+BLOCK_COLUMNS = {block: f"i(v.xcore.vsupply_{block})" for block in BLOCKS}
+# The blocks' supply currents add up to the core's by construction; a wider gap means a lost column.
+BLOCK_SUM_TOLERANCE = 0.01
+
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(xcore.vctrl)", "v(xcore.dat)", "v(xcore.avg)", "v(data)", "v(lock)",
            "v(xcore.track)", "v(fb)", "v(ref)", "v(cks)", "v(en)", "i(vdd)"]
@@ -39,10 +46,7 @@ def figures(path, vdd):
     """Every figure of the run from its waveform table."""
     time, wave = measure.read_table(path, COLUMNS)
     half = vdd / 2
-    enable = measure.crossings(time, wave["v(en)"], half, "rise")
-    if len(enable) != 1:
-        raise measure.MeasureError(f"EN rose {len(enable)} times")
-    enable = float(enable[0])
+    enable = enable_time(time, wave["v(en)"], half)
 
     result = {}
     result["bit_errors"] = measure.bit_errors(time, wave["v(data)"], wave["v(cks)"], PATTERN,
@@ -70,6 +74,42 @@ def figures(path, vdd):
                               enable + POWER_WINDOW[1])
     result["transistor_uw"] = measure.finite(-current * vdd * 1e6, "transistor power")
     return result
+
+
+def enable_time(time, en, half):
+    """The one rise of EN."""
+    enable = measure.crossings(time, en, half, "rise")
+    if len(enable) != 1:
+        raise measure.MeasureError(f"EN rose {len(enable)} times")
+    return float(enable[0])
+
+
+def block_figures(path, vdd):
+    """Each block's supply power in uW over the power window, as power_BLOCK_uw."""
+    time, wave = measure.read_table(path, ["v(en)", "i(vdd)", *BLOCK_COLUMNS.values()])
+    enable = enable_time(time, wave["v(en)"], vdd / 2)
+    _, blocks = power_by_block(time, wave, vdd, enable + POWER_WINDOW[0], enable + POWER_WINDOW[1])
+    return {f"power_{block}_uw": power for block, power in blocks.items()}
+
+
+def power_by_block(time, wave, vdd, start, stop):
+    """Supply power of the core and of each block in uW over a window; the blocks must add up."""
+    missing = [column for column in ["i(vdd)", *BLOCK_COLUMNS.values()] if column not in wave]
+    if missing:
+        raise measure.MeasureError(f"no supply current {', '.join(missing)}")
+    # The bench's source delivers negative current; each block's source carries it into the block.
+    total = measure.finite(-measure.average(time, wave["i(vdd)"], start, stop) * vdd * 1e6,
+                           "transistor power")
+    if total <= 0:
+        raise measure.MeasureError(f"the core draws {total:.6g} uW")
+    blocks = {block: measure.finite(measure.average(time, wave[column], start, stop) * vdd * 1e6,
+                                    f"{block} power")
+              for block, column in BLOCK_COLUMNS.items()}
+    gap = sum(blocks.values()) - total
+    if abs(gap) > BLOCK_SUM_TOLERANCE * total:
+        raise measure.MeasureError(f"the blocks draw {sum(blocks.values()):.6g} uW, the core "
+                                   f"{total:.6g} uW, {gap / total:+.1%} apart")
+    return total, blocks
 
 
 def logic_power(vcd, vdd):
@@ -210,6 +250,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = figures(folder / "demod.txt", vdd)
+    result.update(block_figures(folder / "demod.txt", vdd))
     result["logic_cells_uw"], result["logic_annotated"] = logic_power(folder / "ctrl.vcd", vdd)
     result["clock_tree_uw"] = clock_tree(folder / "ctrl.vcd", vdd)
     result["logic_uw"] = result["logic_cells_uw"] + result["clock_tree_uw"]
