@@ -19,9 +19,9 @@ CCTL ctrl 0 5f
 
 * device under test, loaded by the PFD's feedback input and the count logic's buffer
 Xvco vdd 0 en ctrl ibias out vco
-VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
-RREFS refs refa 1k
-Xpfd vdd 0 vdd refa out upn dn wide pfd
+* The PFD loads OUT as in the core. Its REF input is held low, as in the vco bench, since its
+* pulses draw a third of the run's time and no figure reads UPN, DN or WIDE.
+Xpfd vdd 0 vdd 0 out upn dn wide pfd
 Xcount cnt out vdd 0 sg13g2_buf_1
 Cw_out out 0 5f
 Cl_upn upn 0 2f

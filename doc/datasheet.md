@@ -111,6 +111,28 @@ kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
 specification's stretch row of 12 uW is missed by 3.1 uW. The supply power at the other corners is
 not a row of the specification.
 
+The acceptance run feeds each block of the core through its own supply source and prints each
+block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
+within 1%, and the run fails if they don't. Figures in uW, VCO extracted, every other block from its
+schematic, from `signoff sim signoff/mast-lock.toml demod --corner C` at commit 6e7ad98:
+
+| Block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bias | 0.617 | 0.412 | 0.951 |
+| limiter | 2.134 | 0.822 | 4.930 |
+| pfd | 2.347 | 1.633 | 3.554 |
+| pi_network | 0.000 | 0.000 | 0.002 |
+| ota | 3.816 | 2.644 | 5.788 |
+| test_mux | 0.000 | 0.000 | 0.001 |
+| vco | 3.107 | 1.613 | 5.495 |
+| data_filter | 0.024 | 0.015 | 0.076 |
+| slicer | 0.256 | 0.148 | 0.511 |
+| kit buffers of the logic's outputs | 0.000 | 0.000 | 0.018 |
+| transistors, all blocks | 12.302 | 7.288 | 21.327 |
+
+The OTA, the VCO, the PFD and the limiter draw 92% of it at tt. The pi_network's resistor pair
+carries the PFD's drive, which the PFD's own supply delivers, so the network itself shows none.
+
 The AVG walk includes the hold's own averaging of the pattern, which leaves one bit unbalanced over
 its seven clocks. The slicer bench, with an input that alternates about AVG every clock, shows the
 slicer's own share.

@@ -556,3 +556,9 @@ other corners from ngspice on the deck that signoff wrote for them:
 | Slicer | 0.256 | 0.148 | 0.511 |
 | Kit buffers of the logic outputs | 0.000 | 0.000 | 0.018 |
 | Sum, and transistor_uw | 12.302 | 7.288 | 21.327 |
+
+**Model tuning deck: REF pulses that no figure read.** The model's tuning deck drove the PFD's REF
+input with the 8 MHz reference, although the parameters read only OUT. With REF held low, as in the
+vco bench, `signoff sim signoff/mast-lock.toml model_params --corner tt` took 233 s of CPU in place of
+355 s, with the same lock time (5.56 us), Kv (14.82 MHz/V) and lock point (0.386 V) and 0 PRBS errors;
+at fast_hot 250 s, Kv 13.55 MHz/V and 0 errors.
