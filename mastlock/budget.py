@@ -15,6 +15,7 @@ RUSAGE = {
 }
 CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.M)
 LOGS = ("run.log", "command.log")
+SAMPLE = "_sample_"
 
 
 def runs(corner_folder):
@@ -69,10 +70,14 @@ def cost(spec_folder):
         raise measure.MeasureError(f"no run folder {spec_folder}")
     rows = []
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
-            folders = runs(corner)
-            if not folders:
-                raise measure.MeasureError(f"{corner} holds no run")
+        # Mismatch samples of one corner, CORNER_sample_N, count as runs of that corner.
+        corners = {}
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            found = runs(folder)
+            if not found:
+                raise measure.MeasureError(f"{folder} holds no run")
+            corners.setdefault(folder.name.split(SAMPLE)[0], []).extend(found)
+        for corner, folders in corners.items():
             seconds = sum(cpu_seconds(folder) for folder in folders)
             totals = dict.fromkeys(RUSAGE, 0)
             for folder in folders:
@@ -81,7 +86,7 @@ def cost(spec_folder):
                     totals[name] += counts[name]
             per_point = totals["iterations"] / totals["points"] if totals["points"] else None
             rejected = totals["rejected"] / totals["points"] if totals["points"] else None
-            rows.append((bench.name, corner.name, len(folders), seconds, per_point, rejected))
+            rows.append((bench.name, corner, len(folders), seconds, per_point, rejected))
     if not rows:
         raise measure.MeasureError(f"{spec_folder} holds no bench")
     return rows

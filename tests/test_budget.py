@@ -58,8 +58,8 @@ def test_cost_of_decks_and_samples(tmp_path):
     print("two corners of a deck bench, one with two samples")
     spec = tmp_path / "spec"
     deck_run(spec / "vco" / "tt", 120, 4000, 1000, 250)
-    deck_run(spec / "slicer" / "tt" / "1", 30, 3000, 1000, 100)
-    deck_run(spec / "slicer" / "tt" / "2", 90, 1000, 1000, 300)
+    deck_run(spec / "slicer" / "tt_sample_1", 30, 3000, 1000, 100)
+    deck_run(spec / "slicer" / "tt_sample_2", 90, 1000, 1000, 300)
     rows = budget.cost(spec)
     assert rows[0][:3] == ("slicer", "tt", 2)
     assert rows[0][3] == pytest.approx(120)
