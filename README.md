@@ -29,7 +29,7 @@ procedure, is `doc/datasheet.md`.
 ## Results
 
 The figures below were printed by `signoff run signoff/mast-lock.toml` and
-`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of 09c0f23 on 2026-12-23, and are
+`signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of 3050c97 on 2026-12-24, and are
 kept in each run's `build/signoff/NAME/spec/values.csv` and logs. The Source column says whether the
 block that sets the figure was simulated from its schematic (junction areas and estimated wire
 loads), from its extracted layout, or from the loop model. Only the VCO is drawn, so "VCO extracted"
@@ -42,26 +42,30 @@ means the VCO's extracted netlist with every other block on its schematic.
 | TRACK low after EN (own row) | at most 15 us | 6.84 us | 10.24 us | 5.71 us | VCO extracted |
 | LOCK falls after its first rise (own row) | never | never | never | never | VCO extracted |
 | Control swing, ±300 kHz | at least 35 mV | 42.2 mV | 43.4 mV | 45.3 mV | VCO extracted |
-| AVG walk a slicer clock (own row) | within ±50 uV | -33.9 uV | -28.5 uV | -20.5 uV | VCO extracted |
+| AVG walk a slicer clock (own row) | within ±50 uV | -33.9 uV | -29.0 uV | -20.3 uV | VCO extracted |
 | VCTRL one REF period after EN (own row) | -0.05 to 0.15 V | -0.025 V | -0.014 V | 0.002 V | VCO extracted |
 | Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 15.1 uW | | | VCO extracted |
 | Supply power, stretch | at most 12 uW | 15.1 uW, missed | | | VCO extracted |
 | Loop phase margin | at least 45 deg | 52.8 deg | 55.2 deg | 47.5 deg | VCO extracted |
 | OTA phase margin in the network | at least 45 deg | 68.4 deg | 70.2 deg | 68.4 deg | VCO extracted |
 | VCO at 0.15 V | at most 6 MHz | 4.17 MHz | 3.01 MHz | 5.22 MHz | extracted |
-| VCO at VDD - 0.15 V | at least 10 MHz | 17.49 MHz | 12.85 MHz | 18.61 MHz | extracted |
+| VCO at VDD - 0.15 V | at least 10 MHz | 17.49 MHz | 12.83 MHz | 18.58 MHz | extracted |
 | Count against FB's frequency, stretch | within ±0.5% | +0.08% | -0.20% | -0.02% | VCO extracted |
-| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.3 to +5.8 mV | | | schematic |
+| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.7 to +5.7 mV | | | schematic |
 | Start-up after a 10 us supply ramp | at most 10 us | 0 us | 0 us | 0 us | VCO extracted |
 | AVG hold time constant (own rows) | 250 to 700 us | 612 us | 625 us | 606 us | schematic |
-| Model against transistors, swing | within ±10% | -1.96% | | | model |
+| Model against transistors, swing | within ±10% | -1.77% | | | model, VCO extracted |
+| Model errors in 2,000 bits of PRBS-15, slicer offset ±10 mV (own row) | 0 | 0 | 0 | 0 | model from the block benches, VCO extracted |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gate netlist |
-| Flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 9.22 ns, 0.095 ns, 0 | | | routed logic |
+| Flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 9.22 ns, 0.107 ns, 0 | | | routed logic |
 
 The power at tt is 12.3 uW of transistors, from the transient, and 2.82 uW of logic, OpenSTA's
 estimate from the synthesised netlist at the run's own activity with a clock tree's share. The
-three planted faults of mast-lock (R2 shorted to a tenth, the OTA's Miller capacitor at a tenth, the
-code shifted out LSB first) were each caught, and so was the VCO's layout fault. The drawn VCO's own
+acceptance run also prints each block's share (the datasheet has the table). The three planted
+faults of mast-lock were each caught: R2 shorted to a tenth on the model's PRBS errors (the loop
+rings from bit to bit, and 272 to 746 of the 4,000 decisions go wrong), the OTA's Miller capacitor
+at a tenth on the OTA's phase margin, and the code shifted out LSB first on the logic bench. So was
+the VCO's layout fault. The drawn VCO's own
 configuration, `signoff/vco.toml`, ends SIGNOFF PASS: DRC clean, LVS matched, 5303 um2.
 
 ![Acceptance run at tt](doc/demod_tt.png)
@@ -77,8 +81,8 @@ with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$
 `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is
 SIGNOFF PASS is signed off. A failed check ends the run SIGNOFF OPEN only when `signoff/pending`
 lists it under a key of the form NAME:CHECK. Every row there now is under one of the project's own
-keys (power_stretch, pfd_current, bias_layout and the crossing rows), which CI prints and which do
-not change the verdict.
+keys (power_stretch, pfd_current, bias_layout, the crossing rows, demod_cpu and ci_time), which CI
+prints and which do not change the verdict.
 
 Pass the tests (pytest on the measurements, the logic, the Kv code and the flow's report reading):
 
@@ -99,15 +103,18 @@ Turn two count-mode captures into Kv (the datasheet gives the capture format):
 
 Both `make` commands install the Python packages of `requirements.txt` first. `make all` also draws
 the VCO into `build/layout/vco.gds` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is
-installed into it from `requirements.txt`). One acceptance run at tt with the VCO extracted takes about 25 minutes of CPU time on one core
-(`signoff sim signoff/mast-lock.toml demod --corner tt` with fewer jobs than cores), over the
-15-minute target.
+installed into it from `requirements.txt`). One acceptance run with the VCO extracted takes about
+25 minutes of CPU time on one core at every corner
+(`signoff sim signoff/mast-lock.toml demod --corner tt`), over the 15-minute target.
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`, side by side. On a clean clone of 09c0f23 it took 2340 s on this
-machine, over the 30-minute aim, and exited 0: pytest passed 185 tests, and both
-`signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
-stretch power row is missed and printed, and gates nothing.
+configuration in `signoff/`, side by side, and prints its wall time and the CPU time of everything
+it started. On a clean clone of 3050c97 it took 1960 s and 3.38 CPU-hours on this eight-core
+machine, over the aims of 30 minutes and 3 CPU-hours, and exited 0: pytest passed 239 tests, and
+both `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
+stretch power row is missed and printed, and gates nothing. `doc/ci_budget.md` gives each bench's
+CPU and budget, and `python3 -m mastlock.budget build/signoff/mast-lock/spec` makes that table from
+a run's folders.
 
 Longer runs are make targets outside CI, whose results are kept in `doc/`:
 
@@ -117,6 +124,7 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 | `make lockin` | lock-in range against an IF step in the loop model at each corner | `doc/lockin.md` |
 | `make crossings` | block benches at the crossings of the ranges, about two hours on two cores | `doc/crossings.md` |
 | `make plots` | the datasheet's plots from the last whole sign-off run | `doc/*.png` |
+| `make sizing` | the design-time sizing scripts of `sizing/` | printed sizes |
 
 ## Layout of the project
 
@@ -136,6 +144,8 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 
 ## What is open
 
-`signoff/pending` lists every open item with its reason and best figure, and CI prints it. The binding rows are met at every corner, and both configurations end SIGNOFF PASS. The open items are the stretch power, the PFD's current
-budget, the crossings not yet rerun with the drawn VCO, a circuit fault
-that moves a model figure, and the CPU and CI times.
+`signoff/pending` lists every open item with its reason and best figure, and CI prints it. The
+binding rows are met at every corner, and both configurations end SIGNOFF PASS. The open items are
+the stretch power, the PFD's current budget, the bias block's layout, the crossings (the drawn VCO
+misses the range, phase margin and swing rows at ff, 70 C and 1.08 V, and waits for its
+re-centring), and the CPU time of one acceptance run and of CI.

@@ -22,7 +22,7 @@ The VCO is drawn and extracted. Every figure that involves it comes from its ext
 every other block on its schematic (junction areas and estimated wire loads). Each table says where
 its figures come from. Unless a line says otherwise, every figure was printed by
 `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` inside `.ci/run` on a clean
-clone of 09c0f23 on 2026-12-23.
+clone of 3050c97 on 2026-12-24.
 
 ## Pins
 
@@ -87,7 +87,7 @@ passives).
 | TRACK low after EN | 6.84 us | 10.24 us | 5.71 us | 15 us (own row) | VCO extracted |
 | LOCK falls after its first rise | never | never | never | never (own row) | VCO extracted |
 | Control swing at ±300 kHz | 42.2 mV | 43.4 mV | 45.3 mV | at least 35 mV | VCO extracted |
-| AVG walk a slicer clock over the pattern | -33.9 uV | -28.5 uV | -20.5 uV | ±50 uV (own row) | VCO extracted |
+| AVG walk a slicer clock over the pattern | -33.9 uV | -29.0 uV | -20.3 uV | ±50 uV (own row) | VCO extracted |
 | VCTRL one REF period after EN | -0.025 V | -0.014 V | 0.002 V | -0.05 to 0.15 V (own row) | VCO extracted |
 | Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | VCO extracted |
 | Supply power, locked | 15.1 uW | 9.8 uW | 24.6 uW | 30 uW at tt | VCO extracted |
@@ -96,11 +96,11 @@ passives).
 | OTA phase margin in the network | 68.4 deg | 70.2 deg | 68.4 deg | at least 45 deg | VCO extracted |
 | OTA GBW | 5.1 MHz | 3.8 MHz | 6.7 MHz | | VCO extracted |
 | VCO at 0.15 V | 4.17 MHz | 3.01 MHz | 5.22 MHz | at most 6 MHz | extracted |
-| VCO at VDD - 0.15 V | 17.49 MHz | 12.85 MHz | 18.61 MHz | at least 10 MHz | extracted |
+| VCO at VDD - 0.15 V | 17.49 MHz | 12.83 MHz | 18.58 MHz | at least 10 MHz | extracted |
 | Count against FB's frequency, ATEST 0.45 V | +0.08% (570) | -0.20% (411) | -0.02% (620) | ±0.5% (stretch) | VCO extracted |
 | Start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | VCO extracted |
 | AVG hold time constant | 612 us | 625 us | 606 us | 250 to 700 us (own rows) | schematic |
-| Slicer offset, 3 sigma of 40 samples | -4.3 to +5.8 mV | | | 10 mV | schematic |
+| Slicer offset, 3 sigma of 40 samples | -4.7 to +5.7 mV | | | 10 mV | schematic |
 | Slicer walk on AVG, alternating input, 40 samples | mean -2.2 uV, -9.6 to +5.7 uV a clock | | | | schematic |
 
 The power at tt splits into 12.3 uW of transistors, from the transient from 16 to 20 us after EN,
@@ -114,7 +114,7 @@ not a row of the specification.
 The acceptance run feeds each block of the core through its own supply source and prints each
 block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
 within 1%, and the run fails if they don't. Figures in uW, VCO extracted, every other block from its
-schematic, from `signoff sim signoff/mast-lock.toml demod --corner C` at commit 6e7ad98:
+schematic, from the CI run of 3050c97:
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -158,7 +158,7 @@ extracted, every other block schematic.
 
 ![Loop gain](loop_gain.png)
 
-The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 09c0f23.
+The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 3050c97.
 
 Kv lies above the plan's window of 8.2 to 13 MHz/V and the lock point below VREF. The drawn ring
 needed its current raised by half to keep the top of its range at slow_cold, and re-centring it
@@ -174,27 +174,39 @@ would cost that headroom again.
 | Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model |
 | Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench |
 | Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed |
-| Hold slack, fast corner, 5% derate | 0.095 ns | `flow` bench, routed |
+| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed |
 | Routing and antenna violations | 0 | `flow` bench, routed |
 
-The logic has 80 flip-flops and 25 clock gates. Routed, it has 739 cells with fill, 12737 um2 of cells in a core of
-15386 um2. Every REF and VCO domain sits behind the kit's
+The logic has 80 flip-flops and 25 clock gates. Routed at 35% core utilisation, it has 740 cells with fill,
+12763 um2 of cells in a core of 17972 um2. Every REF and VCO domain sits behind the kit's
 clock-gating cell, so once the loop is locked and TRACK is low only a few flip-flops on CKS run
 continuously. The power estimate includes a clock tree of one kit buffer for every eight flip-flops
 on a clock net. It leaves out the loads across the cosimulation's bridges.
 
 ![Routed logic](ctrl_layout.png)
 
-The picture of the routed logic comes from `make doc/ctrl_layout.png` on the logic of this
-release (739 cells; that flow run gave the same slacks and sizes as the `flow` bench above).
+The picture of the routed logic comes from `make doc/ctrl_layout.png` on the logic of the release
+before this one (739 cells in a core of 15386 um2, at 40% utilisation). The logic is unchanged,
+and the flow now places it at 35%, so that its detailed routing converges in four passes.
 
 ### Model
 
 `model/loop_model.sv` is a real-number model of the loop whose parameters come from the block
-benches of each corner. `doc/model.md` is its guide. At tt its control swing is 42.13 mV against 42.98 mV in the
-transistors' own run of the loop's blocks, an error of -1.96% (the row allows ±10%), in the `model`
-bench. The bench used 1219 s of CPU (908 s of wall time) inside the CI run, with the cores shared,
-over the 15 minutes it was meant to stay near.
+benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -1.77% of
+the transistors' own run of the loop's blocks (the row allows ±10%), in the `model` bench, which
+used 18.5 CPU-minutes inside the CI run. The `model_params` bench gives each corner's parameters
+and the model's own figures in 4.0 to 4.9 CPU-minutes a corner:
+
+| Figure, `model_params` bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Errors in 2,000 bits of PRBS-15, slicer offset +10 mV and -10 mV (own row, 0) | 0 | 0 | 0 |
+| Lock time in the model | 5.56 us | 8.31 us | 3.94 us |
+| Kv at the lock point, from the tuning deck | 14.8 MHz/V | 14.3 MHz/V | 13.5 MHz/V |
+| Errors with R2 at a tenth (the planted fault), +10 and -10 mV | 198 and 500 | 46 and 226 | 294 and 452 |
+
+With R2 at a tenth the damping falls to 0.04 to 0.08, and the loop rings from bit to bit without
+slipping a cycle. The slicer's clock then meets VCTRL swinging back, so isolated bits come within
+a few millivolts of AVG, and the ±10 mV offsets misread them. The design notes give the levels.
 
 | Record | tt | slow_cold | fast_hot | Where |
 |---|---|---|---|---|
@@ -246,20 +258,21 @@ it in the flow) and up to 400 kHz in normal mode.
 
 ![Count code against ATEST](count_code.png)
 
-The lines are each corner's tuning table from `make model-params` (the model bench's VCO deck,
-extracted), over a 64 us window. The points are the count bench's codes on transistors in the CI run
+The lines are each corner's tuning table from `make model-params` (the model_params bench's VCO
+deck, extracted, before it held REF low), over a 64 us window. The points are the count bench's codes on transistors in the CI run
 of 09c0f23. `make plots` draws both.
 
 ## What is not met
 
-Every binding row of the specification is met at every corner in the CI run of 09c0f23, and so are
+Every binding row of the specification is met at every corner in the CI run of 3050c97, and so are
 the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS there. `signoff/pending` lists what is still open, with its reason and best figure:
 
 - the stretch power row: 15.1 uW at tt against 12 uW;
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
-- the block benches at the crossings of the ranges, which are not yet rerun with the drawn VCO, and
-  whose last runs missed the swing and phase margin at ff, 70 C and 1.08 V and stopped at ss with
-  bcs passives;
-- a planted circuit fault that moves a figure of the model;
-- the CPU time of one acceptance run (about 25 minutes against 15) and the CI time (2340 s, over 30
-  minutes).
+- the bias block's layout, which is not drawn yet;
+- the crossings of the ranges: at ff, 70 C and 1.08 V with bcs passives the drawn VCO gives
+  6.46 MHz at 0.15 V (at most 6), a loop phase margin of 27.3 deg and a swing of 19.7 mV, because
+  it locks 0.4 V below VREF; the other benches are not yet rerun with the drawn VCO, and some stop
+  at ss with bcs passives;
+- the CPU time of one acceptance run (25.8 minutes against 15) and of CI (1960 s and 3.38
+  CPU-hours, against 30 minutes and 3 CPU-hours).

@@ -65,7 +65,7 @@ Two benches of `signoff/mast-lock.toml` run the model. Both take the parameters 
 | model_params | every corner | `python3 -m mastlock.model model_params` | every parameter, Kv, the lock point, fn, the damping, `lock_us`, `prbs_errors` and its two parts |
 | model | tt | `python3 -m mastlock.model model` | every parameter, and `swing_error_pct`: the model's control swing on the acceptance timeline against that of a transistor run of the loop's blocks (`bench/model_loop.sp`) on the same timeline |
 
-The model_params bench writes `loop_model.params` into its run folder. It then runs the record bench on 2,000 bits of PRBS-15 after the acceptance preamble, once with the slicer's offset at +10 mV and once at -10 mV, side by side. `prbs_errors_plus_10mv` and `prbs_errors_minus_10mv` are the errors of each run, and `prbs_errors` their total, which the row `model_prbs` holds at 0 at every corner. `lock_us` is the later of the two runs' lock times, from EN to 16 REF cycles in a row without WIDE. A run that never locks, decides fewer bits or prints no count fails the bench. The model bench carries the row `model_agreement`, at tt alone. The planted fault `pi_r2_short` (R2 at a tenth of its length) is judged on `model_prbs`: its damping falls below 0.1, the loop rings from bit to bit, and the model misreads hundreds of the 2,000 bits at each corner.
+The model_params bench writes `loop_model.params` into its run folder. It then runs the record bench on 2,000 bits of PRBS-15 after the acceptance preamble, once with the slicer's offset at +10 mV and once at -10 mV, side by side. `prbs_errors_plus_10mv` and `prbs_errors_minus_10mv` are the errors of each run, and `prbs_errors` their total, which the row `model_prbs` holds at 0 at every corner. `lock_us` is the later of the two runs' lock times, from EN to 16 REF cycles in a row without WIDE. A run that never locks, decides fewer bits or prints no count fails the bench. The model bench carries the row `model_agreement`, at tt alone. That locked row names its figure `model.swing_error_pct`, and signoff reads a figure as BENCH.NAME, so the bench that compares the model with the transistors keeps the name `model`, and the per-corner bench is `model_params`. The planted fault `pi_r2_short` (R2 at a tenth of its length) is judged on `model_prbs`: its damping falls below 0.1, the loop rings from bit to bit, and the model misreads hundreds of the 2,000 bits at each corner.
 
 Both print their CPU seconds (`cpu_s`, ngspice and Icarus included) and wall time (`wall_s`), and for each deck DECK its CPU seconds `DECK_cpu_s` and the figures of the `rusage all` at the deck's end: `DECK_iterations`, `DECK_timepoints`, `DECK_rejected` and `DECK_analysis_s`, with `DECK_elapsed_s` for the whole deck. After a `reset` these are the last analysis's alone, and ngspice's times are wall-clock times, which a busy machine stretches past the CPU time. The loop bench (`python3 -m mastlock.loop`) prints the same for its Kf, F(jw) and Kv decks, which it also runs side by side.
 

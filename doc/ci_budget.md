@@ -1,0 +1,91 @@
+# CI budget
+
+CI (`.ci/run`) builds everything, runs `make test`, and then runs `signoff run` on
+`signoff/mast-lock.toml` and `signoff/vco.toml` side by side. The aims are at most 30 minutes on
+eight cores and at most 3 CPU-hours in all, so that a two-core machine still finishes inside CI's
+two-hour limit. Both aims are missed today, by the acceptance runs, and both stay open in
+`signoff/pending` as `ci_time` and `demod_cpu`.
+
+## How the cost is measured
+
+Every deck that signoff runs ends with ngspice's `rusage all`, which gives its Newton iterations,
+time points and rejected points, and then writes its own CPU time (user and system of the ngspice
+process, from /proc) into `cpu.txt` beside its log, through `mastlock/cpu.py`. Every command bench
+prints its own CPU, with its children's, as `cpu_s`. You make the table below from a run's folders
+with
+
+    python3 -m mastlock.budget build/signoff/mast-lock/spec
+    python3 -m mastlock.budget build/signoff/mast-lock/faults/NAME/run/spec
+
+and `.ci/run` prints the wall time and the CPU time of every process it started, from the shell's
+`times`. CPU time grows by about 5% when all eight cores are busy, so a bench run alone reads a
+little lower than in CI.
+
+## Measured cost and budget
+
+Measured in `.ci/run` on a clean clone of 3050c97 on this machine (eight cores), with an empty HOME.
+The run took 1960 s of wall time and 12,150 CPU-seconds (3.38 CPU-hours). The table lists each
+bench's CPU at each corner, with the Newton iterations a time point and the share of rejected points
+summed over its decks. The budget of each line is its measured cost rounded up, and a change that
+takes a bench past its budget must come with a note in `doc/design_notes.md`.
+
+| Bench | Corners, runs | CPU min a run | Iterations a point | Rejected points | Budget a run, CPU min |
+|---|---|---|---|---|---|
+| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 27 |
+| slicer | tt, 40 samples | 0.50 (20.1 in all) | 3.81 | 24% | 0.6 |
+| model | tt | 18.5 | 4.59 | 22% | 20 |
+| model_params | tt, slow_cold, fast_hot | 4.3, 4.0, 4.9 | 3.30 to 3.54 | 13 to 16% | 5.5 |
+| count | tt, slow_cold, fast_hot | 5.7, 4.0, 5.3 | 3.80 to 4.43 | 7 to 12% | 6 |
+| flow | once | 11.0 | | | 12 |
+| loop | tt, slow_cold, fast_hot | 3.3, 3.0, 3.3 | 3.50 to 3.70 | 10 to 12% | 4 |
+| vco | tt, slow_cold, fast_hot | 2.5, 2.0, 3.1 | 3.77 to 4.19 | 12 to 18% | 3.5 |
+| startup | tt, slow_cold, fast_hot | 2.5, 1.7, 3.1 | 4.36 to 4.78 | 22 to 28% | 3.5 |
+| filter | tt, slow_cold, fast_hot | 1.4, 1.3, 1.5 | 2.99 to 3.15 | 14 to 15% | 2 |
+| ota | tt, slow_cold, fast_hot | 0.1, 0.2, 0.1 | no transient | | 0.5 |
+| logic | once | under 0.1 | | | 0.5 |
+| fault pi_r2_short (model_params at three corners) | tt, slow_cold, fast_hot | 4.7, 4.3, 4.8 | 3.30 to 3.54 | 13 to 16% | 5.5 |
+| fault ota_miller_small (ota) | tt, slow_cold, fast_hot | 0.2 each | no transient | | 0.5 |
+| fault ctrl_lsb_first (logic) | once | under 0.1 | | | 0.5 |
+| vco.toml: vco (range deck) | tt, slow_cold, fast_hot | 0.5, 0.4, 0.6 | 3.65 to 4.02 | 11 to 17% | 1 |
+
+The benches add up to 184.6 CPU-minutes in the specification check, 14.5 in the faults of
+`signoff/mast-lock.toml` and 1.5 in `signoff/vco.toml`; the build, the tests, DRC, LVS, extraction
+and signoff itself take the other 2 minutes. The acceptance runs alone take 77 of the 202 minutes.
+
+The limiter and pfd benches carry no row, so `signoff run` does not run them.
+
+## Where the time goes
+
+Loading the models is not the cost. A deck of the kit's model header, one transistor and an
+operating point takes 0.15 s, and the block decks spend 0.3 to 0.9 s before their analysis. About
+90% of each run is device evaluation of the PSP transistors at every Newton iteration, so the cost
+is the number of time points times the iterations a point.
+
+| Bench | Time points at tt, in the measured run | Where the points come from |
+|---|---|---|
+| demod | 247,556, 31% rejected | 70% of the accepted points lie within 4 ns of one of the 1933 REF or FB edges, in the PFD's reset chain. The 2 ns largest step binds on 2.8% of the steps. Breakpoints are few: 62 PWL and pulse corners, and about 20 from the 10 output changes of the logic (estimated). The logic's 1987 input events set none. Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which doubles the points of every edge. |
+| model (transistor deck) | 118,471, 25% rejected | the same REF and FB edges without the logic; trtol stays 7 |
+| slicer | 18,032 in the first sample, 24% rejected | the latch and the share switches in the 50 ns after each of 42 clock edges |
+| vco | 37,651, 16% rejected | the ring's own edges under the 1 ns largest step that the frequency's accuracy needs |
+| count | 60,083, 11% rejected | 64 us of the ring and the logic, with trtol 1 for the logic's bridges |
+
+The design notes keep each trial with its figures: the acceptance run's profile and the four
+attempts on it (reltol 1e-3, a larger largest step, the KLU solver, trtol 7), and the cuts that
+held in the slicer, vco, startup, model and flow benches.
+
+## Wall time
+
+In the measured run the three acceptance runs started first and ended at 28 minutes, each taking
+longer than its CPU time because the model and loop benches run three decks at once while signoff
+counts them as one job. The faults then took 258 s, and the build and tests about 30 s before them. So the
+run cannot end under about 33 minutes on eight cores until one acceptance run takes less than about
+20 CPU-minutes. On two cores 12,150 CPU-seconds need at least 101 minutes, inside CI's 120-minute
+limit with little to spare.
+
+## Runs named here
+
+| Run | What it gave |
+|---|---|
+| `.ci/run` on a clean clone of 3050c97 | the measured table, the totals and the wall time |
+| `.ci/run` on a clean clone of b072f70 | 2183 s of wall time and 12,054 CPU-seconds, before the model's tuning deck held REF low |
+| `signoff sim signoff/mast-lock.toml BENCH --corner tt` for each bench, at 313a098 | the profile before the cuts: demod 23.1, model 18.7, flow 21.5, vco 6.3, count 4.9, startup 3.3, loop 2.9 CPU-minutes, a slicer sample 0.8 |
