@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -42,37 +41,6 @@ def deck(name, folder, replace=None, includes=()):
     netlist = os.environ["SIGNOFF_NETLIST"]
     extra = "".join(f".include {path}\n" for path in includes)
     return f"* {name}\n{extra}.include {header}\n.include {netlist}\n" + body.split("\n", 1)[1]
-
-
-def ngspice(deck_text, where, timeout):
-    """Run one batch deck as spice.run_ngspice does; return the log and ngspice's CPU seconds."""
-    spice.spiceinit(where)
-    path = where / "deck.sp"
-    path.write_text(deck_text)
-    output = where / "ngspice.out"
-    with open(output, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=where, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        # wait4 gives this child's own CPU time, which threads side by side can't tell apart otherwise.
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, stop)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    log = output.read_text(errors="replace")
-    if expired.is_set():
-        raise RuntimeError(f"ngspice passed its time-out of {timeout} s in {where}")
-    if process.returncode != 0 or "Error" in log.replace("Errors: 0", ""):
-        raise RuntimeError(f"ngspice failed in {where}:\n{log[-2000:]}")
-    return log, usage.ru_utime + usage.ru_stime
 
 
 def deck_usage(log, cpu):
@@ -114,7 +82,7 @@ def run(name, folder, replace=None, includes=(), timeout=1800, profile=None, lab
     """Run one template in its own subfolder and return that folder and the log."""
     where = Path(folder) / Path(name).stem
     where.mkdir(parents=True, exist_ok=True)
-    log, cpu = ngspice(deck(name, folder, replace, includes), where, timeout)
+    log, cpu = spice.run(deck(name, folder, replace, includes), where, timeout)
     (where / "run.log").write_text(log)
     if profile is not None:
         profile.add(label or Path(name).stem, deck_usage(log, cpu))

@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from mastlock import loop, measure
+from mastlock import loop, measure, spice
 
 TAU1 = 2.55e-6
 TAU2 = 1.15e-6
@@ -192,7 +192,7 @@ def ngspice():
 
 
 def test_ngspice_gives_the_log_and_its_cpu(ngspice, tmp_path):
-    log, cpu = loop.ngspice(RC_DECK.format(stop="300u"), tmp_path, timeout=120)
+    log, cpu = spice.run(RC_DECK.format(stop="300u"), tmp_path, timeout=120)
     assert measure.printed_value(log, "level") == pytest.approx(1 - math.exp(-299), abs=1e-6)
     figures = loop.deck_usage(log, cpu)
     assert figures["timepoints"] >= 3e5
@@ -202,10 +202,10 @@ def test_ngspice_gives_the_log_and_its_cpu(ngspice, tmp_path):
 
 def test_ngspice_error_fails(ngspice, tmp_path):
     with pytest.raises(RuntimeError):
-        loop.ngspice(RC_DECK.format(stop="3u").replace("C1 out 0 1n", "X1 out 0 nosuch"), tmp_path,
+        spice.run(RC_DECK.format(stop="3u").replace("C1 out 0 1n", "X1 out 0 nosuch"), tmp_path,
                      timeout=120)
 
 
 def test_ngspice_time_out_fails(ngspice, tmp_path):
     with pytest.raises(RuntimeError, match="time-out"):
-        loop.ngspice(RC_DECK.format(stop="1"), tmp_path, timeout=1)
+        spice.run(RC_DECK.format(stop="1"), tmp_path, timeout=1)

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from mastlock import measure, model
+from prbs_reference import prbs_ones
 
 CASES = Path(__file__).resolve().parent / "cases"
 CARRIER = 8e6
@@ -338,17 +339,6 @@ def test_lock_time_fails_for_a_loop_that_never_locks(binary, tmp_path):
     figures = model.run_model(binary, params, ["+open", "+atest_v=0.5", "+bits="], tmp_path)
     with pytest.raises(measure.MeasureError):
         model.lock_time(figures)
-
-
-def prbs_ones(count):
-    """Ones among the first bits of PRBS-15 from an all-ones seed, x^15 + x^14 + 1."""
-    state = [1] * 15
-    ones = 0
-    for _ in range(count):
-        bit = state[14] ^ state[13]
-        state = [bit] + state[:14]
-        ones += bit
-    return ones
 
 
 def test_prbs_check_of_the_typical_loop(binary, tmp_path):

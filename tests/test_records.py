@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from mastlock import measure, model, records
+from prbs_reference import prbs_ones
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -60,17 +61,6 @@ def test_corners_need_name_and_file():
     assert "failed" in records.prbs_run(None, "slow_cold", missing, 10e-3, CASES)
     with pytest.raises(measure.MeasureError):
         records.corners([f"tt={CASES / 'model_garbled.params'}"])
-
-
-def prbs_ones(count):
-    """Ones among the first bits of PRBS-15 from an all-ones seed, x^15 + x^14 + 1."""
-    state = [1] * 15
-    ones = 0
-    for _ in range(count):
-        bit = state[14] ^ state[13]
-        state = [bit] + state[:14]
-        ones += bit
-    return ones
 
 
 @pytest.fixture(scope="module")
