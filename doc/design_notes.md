@@ -324,7 +324,9 @@ slow_cold the ringing is slower (229 kHz), isolated bits read well (42.8 mV belo
 above AVG), and 214 of the 224 errors at -10 mV are zeros after two zeros, where the swing back
 after a one to zero step peaks. So the level falls for the zero after a one, not for the one as
 was expected, and the figures differ from the expected +120 kHz; the cause, intersymbol
-interference by the undamped loop, is the one expected.
+interference by the undamped loop, is the one expected. These runs were made before the tuning deck held REF low. In
+the CI run of 3050c97, with it held low, the fault gave 198 and 500 errors at tt, 46 and 226 at
+slow_cold and 294 and 452 at fast_hot, and signoff's faults check caught it.
 
 **Offset test that kept a tone.** A first test of the PRBS count set the slicer's offset to
 +-30 mV and expected every one, or every zero, read wrong; 13 of the 16 ones were. Cause: AVG
