@@ -19,7 +19,9 @@ with
 
 and `.ci/run` prints the wall time and the CPU time of every process it started, from the shell's
 `times`. CPU time grows by about 5% when all eight cores are busy, so a bench run alone reads a
-little lower than in CI.
+little lower than in CI. It also moves from run to run on this shared machine: three whole runs read
+3.35, 3.38 and 3.77 CPU-hours, the last with every bench 10 to 15% higher on the same time points.
+Budgets are therefore set from the lowest run with room for that spread.
 
 ## Measured cost and budget
 
@@ -87,5 +89,6 @@ limit with little to spare.
 | Run | What it gave |
 |---|---|
 | `.ci/run` on a clean clone of 3050c97 | the measured table, the totals and the wall time |
+| `.ci/run` on a clean clone of da1f10a | the same figures as 3050c97, every row met and both configurations SIGNOFF PASS, in 2228 s and 13,580 CPU-seconds (3.77 CPU-hours): every bench read 10 to 15% more CPU than in the run of 3050c97, with the same decks and the same time points |
 | `.ci/run` on a clean clone of b072f70 | 2183 s of wall time and 12,054 CPU-seconds, before the model's tuning deck held REF low |
 | `signoff sim signoff/mast-lock.toml BENCH --corner tt` for each bench, at 313a098 | the profile before the cuts: demod 23.1, model 18.7, flow 21.5, vco 6.3, count 4.9, startup 3.3, loop 2.9 CPU-minutes, a slicer sample 0.8 |
