@@ -28,19 +28,20 @@ Budgets are therefore set from the lowest run with room for that spread.
 Measured in `.ci/run` on a clean clone of 3050c97 on this machine (eight cores), with an empty HOME.
 The run took 1960 s of wall time and 12,150 CPU-seconds (3.38 CPU-hours). The table lists each
 bench's CPU at each corner, with the Newton iterations a time point and the share of rejected points
-summed over its decks. The budget of each line is its measured cost rounded up, and a change that
-takes a bench past its budget must come with a note in `doc/design_notes.md`.
+summed over its decks. The budget of each line is its measured cost with room for the spread between runs
+(below), and a change that takes a bench past its budget must come with a note in
+`doc/design_notes.md`.
 
 | Bench | Corners, runs | CPU min a run | Iterations a point | Rejected points | Budget a run, CPU min |
 |---|---|---|---|---|---|
-| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 27 |
+| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 31 |
 | slicer | tt, 40 samples | 0.50 (20.1 in all) | 3.81 | 24% | 0.6 |
-| model | tt | 18.5 | 4.59 | 22% | 20 |
+| model | tt | 18.5 | 4.59 | 22% | 21 |
 | model_params | tt, slow_cold, fast_hot | 4.3, 4.0, 4.9 | 3.30 to 3.54 | 13 to 16% | 5.5 |
-| count | tt, slow_cold, fast_hot | 5.7, 4.0, 5.3 | 3.80 to 4.43 | 7 to 12% | 6 |
+| count | tt, slow_cold, fast_hot | 5.7, 4.0, 5.3 | 3.80 to 4.43 | 7 to 12% | 6.5 |
 | flow | once | 11.0 | | | 12 |
-| loop | tt, slow_cold, fast_hot | 3.3, 3.0, 3.3 | 3.50 to 3.70 | 10 to 12% | 4 |
-| vco | tt, slow_cold, fast_hot | 2.5, 2.0, 3.1 | 3.77 to 4.19 | 12 to 18% | 3.5 |
+| loop | tt, slow_cold, fast_hot | 3.3, 3.0, 3.3 | 3.50 to 3.70 | 10 to 12% | 5 |
+| vco | tt, slow_cold, fast_hot | 2.5, 2.0, 3.1 | 3.77 to 4.19 | 12 to 18% | 4 |
 | startup | tt, slow_cold, fast_hot | 2.5, 1.7, 3.1 | 4.36 to 4.78 | 22 to 28% | 3.5 |
 | filter | tt, slow_cold, fast_hot | 1.4, 1.3, 1.5 | 2.99 to 3.15 | 14 to 15% | 2 |
 | ota | tt, slow_cold, fast_hot | 0.1, 0.2, 0.1 | no transient | | 0.5 |
@@ -81,8 +82,8 @@ In the measured run the three acceptance runs started first and ended at 28 minu
 longer than its CPU time because the model and loop benches run three decks at once while signoff
 counts them as one job. The faults then took 258 s, and the build and tests about 30 s before them. So the
 run cannot end under about 33 minutes on eight cores until one acceptance run takes less than about
-20 CPU-minutes. On two cores 12,150 CPU-seconds need at least 101 minutes, inside CI's 120-minute
-limit with little to spare.
+20 CPU-minutes. On two cores 12,150 to 13,580 CPU-seconds need at least 101 to 113 minutes, inside
+CI's 120-minute limit with little to spare.
 
 ## Runs named here
 
