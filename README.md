@@ -112,9 +112,9 @@ configuration in `signoff/`, side by side, and prints its wall time and the CPU 
 it started. On a clean clone of 3050c97 it took 1960 s and 3.38 CPU-hours on this eight-core
 machine, over the aims of 30 minutes and 3 CPU-hours, and exited 0: pytest passed 239 tests, and
 both `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` ended SIGNOFF PASS. The
-stretch power row is missed and printed, and gates nothing. The run of da1f10a gave the same
-figures in 2228 s and 3.77 CPU-hours, since this machine's CPU time moves 10 to 15% from run to
-run. `doc/ci_budget.md` gives each bench's
+stretch power row is missed and printed, and gates nothing. The runs of da1f10a and 5068ba1 gave
+the same figures in 2228 s and 3.77 CPU-hours, and 2325 s and 3.92 CPU-hours, since this machine's
+CPU time moves 10 to 20% from run to run. `doc/ci_budget.md` gives each bench's
 CPU and budget, and `python3 -m mastlock.budget build/signoff/mast-lock/spec` makes that table from
 a run's folders.
 

@@ -19,8 +19,9 @@ with
 
 and `.ci/run` prints the wall time and the CPU time of every process it started, from the shell's
 `times`. CPU time grows by about 5% when all eight cores are busy, so a bench run alone reads a
-little lower than in CI. It also moves from run to run on this shared machine: three whole runs read
-3.35, 3.38 and 3.77 CPU-hours, the last with every bench 10 to 15% higher on the same time points.
+little lower than in CI. It also moves from run to run on this shared machine: four whole runs read
+3.35, 3.38, 3.77 and 3.92 CPU-hours, the last two with every bench 10 to 20% higher on the same time
+points.
 Budgets are therefore set from the lowest run with room for that spread.
 
 ## Measured cost and budget
@@ -34,9 +35,9 @@ summed over its decks. The budget of each line is its measured cost with room fo
 
 | Bench | Corners, runs | CPU min a run | Iterations a point | Rejected points | Budget a run, CPU min |
 |---|---|---|---|---|---|
-| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 31 |
+| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 33 |
 | slicer | tt, 40 samples | 0.50 (20.1 in all) | 3.81 | 24% | 0.6 |
-| model | tt | 18.5 | 4.59 | 22% | 21 |
+| model | tt | 18.5 | 4.59 | 22% | 23 |
 | model_params | tt, slow_cold, fast_hot | 4.3, 4.0, 4.9 | 3.30 to 3.54 | 13 to 16% | 5.5 |
 | count | tt, slow_cold, fast_hot | 5.7, 4.0, 5.3 | 3.80 to 4.43 | 7 to 12% | 6.5 |
 | flow | once | 11.0 | | | 12 |
@@ -82,8 +83,8 @@ In the measured run the three acceptance runs started first and ended at 28 minu
 longer than its CPU time because the model and loop benches run three decks at once while signoff
 counts them as one job. The faults then took 258 s, and the build and tests about 30 s before them. So the
 run cannot end under about 33 minutes on eight cores until one acceptance run takes less than about
-20 CPU-minutes. On two cores 12,150 to 13,580 CPU-seconds need at least 101 to 113 minutes, inside
-CI's 120-minute limit with little to spare.
+20 CPU-minutes. On two cores 12,150 to 14,096 CPU-seconds need at least 101 to 117 minutes, at the edge of
+CI's 120-minute limit.
 
 ## Runs named here
 
@@ -91,5 +92,6 @@ CI's 120-minute limit with little to spare.
 |---|---|
 | `.ci/run` on a clean clone of 3050c97 | the measured table, the totals and the wall time |
 | `.ci/run` on a clean clone of da1f10a | the same figures as 3050c97, every row met and both configurations SIGNOFF PASS, in 2228 s and 13,580 CPU-seconds (3.77 CPU-hours): every bench read 10 to 15% more CPU than in the run of 3050c97, with the same decks and the same time points |
+| `.ci/run` on a clean clone of 5068ba1 | the same figures again, in 2325 s and 14,096 CPU-seconds (3.92 CPU-hours) |
 | `.ci/run` on a clean clone of b072f70 | 2183 s of wall time and 12,054 CPU-seconds, before the model's tuning deck held REF low |
 | `signoff sim signoff/mast-lock.toml BENCH --corner tt` for each bench, at 313a098 | the profile before the cuts: demod 23.1, model 18.7, flow 21.5, vco 6.3, count 4.9, startup 3.3, loop 2.9 CPU-minutes, a slicer sample 0.8 |
