@@ -46,7 +46,7 @@ build/layout/deps.stamp: requirements.txt
 	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/layout/vco.gds: layout/vco.py build/layout/deps.stamp
+build/layout/vco.gds: layout/vco.py layout/kit.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/vco.py $@
 
 # logic placed and routed by the stock OpenROAD flow, outside sign-off

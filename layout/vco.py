@@ -13,22 +13,14 @@
 
 import os
 import sys
-import tempfile
 
 import gdstk
 
-KLAYOUT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KLAYOUT_LIB, os.path.join(KLAYOUT_LIB, "pycell4klayout-api/source/python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCells
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit as kitlib  # noqa: E402
+from kit import POLY, CONT, M1, VIA1, M2, M3, NWELL, PSD, geometry, kit_cells, mos_name, snap  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
-
-ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, PSD = (31, 0), (14, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 TRACK_W = 0.26      # Metal2 track, encloses a via by 0.035
 TRACK_PITCH = 0.5
@@ -41,75 +33,9 @@ RES_PITCH = 0.8     # resistor segments: heads 0.34 apart, pSD of neighbouring h
 RES_SEG = 34.0      # 25 segments make 850 um
 
 top = gdstk.Cell("vco")
+draw = kitlib.Drawing(top)
+rect, label, via1, via2 = draw.rect, draw.label, draw.via1, draw.via2
 stubs = []          # (net, x0, y0, x1, y1) of every Metal1 stub, checked for spacing at the end
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def label(layer, net, x, y, half=0.1):
-    rect(PIN[layer], x - half, y - half, x + half, y + half)
-    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-def via1(x, y):
-    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(M1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect(M2, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
-
-
-def via2(x, y, pad=False):
-    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if pad:
-        rect(M2, x - 0.28, y - 0.13, x + 0.28, y + 0.13)
-    rect(M3, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
-
-
-# kit cells
-
-def kit_cells(specs):
-    """Runs each PCell once, one at a time, and reads the results into gdstk."""
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    static = pya.Layout()
-    static.dbu = 0.001
-    for name, (pcell, params) in specs.items():
-        variant = layout.create_cell(pcell, "SG13_dev", params)
-        if variant is None:
-            raise SystemExit(f"vco.py: PCell {pcell} {params} not found")
-        static.create_cell(name).copy_tree(variant)
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "kit.gds")
-        static.write(path)
-        library = gdstk.read_gds(path)
-    cells = {cell.name: cell for cell in library.cells}
-    return {name: cells[name] for name in specs}
-
-
-def geometry(cell):
-    """Columns, gates and Activ extent of a MOS cell, in its own coordinates."""
-    boxes = {}
-    for poly in cell.polygons:
-        (x0, y0), (x1, y1) = poly.bounding_box()
-        boxes.setdefault((poly.layer, poly.datatype), []).append((x0, y0, x1, y1))
-    cols = sorted({round((b[0] + b[2]) / 2, 3) for b in boxes[CONT]})
-    gates = sorted({(round(b[0], 3), round(b[2], 3)) for b in boxes[POLY]})
-    act = boxes[ACTIV]
-    m1 = boxes[M1]
-    return dict(cols=cols, gates=gates, x0=min(b[0] for b in act), x1=max(b[2] for b in act),
-                y0=min(b[1] for b in act), y1=max(b[3] for b in act),
-                m1_y0=min(b[1] for b in m1), m1_y1=max(b[3] for b in m1),
-                poly_y0=min(b[1] for b in boxes[POLY]), poly_y1=max(b[3] for b in boxes[POLY]))
-
-
-def mos_name(kind, w, l):
-    return f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
 
 
 # netlist of the rows: (name, kind, w, l, [column nets], gate net); None is an empty place
@@ -187,11 +113,10 @@ for slots in (RING_LEFT, [STAGE_P, STAGE_N], RING_SLOTS, BIAS_SLOTS):
     for pair in slots:
         for item in pair:
             if isinstance(item, dict):
-                specs[mos_name(item["kind"], item["w"], item["l"])] = (
-                    item["kind"] + "mos", {"w": f"{item['w']}u", "l": f"{item['l']}u", "ng": 1})
-specs["ntap"] = ("ntap1", {"w": "1u", "l": "0.78u"})
-specs["ptap"] = ("ptap1", {"w": "0.78u", "l": "0.78u"})
-specs["rppd"] = ("rppd", {"w": "0.5u", "l": f"{RES_SEG}u", "b": 0})
+                specs[mos_name(item["kind"], item["w"], item["l"])] = kitlib.mos(item["kind"], item["w"], item["l"])
+specs["ntap"] = kitlib.ntap()
+specs["ptap"] = kitlib.ptap()
+specs["rppd"] = kitlib.rppd(0.5, RES_SEG)
 kit = kit_cells(specs)
 geo = {name: geometry(cell) for name, cell in kit.items() if name.endswith(tuple("0123456789")) and "mos" in name}
 
@@ -582,9 +507,4 @@ for k, (net, x0, y0, x1, y1) in enumerate(stubs):
         if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
             print(f"vco.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
 
-library = gdstk.Library("vco", unit=1e-6, precision=1e-9)
-library.add(top, *top.dependencies(True))
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-library.write_gds(OUT)
-print(f"vco.py: wrote {OUT}, {top.bounding_box()[1][0] - top.bounding_box()[0][0]:.1f} x "
-      f"{top.bounding_box()[1][1] - top.bounding_box()[0][1]:.1f} um")
+kitlib.write(top, OUT)
