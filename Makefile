@@ -38,8 +38,8 @@ build/synth/ctrl.v: $(wildcard rtl/*.sv) flow/synth.ys
 	cp $(LIBERTY) build/synth/typ.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
 
-# VCO layout from the kit's PCells, through the Python that has KLayout
-layout: build/layout/vco.gds
+# VCO and bias layouts from the kit's PCells, through the Python that has KLayout
+layout: build/layout/vco.gds build/layout/bias.gds
 
 build/layout/deps.stamp: requirements.txt
 	mkdir -p build/layout
@@ -48,6 +48,9 @@ build/layout/deps.stamp: requirements.txt
 
 build/layout/vco.gds: layout/vco.py layout/kit.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/vco.py $@
+
+build/layout/bias.gds: layout/bias.py layout/kit.py build/layout/deps.stamp
+	$(PYTHON_EXE) layout/bias.py $@
 
 # logic placed and routed by the stock OpenROAD flow, outside sign-off
 FLOW_GDS := build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
@@ -72,6 +75,9 @@ plots:
 
 # picture of the layout for the documents
 doc/vco_layout.png: build/layout/vco.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+doc/bias_layout.png: build/layout/bias.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests and sign-off
