@@ -81,9 +81,11 @@ VREF_HALVES = [dev("p", 0.15, 20, ["VDD", "VREF"], "VREF"),   # XMV1, well VDD
                dev("p", 0.15, 20, ["VREF", "VSS"], "VSS")]    # XMV2, well VREF
 VREF_WELLS = ["VDD", "VREF"]
 
-# Metal2 tracks from each row outward
+# Metal2 tracks from each row outward. In channel 2 the static SU and the rails part the mirror
+# gate and the two outputs. VREF runs between VDD and VSS, so that its wire loads both rails
+# alike and keep it at VDD/2 through a supply ramp.
 CHANNEL_1 = ["RS", "NB", "NP", "NM", "SU"]
-CHANNEL_2 = ["NM", "IOTA", "IVCO", "SU", "VREF", "VDD", "VSS"]
+CHANNEL_2 = ["NM", "SU", "IOTA", "VDD", "VREF", "VSS", "IVCO"]
 
 
 # kit cells
