@@ -17,8 +17,8 @@ XMN4 IVCO NM VSS VSS sg13_lv_nmos w=0.3u l=10u ng=2 ad=0.102p as=0.102p pd=1.28u
 * start-up
 * SU starts low on its capacitor, so XMS1 pushes current into NB while the supply rises.
 * Once the core runs, XMS2 charges SU to VDD and the start-up carries no current.
-* XMS3's off leakage is SU's DC path while the core is off. Without it only XMS2's leakage
-* sets SU, which then sits at VDD, so a reference with no current is a valid operating point.
+* XMS3's off leakage is SU's DC path while the core is off. Without it SU's only path is XMS2's
+* own off leakage, which holds SU at VDD and the injector off when the core carries no current.
 XMS1 NB SU VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ injector, microamps while SU is low
 XMS2 SU NP VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ core copy, turns the injector off
 XMS3 SU VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ off, 10 to 400 times XMS2's off leakage, at most 4.3 nA while the core runs

@@ -564,3 +564,88 @@ input with the 8 MHz reference, although the parameters read only OUT. With REF 
 vco bench, `signoff sim signoff/mast-lock.toml model_params --corner tt` took 233 s of CPU in place of
 355 s, with the same lock time (5.56 us), Kv (14.82 MHz/V) and lock point (0.386 V) and 0 PRBS errors;
 at fast_hot 250 s, Kv 13.55 MHz/V and 0 errors.
+
+## The bias drawn
+
+The bias block is drawn by `layout/bias.py` on the shared helpers of `layout/kit.py`, and signed
+off alone by `signoff/bias.toml` on its extraction. You build it with `make layout`.
+
+| Region, from the top | What it holds |
+|---|---|
+| VDD rail | ntap1 taps, 1.3 um inside the well |
+| PMOS mirror row | D P3 P1 P2 P3 P3 P2 P1 P3 D in 0.25/10 units, then XMS2 and XMS1 |
+| Channel 1 | RS, NB, NP, NM, SU |
+| NMOS core row | D N2 N2 N1 N2 N2 D in 2.5/10 units |
+| VSS rail | ptap1 taps, shared by both NMOS rows |
+| NMOS mirror row | D M3 M4 M5 M5 M4 M3 D in 0.15/10 units, then XMS3 |
+| Channel 2 | NM, SU, IOTA, VDD, VREF, VSS, IVCO |
+| Band | XR1 as 44 rppd segments of 20 um between two shorted dummies; XMV1 and XMV2 side by side, each in its own well with a tap at each end; XCS, XC1 and XC2 |
+
+Metal3 jumpers carry NM and SU between the channels, VDD and VSS from their rails to channel 2,
+and RS from the resistor to channel 1. The ports are labelled on the rails (VDD, VSS) and on
+their channel 2 tracks (IOTA, IVCO, VREF). The block is 142.4 x 39.2 um, 5576 um2.
+
+**The bias stopped the vco and loop benches at the ss crossings.** `make crossings` on fc31a00
+recorded "operating point failed (node xbias.nb)" for the vco bench at slow_cold_vmax, "timestep
+too small" at 4.45 us (node xbias.nm) at slow_cold_bcs, and a loop bench that did not finish at
+slow_cold_bcs. What was found:
+
+- fc31a00's vco deck and netlists, run by ngspice behind the header that `signoff sim
+  bench/crossings.toml vco --corner slow_cold_bcs --schematic` writes, stop at 4.44596 us with
+  "trouble with node xbias.nm". Every bias node is constant to five digits up to the stop (NB
+  0.26142 V, NP 0.47180 V, NM 0.46498 V, SU 1.08 V); the stop falls on the ring's first edge,
+  when the VCO's supply current jumps from 1.1 to 2.1 uA. IVCO sits at 87 mV: the VCO's enable
+  switch XMPE (0.3/0.13, gate at 0 V) has 0.58 V of gate drive at ss, 0 C, 1.08 V and drops
+  0.49 V at 250 nA, so the bias's sink XMN4 is in deep triode and its gate, NM, is tied through
+  the triode channel to the ring's bias node. With XMPE 1.5 um wide, IVCO sits at 0.51 V and the
+  same deck runs through. Without the bias's 1.5 fF wire estimate on NM it also runs through, so
+  the stop is a fragile Newton failure at that edge and not a state of the bias. The cure belongs
+  to the VCO, which is being redesigned: keep IVCO above about 0.3 V at slow_cold.
+- The same at slow_cold_vmax runs through (fmin 3.08 MHz, fmax 14.16 MHz, lock point 0.637 V),
+  so "operating point failed" is not reproduced here.
+- With today's VCO schematic both vco runs reach the end of the deck at both crossings, before
+  and after the changes below (`signoff sim bench/crossings.toml vco --corner slow_cold_vmax
+  --schematic` and `--corner slow_cold_bcs`); their post-processing stops because that VCO runs at
+  11.8 MHz with 0.15 V of control and 62 to 69 MHz at the top, which is the VCO's work. The loop
+  bench at slow_cold_bcs now finds its F(jw) operating point in 3.5 s and stops on the same
+  tuning curve (`signoff sim bench/crossings.toml loop --corner slow_cold_bcs --schematic`).
+- While the core carries no current, SU's only DC path was XMS2's own off leakage, which holds
+  SU at VDD and the injector off. Fix: XMS3, a 0.5/0.5 NMOS held off, whose leakage is 10 to 400
+  times XMS2's (2.3 pA against 0.08 pA at ss, 0 C; 4.3 nA against 11 pA at ff, 70 C), so SU falls
+  and XMS1 injects whenever the core stops. It costs at most 4.3 nA and moves SU by 3.4 mV at
+  ff, 70 C. In this kit's models the core also leaves the zero state on its own leakage (0.06 to
+  0.18 us from NB at 0 V and SU at VDD), and ngspice found the running state at every point
+  before the fix too, so this makes the start-up certain rather than mending a figure.
+- Tried and rejected: XMS3 as a 0.15/20 NMOS with its gate at VREF. It carries 115 to 360 nA,
+  more than XMS2's 125 nA, so it held SU at 0.61 to 0.80 V and the injector doubled the output
+  current (501 nA at tt, 803 nA at fast_hot, bias alone).
+
+The bias alone, loaded as in the core, at the seven points (operating point of the schematic and
+of the extraction, and `signoff sim build/bias_crossings.toml bias_startup`, a configuration in
+`build/` that includes `signoff/bias.toml` and adds the four crossings of `bench/crossings.toml`):
+
+| Point | IOTA, schematic, nA | IOTA, extracted, nA | VREF, extracted, V | Ready after the ramp, extracted, us |
+|---|---|---|---|---|
+| tt | 250.5 | 246.8 | 0.6000 | 0.93 |
+| slow_cold | 189.2 | 186.6 | 0.5400 | 1.09 |
+| fast_hot | 343.6 | 338.2 | 0.6600 | 0.77 |
+| slow_cold_vmax | 207.1 | 204.3 | 0.6600 | 1.13 |
+| fast_hot_vmin | 320.8 | 315.8 | 0.5400 | 0.71 |
+| slow_cold_bcs | 235.7 | 231.7 | 0.5400 | 0.97 |
+| fast_hot_wcs | 275.2 | 271.8 | 0.6600 | 0.97 |
+
+Every operating point converged without gmin or source stepping. The schematic is ready at the
+end of the ramp (0 us) at all seven points. The split of XMP1, XMP2, XMP3 and the NMOS mirror into
+halves for the centroids moved the tt current from 252.0 to 250.5 nA.
+
+**Layout DRC at the first draw.** `signoff run signoff/bias.toml --only drc,lvs` gave NBL.a (4,
+at both ends of the VDD tap rail) and LU.a (2, at the far ends of the 21 um VREF halves). The
+buried layer is generated as the well less 1 um, so an end tap's own buried layer left a sliver;
+the taps now sit 1.3 um inside the well, which reaches 1.3 um past the rail. Each VREF half now
+has a tap at both ends, within 20 um of all its P+ Activ.
+
+**VREF slow after the ramp with its track beside VSS alone.** With channel 2 ordered NM, SU,
+IOTA, VDD, IVCO, VSS, VREF, the extraction put 25 fF from VREF to VSS and little to VDD, and the
+start-up took 3.65 us at slow_cold and 3.51 us at slow_cold_bcs (1.09 and 0.97 before), since
+the capacitive divider no longer split the ramp in half and the tens-of-nA diodes had to pull VREF
+back. Fix: VREF between the VDD and VSS tracks, which gives the table above.
