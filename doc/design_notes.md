@@ -598,8 +598,8 @@ slow_cold_bcs. What was found:
   switch XMPE (0.3/0.13, gate at 0 V) has 0.58 V of gate drive at ss, 0 C, 1.08 V and drops
   0.49 V at 250 nA, so the bias's sink XMN4 is in deep triode and its gate, NM, is tied through
   the triode channel to the ring's bias node. With XMPE 1.5 um wide, IVCO sits at 0.51 V and the
-  same deck runs through. Without the bias's 1.5 fF wire estimate on NM it also runs through, so
-  the stop is a fragile Newton failure at that edge and not a state of the bias. The cure belongs
+  same deck runs past that edge to 4.5 us. Without the bias's 1.5 fF wire estimate on NM it also
+  runs past it, so the stop is a fragile Newton failure at that edge and not a state of the bias. The cure belongs
   to the VCO, which is being redesigned: keep IVCO above about 0.3 V at slow_cold.
 - The same at slow_cold_vmax runs through (fmin 3.08 MHz, fmax 14.16 MHz, lock point 0.637 V),
   so "operating point failed" is not reproduced here.
