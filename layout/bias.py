@@ -55,7 +55,6 @@ def half(kind, w, l, drain, gate, rail, side):
     return dev(kind, w, l, [rail, drain] if side == "left" else [drain, rail], gate)
 
 
-P = dict(kind="p", w=0.25, l=10)
 PMOS_DRAIN = {"P1": "NB", "P2": "NP", "P3": "NM"}
 pmos_row = [dummy("p", 0.25, 10)]
 for k, unit in enumerate(["P3", "P1", "P2", "P3", "P3", "P2", "P1", "P3"]):
