@@ -607,8 +607,9 @@ slow_cold_bcs. What was found:
   and after the changes below (`signoff sim bench/crossings.toml vco --corner slow_cold_vmax
   --schematic` and `--corner slow_cold_bcs`); their post-processing stops because that VCO runs at
   11.8 MHz with 0.15 V of control and 62 to 69 MHz at the top, which is the VCO's work. The loop
-  bench at slow_cold_bcs now finds its F(jw) operating point in 3.5 s and stops on the same
-  tuning curve (`signoff sim bench/crossings.toml loop --corner slow_cold_bcs --schematic`).
+  bench at slow_cold_bcs now finds its F(jw) operating point in 3.5 s (3.9 s with XMS3), runs
+  all three decks to their end and stops on the same tuning curve (`signoff sim
+  bench/crossings.toml loop --corner slow_cold_bcs --schematic`).
 - While the core carries no current, SU's only DC path was XMS2's own off leakage, which holds
   SU at VDD and the injector off. Fix: XMS3, a 0.5/0.5 NMOS held off, whose leakage is 10 to 400
   times XMS2's (2.3 pA against 0.08 pA at ss, 0 C; 4.3 nA against 11 pA at ff, 70 C), so SU falls
