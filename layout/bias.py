@@ -17,12 +17,10 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import POLY, CONT, M1, M2, M3, NWELL, PSD, geometry, mos_name  # noqa: E402
+from kit import POLY, CONT, M1, M2, M3, M5, TM1, NWELL, PSD, geometry, mos_name  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias.gds"
 
-TOP_METAL = (126, 0)
-METAL5 = (67, 0)
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
@@ -97,8 +95,8 @@ specs["ptap"] = kit.ptap()
 specs["rppd"] = kit.rppd(0.5, RES_SEG)
 specs["cap_small"] = kit.cmim(7, 7)
 specs["cap_large"] = kit.cmim(15, 15)
-specs["stack_m5"] = ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
-specs["stack_tm1"] = ("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2})
+specs["stack_m5"] = kit.via_stack("Metal3", "Metal5")
+specs["stack_tm1"] = kit.via_stack("Metal3", "TopMetal1")
 cells = kit.kit_cells(specs)
 geo = {name: geometry(cell) for name, cell in cells.items() if name.startswith(("nmos", "pmos"))}
 
@@ -301,14 +299,14 @@ for x, y, size, top_net, bottom_net in caps:
     # bottom plate: Metal5 tab up to the track, Metal3 to Metal5 stack
     tab_x = x + 0.8
     yb = tracks_2[bottom_net]
-    rect(METAL5, tab_x - 0.5, y + size + 0.5, tab_x + 0.5, yb + 0.4)
+    rect(M5, tab_x - 0.5, y + size + 0.5, tab_x + 0.5, yb + 0.4)
     draw.place(cells["stack_m5"], tab_x, yb)
     via2(tab_x, yb, pad=True)
     stack_points.append((bottom_net, tab_x))
     # top plate: TopMetal1 tab up to the track, Metal3 to TopMetal1 stack
     top_x = x + size - 1.2
     yt = tracks_2[top_net]
-    rect(TOP_METAL, top_x - 0.82, y + size - 1.0, top_x + 0.82, yt + 0.82)
+    rect(TM1, top_x - 0.82, y + size - 1.0, top_x + 0.82, yt + 0.82)
     draw.place(cells["stack_tm1"], top_x, yt)
     via2(top_x, yt, pad=True)
     stack_points.append((top_net, top_x))

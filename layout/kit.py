@@ -18,6 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCells
 # layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, PSD = (31, 0), (14, 0)
+M5, TM1 = (67, 0), (126, 0)
 METAL = {"M1": M1, "M2": M2, "M3": M3}
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
@@ -86,6 +87,10 @@ def rppd(w, l):
 
 def cmim(w, l):
     return ("cmim", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def via_stack(bottom, top, columns=2, rows=2):
+    return ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows})
 
 
 def mos_name(kind, w, l):
