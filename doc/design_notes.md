@@ -610,6 +610,14 @@ slow_cold_bcs. What was found:
   bench at slow_cold_bcs now finds its F(jw) operating point in 3.5 s (3.9 s with XMS3), runs
   all three decks to their end and stops on the same tuning curve (`signoff sim
   bench/crossings.toml loop --corner slow_cold_bcs --schematic`).
+- With the drawn bias and the drawn VCO both extracted, the vco bench gives its figures at both
+  crossings and meets both range rows (`signoff sim bench/crossings.toml vco --corner C`):
+
+  | Crossing | fmin, MHz | fmax, MHz | f at VREF, MHz | Kv, MHz/V | Lock point, V | VCO current, uA |
+  |---|---|---|---|---|---|---|
+  | slow_cold_vmax | 3.25 | 14.68 | 8.56 | 12.7 | 0.616 | 2.25 |
+  | slow_cold_bcs | 3.04 | 13.39 | 7.82 | 16.4 | 0.551 | 1.57 |
+
 - While the core carries no current, SU's only DC path was XMS2's own off leakage, which holds
   SU at VDD and the injector off. Fix: XMS3, a 0.5/0.5 NMOS held off, whose leakage is 10 to 400
   times XMS2's (2.3 pA against 0.08 pA at ss, 0 C; 4.3 nA against 11 pA at ff, 70 C), so SU falls
