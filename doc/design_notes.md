@@ -618,6 +618,10 @@ slow_cold_bcs. What was found:
   | slow_cold_vmax | 3.25 | 14.68 | 8.56 | 12.7 | 0.616 | 2.25 |
   | slow_cold_bcs | 3.04 | 13.39 | 7.82 | 16.4 | 0.551 | 1.57 |
 
+  The loop bench at slow_cold_bcs, the same way, gives a phase margin of 47.4 deg (at least 45),
+  a crossover of 703 kHz and Kv of 16.4 MHz/V (`signoff sim bench/crossings.toml loop --corner
+  slow_cold_bcs`).
+
 - While the core carries no current, SU's only DC path was XMS2's own off leakage, which holds
   SU at VDD and the injector off. Fix: XMS3, a 0.5/0.5 NMOS held off, whose leakage is 10 to 400
   times XMS2's (2.3 pA against 0.08 pA at ss, 0 C; 4.3 nA against 11 pA at ff, 70 C), so SU falls
