@@ -19,7 +19,9 @@ VDN dn 0 dc 0 ac 1
 XPI vdd 0 en vref upn dn inn vota pi_network
 XOTA vdd 0 en iota vref inn vota ota
 XMUX vdd 0 open vota atest vctrl test_mux
-XVCO vdd 0 en vctrl ivco fb vco
+* The VCO only loads VCTRL here, so its REF input is held low.
+VZERO zero 0 0
+XVCO vdd 0 en vctrl vref zero ivco fb vco
 XFILT vdd 0 track cks vctrl dat avg data_filter
 CFB fb 0 5f
 * Holds C's DC voltage only, far below the loop's band.

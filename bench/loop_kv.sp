@@ -9,10 +9,16 @@ VEN en 0 {vdd}
 XBIAS vdd 0 iota ivco vref bias
 XMIOTA iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* REF from the start, 1 ns edges behind 1 kOhm, so the VCO's switched-capacitor reference
+* has settled before the first window
+VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+RREFS refs ref 1k
+Cw_ref ref 0 3f
+
 * control through the mux's resistance, in steps
 VCS cs 0 pwl(@STEPS@)
 RCS cs vctrl 20k
-XVCO vdd 0 en vctrl ivco fb vco
+XVCO vdd 0 en vctrl vref ref ivco fb vco
 VZ zero 0 0
 XPFD vdd 0 en zero fb upn dn wide pfd
 CFB fb 0 5f

@@ -12,13 +12,19 @@ VENS ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
+* REF from the start, 1 ns edges behind 1 kOhm, so the VCO's switched-capacitor reference
+* has settled before the first window
+VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+RREFS refs ref 1k
+Cw_ref ref 0 3f
+
 * control through the test mux resistance, in steps
 VCTL ctls 0 pwl(@STEPS@)
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
 * device under test, loaded by the PFD's feedback input and the count logic's buffer
-Xvco vdd 0 en ctrl ibias out vco
+Xvco vdd 0 en ctrl vref ref ibias out vco
 * The PFD loads OUT as in the core. Its REF input is held low, as in the vco bench, since its
 * pulses draw a third of the run's time and no figure reads UPN, DN or WIDE.
 Xpfd vdd 0 vdd 0 out upn dn wide pfd

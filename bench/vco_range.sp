@@ -13,6 +13,11 @@ VDD vdd 0 {vdd}
 VIVCO vdd vddv 0
 
 * reference and enable
+* REF runs from the start, so the VCO's switched-capacitor reference has settled by the
+* first window.
+VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+RREFS refs ref 1k
+Cw_ref ref 0 3f
 Xbias vdd 0 vdd ibias vref bias
 VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
@@ -20,12 +25,12 @@ XBEN en ena vdd 0 sg13g2_buf_1
 
 * control through the test mux resistance, 20 ns edge; 1.5 us at the top, of which the
 * ring's ringing after the full-range step takes the first 0.5 us
-VCTL ctls 0 pwl(0 {vlo} 3u {vlo} 3.02u {vhi} 4.5u {vhi})
+VCTL ctls 0 pwl(0 {vlo} 6u {vlo} 6.02u {vhi} 7.5u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
 * device under test
-Xvco vddv 0 en ctrl ibias out vco
+Xvco vddv 0 en ctrl vref ref ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
 * The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third
@@ -40,7 +45,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 4.5u 0 1n
+tran 0.5n 7.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

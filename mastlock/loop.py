@@ -17,6 +17,8 @@ REF_PERIOD = 125e-9
 CARRIER = 8e6
 KF_SPAN = 1.01e-9
 SETTLE = 1e-6
+# The VCO's switched-capacitor reference settles in about 3 us from the operating point.
+LEAD = 2.5e-6
 DWELL = 2e-6
 COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KV_STEP = 0.05
@@ -135,13 +137,19 @@ def vco_frequency(folder, windows):
 
 
 def steps(levels):
-    """A PWL of control levels, each held for the settling time and the dwell."""
+    """A PWL of control levels, each held for the settling time and the dwell.
+
+    The first level is held LEAD longer, while the VCO's switched-capacitor reference settles.
+    """
     hold = SETTLE + DWELL
-    points = []
+    points = [f"0 {levels[0]:.6g}"]
     for index, level in enumerate(levels):
-        points += [f"{index * hold + (1e-8 if index else 0):.9g} {level:.6g}", f"{(index + 1) * hold:.9g} {level:.6g}"]
-    windows = [(index * hold + SETTLE, (index + 1) * hold) for index in range(len(levels))]
-    return " ".join(points), f"{len(levels) * hold:.9g}", windows
+        start = LEAD + index * hold
+        if index:
+            points.append(f"{start + 1e-8:.9g} {level:.6g}")
+        points.append(f"{start + hold:.9g} {level:.6g}")
+    windows = [(LEAD + index * hold + SETTLE, LEAD + (index + 1) * hold) for index in range(len(levels))]
+    return " ".join(points), f"{LEAD + len(levels) * hold:.9g}", windows
 
 
 def vco_gain(folder, profile=None):

@@ -47,7 +47,7 @@ VCO_LEVELS = (0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 0.85, 1.05)
 # The deck's cost goes with the simulated time, so each level lasts little more than three
 # whole periods at the lowest frequency. At 1.2 us a level the deck stopped at fast_hot with
 # "timestep too small" at the bias node, 3.57 us in.
-VCO_START = 0.2e-6
+VCO_START = 3e-6
 VCO_STEP = 1.25e-6
 VCO_SETTLE = 0.3e-6
 VCO_EDGES = 3

@@ -11,8 +11,8 @@ from mastlock import measure
 # Timeline of bench/vco.sp
 ENABLE = 0.5e-6
 DISABLED = (0.2e-6, 0.45e-6)
-FIRST_START = 1.5e-6
-FIRST_END = 3e-6
+FIRST_START = 4.5e-6
+FIRST_END = 6e-6
 SETTLE = 0.2e-6
 # Each window must hold four rises at every corner. At slow_cold the four lowest grid levels
 # run near 3 MHz and get 1.4 us windows, the next three 4.7 to 7 MHz and get 1 us, and the

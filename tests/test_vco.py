@@ -21,7 +21,7 @@ def schedule(time):
 
 def table(tmp_path, tuning, current=lambda v: 2e-6 + 1e-6 * v, stop_after=None, columns=None):
     """A bench table for a VCO whose frequency follows tuning(CTRL), enabled at 0.5 us."""
-    time = np.arange(0, 21.1e-6 + STEP / 2, STEP)
+    time = np.arange(0, 24.1e-6 + STEP / 2, STEP)
     ctrl = schedule(time)
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     if stop_after is not None:
@@ -91,7 +91,7 @@ def test_garbled_table_fails(tmp_path):
 
 def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
     """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
-    time = np.arange(0, 4.5e-6 + STEP / 2, STEP)
+    time = np.arange(0, 7.5e-6 + STEP / 2, STEP)
     ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     phase = np.cumsum(frequency) * STEP
