@@ -39,7 +39,7 @@ XBIAS vdd 0 iota ivco vref bias
 XMPB iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 VOTA vota 0 0
 XMUX vdd 0 open_i vota atest vctrl test_mux
-XVCO vdd 0 en vctrl vref ref ivco fb vco
+XVCO vdd 0 en vctrl vref ref track_i ivco fb vco
 * The PFD loads FB as in the core. Its REF input is held low, since its pulses draw most of
 * the run's time and count mode reads neither UPN, DN nor WIDE.
 XPFD vdd 0 en 0 fb upn dn wide pfd

@@ -21,7 +21,7 @@ XOTA vdd 0 en iota vref inn vota ota
 XMUX vdd 0 open vota atest vctrl test_mux
 * The VCO only loads VCTRL here, so its REF input is held low.
 VZERO zero 0 0
-XVCO vdd 0 en vctrl vref zero ivco fb vco
+XVCO vdd 0 en vctrl vref zero vdd ivco fb vco
 XFILT vdd 0 track cks vctrl dat avg data_filter
 CFB fb 0 5f
 * Holds C's DC voltage only, far below the loop's band.

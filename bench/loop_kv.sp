@@ -18,7 +18,7 @@ Cw_ref ref 0 3f
 * control through the mux's resistance, in steps
 VCS cs 0 pwl(@STEPS@)
 RCS cs vctrl 20k
-XVCO vdd 0 en vctrl vref ref ivco fb vco
+XVCO vdd 0 en vctrl vref ref vdd ivco fb vco
 VZ zero 0 0
 XPFD vdd 0 en zero fb upn dn wide pfd
 CFB fb 0 5f

@@ -36,7 +36,7 @@ XPFD vdd 0 en ref fb upn dn wide pfd
 XPI vdd 0 en vref upn dn inn vota pi_network
 XOTA vdd 0 en iota vref inn vota ota
 XMUX vdd 0 open vota atest vctrl test_mux
-XVCO vdd 0 en vctrl vref ref ivco fb vco
+XVCO vdd 0 en vctrl vref ref track ivco fb vco
 XFILT vdd 0 track cks vctrl dat avg data_filter
 
 * wire load estimates, as in the core, and the logic's inputs

@@ -24,7 +24,7 @@ RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
 * device under test, loaded by the PFD's feedback input and the count logic's buffer
-Xvco vdd 0 en ctrl vref ref ibias out vco
+Xvco vdd 0 en ctrl vref ref vdd ibias out vco
 * The PFD loads OUT as in the core. Its REF input is held low, as in the vco bench, since its
 * pulses draw a third of the run's time and no figure reads UPN, DN or WIDE.
 Xpfd vdd 0 vdd 0 out upn dn wide pfd

@@ -29,7 +29,7 @@ LDC out xpi.nz 1e9
 XMUX vdd 0 open out atest vctrl test_mux
 * The VCOs only load VCTRL here, so their REF inputs are held low.
 VZERO zero 0 0
-XVCO vdd 0 en vctrl vref1 zero ivco1 fb vco
+XVCO vdd 0 en vctrl vref1 zero vdd ivco1 fb vco
 XFILT vdd 0 track cks vctrl dat avg data_filter
 CFB fb 0 5f
 
@@ -40,7 +40,7 @@ LOL out2 inn2 1e9
 COL inn2 vref 1
 XPI2 vdd 0 en vref upn dn vref out2 pi_network
 XMUX2 vdd 0 open out2 atest vctrl2 test_mux
-XVCO2 vdd 0 en vctrl2 vref2 zero ivco2 fb2 vco
+XVCO2 vdd 0 en vctrl2 vref2 zero vdd ivco2 fb2 vco
 XFILT2 vdd 0 track cks vctrl2 dat2 avg2 data_filter
 CFB2 fb2 0 5f
 

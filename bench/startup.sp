@@ -31,7 +31,7 @@ Cl_refb refb 0 2f
 VCTL ctls 0 pwl(0 0 10u {vdd/2})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
-Xvco vdd 0 vdd ctrl vref ref ivco fb vco
+Xvco vdd 0 vdd ctrl vref ref vdd ivco fb vco
 XBFB fbb fb vdd 0 sg13g2_buf_1
 Cw_fb fb 0 3f
 Cl_fbb fbb 0 2f

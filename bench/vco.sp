@@ -39,7 +39,7 @@ RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
 * device under test
-Xvco vddv 0 en ctrl vref ref ibias out vco
+Xvco vddv 0 en ctrl vref ref vdd ibias out vco
 
 * next stages: PFD feedback input and the count logic's buffer
 * The PFD loads OUT as in the core. Its REF input is held low, since its pulses draw a third

@@ -29,7 +29,7 @@ XOTA VDD_OTA VSS EN IOTA VREF INN VOTA ota
 
 * control node and oscillator
 XMUX VDD_TEST_MUX VSS OPEN VOTA ATEST VCTRL test_mux
-XVCO VDD_VCO VSS EN VCTRL VREF REF IVCO FB vco
+XVCO VDD_VCO VSS EN VCTRL VREF REF TRACK IVCO FB vco
 
 * data path
 XFILT VDD_DATA_FILTER VSS TRACK CKS VCTRL DAT AVG data_filter

@@ -1,9 +1,13 @@
 * Current-starved ring VCO
-.subckt vco VDD VSS EN CTRL VREF REF IBIAS OUT
+.subckt vco VDD VSS EN CTRL VREF REF TRACK IBIAS OUT
 
 * enable inverter
 XMPI ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum inverter
 XMNI ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum inverter
+
+* track inverter
+XMPT TRB TRACK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum inverter
+XMNT TRB TRACK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum inverter
 
 * amplifier bias, 250 nA from the reference
 XMP0 IBIAS IBIAS VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ diode, unit PMOS of the bias mirrors
@@ -12,7 +16,8 @@ XMN0 NT NT VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 
 * switched-capacitor phases
 * The reference current follows C0·VREF·f_REF, so the ring's current tracks its own MIM load
-* and the supply. REFD lags REF by two inverters, which keeps the phases apart.
+* and the supply. It tracks only while TRACK is high, on the preamble's unmodulated carrier,
+* since REF carries the data after that. REFD lags REF by two inverters, which keeps the phases apart.
 XMPD1 RD1 REF VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, the phases need only a gate delay apart
 XMND1 RD1 REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, the phases need only a gate delay apart
 XMPD2 REFD RD1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, the phases need only a gate delay apart
@@ -38,7 +43,7 @@ XC03 T VSS cap_cmim w=2.8u l=2.8u m=1 $ C0, three units of the ring's load
 
 * reference current loop
 * The amplifier holds X at VREF, so the PMOS carries C0·VREF·f_REF, about 200 nA at tt.
-XMSC X VG VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the loop's output device, long L to match its copy
+XMSC X VG VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ thick oxide like its copy; W/L 8 keeps VG above 0.35 V at ss and 1.08 V
 XMG1 DG X GT VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak inversion for headroom on VREF at 1.08 V
 XMG2 VG VREF GT VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to XMG1
 XMGL1 DG DG VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirror load
@@ -50,13 +55,21 @@ XMGT GT NT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 XRZ VG VZ VSS rhigh w=0.5u l=74u b=0 m=1 $ about 1/gm of XMSC, moves the Miller zero out of the right half plane
 XCM VZ X cap_cmim w=18u l=18u m=1 $ 490 fF, about 0.6 MHz of loop crossover
 XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, seven times C0, the output pole near 2.5 MHz
+* X has no DC path while REF stands still, so at the operating point VG sits at VDD, 0.7 V
+* from where it settles at ss and 1.08 V. The small sink holds XMSC just on, and the loop
+* then settles in about 1 us from the first REF edge. It costs a PTAT 5% of the reference.
+XMK X NT VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 nA
 
 * tail bias from the reference current
-* Two low-pass sections keep the reference rate out of the tails; a ripple there would pull
-* the ring towards REF when it runs near 8 MHz.
-XRF VG VGF VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCF a pole near 1.1 MHz; carries no DC
-XCF VDD VGF cap_cmim w=14u l=14u m=1 $ 290 fF to the copy's source
-XMPS1 NS VGF VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of XMSC
+* VG reaches the copy through a low-pass, which keeps the reference rate out of the tails; a
+* ripple there would pull the ring towards REF near 8 MHz. When TRACK falls the gate is held on
+* CF. The copy is a thick-oxide device, whose gate leaks nothing, so the held current stays put
+* through a packet; a thin-oxide copy leaks about 9 pA at ff and 70 C.
+XRF VG VGR VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCF a pole near 0.5 MHz; carries no DC
+XMHN VGR TRACK VGF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum hold switch, little charge to inject
+XMHP VGR TRB VGF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ complement, cancels most of XMHN's charge
+XCF VDD VGF cap_cmim w=20u l=20u m=1 $ 600 fF to the copy's source, so the injected charge moves the held current under 1%
+XMPS1 NS VGF VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ copy of XMSC
 XMNS0 NS NS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit NMOS diode of the tails
 XCNS NS VSS cap_cmim w=14u l=14u m=1 $ 290 fF, with the diode a pole near 3 MHz
 XMNSE NS ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds the tails off while disabled
@@ -68,7 +81,7 @@ XRD1 SA SD VSS rppd w=0.5u l=850u b=0 m=1 $ half of 0.88 MOhm, sets Kv with the 
 XRD2 SD SB VSS rppd w=0.5u l=850u b=0 m=1 $ other half, symmetric about SD
 XMTA SA NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units, long L against the drain-voltage difference to the diode
 XMTB SB NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units
-XMTO DA NS VSS VSS sg13_lv_nmos w=2.8u l=4u ng=1 ad=0.95p as=0.95p pd=6.3u ps=6.3u $ 1.4 units, keeps the ring running at the bottom of the range and puts 8 MHz near VREF
+XMTO DA NS VSS VSS sg13_lv_nmos w=3.1u l=4u ng=1 ad=1.05p as=1.05p pd=6.9u ps=6.9u $ 1.55 units, keeps the ring running at the bottom of the range and puts 8 MHz near VREF
 XMLA DA DA VDD VDD sg13_lv_pmos w=2u l=1u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ four fingers, short L keeps DA high enough for XMNA at the top of the range; each stage copies three quarters
 XMLB DB DB VDD VDD sg13_lv_pmos w=2u l=1u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ dummy load, matches the drain voltage of XMNB
 XMUA DA EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ starves the ring while disabled
