@@ -52,7 +52,7 @@ XMGT GT NT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * Each C0 transfer steps X by C0/(C0+CX) of VREF, and CM carries the step onto VG. The
 * output device's mean current then sits about 7% above its current at the mean gate
 * voltage; the copy below sees the mean gate voltage, and the floor's size takes up the 7%.
-XRZ VG VZ VSS rhigh w=0.5u l=74u b=0 m=1 $ about 1/gm of XMSC, moves the Miller zero out of the right half plane
+XRZ VG VZ VSS rhigh w=0.5u l=220u b=0 m=1 $ about 600 kOhm, three times 1/gm of XMSC, puts the Miller zero in the left half plane near 0.8 MHz
 XCM VZ X cap_cmim w=18u l=18u m=1 $ 490 fF, about 0.6 MHz of loop crossover
 XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, seven times C0, the output pole near 2.5 MHz
 * X has no DC path while REF stands still, so at the operating point VG sits at VDD, 0.7 V
@@ -61,13 +61,17 @@ XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, seven times C0, the output pole nea
 XMK X NT VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 nA
 
 * tail bias from the reference current
-* VG reaches the copy through a low-pass, which keeps the reference rate out of the tails; a
-* ripple there would pull the ring towards REF near 8 MHz. When TRACK falls the gate is held on
+* VG reaches the copy through two low-pass sections, which keep the reference rate out of
+* the tails; a ripple there would pull the ring towards REF near 8 MHz. When TRACK falls the gate is held on
 * CF. The copy is a thick-oxide device, whose gate leaks nothing, so the held current stays put
 * through a packet; a thin-oxide copy leaks about 9 pA at ff and 70 C.
-XRF VG VGR VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCF a pole near 0.5 MHz; carries no DC
-XMHN VGR TRACK VGF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum hold switch, little charge to inject
-XMHP VGR TRB VGF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ complement, cancels most of XMHN's charge
+XRF VG VGR VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCR a pole near 1.1 MHz; carries no DC
+XCR VDD VGR cap_cmim w=14u l=14u m=1 $ 290 fF to the copy's source
+XMHN VGR TRACK VGH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum hold switch, little charge to inject
+XMHP VGR TRB VGH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ complement, cancels most of XMHN's charge
+* The second section leaves under 0.2 mV of the reference rate on VGF, so the current that
+* TRACK's fall captures does not depend on the phase of REF at that instant.
+XRH VGH VGF VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCF a pole near 0.5 MHz
 XCF VDD VGF cap_cmim w=20u l=20u m=1 $ 600 fF to the copy's source, so the injected charge moves the held current under 1%
 XMPS1 NS VGF VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ copy of XMSC
 XMNS0 NS NS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit NMOS diode of the tails

@@ -457,3 +457,71 @@ review of the second-phase plan, which fixed the plan before this work began.
        ``doc/design_notes.md``.
      - The ``model_params`` bench under the fault, at the three corners (``signoff sim`` on a
        patched copy), whose figures the design note gives.
+
+Review of the re-centred VCO
+----------------------------
+
+The new VCO (a switched-capacitor reference current, MIM-loaded stages, VREF and REF as ports) was
+read by a reviewer with no part in it, who had only the specification and the changed plan and
+worked cases by hand and with a behavioural model of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - REF is the limiter's copy of the IF, so the reference current C0·VREF·f_REF follows the
+       ±300 kHz data within a bit. The VCO then runs at a·f_REF + Kv·(VCTRL - VREF), and the swing
+       shrinks to (1 - a)·600 kHz/Kv: -4.2 mV at tt, where 35 mV is needed, with the sign of the data
+       depending on the corner.
+     - serious
+     - The reference tracks only while TRACK is high, on the preamble's carrier. When TRACK falls
+       the copy's gate is held on a 600 fF MIM through a complementary switch; the copy is a
+       thick-oxide device, which leaks nothing from its gate.
+     - ``demod`` at every corner (swing and bit errors), and at the two supply crossings in
+       ``make crossings``.
+   * - 2
+     - With REF absent the reference current is zero and the ring stops, so count mode and the
+       open-loop mode need the IF present.
+     - medium
+     - Kept: REF is needed for the count window anyway, and the datasheet's tester procedure applies
+       the 8 MHz IF in every mode. After TRACK falls the held current does not depend on REF.
+     - ``count`` at every corner runs with the bench's 8 MHz clock on REF.
+   * - 3
+     - The plan's own table gives 10.90 MHz at VDD - 0.15 V at ss, 1.08 V and wcs, under its 11 MHz
+       target, and extraction loads the ring further.
+     - medium
+     - The floor source went from 1.4 to 1.55 units, about 8% more current at every level; the
+       extracted figure is judged by ``signoff/vco.toml``.
+     - ``vco`` at every corner and crossing, and ``signoff run signoff/vco.toml`` extracted.
+   * - 4
+     - The pulling of the ring towards REF had been checked again only at tt.
+     - medium
+     - The low-pass into the copy's gate and the hold; every point is rerun, and the vco bench
+       fails when the tuning curve does not rise step by step.
+     - ``vco`` at the seven points.
+   * - 5
+     - The reference loop's stability was not shown, and the margin falls to 36 deg if XMSC's gm
+       drops to 2.5 uS.
+     - medium
+     - XMSC is a thick-oxide device at W/L 8 in weak inversion; a 10 nA sink keeps it on from the
+       operating point.
+     - The loop's settling from the operating point in the vco bench's first window at every point;
+       a small-signal stability run of the reference loop is listed in ``signoff/pending``.
+   * - 6
+     - The plan said both that I_SC follows VDD and that it follows VREF, and gave 180 to 200 nA
+       where 36 fF, 0.6 V and 8 MHz give 173 nA.
+     - minor
+     - The text says VREF, and the measured current is given with its run.
+     - Wording.
+   * - 7
+     - The benches that change and their CPU time were not listed.
+     - minor
+     - The vco, loop, model and count decks drive REF with real edges and wait 2.5 to 3 us for the
+       reference; their CPU is in ``doc/ci_budget.md``.
+     - The CI run's budget table.

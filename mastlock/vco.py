@@ -128,9 +128,66 @@ def range_figures(path, vdd):
     return {"fmin_mhz": table[0, 1] / 1e6, "fmax_mhz": table[1, 1] / 1e6}, table
 
 
+# Timeline of bench/vco_reference.sp
+REFERENCE_STEP = 6e-6
+REFERENCE_BEFORE = 1e-6
+SETTLE_BAND = 0.1
+
+
+def period_means(time, wave, ref, threshold):
+    """Mean of wave over each REF period, at the period's centre."""
+    edges = measure.crossings(time, ref, threshold, "rise")
+    if len(edges) < 3:
+        raise measure.MeasureError("REF gave fewer than three rising edges")
+    centres = (edges[:-1] + edges[1:]) / 2
+    means = np.array([measure.average(time, wave, start, stop)
+                      for start, stop in zip(edges[:-1], edges[1:])])
+    return centres, means
+
+
+def step_response(centres, means, step=REFERENCE_STEP, before=REFERENCE_BEFORE, band=SETTLE_BAND):
+    """Overshoot in percent and settling time after the step, from per-period means.
+
+    The level before is the mean over the last microsecond before the step, and the final level
+    that over the last microsecond of the record. Settling ends when the response stays within
+    band of the step's size.
+    """
+    if centres[-1] - step < 3 * before:
+        raise measure.MeasureError("the record ends too soon after the step")
+    initial = np.mean(means[(centres > step - before) & (centres < step)])
+    last = means[centres > centres[-1] - before]
+    final = np.mean(last)
+    size = final - initial
+    if np.ptp(last) > band * abs(size):
+        raise measure.MeasureError("the response has not settled by the end of the record")
+    after = centres > step
+    if abs(size) < 1e-4:
+        raise measure.MeasureError(f"the step moved the level by only {size * 1e3:.3g} mV")
+    response = (means[after] - initial) / size
+    overshoot = max(0.0, float(np.max(response)) - 1) * 100
+    outside = np.nonzero(np.abs(response - 1) > band)[0]
+    settle = centres[after][outside[-1] + 1] - step if len(outside) else 0.0
+    if len(outside) and outside[-1] + 1 >= len(response):
+        raise measure.MeasureError("the response has not settled by the end of the record")
+    return overshoot, settle, size
+
+
+def reference_figures(path, vdd):
+    """Overshoot and settling of the reference loop after the REF step."""
+    time, wave = measure.read_table(path, ["v(xvco.vg)", "v(ref)"])
+    centres, means = period_means(time, wave["v(xvco.vg)"], wave["v(ref)"], vdd / 2)
+    overshoot, settle, size = step_response(centres, means)
+    return {"reference_overshoot_pct": overshoot, "reference_settle_us": settle * 1e6,
+            "reference_step_mv": size * 1e3}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if sys.argv[1:] == ["reference"]:
+        for name, value in reference_figures(folder / "reference.txt", vdd).items():
+            print(f"{name} = {measure.finite(value, name):.6g}")
+        return
     if sys.argv[1:] == ["range"]:
         result, table = range_figures(folder / "vco.txt", vdd)
     elif sys.argv[1:]:

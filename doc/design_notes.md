@@ -662,3 +662,60 @@ IOTA, VDD, IVCO, VSS, VREF, the extraction put 25 fF from VREF to VSS and little
 start-up took 3.65 us at slow_cold and 3.51 us at slow_cold_bcs (1.09 and 0.97 before), since
 the capacitive divider no longer split the ramp in half and the tens-of-nA diodes had to pull VREF
 back. Fix: VREF between the VDD and VSS tracks, which gives the table above.
+
+## The re-centred VCO
+
+The trials below ran a scratch deck with the vco bench's sources (bias, REF at 8 MHz behind 1 kOhm,
+EN through a kit buffer, the PFD and a buffer on OUT) that held CTRL at 0.15 V, VREF - 0.1 V, VREF,
+VREF + 0.1 V and VDD - 0.15 V, at the seven points, on the schematic. The deck was not kept; the
+figures of the kept design come from the project's benches and are in the datasheet.
+
+**A PTAT offset current walks the lock point.** With I0 from the beta multiplier and a ring loaded
+only by gates, the lock point moved by about 0.3 V across the crossings (see doc/crossings.md).
+With I0 = VREF/R0 and R0 matched to RD, f(VREF) goes as 1/(R·C), which moves by -17% and +23% at
+the wcs and bcs passives, so VDD - 0.15 V reaches only about 10.4 MHz at ss, 1.32 V and wcs.
+Fix: I0 from a switched capacitor, C0·VREF·f_REF, with C0 three units of the ring's MIM load, so
+f(VREF) follows C0 over the ring's capacitance and neither R nor VDD.
+
+**IBIAS left floating.** The first netlist of the new VCO named the PTAT diode's node PB but never
+joined it to IBIAS, so the amplifier had no tail and X sat at 0.26 V. Fix: the diode is IBIAS.
+
+**Current taken from sample averages.** The first current figures of the scratch deck (6.8 to
+11.7 uA) averaged samples, which crowd round every edge. Time averages give 3.4 to 5.4 uA at tt.
+
+**Operating point at ss with a floating X.** With REF static at the operating point, X has no DC
+path, and at ss and 0 C the operating point failed in the bias mirror. A leak on X and node sets
+did not help; the PFD on OUT tipped it. Cause: the ring nodes R1 to R4 float while disabled, since
+both starve devices are off. Fix: each ring node is clamped while EN is low (R1, R3 high; R2, R4,
+R5 low), which also starts the ring at stage five on the enable edge.
+
+**f(VREF) low at ss and 1.08 V.** With minimum switches in the stages and 2 um tails, f(VREF) was
+7.2 MHz at slow_cold against 8.9 at tt. Two causes: at ss and 1.08 V the 0.15 um switches, not
+the sources, set the delay (0.3 um switches bring slow_cold from 0.81 to 0.85 of tt), and the tails
+sat at 0.22 V of drain, near triode (2.85 units of NS current against 3.13 at tt). Fixes: 0.3 um
+switches, an input pair of eight 1 um fingers (lower VGS), tails at l = 4 um and twice the width.
+
+**Top of the range at slow_cold.** With the PMOS diode and stage sources at l = 2 um, DA sat at
+0.53 V with 0.93 V of control at slow_cold, so XMNA ran out of drain voltage and the top reached
+only 10.3 MHz. Fix: l = 1 um, which raised it to 10.9 MHz, and a floor of 1.55 units, which brings
+11.2 MHz at slow_cold and keeps 5.0 MHz or less at 0.15 V at every point.
+
+**Pulling towards REF.** With CX at 96 fF, C0's charge stepped X by 30% of VREF each period and the
+Miller capacitor carried the step onto the copy's gate. At ff, 1.08 V and bcs f(VREF) read 7.93 MHz
+where the neighbouring steps gave 8.9 MHz by interpolation: the ring was pulled to REF. Fix: CX
+290 fF, an RC low-pass (0.5 MOhm rhigh, then the hold capacitor) into the copy's gate and 290 fF on
+NS. After it the seven points tune smoothly through 8 MHz.
+
+**Reference loop too slow with a 1 pF CX.** With CX at 1 pF and a 40 nA amplifier, X rang for about
+8 us after the operating point at tt. Fix: CX 290 fF, 125 nA, CM 490 fF with a 200 kOhm nulling
+resistor. From the operating point, where X has no DC path and VG sits at VDD, the loop then took
+3 us at tt and 5 us at ss; a 10 nA sink on X (PTAT, about 5% of the reference) holds XMSC just on
+and brings it to about 2 us at ss and 1.08 V.
+
+**The reference followed the data.** REF is the limiter's copy of the IF, so during the pattern
+f_REF moves by 3.75% a bit, and so did the reference current, within a bit. The loop then cancels
+most of the swing (1 - f(VREF)/8 MHz of it). `signoff sim signoff/mast-lock.toml demod --corner tt
+--schematic` at commit 2656c2b gave a swing of -3.66 mV and 5 bit errors. Fix: the copy's gate is held on a 600 fF MIM while
+TRACK is low, so the reference tracks only the preamble's carrier. The copy and XMSC are
+thick-oxide devices: a thin-oxide copy leaks about 9 pA from its gate at ff and 70 C, which would
+move the held current by about 1% over the 40 us pattern and several percent over a long packet.
