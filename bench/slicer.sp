@@ -1,10 +1,13 @@
 * Slicer offset and walk behind the data filter
 .option rshunt=1e14
 
+* input common mode; --at cm=0.4 moves it to a lock point
+.param cm={vdd/2}
+
 * supply, slicer on its own source for current
 VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
-VMID mid 0 {vdd/2}
+VMID mid 0 {cm}
 
 * bias as in the core, with copies of the OTA's and the VCO's 250 nA diodes
 * A sink left open pulls its drain to VSS and stalls the time step in the bias mirror.
