@@ -96,27 +96,52 @@ demod: all
 	python3 -m mastlock.plots demod build/signoff/mast-lock.sim.demod/spec/demod/$(CORNER)
 
 # block benches at the crossings of the ranges, outside CI
+# Drawn blocks come from their extraction. JOBS runs at once, one core each.
 CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := slow_cold_vmax fast_hot_vmin slow_cold_bcs fast_hot_wcs
 SUPPLY_CROSSINGS := slow_cold_vmax fast_hot_vmin
-BENCHES ?= demod startup limiter pfd ota vco filter slicer loop
+BENCHES ?= demod loop vco startup count ota filter slicer pfd limiter
+JOBS ?= 2
 CROSSING_RUNS := $(if $(filter demod,$(BENCHES)),$(SUPPLY_CROSSINGS:%=demod@%)) \
   $(foreach bench,$(filter-out demod,$(BENCHES)),$(CROSSINGS:%=$(bench)@%))
 
 crossings: all
 	mkdir -p build/crossings
-	-$(MAKE) --no-print-directory -j2 -k crossing-runs BENCHES="$(BENCHES)"
+	-$(MAKE) --no-print-directory -j$(JOBS) -k crossing-runs BENCHES="$(BENCHES)"
 	python3 -m mastlock.crossings build/crossings $(CROSSING_RUNS) > build/crossings/table.md
 	cat build/crossings/table.md
 
 crossing-runs: $(CROSSING_RUNS:%=build/crossings/%.log)
 
-# Each run keeps its own folder, because signoff empties the folder it writes to.
+# One signoff sim: bench, corner, folder, more options.
+# Each run keeps its own folder, because signoff empties the folder it writes to. GNU time
+# adds the CPU of the whole run, extraction and failed runs included, in FOLDER.time.
+define SIGNOFF_RUN
+/usr/bin/time -o $(3).time -f "user_s = %U\nsystem_s = %S\nwall_s = %e" \
+  signoff sim $(CROSSING_CONFIG) $(1) --corner $(2) --samples 0 -j 1 $(4) \
+  --out $(3) > $(3).log.part 2>&1; \
+  status=$$?; echo "exit status $$status" >> $(3).log.part; mv $(3).log.part $(3).log; exit $$status
+endef
+
 build/crossings/%.log: FORCE
-	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst @, ,$*)) \
-	  --corner $(word 2,$(subst @, ,$*)) --schematic --samples 0 -j 1 \
-	  --out build/crossings/$* > $@.part 2>&1; \
-	  status=$$?; echo "exit status $$status" >> $@.part; mv $@.part $@; exit $$status
+	$(call SIGNOFF_RUN,$(word 1,$(subst @, ,$*)),$(word 2,$(subst @, ,$*)),build/crossings/$*)
+
+# slicer at the loop's lock points, nominal sample, outside CI
+.PHONY: slicer-lock-points lock-point-runs
+LOCK_POINT_CORNERS := tt slow_cold fast_hot $(CROSSINGS)
+LOCK_POINTS ?= 0.40 0.60
+LOCK_POINT_RUNS := $(foreach cm,$(LOCK_POINTS),$(LOCK_POINT_CORNERS:%=slicer@%@$(cm)))
+
+slicer-lock-points: all
+	mkdir -p build/lock_points
+	-$(MAKE) --no-print-directory -j$(JOBS) -k lock-point-runs LOCK_POINTS="$(LOCK_POINTS)"
+	python3 -m mastlock.crossings --lock-points build/lock_points $(LOCK_POINT_RUNS) > build/lock_points/table.md
+	cat build/lock_points/table.md
+
+lock-point-runs: $(LOCK_POINT_RUNS:%=build/lock_points/%.log)
+
+build/lock_points/%.log: FORCE
+	$(call SIGNOFF_RUN,slicer,$(word 2,$(subst @, ,$*)),build/lock_points/$*,--at cm=$(word 3,$(subst @, ,$*)))
 
 FORCE:
 
