@@ -1,16 +1,19 @@
-"""Crossing table from the runs of make crossings."""
+"""Crossing and lock-point tables from the runs of make crossings and make slicer-lock-points."""
 
+import argparse
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+from mastlock import budget, measure
+
 CONFIG = Path("bench/crossings.toml")
 
 # Figures shown for each bench, in table order
 FIGURES = {
-    "demod": ["bit_errors", "lock_us", "track_us", "swing_mv", "vctrl_after_en_v",
-              "transistor_uw", "logic_uw", "power_uw"],
+    "demod": ["bit_errors", "lock_us", "lock_drops", "track_us", "swing_mv", "avg_walk_uv",
+              "vctrl_after_en_v", "transistor_uw", "logic_uw", "power_uw"],
     "startup": ["ready_us", "bias_us", "vref_us", "limiter_us", "vco_us", "vco_final_mhz"],
     "limiter": ["freq_mhz", "duty_pct", "delay_ns", "i_ua", "freq_hi_mhz", "freq_lo_mhz",
                 "freq_25mv_mhz", "duty_25mv_pct"],
@@ -20,7 +23,8 @@ FIGURES = {
     "vco": ["fmin_mhz", "fmax_mhz", "f_vref_mhz", "kv_mhz_per_v", "vlock_v", "i_ua"],
     "filter": ["mux_r_kohm", "track_tau_us", "inject_mv", "dat_tau_us", "hold_tau_us",
                "run16_mv"],
-    "slicer": ["offset_mv", "i_ua"],
+    "slicer": ["offset_mv", "walk_uv", "i_ua"],
+    "count": ["error_pct", "count_mhz", "transient_mhz", "vctrl_v", "code"],
     "loop": ["phase_margin_deg", "crossover_khz", "kf_mv_per_rad", "kv_mhz_per_v", "vlock_v",
              "fn_khz", "zeta", "ota_gain_db"],
 }
@@ -43,8 +47,12 @@ def split_run(run):
     return bench, corner
 
 
-def read_log(path, bench, corner):
-    """Figures, rows and fault of one run from the output of signoff sim."""
+def read_log(path, bench, corner, at=None):
+    """Figures, rows and fault of one run from the output of signoff sim.
+
+    With at = (NAME, VALUE), the run is the --at NAME=VALUE one, which signoff labels
+    "CORNER NAME=VALUE" with the value as a number it may print shorter.
+    """
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"no log {path}")
@@ -54,7 +62,12 @@ def read_log(path, bench, corner):
         raise CrossingError(f"{path} does not end with the run's exit status")
 
     found = {"exit": int(status.group(1)), "figures": {}, "rows": {}, "fault": None}
-    summary = [line for line in lines if line.startswith(f"{bench} {corner}: ")]
+    if at:
+        label = re.compile(rf"{re.escape(bench)} {re.escape(corner)} {re.escape(at[0])}=({NUMBER}): ")
+        summary = [line for line in lines if (match := label.match(line))
+                   and float(match.group(1)) == float(at[1])]
+    else:
+        summary = [line for line in lines if line.startswith(f"{bench} {corner}: ")]
     if len(summary) != 1:
         raise CrossingError(f"{path} has {len(summary)} summary lines for {bench} at {corner}")
     words = summary[0].split(": ", 1)[1].split(", ")
@@ -122,15 +135,16 @@ def limit_of(runs, rows):
     return ", ".join(words) or "no row"
 
 
-def table(folder, runs, config=CONFIG):
-    """Markdown tables of every bench's figures at each crossing, and the faults."""
+def table(folder, runs, config=CONFIG, cpu=True):
+    """Markdown tables of every bench's figures at each crossing, the faults and the CPU."""
     figure_rows = rows_of(config)
-    benches = {}
+    benches, found = {}, {}
     for run in runs:
         bench, corner = split_run(run)
         if bench not in FIGURES:
             raise CrossingError(f"no figures are listed for bench {bench}")
-        benches.setdefault(bench, {})[corner] = read_log(Path(folder) / f"{run}.log", bench, corner)
+        found[run] = read_log(Path(folder) / f"{run}.log", bench, corner)
+        benches.setdefault(bench, {})[corner] = found[run]
 
     lines, faults = [], []
     for bench, by_corner in benches.items():
@@ -148,13 +162,140 @@ def table(folder, runs, config=CONFIG):
                 faults.append(f"{bench} at {corner}: {run['fault']}")
     if faults:
         lines += ["Runs that failed:", ""] + [f"- {fault}" for fault in faults] + [""]
+    if cpu:
+        lines += cpu_table(costs_of(folder, runs, found))
+    return "\n".join(lines), faults
+
+
+# GNU time's lines in RUN.time, as the Makefile asks for them
+TIME_LINE = re.compile(r"(user_s|system_s|wall_s) = (\d+\.?\d*)")
+TIME_EXIT = re.compile(r"Command (exited with non-zero status|terminated by signal) \d+")
+
+
+def read_time(path):
+    """CPU and wall seconds of a whole run from GNU time's output."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"no time file {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        match = TIME_LINE.fullmatch(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+        elif line and not TIME_EXIT.fullmatch(line):
+            raise CrossingError(f"{path}: unread line {line!r}")
+    missing = {"user_s", "system_s", "wall_s"} - set(found)
+    if missing:
+        raise CrossingError(f"{path} lacks {', '.join(sorted(missing))}")
+    return {"cpu_s": found["user_s"] + found["system_s"], "wall_s": found["wall_s"]}
+
+
+def simulator_cpu(folder):
+    """CPU of the simulators of one run folder, from cpu.txt or cpu_s as mastlock.budget reads it."""
+    rows = budget.cost(Path(folder) / "spec")
+    return sum(row[3] for row in rows)
+
+
+def run_cost(folder, run, exit_status):
+    """Whole-run CPU and wall, and the simulators' CPU, or None where a failed run left none."""
+    cost = read_time(Path(folder) / f"{run}.time")
+    try:
+        cost["simulator_s"] = simulator_cpu(Path(folder) / run)
+    except (measure.MeasureError, OSError) as error:
+        if exit_status == 0:
+            raise CrossingError(f"{run}: {error}") from error
+        cost["simulator_s"] = None
+    return cost
+
+
+def two_core_wall(costs, cores=2):
+    """Wall time on a number of cores: the CPU shared out, or the longest run if longer."""
+    if not costs:
+        raise CrossingError("no runs to time")
+    total = sum(cost["cpu_s"] for cost in costs.values())
+    longest = max(costs, key=lambda run: costs[run]["cpu_s"])
+    return max(total / cores, costs[longest]["cpu_s"]), longest
+
+
+def cpu_table(costs):
+    """Markdown table of each run's CPU, with the totals and the two-core estimate."""
+    lines = ["### CPU", "", "| Run | CPU min | Simulator CPU min | Wall min |", "|---|---|---|---|"]
+    for run, cost in costs.items():
+        simulator = (f"{cost['simulator_s'] / 60:.1f}" if cost["simulator_s"] is not None
+                     else "none, run failed")
+        lines.append(f"| {run} | {cost['cpu_s'] / 60:.1f} | {simulator} | {cost['wall_s'] / 60:.1f} |")
+    total = sum(cost["cpu_s"] for cost in costs.values())
+    counted = [cost["simulator_s"] for cost in costs.values() if cost["simulator_s"] is not None]
+    wall, longest = two_core_wall(costs)
+    lines += [f"| all {len(costs)} | {total / 60:.1f} | {sum(counted) / 60:.1f} "
+              f"({len(counted)} runs) | |", "",
+              f"Total CPU {total / 60:.1f} min in {len(costs)} runs; the longest is {longest}, "
+              f"{costs[longest]['cpu_s'] / 60:.1f} min. "
+              f"Estimated wall time on two cores: {wall / 60:.1f} min.", ""]
+    return lines
+
+
+def costs_of(folder, runs, found):
+    """Cost of each run, given each run's log as read."""
+    return {run: run_cost(folder, run, found[run]["exit"]) for run in runs}
+
+
+def split_lock_point(run):
+    """Corner and common mode of a run named slicer@CORNER@VOLTS."""
+    bench, _, rest = run.partition("@")
+    corner, _, volts = rest.partition("@")
+    if bench != "slicer" or not corner or not volts:
+        raise CrossingError(f"run {run!r} is not slicer@CORNER@VOLTS")
+    try:
+        float(volts)
+    except ValueError:
+        raise CrossingError(f"run {run!r} has no common mode in volts") from None
+    return corner, volts
+
+
+def lock_points(folder, runs):
+    """Markdown table of the slicer's offset and walk at each corner and common mode."""
+    found, modes, corners = {}, [], []
+    for run in runs:
+        corner, volts = split_lock_point(run)
+        found[run] = read_log(Path(folder) / f"{run}.log", "slicer", corner, ("cm", volts))
+        modes += [volts] if volts not in modes else []
+        corners += [corner] if corner not in corners else []
+
+    header = ["Corner"] + [f"{figure} at {volts} V" for volts in modes
+                           for figure in ("offset_mv", "walk_uv")]
+    lines = ["### slicer at the lock points", "", "| " + " | ".join(header) + " |",
+             "|---" * len(header) + "|"]
+    faults = []
+    for corner in corners:
+        values = []
+        for volts in modes:
+            run = found.get(f"slicer@{corner}@{volts}")
+            if run is None:
+                raise CrossingError(f"no run of slicer at {corner} and {volts} V")
+            values += [cell(run, figure, []) for figure in ("offset_mv", "walk_uv")]
+            if run["fault"]:
+                faults.append(f"slicer at {corner}, {volts} V: {run['fault']}")
+        lines.append(f"| {corner} | " + " | ".join(values) + " |")
+    lines.append("")
+    if faults:
+        lines += ["Runs that failed:", ""] + [f"- {fault}" for fault in faults] + [""]
+    lines += cpu_table(costs_of(folder, runs, found))
     return "\n".join(lines), faults
 
 
 def main(argv):
-    if len(argv) < 2:
-        raise CrossingError("usage: python3 -m mastlock.crossings FOLDER BENCH@CORNER ...")
-    text, faults = table(argv[0], argv[1:])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lock-points", action="store_true",
+                        help="runs named slicer@CORNER@VOLTS of make slicer-lock-points")
+    parser.add_argument("folder")
+    parser.add_argument("runs", nargs="+", help="BENCH@CORNER")
+    options = parser.parse_args(argv)
+    if options.lock_points:
+        text, faults = lock_points(options.folder, options.runs)
+    else:
+        text, faults = table(options.folder, options.runs)
     print(text)
     if faults:
         print(f"crossings: {len(faults)} runs failed", file=sys.stderr)
