@@ -124,7 +124,8 @@ define SIGNOFF_RUN
 endef
 
 build/crossings/%.log: FORCE
-	$(call SIGNOFF_RUN,$(word 1,$(subst @, ,$*)),$(word 2,$(subst @, ,$*)),build/crossings/$*)
+	@echo "run $*"
+	@$(call SIGNOFF_RUN,$(word 1,$(subst @, ,$*)),$(word 2,$(subst @, ,$*)),build/crossings/$*)
 
 # slicer at the loop's lock points, nominal sample, outside CI
 .PHONY: slicer-lock-points lock-point-runs
@@ -141,7 +142,8 @@ slicer-lock-points: all
 lock-point-runs: $(LOCK_POINT_RUNS:%=build/lock_points/%.log)
 
 build/lock_points/%.log: FORCE
-	$(call SIGNOFF_RUN,slicer,$(word 2,$(subst @, ,$*)),build/lock_points/$*,--at cm=$(word 3,$(subst @, ,$*)))
+	@echo "run $*"
+	@$(call SIGNOFF_RUN,slicer,$(word 2,$(subst @, ,$*)),build/lock_points/$*,--at cm=$(word 3,$(subst @, ,$*)))
 
 FORCE:
 
