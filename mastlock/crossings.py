@@ -93,8 +93,8 @@ def read_log(path, bench, corner, at=None):
     return found
 
 
-def rows_of(config):
-    """{row name: figure} of the rows that hold at every corner, following includes."""
+def spec_rows(config):
+    """The rows that hold at every corner, following includes."""
     config = Path(config)
     if not config.is_file():
         raise CrossingError(f"no configuration {config}")
@@ -102,13 +102,24 @@ def rows_of(config):
         settings = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{config}: {error}") from error
-    found = {}
-    if "include" in settings:
-        found |= rows_of(settings["include"])
-    for row in settings.get("spec", []):
-        if "corners" not in row and "samples" not in row:
-            found[row["name"]] = row["figure"]
-    return found
+    found = spec_rows(settings["include"]) if "include" in settings else []
+    return found + [row for row in settings.get("spec", [])
+                    if "corners" not in row and "samples" not in row]
+
+
+def rows_of(config):
+    """{row name: figure} of the rows that hold at every corner."""
+    return {row["name"]: row["figure"] for row in spec_rows(config)}
+
+
+def bars_of(config):
+    """{row name: limit text} of the rows that hold at every corner, worded as signoff words it."""
+    bars = {}
+    for row in spec_rows(config):
+        words = ([f"at least {row['min']:g}"] if "min" in row else []) + \
+                ([f"at most {row['max']:g}"] if "max" in row else [])
+        bars[row["name"]] = ", ".join(words)
+    return bars
 
 
 def cell(run, figure, rows):
@@ -125,19 +136,19 @@ def cell(run, figure, rows):
     return value
 
 
-def limit_of(runs, rows):
-    """Limit text of a figure's rows as signoff printed it."""
+def limit_of(runs, rows, bars=None):
+    """Limit text of a figure's rows as signoff printed it, or as the configuration sets it."""
     words = []
     for name in rows:
         limit = next((run["rows"][name]["limit"] for run in runs
-                      if run["rows"].get(name, {}).get("limit")), "")
+                      if run["rows"].get(name, {}).get("limit")), (bars or {}).get(name, ""))
         words.append(f"{limit} ({name})" if limit else f"({name})")
     return ", ".join(words) or "no row"
 
 
 def table(folder, runs, config=CONFIG, cpu=True):
     """Markdown tables of every bench's figures at each crossing, the faults and the CPU."""
-    figure_rows = rows_of(config)
+    figure_rows, bars = rows_of(config), bars_of(config)
     benches, found = {}, {}
     for run in runs:
         bench, corner = split_run(run)
@@ -154,7 +165,7 @@ def table(folder, runs, config=CONFIG, cpu=True):
         for figure in FIGURES[bench]:
             rows = [name for name, source in figure_rows.items() if source == f"{bench}.{figure}"]
             values = [cell(by_corner[corner], figure, rows) for corner in corners]
-            lines.append(f"| {figure} | {limit_of(by_corner.values(), rows)} | "
+            lines.append(f"| {figure} | {limit_of(by_corner.values(), rows, bars)} | "
                          + " | ".join(values) + " |")
         lines.append("")
         for corner, run in by_corner.items():

@@ -60,6 +60,24 @@ def test_rows_of_follows_the_include_and_skips_rows_of_named_corners(folder):
     assert crossings.rows_of(folder / "crossings.toml") == {"ota_phase_margin": "ota.phase_margin_deg"}
 
 
+def test_bars_of_word_each_row_as_signoff_does(folder):
+    config = folder / "crossings.toml"
+    config.write_text(config.read_text() + """[[spec]]
+name = "hold"
+figure = "filter.hold_tau_us"
+min = 250
+max = 700
+""")
+    assert crossings.bars_of(folder / "crossings.toml") == {
+        "ota_phase_margin": "at least 45", "hold": "at least 250, at most 700"}
+
+
+def test_a_row_that_no_run_measured_takes_its_limit_from_the_configuration(folder):
+    add_run(folder, "ota@cold", "ota cold: vco can't be extracted\nexit status 1\n")
+    text, _ = crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
+    assert "| phase_margin_deg | at least 45 (ota_phase_margin) | run failed |" in text.splitlines()
+
+
 def test_table_of_two_corners_in_run_order(folder):
     print("two OTA runs, one missing its row")
     add_run(folder, "ota@cold", ota_log("cold", 68.7), cpu_s=50)
