@@ -136,6 +136,14 @@ def cell(run, figure, rows):
     return value
 
 
+def run_fault(run, figures):
+    """Why a run failed: its stop, or the figures it did not print; empty if it did not."""
+    if run["fault"]:
+        return run["fault"]
+    missing = [figure for figure in figures if run["figures"].get(figure, "none") == "none"]
+    return f"no {', '.join(missing)}" if missing else ""
+
+
 def limit_of(runs, rows, bars=None):
     """Limit text of a figure's rows as signoff printed it, or as the configuration sets it."""
     words = []
@@ -169,8 +177,9 @@ def table(folder, runs, config=CONFIG, cpu=True):
                          + " | ".join(values) + " |")
         lines.append("")
         for corner, run in by_corner.items():
-            if run["fault"]:
-                faults.append(f"{bench} at {corner}: {run['fault']}")
+            fault = run_fault(run, FIGURES[bench])
+            if fault:
+                faults.append(f"{bench} at {corner}: {fault}")
     if faults:
         lines += ["Runs that failed:", ""] + [f"- {fault}" for fault in faults] + [""]
     if cpu:
@@ -286,8 +295,9 @@ def lock_points(folder, runs):
             if run is None:
                 raise CrossingError(f"no run of slicer at {corner} and {volts} V")
             values += [cell(run, figure, []) for figure in ("offset_mv", "walk_uv")]
-            if run["fault"]:
-                faults.append(f"slicer at {corner}, {volts} V: {run['fault']}")
+            fault = run_fault(run, ("offset_mv", "walk_uv"))
+            if fault:
+                faults.append(f"slicer at {corner}, {volts} V: {fault}")
         lines.append(f"| {corner} | " + " | ".join(values) + " |")
     lines.append("")
     if faults:

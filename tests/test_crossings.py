@@ -106,6 +106,18 @@ def test_an_unprinted_figure_reads_none(folder):
     assert "| vco_us | no row | none |" in text
 
 
+def test_a_missing_figure_counts_as_a_failed_run_even_with_a_clean_exit(folder):
+    add_run(folder, "ota@cold", "ota cold: gain_dc_db=55.7, gbw_mhz=5.1, phase_margin_deg=68.7\n"
+            "exit status 0\n", cpu_s=10)
+    text, faults = crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
+    assert "| cross_mhz | no row | none |" in text.splitlines()
+    assert faults == ["ota at cold: no cross_mhz"]
+    add_run(folder, "startup@cold", "startup cold: bias_us=0, ready_us=none\nexit status 1\n")
+    _, faults = crossings.table(folder, ["startup@cold"], folder / "crossings.toml")
+    assert faults == ["startup at cold: no ready_us, vref_us, limiter_us, vco_us, vco_final_mhz"]
+    assert crossings.main([str(folder), "startup@cold"]) == 1
+
+
 def test_a_missing_log_fails(folder):
     with pytest.raises(crossings.CrossingError, match="no log"):
         crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
@@ -238,6 +250,14 @@ def test_a_failed_lock_point_run_is_listed(folder):
     assert "| cold | run failed | run failed |" in text.splitlines()
     assert faults == ["slicer at cold, 0.40 V: slicer: OUT never read high on the ramp"]
     assert crossings.main(["--lock-points", str(folder), "slicer@cold@0.40"]) == 1
+
+
+def test_a_lock_point_run_without_its_walk_fails(folder):
+    add_run(folder, "slicer@cold@0.40", "slicer cold cm=0.4: offset_mv=0.35, i_ua=0.19\n"
+            "exit status 0\n", cpu_s=55)
+    text, faults = crossings.lock_points(folder, ["slicer@cold@0.40"])
+    assert "| cold | 0.35 | none |" in text.splitlines()
+    assert faults == ["slicer at cold, 0.40 V: no walk_uv"]
 
 
 def test_a_lock_point_log_of_another_common_mode_fails(folder):
