@@ -32,6 +32,8 @@ FIGURES = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER}|none|{NUMBER}\.\.{NUMBER}.*)")
 ROW = re.compile(r"row (\w+), ([^:]+): (.*)")
+CUT = re.compile(rf"(\w+)=({NUMBER}) and (\d+) more")
+PRINTED = re.compile(rf"(\w+) = ({NUMBER})")
 LIMIT = re.compile(r"\((at (?:least|most) [^)]*|no limit)\)")
 
 
@@ -45,6 +47,39 @@ def split_run(run):
     if not bench or not corner:
         raise CrossingError(f"run {run!r} is not BENCH@CORNER")
     return bench, corner
+
+
+def printed_figures(run_folder, bench, shown, more):
+    """Every figure of a run whose summary signoff cut short, from the logs in its folder.
+
+    A command bench's figures are in its command.log, a deck's in its run.log and post.log. The
+    figures shown in the summary must agree with them, and there must be the number it left out.
+    """
+    corners = sorted(Path(run_folder).glob(f"spec/{bench}/*"))
+    if len(corners) != 1:
+        raise CrossingError(f"{run_folder} holds {len(corners)} runs of {bench}, not one")
+    logs = [corners[0] / "command.log"]
+    if not logs[0].is_file():
+        logs = [corners[0] / "run.log", corners[0] / "post.log"]
+    figures = {}
+    for log in logs:
+        if not log.is_file():
+            raise CrossingError(f"no log {log}")
+        for line in log.read_text(errors="replace").splitlines():
+            match = PRINTED.fullmatch(line.strip())
+            if not match:
+                continue
+            name, value = match.groups()
+            if name in figures and float(figures[name]) != float(value):
+                raise CrossingError(f"{log} prints {name} twice, as {figures[name]} and {value}")
+            figures[name] = value
+    for name, value in shown.items():
+        if name not in figures or abs(float(figures[name]) - float(value)) > 1e-4 * abs(float(value)):
+            raise CrossingError(f"{corners[0]}: {name}={value} of the summary is not in its logs")
+    if len(figures) < len(shown) + more:
+        raise CrossingError(f"{corners[0]}: the logs hold {len(figures)} figures, the summary "
+                            f"{len(shown) + more}")
+    return figures
 
 
 def read_log(path, bench, corner, at=None):
@@ -74,8 +109,10 @@ def read_log(path, bench, corner, at=None):
     matches = [FIGURE.fullmatch(word) for word in words]
     if all(matches):
         found["figures"] = {match.group(1): match.group(2) for match in matches}
-    elif re.fullmatch(r"\w+=\S+ and \d+ more", words[-1]) and all(matches[:-1]):
-        raise CrossingError(f"{path} lists only some figures of {bench}")
+    elif (cut := CUT.fullmatch(words[-1])) and all(matches[:-1]):
+        shown = {match.group(1): match.group(2) for match in matches[:-1]}
+        shown[cut.group(1)] = cut.group(2)
+        found["figures"] = printed_figures(path.with_suffix(""), bench, shown, int(cut.group(3)))
     else:
         found["fault"] = summary[0].split(": ", 1)[1]
 

@@ -135,9 +135,35 @@ def test_a_log_without_its_summary_fails(folder):
         crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
 
 
-def test_a_cut_list_of_figures_fails(folder):
-    (folder / "ota@cold.log").write_text("ota cold: gain_dc_db=55.7, a=1 and 12 more\nexit status 0\n")
-    with pytest.raises(crossings.CrossingError, match="only some"):
+def add_command_log(folder, run, text):
+    bench, corner = run.split("@")
+    logs = folder / run / "spec" / bench / corner
+    logs.mkdir(parents=True, exist_ok=True)
+    (logs / "command.log").write_text(text)
+
+
+def test_a_cut_summary_takes_its_figures_from_the_command_log(folder):
+    add_run(folder, "ota@cold", "ota cold: gain_dc_db=55.7, gbw_mhz=5.1 and 3 more\nexit status 0\n")
+    add_command_log(folder, "ota@cold", "deck ota done\ngain_dc_db = 55.7012\ngbw_mhz = 5.1\n"
+                    "phase_margin_deg = 68.7\ncross_mhz = 2.2\ncpu_s = 10\n")
+    text, faults = crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
+    assert faults == []
+    assert "| phase_margin_deg | at least 45 (ota_phase_margin) | 68.7 |" in text.splitlines()
+    assert "| gain_dc_db | no row | 55.7012 |" in text.splitlines()
+
+
+@pytest.mark.parametrize("command_log, message", [
+    ("gain_dc_db = 55.7\ngbw_mhz = 5.1\nphase_margin_deg = 68.7\n", "hold 3 figures, the summary 5"),
+    ("gain_dc_db = 57.7\ngbw_mhz = 5.1\nphase_margin_deg = 68.7\ncross_mhz = 2\ncpu_s = 1\n",
+     "gain_dc_db=55.7 of the summary"),
+    ("gain_dc_db = 55.7\ngbw_mhz = 5.1\ngbw_mhz = 5.3\ncross_mhz = 2\ncpu_s = 1\n", "twice"),
+    (None, "no log"),
+])
+def test_a_cut_summary_that_its_logs_do_not_bear_out_fails(folder, command_log, message):
+    add_run(folder, "ota@cold", "ota cold: gain_dc_db=55.7, gbw_mhz=5.1 and 3 more\nexit status 0\n")
+    if command_log is not None:
+        add_command_log(folder, "ota@cold", command_log)
+    with pytest.raises(crossings.CrossingError, match=message):
         crossings.table(folder, ["ota@cold"], folder / "crossings.toml")
 
 
