@@ -1,9 +1,24 @@
 # Crossings of the ranges
 
-The specification's corners pair slow devices with low supply, cold and worst passives, and fast devices with high supply, hot and best passives. The crossings are the other pairings that its ranges allow. Before the corners count as closed, you run each block's shortest bench once at each crossing, outside CI.
+The specification's corners pair slow devices with low supply, cold and worst passives, and fast
+devices with high supply, hot and best passives. The crossings are the other pairings that its
+ranges allow. Before the corners count as closed, you run every block bench once at each
+crossing, and the acceptance bench at the two supply crossings, outside CI. The drawn blocks, the
+VCO and the bias, are simulated from their extraction; every other block from its schematic.
 
-| Crossing | Devices | Supply | Temperature | Resistors, capacitors |
+This page records those runs, and the slicer across the range of control voltages at which the
+loop locks.
+
+## The seven points
+
+The first three are the specification's corners; the four crossings are corners of
+`bench/crossings.toml`, which includes `signoff/mast-lock.toml` and adds them.
+
+| Point | Devices | Supply | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | 0 C | wcs |
+| fast_hot | ff | 1.32 V | 70 C | bcs |
 | slow_cold_vmax | ss | 1.32 V | 0 C | wcs |
 | fast_hot_vmin | ff | 1.08 V | 70 C | bcs |
 | slow_cold_bcs | ss | 1.08 V | 0 C | bcs |
@@ -11,40 +26,41 @@ The specification's corners pair slow devices with low supply, cold and worst pa
 
 ## Running them
 
-The crossings are corners of `bench/crossings.toml`, which includes `signoff/mast-lock.toml` and adds them. It lives outside `signoff/`, so CI never runs it.
-
-    make crossings                           every bench, about 2 hours on 2 cores
+    make crossings                           every bench at the crossings, two at a time
+    make crossings JOBS=3                    three at a time
     make crossings BENCHES="slicer filter"   a subset
+    make slicer-lock-points                  the slicer at 0.40 and 0.60 V, all seven points
 
-Each block bench runs at all four crossings, and the demod bench at the two supply crossings, with `signoff sim ... --schematic --samples 0 -j 1`, at most two at a time. The slicer therefore runs its nominal sample only. Each run keeps its own folder, `build/crossings/BENCH@CORNER/`, and its output in `build/crossings/BENCH@CORNER.log`. `python3 -m mastlock.crossings` then writes `build/crossings/table.md` and fails if a run could not simulate.
+Each run is one `signoff sim bench/crossings.toml BENCH --corner C --samples 0 -j 1`, without
+`--schematic`, so the slicer runs its nominal sample only. A bench extracts only the drawn blocks
+that it instantiates:
 
-## Results
+| Bench | Drawn blocks extracted | Runs |
+|---|---|---|
+| demod | bias, VCO | slow_cold_vmax, fast_hot_vmin |
+| loop, vco, startup, count, ota | bias, VCO | the four crossings |
+| slicer | bias | the four crossings |
+| filter, pfd, limiter | none | the four crossings |
 
-The figures come from the schematic with estimated wire loads, from `make crossings` on 2026-12-23 (commit fc31a00, before the Kf bench's reset). Limits are the rows of `signoff/mast-lock.limits.toml` and `signoff/mast-lock.toml` that hold at every corner. "missed" marks a row missed, "none" a figure the bench did not print, and "run failed" a simulation that stopped.
+Each run keeps its folder `build/crossings/BENCH@CORNER/`, its output in `BENCH@CORNER.log` and
+GNU time's CPU and wall time of the whole run in `BENCH@CORNER.time`. `python3 -m
+mastlock.crossings` then writes `build/crossings/table.md`: the figures of each bench, the runs
+that failed, and a CPU table with the two-core estimate. A run that stops reads "run failed", a
+figure that a bench did not print reads "none", and either makes `make crossings` fail. Where
+signoff cuts a bench's summary line short (the loop bench prints 37 figures), the table reads
+the rest from the run's own logs and checks them against the summary.
 
-### demod
+`make slicer-lock-points` runs the slicer bench with `--at cm=0.40` and `--at cm=0.60` (the
+deck's parameter `cm`, VDD/2 when unset, as in CI) at the seven points, and writes
+`build/lock_points/table.md`. `LOCK_POINTS="0.45 0.55"` picks other common modes.
 
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin |
-|---|---|---|---|
-| bit_errors | at most 0 (demod_errors) | 0 | 0 |
-| lock_us | at most 20 (lock_time) | 7.715 | 3.3413 |
-| track_us | at most 15 (track_time) | 10.094 | 5.7184 |
-| swing_mv | at least 35 (demod_swing) | 53.931 | 30.683 missed |
-| vctrl_after_en_v | at least -0.05, at most 0.15 (vctrl_at_enable) | -0.017658 | -0.0010785 |
-| transistor_uw | no row | 11.812 | 12.977 |
-| logic_uw | no row | 14.094 | 9.7289 |
-| power_uw | no row | 25.906 | 22.706 |
+Limits in the tables are the rows of `signoff/mast-lock.limits.toml` and `signoff/mast-lock.toml`
+that hold at every corner. "missed" marks a row missed.
 
-### startup
+## Blocks without the VCO
 
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|---|
-| ready_us | at most 10 (startup) | 0 | 0 | 0 | 0 |
-| bias_us | no row | 0 | 0 | 0 | 0 |
-| vref_us | no row | 0 | 0 | 0 | 0 |
-| limiter_us | no row | 0 | 0 | 0 | 0 |
-| vco_us | no row | 0 | 0 | 0 | 0 |
-| vco_final_mhz | no row | 8.2991 | 12.15 | 7.5488 | 8.1541 |
+`make crossings JOBS=3` on commit 2fb3dc4, 2026-12-24. The bias is extracted in the slicer bench;
+the limiter, PFD and filter benches use no drawn block. Every run finished and every row holds.
 
 ### limiter
 
@@ -71,113 +87,132 @@ The figures come from the schematic with estimated wire loads, from `make crossi
 | wide_at_20ns | no row | 1 | 1 | 1 | 1 |
 | i_ua | no row | 1.8982 | 2.134 | 1.8114 | 2.2631 |
 
-### ota
-
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|---|
-| phase_margin_deg | at least 45 (ota_phase_margin) | 68.621 | 70.325 | 69.788 | 69.12 |
-| cross_mhz | no row | 3.688 | 4.2034 | 3.9014 | 3.9254 |
-| gain_dc_db | no row | 57.798 | 53.482 | 55.435 | 55.768 |
-| gbw_mhz | no row | 4.4841 | 5.9629 | 5.1033 | 5.0889 |
-
-### vco
-
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|---|
-| fmin_mhz | at most 6 (vco_fmin) | run failed | 5.2854 | run failed | 3.4865 |
-| fmax_mhz | at least 10 (vco_fmax) | run failed | 17.637 | run failed | 12.43 |
-| f_vref_mhz | no row | run failed | 12.128 | run failed | 8.1471 |
-| kv_mhz_per_v | no row | run failed | 19.374 | run failed | 8.6037 |
-| vlock_v | no row | run failed | 0.27141 | run failed | 0.64287 |
-| i_ua | no row | run failed | 3.0739 | run failed | 3.352 |
-
 ### filter
 
 | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|
 | mux_r_kohm | no row | 1.7808 | 1.1378 | 13.454 | 0.554 |
-| track_tau_us | no row | 0.75044 | 0.50856 | 0.57488 | 0.75021 |
-| inject_mv | no row | 0.3745 | 0.431 | 0.3578 | 0.4404 |
-| dat_tau_us | no row | 0.37404 | 0.25468 | 0.25883 | 0.37695 |
-| hold_tau_us | at least 250 (filter_hold) | 4.6921e+05 | 1621 | 4.984e+05 | 1924.3 |
-| run16_mv | no row | 29.619 | 28.331 | 29.635 | 28.505 |
+| track_tau_us | no row | 0.75923 | 0.51316 | 0.64631 | 0.75393 |
+| inject_mv | no row | -0.1993 | -0.2091 | -0.1915 | -0.2218 |
+| dat_tau_us | no row | 0.3737 | 0.25447 | 0.25856 | 0.3767 |
+| hold_tau_us | at least 250 (filter_hold), at most 700 (filter_hold_max) | 626.52 | 600.53 | 600.73 | 626.18 |
+| run16_mv | no row | 26.623 | 26.488 | 26.517 | 26.623 |
 
 ### slicer
 
 | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|
-| offset_mv | no row | 0.0082 | none | 0.1502 | none |
-| i_ua | no row | 0.068833 | 0.097913 | 0.045885 | 0.13368 |
+| offset_mv | no row (nominal sample) | 0.22676 | 0.19504 | 0.22701 | 0.28995 |
+| walk_uv | no row | -1.7409 | -1.1698 | -2.2173 | -4.4647 |
+| i_ua | no row | 0.15763 | 0.28206 | 0.1403 | 0.33101 |
 
-### loop
+## Benches with the VCO
 
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|---|
-| phase_margin_deg | at least 45 (phase_margin) | 57.264 | 42.129 missed | run failed | 58.717 |
-| crossover_khz | no row | 488.7 | 1021.9 | run failed | 413.88 |
-| kf_mv_per_rad | no row | 106.27 | 89.382 | run failed | 106.9 |
-| kv_mhz_per_v | no row | 12.228 | 19.242 | run failed | 8.5993 |
-| vlock_v | no row | 0.63781 | 0.27277 | run failed | 0.64307 |
-| fn_khz | no row | 234.26 | 414.42 | run failed | 213.35 |
-| zeta | no row | 0.97903 | 1.1627 | run failed | 0.90463 |
-| ota_gain_db | no row | 57.788 | 53.466 | run failed | 55.755 |
+**To be filled from `make crossings` once the VCO's layout matches `circuit/vco.sp`.**
 
-## Misses and failures
+| Bench | Crossings | State on 2026-12-24 (commit 2fb3dc4) |
+|---|---|---|
+| demod | slow_cold_vmax, fast_hot_vmin | run failed, VCO not extracted |
+| loop | the four | run failed, VCO not extracted |
+| vco | the four | run failed, VCO not extracted |
+| startup | the four | run failed, VCO not extracted |
+| count | the four | run failed, VCO not extracted |
+| ota | the four | run failed, VCO not extracted |
 
-| Bench, crossing | What was seen | Cause | State |
+The layout in `build/layout/vco.gds` is still that of the VCO before its redesign. Each of these
+22 runs stops within 2 s with "vco can't be extracted: the port VREF has no label on a drawn
+shape of the top cell", and the same for REF and TRACK, so `make crossings` fails today.
+
+### The same benches with the VCO's schematic
+
+Until the layout lands, these runs show where the redesigned VCO stands at the crossings. They
+are not the record: each is `signoff sim bench/crossings.toml BENCH --corner C --schematic
+--samples 0 -j 1`, so the VCO and the bias come from their schematics, on commit 63896ac,
+2026-12-24.
+
+| Bench | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| demod | bit_errors | at most 0 (demod_errors) | 0 | 4, missed | | |
+| demod | avg_walk_uv | -50 to 50 (avg_walk) | 145.4, missed | 191.6, missed | | |
+| demod | swing_mv | at least 35 (demod_swing) | 78.9 | 49.7 | | |
+| demod | lock_us | at most 20 (lock_time) | 10.98 | 3.59 | | |
+| demod | track_us | at most 15 (track_time) | 9.84 | 5.97 | | |
+| demod | vctrl_after_en_v | -0.05 to 0.15 (vctrl_at_enable) | -0.022 | -0.024 | | |
+| demod | power_uw | at most 30 (power) | 19.17 | 17.11 | | |
+| loop | phase_margin_deg | at least 45 (phase_margin) | 57.6 | 50.3 | 49.8 | 58.5 |
+| loop | crossover_khz | no row | 363 | 671 | 524 | 383 |
+| loop | kv_mhz_per_v | no row | 8.92 | 12.49 | 11.93 | 7.92 |
+| loop | vlock_v | no row | 0.568 | 0.422 | 0.515 | 0.545 |
+| vco | fmin_mhz | at most 6 (vco_fmin) | 3.83 | 4.74 | 3.81 | 4.74 |
+| vco | fmax_mhz | at least 10 (vco_fmax) | 13.07 | 14.07 | 12.52 | 12.71 |
+| vco | f_vref_mhz | no row | 8.83 | 9.49 | 8.31 | 8.92 |
+| startup | ready_us | at most 10 (startup) | 1.5 | 1 | 1 | 1.5 |
+| count | error_pct | -0.5 to 0.5 (count_accuracy, stretch) | -0.165 | -0.045 | 0.009 | -0.009 |
+| ota | phase_margin_deg | at least 45 (ota_phase_margin) | 68.1 | 69.8 | 69.1 | 68.6 |
+
+On the schematic, the redesign mends the old misses at fast_hot_vmin: the VCO runs at 9.49 MHz
+at VREF, the loop locks at 0.42 V with 50.3 deg of margin, and the swing is 49.7 mV. The vco and
+loop runs at the ss crossings, which stopped in the bias before, now finish. Two rows still
+miss, both in the acceptance bench:
+
+- **4 bit errors at fast_hot_vmin.** When TRACK falls, VCTRL on the bare 8 MHz carrier settles
+  28 mV higher and stays there (0.425 V before, 0.453 V from 8 us on), while AVG holds the level
+  from before. The tones then sit at +2 and +50 mV from AVG in place of about +-24 mV, and the
+  0 bits read 1. At slow_cold_vmax the same step is 25 mV (0.564 to 0.589 V); the 0 bits still
+  read 0, with 10.6 mV of margin on the last ones. A step that stays while the loop is locked
+  moves the VCO's tuning curve, by about 350 kHz at 12.5 MHz/V, at the edge where the VCO's
+  reference current goes from tracked to held. Not fixed; it belongs to the VCO.
+- **AVG walk of 145 and 191 uV a clock** against 50 uV. AVG climbs 1.5 mV over the pattern at
+  fast_hot_vmin. The slicer bench's walk stays within 12.5 uV a clock at every crossing and
+  lock point (the tables on this page), so most of the climb comes from outside the slicer and
+  the data filter as the slicer bench drives them. Not fixed; not split further.
+
+## The slicer at the lock points
+
+The loop locks between about 0.42 V and 0.57 V of control on the schematic (0.485 V at tt), and
+the data filter hands the slicer that level as its common mode. `make slicer-lock-points JOBS=3`
+on commit 2fb3dc4, 2026-12-24, nominal sample, bias extracted:
+
+| Point | offset_mv at 0.40 V | walk_uv at 0.40 V | offset_mv at 0.60 V | walk_uv at 0.60 V |
+|---|---|---|---|---|
+| tt | 0.35158 | -2.477 | 0.20328 | -1.0905 |
+| slow_cold | 0.31652 | -7.3204 | 0.098121 | -1.2449 |
+| fast_hot | 0.12869 | 12.137 | 0.36094 | -2.025 |
+| slow_cold_vmax | -0.38256 | -12.515 | 0.29682 | -3.2613 |
+| fast_hot_vmin | 0.059739 | 7.2134 | 0.27747 | -5.7305 |
+| slow_cold_bcs | 0.42005 | -7.5222 | 0.19611 | -1.5527 |
+| fast_hot_wcs | 0.055109 | 10.534 | 0.21573 | -0.32661 |
+
+The slicer decides at every point. Its nominal offset stays within 0.42 mV of zero, against the
+specification's 10 mV at 3 sigma (slicer_offset, a mismatch row at tt). At 0.40 V the walk of AVG
+grows to 12.5 uV a clock and takes the sign of the process: negative at ss, positive at ff. That
+is a quarter of the 50 uV that the acceptance bench allows the whole core (avg_walk); over a run
+of sixteen equal bits it moves AVG by at most 0.2 mV.
+
+## How long make crossings takes
+
+The runs without the VCO are measured with their extraction. The VCO's runs are measured on
+the schematic, above, and stand in as the estimate for their extraction: CI's runs with the
+previous VCO extracted cost about the same as these (see the CI budget, "Measured cost and
+budget"). CPU is GNU time's user and system time of each whole `signoff sim`.
+
+| Runs | Count | CPU min | Source |
 |---|---|---|---|
-| demod, fast_hot_vmin | swing 30.7 mV against at least 35 mV | The VCO runs at 12.1 MHz at VREF, so the loop locks at 0.27 V, where Kv is 19.4 MHz/V (8.6 at fast_hot_wcs) | open, in the VCO |
-| loop, fast_hot_vmin | phase margin 42.1 deg against at least 45 | Kv of 19.2 MHz/V with bcs R1 (301 kOhm) puts the crossover at 1.02 MHz, where the sampling delay costs 23 deg | open, in the VCO |
-| slicer, fast_hot_vmin and fast_hot_wcs | OUT never rose during the ramp, so no offset | The held AVG climbs about 40 uV/us at ff and 70 C, with the clock stopped too, and not without the slicer: about 50 pA of gate leakage from the pmos input and dummy on INN, whose channels sit near VDD. In the demod run at fast_hot_vmin AVG climbed 7.8 mV over the 40 us pattern, which leaves 4 mV of margin on the last one | mended by the slicer's preamplifier and the switched hold; see the rerun below |
-| vco, slow_cold_vmax | operating point failed (node xbias.nb) | convergence of the whole bench; the bias alone converges at these corners | open |
-| vco, slow_cold_bcs | timestep too small at 4.45 us (node xbias.nm), IVCO at 87 mV | the VCO's tail sink sits in triode; not split further | open |
-| loop, slow_cold_bcs | loop_f did not finish in 30 minutes | its operating point fails and the transient fallback runs with the ring oscillating | open |
-| loop, slow_cold_vmax | kf_wide_ratio -10.7 | the Kf bench held EN high from the start, and the -4 ns point began with DN set | mended in `bench/loop_kf.sp`: kf_wide_ratio 0.996, phase margin 57.3 deg unchanged; at slow_cold 54.9 deg and Kf 87.0 mV/rad as before |
+| limiter, pfd, filter, slicer | 16 | 10.8 | measured, `make crossings JOBS=3`, 2fb3dc4 |
+| demod | 2 | 47.2 | estimate, schematic VCO |
+| count | 4 | 21.6 | estimate, schematic VCO |
+| loop | 4 | 14.4 | estimate, schematic VCO |
+| vco | 4 | 9.4 | estimate, schematic VCO |
+| startup | 4 | 6.3 | estimate, schematic VCO |
+| ota | 4 | 0.5 | estimate, schematic VCO |
+| all | 38 | 110.3 | |
 
-## Slicer and data filter after the repair
+`make crossings` starts the two demod runs first, 25.1 and 22.1 CPU minutes, and the rest share
+the two cores after them. On two cores the whole target takes about 55 minutes (110.3 / 2, and
+55.2 minutes in the order that make runs them), and about 37 minutes with `JOBS=3`. CPU time on
+this machine moves 10 to 20% from run to run, and a run that stalls can take up to its bench's
+time-out (30 minutes, 45 for demod). `make slicer-lock-points` takes 10.9 CPU minutes, 5.5
+minutes on two cores.
 
-The slicer (with its preamplifier) and the data filter (with its switched hold) were run again at
-the four crossings by `make crossings BENCHES="slicer filter"` on 2026-12-23, from the schematic,
-with the slicer's nominal sample. The slicer decides at every crossing, and the hold's time
-constant stays inside its rows.
-
-| Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|---|
-| slicer offset_mv | no row (nominal sample) | 0.240 | 0.016 | 0.085 | 0.137 |
-| slicer walk_uv | no row | -1.70 | -1.09 | -2.25 | -4.33 |
-| slicer i_ua | no row | 0.158 | 0.282 | 0.141 | 0.330 |
-| filter hold_tau_us | 250 to 700 (filter_hold, filter_hold_max) | 626.5 | 600.5 | 600.7 | 626.2 |
-| filter track_tau_us | no row | 0.759 | 0.513 | 0.646 | 0.754 |
-| filter inject_mv | no row | -0.199 | -0.209 | -0.192 | -0.222 |
-
-The demod runs at the supply crossings, and the vco and loop benches at all four, have not been run
-again with the drawn VCO. `make crossings` runs them with `--schematic`, so it simulates the VCO's
-schematic, which has lost its wire loads to the layout. They stay open in `signoff/pending`.
-
-## The drawn VCO at fast_hot_vmin
-
-The drawn VCO, extracted, fails inside the specified range. These runs used `bench/crossings.toml`
-without `--schematic`, so the VCO came from its extraction and every other block from its
-schematic, on a clean clone of 886c69c:
-
-| Run | Figure | Value | Limit |
-|---|---|---|---|
-| `signoff sim bench/crossings.toml vco --corner fast_hot_vmin` | fmin_mhz, VCO at 0.15 V | 6.46 MHz, missed | at most 6 (vco_fmin) |
-| same | f_vref_mhz, VCO at VREF | 14.6 MHz | no row |
-| same | vlock_v, lock point | 0.20 V | no row |
-| same | kv_mhz_per_v at the lock point | 29 MHz/V | no row |
-| `signoff sim bench/crossings.toml loop --corner fast_hot_vmin` | phase_margin_deg | 27.3 deg, missed | at least 45 (phase_margin) |
-| same | crossover_khz | 1490 kHz | no row |
-| `signoff sim bench/crossings.toml demod --corner fast_hot_vmin` | swing_mv | 19.7 mV, missed | at least 35 (demod_swing) |
-| same | bit_errors | 0 | at most 0 (demod_errors) |
-| same | lock_us | 2.97 us | at most 20 (lock_time) |
-
-At slow_cold_vmax the same vco run gives 3.33 to 14.97 MHz, with Kv at 12.8 MHz/V and the lock point
-at 0.60 V, so the range rows hold there.
-
-The cause is the VCO's centre, not its layout. The ring runs at 14.6 MHz at VREF, so the loop locks
-0.4 V below VREF, where the tuning curve is steep. The crossover then rises to 1.49 MHz, where the
-PFD's sampling delay and the OTA's pole take most of the zero's lead, and the swing falls as 1/Kv.
-The first-cut schematic VCO showed the same direction here with 12.1 MHz at VREF (the table above).
-The VCO is re-centred next, with I0 from a source that tracks the ring's capacitor, and these three
-rows stay open in `signoff/pending` until the crossings run again with the new VCO drawn.
+Today, with the VCO's layout not yet matching, `make crossings` takes 11.5 CPU minutes, and its 22
+VCO runs fail within 2 s each.
