@@ -159,9 +159,12 @@ miss, both in the acceptance bench:
   28 mV higher and stays there (0.425 V before, 0.453 V from 8 us on), while AVG holds the level
   from before. The tones then sit at +2 and +50 mV from AVG in place of about +-24 mV, and the
   0 bits read 1. At slow_cold_vmax the same step is 25 mV (0.564 to 0.589 V); the 0 bits still
-  read 0, with 10.6 mV of margin on the last ones. A step that stays while the loop is locked
-  moves the VCO's tuning curve, by about 350 kHz at 12.5 MHz/V, at the edge where the VCO's
-  reference current goes from tracked to held. Not fixed; it belongs to the VCO.
+  read 0, with 10.6 mV of margin on the last ones. The cause is the VCO's hold switch: the same
+  deck run by ngspice to 12 us, with the VCO's nodes saved, shows the held gate VGF stepping
+  from 0.60344 to 0.60546 V as TRACK falls, while VG moves 1.7 mV the other way. The copy XMPS1
+  in weak inversion then carries about 5% less, NS falls 1.8 mV, and the loop makes up the
+  frequency, about 350 kHz at 12.5 MHz/V, with 28 mV more control. The 600 fF of XCF was sized
+  for a step under 1%. Not fixed; it belongs to the VCO.
 - **AVG walk of 145 and 191 uV a clock** against 50 uV. AVG climbs 1.5 mV over the pattern at
   fast_hot_vmin. The slicer bench's walk stays within 12.5 uV a clock at every crossing and
   lock point (the tables on this page), so most of the climb comes from outside the slicer and
