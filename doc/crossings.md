@@ -161,7 +161,8 @@ miss, both in the acceptance bench:
   0 bits read 1. At slow_cold_vmax the same step is 25 mV (0.564 to 0.589 V); the 0 bits still
   read 0, with 10.6 mV of margin on the last ones. The cause is the VCO's hold switch: the same
   deck run by ngspice to 12 us, with the VCO's nodes saved, shows the held gate VGF stepping
-  from 0.60344 to 0.60546 V as TRACK falls, while VG moves 1.7 mV the other way. The copy XMPS1
+  from 0.60344 to 0.60546 V as TRACK falls and staying there, while VG, which still tracks,
+  settles at 0.60436 V (averages over 1 us before and 1 to 2 us after the edge). The copy XMPS1
   in weak inversion then carries about 5% less, NS falls 1.8 mV, and the loop makes up the
   frequency, about 350 kHz at 12.5 MHz/V, with 28 mV more control. The 600 fF of XCF was sized
   for a step under 1%. Not fixed; it belongs to the VCO.
