@@ -159,7 +159,7 @@ miss, both in the acceptance bench:
   28 mV higher and stays there (0.425 V before, 0.453 V from 8 us on), while AVG holds the level
   from before. The tones then sit at +2 and +50 mV from AVG in place of about +-24 mV, and the
   0 bits read 1. At slow_cold_vmax the same step is 25 mV (0.564 to 0.589 V); the 0 bits still
-  read 0, with 10.6 mV of margin on the last ones. The cause is the VCO's hold switch: the same
+  read 0, with 10.6 mV of margin on the last ones. The step is in the VCO's held gate: the same
   deck run by ngspice to 12 us, with the VCO's nodes saved, shows the held gate VGF stepping
   from 0.60344 to 0.60546 V as TRACK falls and staying there, while VG, which still tracks,
   settles at 0.60436 V (averages over 1 us before and 1 to 2 us after the edge). The copy XMPS1
