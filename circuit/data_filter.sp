@@ -56,7 +56,7 @@ XMN11 DAT SMP CS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 XMP11 DAT SMPB CS VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ equal gate area to XMN11 so the charges cancel
 XMN12 CS SHR AVG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, leaks little into AVG while off
 XMP12 CS SHRB AVG VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ equal gate area to XMN12
-XC3 CS VSS cap_cmim w=2.2u l=2.2u m=1  $ 7.3 fF, with the node's switches and wire about 670 us with XC2; the re-centred VCO's swing needs the longer hold for the walk row
+XC3 CS VSS cap_cmim w=2.3u l=2.3u m=1  $ 8.0 fF, with the node's switches and wire about 620 us with XC2
 
 * average capacitor
 XC2 AVG VSS cap_cmim w=28.3u l=28.3u m=1  $ 1.2 pF, the leak into AVG walks it by I T / 1.2 pF a clock
