@@ -19,6 +19,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCells
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, PSD = (31, 0), (14, 0)
 M5, TM1 = (67, 0), (126, 0)
+TOPVIA1 = (125, 0)
 METAL = {"M1": M1, "M2": M2, "M3": M3}
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
@@ -85,6 +86,10 @@ def rppd(w, l):
     return ("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0})
 
 
+def rhigh(w, l):
+    return ("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+
+
 def cmim(w, l):
     return ("cmim", {"w": f"{w}u", "l": f"{l}u"})
 
@@ -93,8 +98,9 @@ def via_stack(bottom, top, columns=2, rows=2):
     return ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows})
 
 
-def mos_name(kind, w, l):
-    return f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
+def mos_name(kind, w, l, ng=1):
+    name = f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
+    return name if ng == 1 else f"{name}_ng{ng}"
 
 
 # kit cells

@@ -1,136 +1,211 @@
 # VCO layout
 #
-# Four device rows around two routing channels, from the bottom: NMOS of the ring, PMOS of
-# the ring, a shared VDD rail, PMOS of the bias and loads, NMOS of the V-to-I, and the
-# degeneration resistor on top. Every terminal goes on Metal1 to its net's Metal2 track in
-# the channel next to its row, or to its row's rail. Metal3 joins the two channels.
+# From the top: the row of small devices (PMOS on the left, NMOS on the right) under a split
+# rail, the VDD rail, the DA mirror row that holds the ring's PMOS, the ring channel, the
+# ring's NMOS row, a VSS rail, two NMOS rows with the tail mirror and the V-to-I pair, a VSS
+# rail, and the resistor band with the four large MIMs drawn over it. A row terminal goes on
+# Metal1 to its rail, to its net's Metal2 track in the channel beside the row, or to a track
+# between the row and its rail (DA and EN above the mirror row, VBN and ENB below the ring's
+# NMOS row). Metal3 columns join a net's tracks, rails and resistor heads. The eight unit MIMs
+# sit in one array over the VDD rail, with a dummy at each end.
 #
-# The ring stages are drawn apart from that scheme, because the ring's speed is set by the
-# capacitance of its five nodes. Each stage is an inverter with one poly gate across a short
-# channel, its starve nodes joined beside the Activ, and its output reaching the next input
-# on Metal1. The ring region has a short channel; the NMOS row steps down after it to make
-# room for the tracks of the output stage.
+# The ring's speed is set by the capacitance of its five nodes, so only the ring links and a
+# few short nets use the ring channel. Each stage is one tile: the starve PMOS and the switch
+# in the mirror row, the stacked starve NMOS, the switch and a clamp slot below. The switches
+# share one vertical gate and one Metal1 output strap, and the starve nodes are joined beside
+# the Activ. The ring runs 1 5 2 4 3 along the row, so no link spans more than two tiles and
+# the third output sits beside the output stage.
+#
+# Matching: the tail mirror is two rows, the lower the upper turned through 180 degrees, so
+# TA, TB, NS0 and TO share one centroid; the V-to-I pair reads D A B B A D in both rows. The
+# DA mirror row reads D LB LA PC, the five stage PMOS, then PB1 and D.
 
 import os
 import sys
 
-import gdstk
+import gdstk  # noqa: F401
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kit as kitlib  # noqa: E402
-from kit import POLY, CONT, M1, VIA1, M2, M3, NWELL, PSD, geometry, kit_cells, mos_name, snap  # noqa: E402
+import kit  # noqa: E402
+from kit import POLY, CONT, M1, M2, M3, M5, TM1, TOPVIA1, NWELL, PSD, geometry, mos_name  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 
-TRACK_W = 0.26      # Metal2 track, encloses a via by 0.035
-TRACK_PITCH = 0.5
 STUB_W = 0.16
+TRACK_W = 0.26
+TRACK_PITCH = 0.5
+RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
-SHORT_JOG = 0.4     # gate pad of a short device, left of its first column
-SIDE_Y = -0.28      # bias track between a ring row and its rail
-RES_PITCH = 0.8     # resistor segments: heads 0.34 apart, pSD of neighbouring heads merges
-RES_SEG = 34.0      # 25 segments make 850 um
+GAP = 0.6           # Activ to Activ in a row
+STACK_STEP = 0.66   # stacked units of one device share a poly gate
+COLUMN_SPACE = 0.3  # Metal3 to Metal3
+RES_PITCH = 0.8     # resistor segments; the implants of neighbouring heads merge
+RPPD_COUNT = 40     # segments of each degeneration half
+RPPD_SEG = 21.25    # 40 segments make 850 um
+UNIT = 2.8          # unit MIM side
+ARRAY_ROOM = 3.4    # channel top to the VDD rail, room for the unit array's Metal5 bar
 
 top = gdstk.Cell("vco")
-draw = kitlib.Drawing(top)
-rect, label, via1, via2 = draw.rect, draw.label, draw.via1, draw.via2
-stubs = []          # (net, x0, y0, x1, y1) of every Metal1 stub, checked for spacing at the end
+draw = kit.Drawing(top)
+rect, via1, via2 = draw.rect, draw.via1, draw.via2
+stubs = []          # (net, x0, y0, x1, y1) of the Metal1 stubs, checked for spacing at the end
+upper = []          # (layer, net, x0, y0, x1, y1) of Metal5 and TopMetal1 tabs, checked the same way
 
 
-# netlist of the rows: (name, kind, w, l, [column nets], gate net); None is an empty place
+# devices: total width, finger length, fingers, column nets (None: joined on Metal1 in the row)
 
-def dev(name, kind, w, l, cols, gate, local=()):
-    return dict(name=name, kind=kind, w=w, l=l, cols=cols, gate=gate, local=local)
+def dev(name, kind, w, l, cols, gate, ng=1, stack=1):
+    return dict(name=name, kind=kind, w=w, l=l, ng=ng, cols=cols, gate=gate, stack=stack)
 
 
-def dummy(kind, w, l):
+def dummy(kind, w, l, ng=1):
     rail = "VSS" if kind == "n" else "VDD"
-    return dev("dummy", kind, w, l, [rail, rail], rail)
+    return dev("dummy", kind, w, l, [rail] * (ng + 1), rail, ng)
 
 
-# one ring stage: starve device and switch, PMOS over NMOS
-STAGE_P = (dev("XMPS", "p", 0.5, 2, ["VDD", "SP"], "DA", local=["SP"]),
-           dev("XMPW", "p", 0.15, 0.13, ["SP", "OUT"], None, local=["SP", "OUT"]))
-STAGE_N = (dev("XMNS", "n", 0.3, 2, ["VSS", "SN"], "VBN", local=["SN"]),
-           dev("XMNW", "n", 0.15, 0.13, ["SN", "OUT"], None, local=["SN", "OUT"]))
-STAGE_GAP = 0.3
-
-# Ring channel: each slot holds a PMOS over an NMOS, both starting at the same x.
-RING_LEFT = [(dev("XMPC", "p", 0.5, 2, ["VDD", "VBN"], "DA", local=["VBN"]),
-              dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN"))]
-RING_SLOTS = [
-    (None, dev("XMNR", "n", 0.15, 0.13, ["VSS", "R5"], "ENB")),
-    (dev("XMPB2", "p", 0.15, 0.13, ["BP", "Y"], "R3"), dev("XMNB2", "n", 0.15, 0.13, ["BN", "Y"], "R3")),
-    (dev("XMPB1.1", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.1", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
-    (dev("XMPB1.2", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.2", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
-    (dev("XMPB1.3", "p", 0.5, 2, ["VDD", "BP"], "DA"), dev("XMNB1.3", "n", 0.3, 2, ["VSS", "BN"], "VBN")),
-    (None, dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")),
-    (None, dev("XMNY", "n", 0.15, 0.13, ["VSS", "Y"], "ENB")),
-    (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], "Y"), dev("XMNZ", "n", 0.15, 0.5, ["VSS", "Z"], "Y")),
-    (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], "Z"), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], "Z")),
-    (dev("XMM1", "p", 0.15, 20, ["VDD", "VMID"], "VMID"), None),
-    ("gap", "gap"),
-    ("ntap", None),
-    (dev("XMM2", "p", 0.15, 20, ["VMID", "VSS"], "VSS"), "strap"),
-    ("ntap", None),
-]
-
-# Bias channel: PMOS below, NMOS above. The tail mirror reads D TA TB N0 TO TB TA D and the
-# pair D A B B A D; the PB mirror has one unit a side, so it sits as D P0 P1 D.
-TAIL = {"TA": ["VSS", "SA"], "TB": ["VSS", "SB"], "N0": ["VSS", "NT"], "TO": ["VSS", "DA"]}
-LOAD = {"A": ["VDD", "DA"], "B": ["VDD", "DB"]}
-PAIR = {"A": (["SA", "DA"], "CTRL"), "B": (["SB", "DB"], "VMID")}
-bias_p = [dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
-          dev("XMPU", "p", 0.15, 0.13, ["VDD", "PB"], "EN"),
-          dev("XMPE", "p", 0.3, 0.13, ["IBIAS", "PB"], "ENB"),
-          dummy("p", 0.5, 2), dev("XMP0", "p", 0.5, 2, ["VDD", "PB"], "PB"),
-          dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "PB"), dummy("p", 0.5, 2)]
-bias_p += [dummy("p", 0.5, 2)] + [dev("XML" + side, "p", 0.5, 2, LOAD[side], "D" + side)
-                                  for side in "ABBAABBA"] + [dummy("p", 0.5, 2)]
-bias_p += [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN")]
-bias_n = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
-          None,
-          dev("XMNE0", "n", 0.15, 0.13, ["VSS", "NT"], "ENB")]
-bias_n += [dummy("n", 0.5, 2)] + [dev("XM" + unit, "n", 0.5, 2, TAIL[unit], "NT")
-                                  for unit in ["TA", "TB", "N0", "TO", "TB", "TA"]] + [dummy("n", 0.5, 2)]
-bias_n += [dummy("n", 1, 1)] + [dev("XMN" + side, "n", 1, 1, *PAIR[side]) for side in "ABBA"]
-bias_n += [dummy("n", 1, 1)]
-BIAS_SLOTS = [(bias_p[k] if k < len(bias_p) else None, bias_n[k] if k < len(bias_n) else None)
-              for k in range(max(len(bias_p), len(bias_n)))]
-
-# Metal2 tracks from the rows outward. Nets on one track index must not overlap in x.
-# The ring region uses only the last; the ring's own links run on Metal1 at the R5 track. DA
-# and VBN run between the ring rows and their rails.
-RING_TRACKS = ["BN", "ENB", "VSS", "Y", "Z", "OUT", "VMID", "BP", "R3", "R5"]
-BIAS_TRACKS = ["IBIAS", "PB", "EN", "ENB", "DB", "DA", "NT", "SA", "SB", "CTRL", "VMID"]
+def cell_name(item):
+    return mos_name(item["kind"], item["w"], item["l"], item["ng"])
 
 
-# PCell variants
+def fingers(net, other, ng):
+    """Column nets of a multi-finger device, sources at the ends."""
+    return [net if k % 2 == 0 else other for k in range(ng + 1)]
 
+
+# top row: PMOS part, then NMOS part
+TOP_P = [dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
+         dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "IBIAS"),
+         dev("XMGL1", "p", 0.5, 2, ["VDD", "DG"], "DG"),
+         dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
+         dev("XMSC", "p", 1, 4, ["VDD", "X"], "VG"),
+         dev("XMPS1", "p", 1, 4, ["VDD", "NS"], "VGF"),
+         dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
+         dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
+         dev("XMPA1", "p", 0.15, 0.13, ["VDD", "P1B"], "REF"),
+         dev("XMPA2", "p", 0.15, 0.13, ["VDD", "P1B"], "REFD"),
+         dev("XMPO1", "p", 0.6, 0.13, ["VDD", "PO"], "REF"),
+         dev("XMPO2", "p", 0.6, 0.13, ["PO", "P2"], "REFD"),
+         dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
+         dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
+         dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN")]
+TOP_N = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
+         dev("XMN0", "n", 0.5, 2, ["VSS", "NT"], "NT"),
+         dev("XMGT", "n", 0.5, 4, ["VSS", "GT"], "NT"),
+         dummy("n", 1, 1),
+         dev("XMG1", "n", 1, 1, ["GT", "DG"], "X"), dev("XMG2", "n", 1, 1, ["GT", "VG"], "VREF"),
+         dev("XMG2", "n", 1, 1, ["VG", "GT"], "VREF"), dev("XMG1", "n", 1, 1, ["DG", "GT"], "X"),
+         dummy("n", 1, 1),
+         dev("XMS1N", "n", 0.5, 0.13, ["T", "X"], "P1"),
+         dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
+         dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
+         dev("XMNA1", "n", 0.3, 0.13, ["NA", "P1B"], "REF"),
+         dev("XMNA2", "n", 0.3, 0.13, ["VSS", "NA"], "REFD"),
+         dev("XMNO1", "n", 0.15, 0.13, ["VSS", "P2"], "REF"),
+         dev("XMNO2", "n", 0.15, 0.13, ["VSS", "P2"], "REFD"),
+         dev("XMND1", "n", 0.15, 0.13, ["VSS", "RD1"], "REF"),
+         dev("XMND2", "n", 0.15, 0.13, ["VSS", "REFD"], "RD1")]
+
+# DA mirror row and ring NMOS row, left of the stages
+MIRROR_LEFT = [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN"),
+               dummy("p", 0.5, 1),
+               dev("XMLB", "p", 2, 1, fingers("VDD", "DB", 4), "DB", ng=4),
+               dev("XMLA", "p", 2, 1, fingers("VDD", "DA", 4), "DA", ng=4),
+               dev("XMPC", "p", 1.5, 1, fingers("VDD", "VBN", 3), "DA", ng=3),
+               dev("XMCR1", "p", 0.15, 0.13, ["VDD", "R1"], "EN")]
+RING_N_LEFT = [dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB"),
+               dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN", stack=3)]
+SIDE = {"p1": ["DA", "EN"], "n1": ["VBN", "ENB"]}
+
+# one tile: starve PMOS and switch above; stacked starve NMOS, switch and clamp slot below
+ORDER = [1, 5, 2, 4, 3]
+CLAMP_N = {2: "XMCR2", 4: "XMCR4", 5: "XMNR"}
+STARVE_P = dev("XMPS", "p", 1.5, 1, fingers("VDD", None, 3), "DA", ng=3)
+SWITCH_P = dev("XMPW", "p", 0.3, 0.13, [None, "R"], None)
+STARVE_N = dev("XMNS", "n", 0.3, 2, ["VSS", None], "VBN", stack=3)
+SWITCH_N = dev("XMNW", "n", 0.3, 0.13, [None, "R"], None)
+CLAMP = dev("XMCR", "n", 0.15, 0.13, [None, "VSS"], "ENB")
+CLAMP_P = dev("XMCR3", "p", 0.15, 0.13, [None, "VDD"], "EN")
+# output tile: the same shape, with XMNY in the clamp slot
+OUT_P = (dev("XMPB1", "p", 1.5, 1, fingers("VDD", None, 3), "DA", ng=3), dev("XMPB2", "p", 0.15, 0.13, [None, "Y"], None))
+OUT_N = (dev("XMNB1", "n", 0.3, 2, ["VSS", None], "VBN", stack=3), dev("XMNB2", "n", 0.15, 0.13, [None, "Y"], None),
+         dev("XMNY", "n", 0.15, 0.13, [None, "VSS"], "ENB"))
+INV_Z = (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], None), dev("XMNZ", "n", 0.15, 0.5, ["VSS", "Z"], None), "Y", "Z")
+INV_O = (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], None), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], None), "Z", "OUT")
+
+# tail mirror (upper row; the lower row is it turned round) and V-to-I pair, in 1 um units
+TAIL = {"A": ("SA", 1), "B": ("SB", 1), "N": ("NS", 1), "O": ("DA", 1.4)}
+TAIL_ORDER = "ABANOBAB"
+PAIR = {"A": ("SA", "DA", "CTRL"), "B": ("SB", "DB", "VREF")}
+PAIR_ORDER = "ABBA"
+
+
+def tail_unit(unit, turned):
+    net, w = TAIL[unit]
+    cols = [net, "VSS"] if turned else ["VSS", net]
+    return dev("XMT" + unit, "n", w, 4, cols, "NS")
+
+
+def pair_unit(unit):
+    source, drain, gate = PAIR[unit]
+    return dev("XMN" + unit, "n", 2, 1, [source, drain, source], gate, ng=2)
+
+
+def tail_row(turned):
+    order = TAIL_ORDER[::-1] if turned else TAIL_ORDER
+    return [dummy("n", 1, 4)] + [tail_unit(u, turned) for u in order] + [dummy("n", 1, 4)]
+
+
+def pair_row():
+    return [dummy("n", 2, 1, 2)] + [pair_unit(u) for u in PAIR_ORDER] + [dummy("n", 2, 1, 2)]
+
+
+# kit cells
+
+every = TOP_P + TOP_N + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row()
+every += [STARVE_P, SWITCH_P, STARVE_N, SWITCH_N, CLAMP, CLAMP_P, *OUT_P, *OUT_N, *INV_Z[:2], *INV_O[:2]]
 specs = {}
-for slots in (RING_LEFT, [STAGE_P, STAGE_N], RING_SLOTS, BIAS_SLOTS):
-    for pair in slots:
-        for item in pair:
-            if isinstance(item, dict):
-                specs[mos_name(item["kind"], item["w"], item["l"])] = kitlib.mos(item["kind"], item["w"], item["l"])
-specs["ntap"] = kitlib.ntap()
-specs["ptap"] = kitlib.ptap()
-specs["rppd"] = kitlib.rppd(0.5, RES_SEG)
-kit = kit_cells(specs)
-geo = {name: geometry(cell) for name, cell in kit.items() if name.endswith(tuple("0123456789")) and "mos" in name}
+for item in every:
+    specs[cell_name(item)] = kit.mos(item["kind"], item["w"], item["l"], item["ng"])
+specs["ntap"] = kit.ntap()
+specs["ptap"] = kit.ptap()
+specs["rppd"] = kit.rppd(0.5, RPPD_SEG)
+specs["rhigh_z"] = kit.rhigh(0.5, 18.5)
+specs["rhigh_f"] = kit.rhigh(0.5, 18)
+specs["unit"] = kit.cmim(UNIT, UNIT)
+specs["cap_m"] = kit.cmim(18, 18)
+specs["cap_14"] = kit.cmim(14, 14)
+specs["stack_m5"] = kit.via_stack("Metal3", "Metal5")
+specs["stack_tm1"] = kit.via_stack("Metal3", "TopMetal1")
+cells = kit.kit_cells(specs)
+geo = {name: geometry(cell) for name, cell in cells.items() if "mos" in name}
 
 
-# rows
+def shape(item):
+    """Geometry of a device; stacked units grow towards the rail."""
+    g = dict(geo[cell_name(item)])
+    g["bottom"] = -STACK_STEP * (item["stack"] - 1)
+    return g
+
+
+def short(item):
+    return item["ng"] == 1 and item["l"] < 0.5
+
+
+# rows: local y grows from the Activ edge on the rail side towards the channel
 
 class Row:
-    """A device row. Local y grows from the rail side (0 = bottom of the Activ) to the channel."""
-
-    def __init__(self, base, sign, rail, side=None):
-        self.base, self.sign, self.rail, self.side = base, sign, rail, side
-        self.pins = []      # (net, x, local y where the stub starts)
-        self.side_xs = []   # vias onto the bias track on the rail side
+    def __init__(self, name, sign, rail, side=()):
+        self.name, self.sign, self.rail, self.side = name, sign, rail, list(side)
+        self.base = None
+        self.placed = []    # (item, x, gate drawn here)
+        self.pins = []      # (net, x, local y where the stub starts, "channel" or "side")
+        self.top = 0.0      # furthest local y towards the channel
+        self.deep = 0.0     # furthest local depth towards the rail
+        self.max_w = 0.0
         self.extent = [1e9, -1e9]
+        self.rail_of = {}   # (x0, x1) -> rail net, for a split rail
+        self.rail_gap = RAIL_GAP
 
     def y(self, local):
         return self.base + self.sign * local
@@ -138,373 +213,584 @@ class Row:
     def rect(self, layer, x0, y0, x1, y1):
         rect(layer, x0, self.y(y0), x1, self.y(y1))
 
-    def stub(self, net, x, local_from, local_to):
-        self.rect(M1, x - STUB_W / 2, local_from, x + STUB_W / 2, local_to)
+    def stub(self, net, x, local_from, local_to, half=STUB_W / 2):
+        self.rect(M1, x - half, local_from, x + half, local_to)
         y0, y1 = sorted((self.y(local_from), self.y(local_to)))
-        stubs.append((net, x - STUB_W / 2, y0, x + STUB_W / 2, y1))
+        stubs.append((net, x - half, y0, x + half, y1))
 
-    def to_rail(self, net, x, local_from):
-        self.stub(net, x, -RAIL_GAP, local_from)
+    def rail_net(self, x):
+        for (x0, x1), net in self.rail_of.items():
+            if x0 <= x <= x1:
+                return net
+        return self.rail
 
-    def place_mos(self, item, x):
-        name = mos_name(item["kind"], item["w"], item["l"])
-        g = geo[name]
-        top.add(gdstk.Reference(kit[name], (snap(x), snap(self.base)), x_reflection=self.sign < 0))
+    def pad_x(self, item, x, g):
+        if short(item):
+            return x + g["cols"][0] - 0.4
+        gx0, gx1 = g["gates"][0]
+        return x + (gx0 + gx1) / 2
+
+    def place(self, item, x, gate=True):
+        """Records a device at x and its pins; gate=False leaves the gate to an inverter."""
+        g = shape(item)
+        self.placed.append((item, x, gate))
         self.extent = [min(self.extent[0], x + g["x0"]), max(self.extent[1], x + g["x1"])]
+        self.max_w = max(self.max_w, g["y1"])
+        self.top = max(self.top, g["m1_y1"])
+        self.deep = max(self.deep, -g["bottom"])
+        rail = self.rail_net(x)
+        for k, (col, net) in enumerate(zip(g["cols"], item["cols"])):
+            if k == 1 and not gate:
+                continue    # the inverter's output strap
+            if net in self.side:
+                self.pins.append((net, x + col, g["bottom"] + g["m1_y0"] + 0.05, "side"))
+            elif net is not None and net != rail:
+                self.pins.append((net, x + col, g["m1_y1"] - 0.05, "channel"))
+        if gate and item["gate"] != rail:
+            pad_x = self.pad_x(item, x, g)
+            if item["gate"] in self.side:
+                self.pins.append((item["gate"], pad_x, g["bottom"] - 0.33, "side"))
+                self.deep = max(self.deep, -g["bottom"] + 0.45)
+            else:
+                self.pins.append((item["gate"], pad_x, g["y1"] + 0.32, "channel"))
+                self.top = max(self.top, g["y1"] + 0.52)
+        if gate and item["gate"] == rail:
+            self.deep = max(self.deep, 0.45)
+        return x + g["x1"]
+
+    def fill(self, items, x):
+        for item in items:
+            x = self.place(item, x) + GAP
+        return x - GAP
+
+    def draw(self):
+        for item, x, gate in self.placed:
+            self.draw_device(item, x, gate)
+
+    def draw_device(self, item, x, gate):
+        name = cell_name(item)
+        g = shape(item)
+        for k in range(item["stack"]):
+            draw.place(cells[name], x, self.y(-k * STACK_STEP), mirror=self.sign < 0)
+        if item["stack"] > 1:
+            for col in g["cols"]:
+                self.rect(M1, x + col - 0.08, g["bottom"], x + col + 0.08, g["m1_y1"])
+        rail = self.rail_net(x)
         for col, net in zip(g["cols"], item["cols"]):
-            if net == self.rail:
-                self.to_rail(net, x + col, g["m1_y0"] + 0.05)
-            elif net == self.side:
-                self.stub(net, x + col, SIDE_Y - 0.145, g["m1_y0"] + 0.05)
-                self.side_via(x + col)
-            elif net not in item["local"]:
-                self.pins.append((net, x + col, g["m1_y1"] - 0.05))
-        (gx0, gx1), = g["gates"]
-        centre = (gx0 + gx1) / 2
-        if item["gate"] is None:
+            if net == rail:
+                self.stub(net, x + col, -self.rail_gap, g["bottom"] + g["m1_y0"] + 0.05)
+        if not gate:
             return
-        if item["gate"] == self.rail:
-            # dummy gate down to the rail
-            self.rect(POLY, x + gx0, g["poly_y0"] + 0.01, x + gx1, -0.43)
-            self.rect(CONT, x + centre - 0.08, -0.36, x + centre + 0.08, -0.2)
-            self.to_rail(item["gate"], x + centre, -0.15)
-            return
-        if item["gate"] == self.side:
-            # bias gate contacted on the rail side, under its track
-            self.rect(POLY, x + gx0, g["poly_y0"] + 0.01, x + gx1, -0.43)
-            self.rect(CONT, x + centre - 0.08, -0.36, x + centre + 0.08, -0.2)
-            self.rect(M1, x + centre - 0.13, SIDE_Y - 0.145, x + centre + 0.13, -0.06)
-            self.side_via(x + centre)
+        gates, bottom = g["gates"], g["bottom"]
+        pad_x = self.pad_x(item, x, g)
+        if item["gate"] == rail or item["gate"] in self.side:
+            # gate contacted on the rail side
+            for gx0, gx1 in gates:
+                self.rect(POLY, x + gx0, bottom + g["poly_y0"] + 0.01, x + gx1, bottom - 0.43)
+            self.rect(POLY, min(pad_x - 0.15, x + gates[0][0]), bottom - 0.43, x + gates[-1][1], bottom - 0.13)
+            self.rect(CONT, pad_x - 0.08, bottom - 0.36, pad_x + 0.08, bottom - 0.2)
+            if item["gate"] == rail:
+                self.stub(rail, pad_x, -self.rail_gap, bottom - 0.15)
+            else:
+                self.rect(M1, pad_x - 0.08, bottom - 0.41, pad_x + 0.08, bottom - 0.15)
             return
         pad_y = g["y1"] + 0.22
-        self.rect(POLY, x + gx0, g["poly_y1"] - 0.01, x + gx1, pad_y + 0.3)
-        if item["l"] >= 0.5:
-            pad_x = x + centre
-        else:
-            pad_x = x + g["cols"][0] - SHORT_JOG
-            self.rect(POLY, pad_x - 0.15, pad_y, x + gx1, pad_y + 0.3)
+        for gx0, gx1 in gates:
+            self.rect(POLY, x + gx0, g["poly_y1"] - 0.01, x + gx1, pad_y + 0.3)
+        self.rect(POLY, min(pad_x - 0.15, x + gates[0][0]), pad_y, x + gates[-1][1], pad_y + 0.3)
         self.rect(CONT, pad_x - 0.08, pad_y + 0.07, pad_x + 0.08, pad_y + 0.23)
         self.rect(M1, pad_x - 0.08, pad_y + 0.02, pad_x + 0.08, pad_y + 0.28)
-        self.pins.append((item["gate"], pad_x, pad_y + 0.1))
-
-    def side_via(self, x):
-        via1(x, self.y(SIDE_Y))
-        self.side_xs.append(x)
-
-    def side_track(self, *xs):
-        xs = self.side_xs + list(xs)
-        rect(M2, min(xs) - 0.2, self.y(SIDE_Y) - TRACK_W / 2, max(xs) + 0.2, self.y(SIDE_Y) + TRACK_W / 2)
-
-    def width(self, item):
-        g = geo[mos_name(item["kind"], item["w"], item["l"])]
-        left = 0.6 if item["l"] < 0.5 else 0.3
-        return left, g["x1"] - g["x0"]
-
-    def place_tap(self, kind, x):
-        cell = kit[kind]
-        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
-        # tap Activ sits from -RAIL_GAP - TAP_H to -RAIL_GAP in local y
-        if self.sign > 0:
-            origin = (x, self.base - RAIL_GAP - TAP_H)
-        else:
-            origin = (x, self.base + RAIL_GAP)
-        top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1]))))
 
 
-def channel_tracks(names, start):
-    ys = {}
-    for index, group in enumerate(names):
-        for net in group.split():
-            ys[net] = start + index * TRACK_PITCH
-    return ys
+# channels: Metal2 tracks beside a row, or between a row and its rail
 
+class Channel:
+    def __init__(self, name, row, side=False, pitch=TRACK_PITCH):
+        self.name, self.row, self.side, self.pitch = name, row, side, pitch
+        self.xs = {}        # net -> x of everything that lands on its track
+        self.track = {}     # net -> index, 0 nearest the row
+        self.count = 0
 
-def track_y(tracks, net):
-    if net in tracks:
-        return tracks[net]
-    return tracks[net.rstrip("0123456789") + "*"]
+    def add(self, net, x):
+        self.xs.setdefault(net, []).append(x)
 
-
-def fill_row(row, items, xs):
-    for item, x in zip(items, xs):
-        if isinstance(item, dict):
-            row.place_mos(item, x)
-
-
-def slot_positions(slots, rows, x):
-    """x of each slot; both devices of a slot start there, so equal lengths align their columns."""
-    xs = []
-    for pair in slots:
-        lefts, widths = [0.3], [0.0]
-        for item, row in zip(pair, rows):
-            if isinstance(item, dict):
-                left, width = row.width(item)
-                lefts.append(left)
-                widths.append(width)
-            elif item == "gap":
-                widths.append(3.5)
-            elif item in ("ntap", "strap"):
-                widths.append(1.0)
-        x += max(lefts)
-        xs.append(x)
-        x += max(widths)
-    return xs, x
-
-
-# vertical plan
-
-ROW_H = 1.0          # tallest Activ of a row
-FIRST_TRACK = 1.5    # first track above the Activ bottom, clear of the gate pads
-ring_y = channel_tracks(RING_TRACKS, FIRST_TRACK)
-link_y = ring_y["R5"]
-n1b = Row(0.0, +1, "VSS", side="VBN")
-n1a = Row(link_y - 1.0, +1, "VSS", side="VBN")
-p1 = Row(link_y + FIRST_TRACK, -1, "VDD", side="DA")
-vdd_rail = (p1.y(-RAIL_GAP), p1.y(-RAIL_GAP - TAP_H))
-p2 = Row(vdd_rail[1] + RAIL_GAP, +1, "VDD")
-bias_y = channel_tracks(BIAS_TRACKS, p2.y(FIRST_TRACK))
-n2 = Row(max(bias_y.values()) + FIRST_TRACK, -1, "VSS")
-
-
-# ring stages
-
-X0 = 2.0
-left_x, x = slot_positions(RING_LEFT, (p1, n1a), X0)
-fill_row(p1, [p for p, n in RING_LEFT], left_x)
-fill_row(n1a, [n for p, n in RING_LEFT], left_x)
-starve_drain = left_x[0] + geo[mos_name("p", 0.5, 2)]["cols"][1]
-rect(M1, starve_drain - 0.08, n1a.y(0.25), starve_drain + 0.08, p1.y(0.45))
-
-ring_in, ring_out = {}, {}
-starve = geo[mos_name("p", 0.5, 2)]
-switch = geo[mos_name("p", 0.15, 0.13)]
-(gx0, gx1), = switch["gates"]
-for stage in range(1, 6):
-    x += 0.3
-    xw = x + starve["x1"] + STAGE_GAP
-    for row, (starve_dev, switch_dev) in ((p1, STAGE_P), (n1a, STAGE_N)):
-        row.place_mos(starve_dev, x)
-        row.place_mos(switch_dev, xw)
-        # starve node beside the Activ
-        row.rect(M1, x + starve["cols"][1] - 0.08, 0.02, xw + switch["cols"][0] + 0.08, 0.28)
-    # one gate across the channel, contacted at the link level left of the switch
-    pad = xw + switch["cols"][0] - SHORT_JOG
-    rect(POLY, xw + gx0, n1a.y(switch["poly_y1"] - 0.01), xw + gx1, p1.y(switch["poly_y1"] - 0.01))
-    rect(POLY, pad - 0.15, link_y - 0.15, xw + gx1, link_y + 0.15)
-    rect(CONT, pad - 0.08, link_y - 0.08, pad + 0.08, link_y + 0.08)
-    rect(M1, pad - 0.08, link_y - 0.13, pad + 0.08, link_y + 0.13)
-    out = xw + switch["cols"][1]
-    top_y = p1.y(switch["m1_y1"] - 0.05)
-    bottom_y = n1a.y(switch["m1_y1"] - 0.05)
-    rect(M1, out - 0.08, bottom_y, out + 0.08, top_y)
-    stubs.append((f"R{stage}", out - 0.08, bottom_y, out + 0.08, top_y))
-    stubs.append((f"R{(stage + 3) % 5 + 1}", pad - 0.08, link_y - 0.13, pad + 0.08, link_y + 0.13))
-    ring_in[stage], ring_out[stage] = pad, out
-    x = xw + switch["x1"]
-
-# stage outputs to the next inputs on Metal1
-for stage in range(1, 5):
-    rect(M1, ring_out[stage] - 0.08, link_y - 0.13, ring_in[stage + 1] + 0.08, link_y + 0.13)
-    stubs.append((f"R{stage}", ring_out[stage], link_y - 0.13, ring_in[stage + 1], link_y + 0.13))
-ring_vias = [("R5", ring_out[5])]
-stage_end = x
-
-
-# long ring wires
-
-def stack(x, y):
-    via1(x, y)
-    via2(x, y, pad=True)
-
-
-# The wrap from the fifth output to the first input and the tap of the third output run on
-# Metal3 over the rows, away from the bias tracks of the channel, which they would load.
-rect(M1, ring_in[1] - 0.105, link_y - 0.25, ring_in[1] + 0.105, link_y + 0.25)
-stack(ring_in[1], link_y)
-wrap_y = n1a.y(0.3)
-rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_in[1] + 0.13, link_y + 0.145)
-rect(M3, ring_in[1] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, wrap_y + 0.13)
-rect(M3, ring_out[5] - 0.13, wrap_y - 0.13, ring_out[5] + 0.13, link_y + 0.145)
-stack(ring_out[3], link_y)
-tap_y = p1.y(0.3)
-
-
-# output stage and divider
-
-ring_x, ring_end = slot_positions(RING_SLOTS, (p1, n1b), stage_end)
-fill_row(p1, [p for p, n in RING_SLOTS], ring_x)
-fill_row(n1b, [n for p, n in RING_SLOTS], ring_x)
-
-
-def slot_of(slots, name):
-    return next(k for k, (p, n) in enumerate(slots) if isinstance(p, dict) and p["name"] == name)
-
-
-mm2_x = ring_x[slot_of(RING_SLOTS, "XMM2")]
-mm2 = geo[mos_name("p", 0.15, 20)]
-ring_main_end = ring_x[slot_of(RING_SLOTS, "XMM1")] + mm2["x1"]
-strap_x = mm2_x + (mm2["gates"][0][0] + mm2["gates"][0][1]) / 2
-n1b.stub("VSS", strap_x, -RAIL_GAP, FIRST_TRACK - 0.5)
-n1b.pins.append(("VSS", strap_x, FIRST_TRACK - 0.5))
-island_taps = [x for (p, n), x in zip(RING_SLOTS, ring_x) if p == "ntap"]
-for x in island_taps:
-    p1.place_tap("ntap", x)
-    p1.pins.append(("VMID", x + 0.5, -RAIL_GAP - TAP_H / 2))
-
-
-# bias rows
-
-bias_x, bias_end = slot_positions(BIAS_SLOTS, (p2, n2), X0)
-fill_row(p2, [p for p, n in BIAS_SLOTS], bias_x)
-fill_row(n2, [n for p, n in BIAS_SLOTS], bias_x)
-
-
-# rails and taps
-
-def rail(row, net, x0, x1, taps, kind):
-    row.rect(M1, x0, -RAIL_GAP, x1, -RAIL_GAP - TAP_H)
-    for x in taps:
-        row.place_tap(kind, x)
-
-
-def tap_places(x0, x1, width, step=12.0):
-    count = max(2, int((x1 - x0) / step) + 1)
-    return [x0 + k * (x1 - x0 - width) / (count - 1) for k in range(count)]
-
-
-ring_left = X0 - 1.0
-vss_end = max(ring_end, bias_end) + 0.5
-main_end = max(ring_main_end, p2.extent[1]) + 0.4
-print(f"vco.py: main well ends at {main_end:.2f}, XMM2 starts at {mm2_x:.2f}")
-rail(n1a, "VSS", ring_left, stage_end, tap_places(ring_left + 0.3, stage_end - 0.3, 0.78), "ptap")
-rail(n1b, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
-# ring rail joined to the lower rail
-for x in (ring_left + 0.4, (ring_left + stage_end) / 2):
-    rect(M1, x - 0.4, n1b.y(-RAIL_GAP), x + 0.4, n1a.y(-RAIL_GAP - TAP_H))
-rail(p1, "VDD", ring_left, main_end, tap_places(ring_left + 0.3, main_end - 0.3, 1.0), "ntap")
-rail(n2, "VSS", ring_left, vss_end, tap_places(ring_left + 0.3, vss_end - 0.3, 0.78), "ptap")
-
-# wells: main well over both PMOS rows and the rail; XMM2 has its own
-rect(NWELL, ring_left - 0.3, p1.y(ROW_H + 0.5), main_end + 0.3, p2.y(ROW_H + 0.5))
-# Generated buried layer is the well less 1 um, so the island well clears its taps by 1.3 um.
-rect(NWELL, island_taps[0] - 1.3, p1.y(ROW_H + 0.5), island_taps[-1] + 2.3, p1.y(-RAIL_GAP - TAP_H - 1.3))
-# pSD over each PMOS row, so neighbouring devices share one implant
-for row, extent in ((p1, (ring_left, ring_x[-1])), (p2, (ring_left, p2.extent[1] + 0.3))):
-    row.rect(PSD, extent[0], -0.3, extent[1], ROW_H)
-
-
-# degeneration resistor: D, 25 segments of XRD1 (SA to SD), 25 of XRD2 (SD to SB), D
-
-res_x0 = X0
-res_y0 = n2.y(-RAIL_GAP - TAP_H) + 2.0
-heads = {}
-for k in range(52):
-    x = res_x0 + k * RES_PITCH
-    top.add(gdstk.Reference(kit["rppd"], (snap(x), snap(res_y0))))
-    heads[k] = (x + 0.25, res_y0 - 0.28, res_y0 + RES_SEG + 0.28)
-for k in range(1, 50):
-    x, bottom, upper = heads[k]
-    y = upper if k % 2 else bottom
-    rect(M1, x - 0.23, y - 0.15, x + RES_PITCH + 0.23, y + 0.15)
-for k in (0, 51):
-    x, bottom, upper = heads[k]
-    rect(M1, x - 0.23, bottom - 0.15, x + 0.23, upper + 0.15)
-    rect(M1, x - 0.23, n2.y(-RAIL_GAP - TAP_H / 2), x + 0.23, bottom)
-res_sa, res_sb = heads[1], heads[50]
-
-
-# channels
-
-def route(rows, tracks, connectors, vias=()):
-    spans = {}
-    for row in rows:
-        for net, x, local in row.pins:
-            y = track_y(tracks, net)
-            row.stub(net, x, local, (y - row.base) * row.sign + 0.145)
-            if abs(row.y(local) - y) < 0.5:
-                # short stub widened to the least Metal1 area
-                rect(M1, x - 0.13, row.y(local), x + 0.13, y)
-            near = [other for other in spans.get(net, []) if abs(other - x) < 0.45]
-            if near:
-                # one via for two close pins of a net, their stubs joined at the track
-                rect(M1, min(near[0], x) - 0.105, y - 0.145, max(near[0], x) + 0.105, y + 0.145)
+    def assign(self):
+        """Left-edge packing of the nets' spans onto tracks; a side channel keeps its order."""
+        if self.side:
+            order = [net for net in self.row.side if net in self.xs]
+            self.track = {net: k for k, net in enumerate(order)}
+            self.count = len(order)
+            return
+        ends = []
+        for net in sorted(self.xs, key=lambda n: min(self.xs[n])):
+            x0, x1 = min(self.xs[net]) - 0.3, max(self.xs[net]) + 0.3
+            for k, end in enumerate(ends):
+                if end + 0.3 < x0:
+                    ends[k] = x1
+                    self.track[net] = k
+                    break
             else:
-                via1(x, y)
-            spans.setdefault(net, []).append(x)
-    for net, x in connectors:
-        spans.setdefault(net, []).append(x)
-        via2(x, track_y(tracks, net))
-    for net, x in vias:
-        spans.setdefault(net, []).append(x)
-        via1(x, track_y(tracks, net))
-    placed = {}
-    for net, xs in spans.items():
-        x0, x1 = min(xs) - 0.2, max(xs) + 0.2
-        if x1 - x0 < 0.6:
-            x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
-        y = track_y(tracks, net)
-        for other, (ox0, ox1, oy) in placed.items():
-            if oy == y and x0 < ox1 + 0.25 and ox0 < x1 + 0.25:
-                raise SystemExit(f"vco.py: tracks {net} and {other} overlap")
-        placed[net] = (x0, x1, y)
-        rect(M2, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
-    return placed
+                self.track[net] = len(ends)
+                ends.append(x1)
+        self.count = len(ends)
+
+    def local(self, index):
+        if self.side:
+            return -(self.row.deep + 0.5 + self.pitch * index)
+        return self.row.top + 0.55 + self.pitch * index
+
+    def y(self, net):
+        return self.row.y(self.local(self.track[net]))
+
+    def depth(self):
+        return self.local(max(self.count - 1, 0))
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            y = self.y(net)
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            rect(M2, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+        for net, x, local, where in self.row.pins:
+            if (where == "side") != self.side:
+                continue
+            y = self.y(net)
+            end = (y - self.row.base) * self.row.sign
+            self.row.stub(net, x, local, end - 0.145 if self.side else end + 0.145)
+            via1(x, y)
 
 
-# the third output's tap lands left of the output stage; the channel joints clear both Metal3 runs
-tap_x = ring_x[slot_of(RING_SLOTS, "XMPB2")] - 0.8
-rect(M3, ring_out[3] - 0.13, link_y - 0.145, ring_out[3] + 0.13, tap_y + 0.13)
-rect(M3, ring_out[3] - 0.13, tap_y - 0.13, tap_x + 0.13, tap_y + 0.13)
-rect(M3, tap_x - 0.13, ring_y["R3"] - 0.145, tap_x + 0.13, tap_y + 0.13)
-CONNECT_X = {"DA": starve_drain - 0.6, "ENB": ring_x[slot_of(RING_SLOTS, "XMPZ")] - 0.3,
-             "VMID": ring_x[slot_of(RING_SLOTS, "XMM1")] + 2.0}
-ring_tracks = route((n1a, n1b, p1), ring_y, [("ENB", CONNECT_X["ENB"]), ("VMID", CONNECT_X["VMID"]),
-                                            ("R3", tap_x), ("R5", ring_out[5])], ring_vias)
+row_top = Row("top", -1, "VDD")
+row_p1 = Row("p1", -1, "VDD", SIDE["p1"])
+row_n1 = Row("n1", +1, "VSS", SIDE["n1"])
+row_n2 = Row("n2", -1, "VSS")
+row_n3 = Row("n3", +1, "VSS")
+ch_top = Channel("top", row_top)
+side_p1 = Channel("side p1", row_p1, side=True)
+ch_ring = Channel("ring", row_p1, pitch=RING_PITCH)
+side_n1 = Channel("side n1", row_n1, side=True)
+ch_n2, ch_n3 = Channel("n2", row_n2), Channel("n3", row_n3)
+CHANNEL_OF = {row_top: (ch_top, None), row_p1: (ch_ring, side_p1), row_n1: (None, side_n1),
+              row_n2: (ch_n2, None), row_n3: (ch_n3, None)}
+channels = [ch_top, side_p1, ch_ring, side_n1, ch_n2, ch_n3]
 
-# bias tracks beside the ring rails, the NMOS ones joined where the rail steps
-jog_x = stage_end - 0.4
-p1.side_track(CONNECT_X["DA"])
-n1a.side_track(jog_x)
-n1b.side_track(jog_x)
-rect(M2, jog_x - 0.13, n1b.y(SIDE_Y), jog_x + 0.13, n1a.y(SIDE_Y))
-via2(CONNECT_X["DA"], p1.y(SIDE_Y))
-bias_tracks = route((p2, n2), bias_y, [(net, x) for net, x in CONNECT_X.items()]
-                    + [("SA", res_sa[0]), ("SB", res_sb[0])])
-for net, x in CONNECT_X.items():
-    low = p1.y(SIDE_Y) if net == "DA" else ring_y[net]
-    rect(M3, x - 0.13, low - 0.145, x + 0.13, bias_y[net] + 0.145)
+# vertical order; columns name their ends by these levels
+LEVELS = ["rail_top", row_top, ch_top, "rail_vdd", side_p1, row_p1, ch_ring, row_n1, side_n1, "rail_vss1",
+          row_n2, ch_n2, ch_n3, row_n3, "rail_vss2", "band"]
 
-# pair sources up to the resistor ends
-for net, (x, bottom, upper) in (("SA", res_sa), ("SB", res_sb)):
-    rect(M3, x - 0.13, bias_y[net] - 0.145, x + 0.13, bottom + 0.145)
-    via2(x, bottom, pad=True)
-    rect(VIA1, x - 0.095, bottom - 0.095, x + 0.095, bottom + 0.095)
 
-# VSS rails joined at both ends
-for x in (ring_left + 0.4, vss_end - 0.4):
-    ya = n1b.y(-RAIL_GAP - TAP_H / 2)
-    yb = n2.y(-RAIL_GAP - TAP_H / 2)
-    for y in (ya, yb):
+def level_of(thing):
+    return next(k for k, level in enumerate(LEVELS) if level is thing or level == thing)
+
+
+# x plan: top row
+
+X0 = 1.0
+p_end = row_top.fill(TOP_P, X0 + 1.2)
+n_start = p_end + 3.0
+row_top.rail_of = {(-1e9, p_end + 1.5): "VDD", (p_end + 1.5, 1e9): "VSS"}
+# the rail split is known only now, so the pins are taken again
+row_top.placed, row_top.pins = [], []
+row_top.fill(TOP_P, X0 + 1.2)
+top_end = row_top.fill(TOP_N, n_start)
+
+
+# x plan: DA mirror row and ring NMOS row
+
+inverters = []      # (P item, N item, input, output, x of the P device, x of the N device)
+in_row = []         # (row, x from, x to): Metal1 beside the Activ between two columns
+above = []          # (row, x from, x to, w): Metal1 over the Activ between two columns
+
+
+def inverter(p_item, n_item, net_in, net_out, x):
+    gp, gn = shape(p_item), shape(n_item)
+    xn = x + sum(gp["gates"][0]) / 2 - sum(gn["gates"][0]) / 2
+    row_p1.place(p_item, x, gate=False)
+    row_n1.place(n_item, xn, gate=False)
+    inverters.append((p_item, n_item, net_in, net_out, x, xn))
+    return xn
+
+
+def tile(t, starve_p, switch_p, starve_n, switch_n, slot_n, slot_p, net_in, net_out):
+    """A stage or the output stage at t: starve devices joined to the switches beside the Activ."""
+    gs, gw, gn = shape(starve_p), shape(switch_p), shape(starve_n)
+    row_p1.place(starve_p, t)
+    xw = t + TILE_SWITCH
+    row_n1.place(starve_n, xw - GAP - gn["x1"])
+    xn = inverter(switch_p, switch_n, net_in, net_out, xw)
+    gw_n = shape(switch_n)
+    above.append((row_p1, t + gs["cols"][1], t + gs["cols"][3], gs["y1"]))
+    in_row.append((row_p1, t + gs["cols"][3], xw + gw["cols"][0]))
+    in_row.append((row_n1, xw - GAP - gn["x1"] + gn["cols"][1], xn + gw_n["cols"][0]))
+    xs = xw + gw["x1"] + GAP
+    for row, slot, out_col in ((row_n1, slot_n, xn + gw_n["cols"][1]), (row_p1, slot_p, xw + gw["cols"][1])):
+        if slot:
+            row.place(slot, xs)
+            in_row.append((row, out_col, xs + shape(slot)["cols"][0]))
+    return xs
+
+
+xp = row_p1.fill(MIRROR_LEFT, X0 + 1.2)
+xn = row_n1.fill(RING_N_LEFT, X0 + 1.2)
+starve_p, switch = shape(STARVE_P), shape(SWITCH_P)
+TILE_SWITCH = starve_p["x1"] + GAP                  # switch x in the tile
+TILE = TILE_SWITCH + switch["x1"] + GAP             # the clamp slot starts the next tile
+starve_n_at = TILE_SWITCH - GAP - shape(STARVE_N)["x1"]
+tile_x0 = max(xp + GAP, xn + GAP - starve_n_at)
+tiles = {}          # stage -> tile x
+for position, stage in enumerate(ORDER):
+    t = tile_x0 + position * TILE
+    tiles[stage] = t
+    r = f"R{stage}"
+    slot_n = dict(CLAMP, name=CLAMP_N[stage]) if stage in CLAMP_N else None
+    slot_p = CLAMP_P if position == len(ORDER) - 1 else None
+    tile(t, STARVE_P, dict(SWITCH_P, cols=[None, r]), STARVE_N, dict(SWITCH_N, cols=[None, r]), slot_n, slot_p,
+         f"R{(stage + 3) % 5 + 1}", r)
+x = tiles[ORDER[-1]] + TILE + shape(CLAMP_P)["x1"] + GAP
+out_x = x
+x = tile(x, OUT_P[0], OUT_P[1], OUT_N[0], OUT_N[1], OUT_N[2], None, "R3", "Y")
+xp = row_p1.place(dummy("p", 0.5, 1), x + GAP)
+inverter(*INV_Z, max(xp, row_n1.extent[1]) + GAP + 0.4)
+inverter(*INV_O, max(row_p1.extent[1], row_n1.extent[1]) + GAP + 0.4)
+ring_end = max(row_p1.extent[1], row_n1.extent[1])
+
+
+# x plan: tail mirror and pair rows
+
+x = X0 + 1.2
+tail_end = row_n2.fill(tail_row(False), x)
+turned = tail_row(True)
+units = row_n2.placed[:]
+for item, (other, xu, _) in zip(turned, reversed(units)):
+    row_n3.place(item, x + tail_end - (xu + shape(item)["x1"]))
+pair_x = tail_end + GAP + 0.4
+row_n2.fill(pair_row(), pair_x)
+row_n3.fill(pair_row(), pair_x)
+row_n2.place(dev("XMNSE", "n", 0.15, 0.13, ["VSS", "NS"], "ENB"), row_n2.extent[1] + GAP + 0.4)
+
+
+# x plan: resistor band
+
+right = max(top_end, ring_end, row_n2.extent[1], row_n3.extent[1]) + 1.0
+band_x0 = X0 + 0.4
+RPPD_TOTAL = 2 * RPPD_COUNT + 2
+heads = [band_x0 + k * RES_PITCH for k in range(RPPD_TOTAL)]
+rhigh_x0 = heads[-1] + RES_PITCH + 1.5
+# rhigh: XRZ's four segments from VZ to VG, then XRF's ten from VG to VGF
+rhigh_z = [rhigh_x0 + k * RES_PITCH for k in range(4)]
+rhigh_f = [rhigh_z[-1] + 2.0 + k * RES_PITCH for k in range(10)]
+right = max(right, rhigh_f[-1] + 1.5)
+
+# resistor ends on Metal3 up to channel n3: (net, x)
+head_columns = [("SA", heads[1] + 0.25), ("SB", heads[2 * RPPD_COUNT] + 0.25), ("VZ", rhigh_z[0] + 0.25),
+                ("VG", (rhigh_z[-1] + rhigh_f[0]) / 2 + 0.25), ("VGF", rhigh_f[-1] + 0.25)]
+
+
+# MIMs: units over the VDD rail, the large ones over the band
+
+unit_x = {}         # position -> x of the unit's centre; -1 and 8 are dummies
+for position, stage in enumerate(ORDER):
+    unit_x[position] = tiles[stage] + TILE_SWITCH + switch["cols"][1]
+for position in (-1, 5, 6, 7, 8):
+    unit_x[position] = unit_x[0] + position * TILE
+UNIT_NET = {k: f"R{stage}" for k, stage in enumerate(ORDER)}
+UNIT_NET.update({5: "T", 6: "T", 7: "T"})
+right = max(right, unit_x[8] + 2.5)
+
+stacks = []         # (net, x, channel, kit cell)
+for position in range(8):
+    net = UNIT_NET[position]
+    stacks.append((net, unit_x[position], ch_top if net == "T" else ch_ring, "stack_tm1"))
+unit_vss_x = unit_x[5] + TILE / 2
+stacks.append(("VSS", unit_vss_x, ch_top, "stack_m5"))
+
+BIG = [("cap_14", 14, "NS", "VSS"), ("cap_14", 14, "X", "VSS"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "VDD", "VGF")]
+big_x = []
+x = band_x0 + 0.6
+for cell, size, top_net, bottom_net in BIG:
+    big_x.append(x)
+    x += size + 2.4
+
+
+# channel membership
+
+for row, (channel, side) in CHANNEL_OF.items():
+    for net, x, local, where in row.pins:
+        (side if where == "side" else channel).add(net, x)
+for p_item, n_item, net_in, net_out, xp_, xn_ in inverters:
+    gp, gn = shape(p_item), shape(n_item)
+    ch_ring.add(net_in, xp_ + gp["cols"][0] - 0.4)
+    ch_ring.add(net_out, xp_ + gp["cols"][1])
+for net, x, level, kind in stacks:
+    level.add(net, x)
+
+
+# Metal3 columns
+
+m3 = []             # (x, half width, level from, level to)
+columns = []        # (net, x, levels where it lands)
+
+
+def free(x, half, lo, hi):
+    return all(not (lo <= ohi and olo <= hi and abs(x - ox) < half + ohalf + COLUMN_SPACE)
+               for ox, ohalf, olo, ohi in m3)
+
+
+def find_x(want, half, lo, hi, x_min=X0, x_max=None):
+    x_max = right if x_max is None else x_max
+    for step in range(4000):
+        for x in (want + step * 0.05, want - step * 0.05):
+            if x_min <= x <= x_max and free(x, half, lo, hi):
+                return round(x / 0.005) * 0.005
+    raise SystemExit(f"vco.py: no room for a Metal3 column near {want:.2f}")
+
+
+# fixed columns first: resistor ends, MIM stacks and tabs
+for net, x in head_columns:
+    m3.append((x, 0.145, level_of(ch_n3), level_of("band")))
+    columns.append((net, x, [ch_n3, "band"]))
+    ch_n3.add(net, x)
+for net, x, level, kind in stacks:
+    m3.append((x, 0.35, level_of(level), level_of(level)))
+big_tabs = []       # (layer, net, x, MIM index)
+for k, (cell, size, top_net, bottom_net) in enumerate(BIG):
+    for layer, net, want in ((TM1, top_net, big_x[k] + 3.0), (M5, bottom_net, big_x[k] + size - 2.5)):
+        level = level_of("rail_vss2") if net == "VSS" else level_of(ch_n3)
+        half = 0.82 if layer == TM1 else 0.35
+        x = find_x(want, half, level, level, big_x[k] + 1.0, big_x[k] + size - 1.0)
+        m3.append((x, half, level, level))
+        big_tabs.append((layer, net, x, k))
+        if net != "VSS":
+            ch_n3.add(net, x)
+
+# free columns: every net on more than one channel
+for net in sorted({net for c in channels for net in c.xs} - {"VDD", "VSS"}):
+    where = [c for c in channels if net in c.xs]
+    if len(where) < 2:
+        continue
+    levels = [level_of(c) for c in where]
+    # a net that also uses the ring channel leaves it where it enters, away from the ring links
+    xs = sorted(ch_ring.xs[net] if net in ch_ring.xs else [x for c in where for x in c.xs[net]])
+    x = find_x(xs[len(xs) // 2], 0.145, min(levels), max(levels))
+    m3.append((x, 0.145, min(levels), max(levels)))
+    columns.append((net, x, where))
+    for c in where:
+        c.add(net, x)
+
+# supply columns from rail to rail and to their tracks, each rail's part of the top rail
+RAILS = {"VDD": ["rail_top", "rail_vdd"], "VSS": ["rail_top", "rail_vss1", "rail_vss2"]}
+SUPPLY_X = {"VDD": (X0 + 0.5, p_end + 0.5), "VSS": (p_end + 2.5, right - 0.5)}
+for net, count in (("VDD", 2), ("VSS", 3)):
+    where = [c for c in channels if net in c.xs] + RAILS[net]
+    levels = [level_of(c) for c in where]
+    x0, x1 = SUPPLY_X[net]
+    for k in range(count):
+        x = find_x(x0 + (x1 - x0) * (k + 0.5) / count, 0.145, min(levels), max(levels), x0, x1)
+        m3.append((x, 0.145, min(levels), max(levels)))
+        columns.append((net, x, where))
+        for c in where:
+            if isinstance(c, Channel):
+                c.add(net, x)
+
+for c in channels:
+    c.assign()
+for row, (channel, side) in CHANNEL_OF.items():
+    if side and side.count:
+        row.rail_gap = row.deep + 0.5 + side.pitch * (side.count - 1) + 0.5
+
+
+# y plan, from the top rail down
+
+rail_y = {"rail_top": (-TAP_H, 0.0)}
+row_top.base = -TAP_H - row_top.rail_gap
+top_end_y = row_top.y(ch_top.depth())
+rail_y["rail_vdd"] = (top_end_y - ARRAY_ROOM - TAP_H, top_end_y - ARRAY_ROOM)
+row_p1.base = rail_y["rail_vdd"][0] - row_p1.rail_gap
+ring_end_y = row_p1.y(ch_ring.depth())
+row_n1.base = ring_end_y - 0.55 - row_n1.top
+rail_y["rail_vss1"] = (row_n1.base - row_n1.rail_gap - TAP_H, row_n1.base - row_n1.rail_gap)
+row_n2.base = rail_y["rail_vss1"][0] - row_n2.rail_gap
+n2_end_y = row_n2.y(ch_n2.depth())
+row_n3.base = n2_end_y - TRACK_PITCH - ch_n3.depth()
+rail_y["rail_vss2"] = (row_n3.base - row_n3.rail_gap - TAP_H, row_n3.base - row_n3.rail_gap)
+band_top = rail_y["rail_vss2"][0] - 1.0
+
+
+def level_y(level, net):
+    if isinstance(level, Channel):
+        return level.y(net)
+    if level == "band":
+        return band_top - 0.33
+    return sum(rail_y[level]) / 2
+
+
+# rows, channels, rails
+
+for row in (row_top, row_p1, row_n1, row_n2, row_n3):
+    row.draw()
+for c in channels:
+    c.draw()
+
+
+def rail_strip(name, x0, x1, kind):
+    y0, y1 = rail_y[name]
+    rect(M1, x0, y0, x1, y1)
+    width = 1.0 if kind == "ntap" else 0.78
+    inset = 1.0 if kind == "ntap" else 0.3
+    count = max(2, int((x1 - x0) / 10.0) + 1)
+    for k in range(count):
+        draw.place(cells[kind], x0 + inset + k * (x1 - x0 - 2 * inset - width) / (count - 1), y0)
+
+
+left = X0 - 0.6
+rail_strip("rail_top", left, p_end + 1.0, "ntap")
+rail_strip("rail_top", p_end + 2.0, right, "ptap")
+rail_strip("rail_vdd", left, right, "ntap")
+rail_strip("rail_vss1", left, right, "ptap")
+rail_strip("rail_vss2", left, right, "ptap")
+
+# wells and pSD
+rect(NWELL, left - 0.3, 1.3, p_end + 1.3, row_top.y(row_top.max_w + 0.5))
+row_top.rect(PSD, X0 + 0.9, -0.3, p_end + 0.3, row_top.max_w + 0.35)
+rect(NWELL, left - 0.3, rail_y["rail_vdd"][1] + 1.3, right + 0.3, row_p1.y(row_p1.max_w + 0.5))
+row_p1.rect(PSD, row_p1.extent[0] - 0.3, -0.3, row_p1.extent[1] + 0.3, row_p1.max_w + 0.35)
+
+# Metal1 between two columns of one net, beside or over the Activ
+for row, xa, xb in in_row:
+    row.rect(M1, xa - 0.08, 0.06, xb + 0.08, 0.24)
+for row, xa, xb, w in above:
+    for x in (xa, xb):
+        row.rect(M1, x - 0.08, w - 0.05, x + 0.08, w + 0.4)
+    row.rect(M1, xa - 0.08, w + 0.2, xb + 0.08, w + 0.4)
+
+# inverters: one poly gate across the ring channel, output strap on Metal1
+for p_item, n_item, net_in, net_out, xp_, xn_ in inverters:
+    gp, gn = shape(p_item), shape(n_item)
+    gx0, gx1 = xp_ + gp["gates"][0][0], xp_ + gp["gates"][0][1]
+    rect(POLY, gx0, row_n1.y(gn["poly_y1"] - 0.01), gx1, row_p1.y(gp["poly_y1"] - 0.01))
+    pad_x, y = xp_ + gp["cols"][0] - 0.4, ch_ring.y(net_in)
+    rect(POLY, pad_x - 0.15, y - 0.15, gx1, y + 0.15)
+    rect(CONT, pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
+    rect(M1, pad_x - 0.13, y - 0.18, pad_x + 0.13, y + 0.18)
+    via1(pad_x, y)
+    stubs.append((net_in, pad_x - 0.13, y - 0.18, pad_x + 0.13, y + 0.18))
+    xa, xb = xp_ + gp["cols"][1], xn_ + gn["cols"][1]
+    ya, yb = row_p1.y(gp["m1_y1"] - 0.05), row_n1.y(gn["m1_y1"] - 0.05)
+    rect(M1, min(xa, xb) - 0.08, yb, max(xa, xb) + 0.08, ya)
+    stubs.append((net_out, min(xa, xb) - 0.08, yb, max(xa, xb) + 0.08, ya))
+    via1(xa, ch_ring.y(net_out))
+
+
+# Metal3 columns
+
+for net, x, where in columns:
+    ys = []
+    for level in where:
+        y = level_y(level, net)
+        ys.append(y)
+        if isinstance(level, Channel):
+            via2(x, y)
+        else:
+            via1(x, y)
+            via2(x, y, pad=True)
+    rect(M3, x - 0.13, min(ys) - 0.145, x + 0.13, max(ys) + 0.145)
+
+
+# resistor band
+
+top_y = band_top - 0.33
+rppd_y = band_top - 0.61 - RPPD_SEG
+for x in heads:
+    draw.place(cells["rppd"], x, rppd_y)
+for k in range(1, 2 * RPPD_COUNT):
+    y = rppd_y - 0.28 if k % 2 else top_y
+    rect(M1, heads[k] + 0.02, y - 0.15, heads[k + 1] + 0.48, y + 0.15)
+for x in (heads[0], heads[-1]):
+    # dummy segments shorted to VSS
+    rect(M1, x + 0.02, rppd_y - 0.43, x + 0.48, rail_y["rail_vss2"][1])
+
+
+def rhigh_chain(xs, cell, length):
+    y0 = band_top - 0.61 - length
+    for k, x in enumerate(xs):
+        draw.place(cells[cell], x, y0)
+        if k + 1 < len(xs):
+            y = y0 - 0.28 if k % 2 == 0 else top_y
+            rect(M1, x + 0.02, y - 0.15, xs[k + 1] + 0.48, y + 0.15)
+
+
+rhigh_chain(rhigh_z, "rhigh_z", 18.5)
+rhigh_chain(rhigh_f, "rhigh_f", 18)
+rect(M1, rhigh_z[-1] + 0.02, top_y - 0.15, rhigh_f[0] + 0.48, top_y + 0.15)     # VG joint
+for net, x, where in columns:
+    if "band" in where:
+        via1(x, top_y)
+        via2(x, top_y, pad=True)
+
+# unit MIM array over the VDD rail: the rings' tabs go down to the ring channel, C0's up
+unit_y = rail_y["rail_vdd"][0] - 0.5
+bar = (unit_x[-1] - 2.0, unit_y + UNIT + 0.2, unit_x[8] + 2.0, unit_y + UNIT + 1.2)
+for position, x in unit_x.items():
+    draw.place(cells["unit"], x - UNIT / 2, unit_y)
+    rect(M5, x - 2.0, unit_y - 0.6, x + 2.0, bar[1] + 0.1)
+    if position in (-1, 8):
+        # dummy: top plate tied to the bottom plate through TopVia1 over the bar
+        rect(TM1, x - 0.82, unit_y + 0.14, x + 0.82, unit_y + UNIT + 1.4)
+        rect(TOPVIA1, x - 0.21, unit_y + UNIT + 0.5, x + 0.21, unit_y + UNIT + 0.92)
+        continue
+    net = UNIT_NET[position]
+    y = (ch_top if net == "T" else ch_ring).y(net)
+    y0, y1 = min(y - 0.82, unit_y + 0.14), max(y + 0.82, unit_y + UNIT - 0.14)
+    rect(TM1, x - 0.82, y0, x + 0.82, y1)
+    upper.append((TM1, net, x - 0.82, y0, x + 0.82, y1))
+rect(M5, *bar)
+y = ch_top.y("VSS")
+rect(M5, unit_vss_x - 0.5, bar[3] - 0.1, unit_vss_x + 0.5, y + 0.35)
+upper.append((M5, "VSS", unit_vss_x - 0.5, bar[3] - 0.1, unit_vss_x + 0.5, y + 0.35))
+for net, x, level, kind in stacks:
+    y = level.y(net)
+    draw.place(cells[kind], x, y)
+    via2(x, y)
+
+# large MIMs over the band
+big_y = band_top - 0.7
+for k, (cell, size, top_net, bottom_net) in enumerate(BIG):
+    draw.place(cells[cell], big_x[k], big_y - size)
+for layer, net, x, k in big_tabs:
+    if net == "VSS":
+        y = sum(rail_y["rail_vss2"]) / 2
         via1(x, y)
-        via2(x, y, pad=True)
-    rect(M3, x - 0.13, ya - 0.145, x + 0.13, yb + 0.145)
+    else:
+        y = ch_n3.y(net)
+    if layer == TM1:
+        rect(TM1, x - 0.82, big_y - 1.0, x + 0.82, y + 0.82)
+        draw.place(cells["stack_tm1"], x, y)
+        upper.append((TM1, net, x - 0.82, big_y - 1.0, x + 0.82, y + 0.82))
+    else:
+        rect(M5, x - 0.5, big_y, x + 0.5, y + 0.35)
+        draw.place(cells["stack_m5"], x, y)
+        upper.append((M5, net, x - 0.5, big_y, x + 0.5, y + 0.35))
+    via2(x, y, pad=net == "VSS")
 
 
 # ports
 
-label(M1, "VSS", ring_left + 1.0, n1a.y(-RAIL_GAP - TAP_H / 2))
-label(M1, "VDD", ring_left + 1.0, (vdd_rail[0] + vdd_rail[1]) / 2)
-for net, tracks, ys in (("EN", bias_tracks, bias_y), ("CTRL", bias_tracks, bias_y),
-                        ("IBIAS", bias_tracks, bias_y), ("OUT", ring_tracks, ring_y)):
-    x0, x1, y = tracks[net]
-    label(M2, net, (x0 + x1) / 2, y)
+draw.label(M1, "VDD", X0 + 0.5, sum(rail_y["rail_vdd"]) / 2)
+draw.label(M1, "VSS", X0 + 0.5, sum(rail_y["rail_vss1"]) / 2)
+for net in ("EN", "CTRL", "VREF", "REF", "IBIAS", "OUT"):
+    channel = next(c for c in channels if net in c.xs)
+    xs = channel.xs[net]
+    draw.label(M2, net, (min(xs) + max(xs)) / 2, channel.y(net))
 
 
-# spacing of the Metal1 stubs of different nets
+# spacing of the Metal1 stubs and the upper tabs of different nets
 
 for k, (net, x0, y0, x1, y1) in enumerate(stubs):
     for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
         if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
             print(f"vco.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+for k, (layer, net, x0, y0, x1, y1) in enumerate(upper):
+    for olayer, other, ox0, oy0, ox1, oy1 in upper[k + 1:]:
+        if layer == olayer and net != other and x0 < ox1 + 1.64 and ox0 < x1 + 1.64 and y0 < oy1 and oy0 < y1:
+            print(f"vco.py: {net} and {other} too close on layer {layer[0]}")
 
-kitlib.write(top, OUT)
+kit.write(top, OUT)
