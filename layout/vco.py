@@ -18,7 +18,7 @@
 #
 # Matching: the tail mirror is two rows, the lower the upper turned through 180 degrees, so
 # TA, TB, NS0 and TO share one centroid; the V-to-I pair reads D A B B A D in both rows. The
-# DA mirror row reads D, the five stage PMOS, PB1, PC, LA, LB and D.
+# DA mirror row reads D LB LA PC, the five stage PMOS, then PB1 and D.
 
 import os
 import sys
@@ -74,23 +74,29 @@ def fingers(net, other, ng):
 
 
 # top row: PMOS part, then NMOS part
-TOP_P = [dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
-         dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
+TOP_P = [dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
          dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "IBIAS"),
          dev("XMGL1", "p", 0.5, 2, ["VDD", "DG"], "DG"),
          dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
          dev("XMSC", "p", 1, 4, ["VDD", "X"], "VG"),
          dev("XMPS1", "p", 1, 4, ["VDD", "NS"], "VGF"),
-         dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
-         dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
-         dev("XMPO1", "p", 0.6, 0.13, ["VDD", "PO"], "REF"),
-         dev("XMPO2", "p", 0.6, 0.13, ["PO", "P2"], "REFD"),
+         dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
+         dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
          dev("XMPA1", "p", 0.15, 0.13, ["VDD", "P1B"], "REF"),
          dev("XMPA2", "p", 0.15, 0.13, ["VDD", "P1B"], "REFD"),
-         dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
-         dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B")]
-# the charge switches meet at the split, under C0's units
-TOP_N = [dev("XMS1N", "n", 0.5, 0.13, ["T", "X"], "P1"),
+         dev("XMPO1", "p", 0.6, 0.13, ["VDD", "PO"], "REF"),
+         dev("XMPO2", "p", 0.6, 0.13, ["PO", "P2"], "REFD"),
+         dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
+         dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
+         dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN")]
+TOP_N = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
+         dev("XMN0", "n", 0.5, 2, ["VSS", "NT"], "NT"),
+         dev("XMGT", "n", 0.5, 4, ["VSS", "GT"], "NT"),
+         dummy("n", 1, 1),
+         dev("XMG1", "n", 1, 1, ["GT", "DG"], "X"), dev("XMG2", "n", 1, 1, ["GT", "VG"], "VREF"),
+         dev("XMG2", "n", 1, 1, ["VG", "GT"], "VREF"), dev("XMG1", "n", 1, 1, ["DG", "GT"], "X"),
+         dummy("n", 1, 1),
+         dev("XMS1N", "n", 0.5, 0.13, ["T", "X"], "P1"),
          dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
          dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
          dev("XMNA1", "n", 0.3, 0.13, ["NA", "P1B"], "REF"),
@@ -98,24 +104,17 @@ TOP_N = [dev("XMS1N", "n", 0.5, 0.13, ["T", "X"], "P1"),
          dev("XMNO1", "n", 0.15, 0.13, ["VSS", "P2"], "REF"),
          dev("XMNO2", "n", 0.15, 0.13, ["VSS", "P2"], "REFD"),
          dev("XMND1", "n", 0.15, 0.13, ["VSS", "RD1"], "REF"),
-         dev("XMND2", "n", 0.15, 0.13, ["VSS", "REFD"], "RD1"),
-         dummy("n", 1, 1),
-         dev("XMG1", "n", 1, 1, ["GT", "DG"], "X"), dev("XMG2", "n", 1, 1, ["GT", "VG"], "VREF"),
-         dev("XMG2", "n", 1, 1, ["VG", "GT"], "VREF"), dev("XMG1", "n", 1, 1, ["DG", "GT"], "X"),
-         dummy("n", 1, 1),
-         dev("XMGT", "n", 0.5, 4, ["VSS", "GT"], "NT"),
-         dev("XMN0", "n", 0.5, 2, ["VSS", "NT"], "NT"),
-         dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN")]
+         dev("XMND2", "n", 0.15, 0.13, ["VSS", "REFD"], "RD1")]
 
-# DA mirror row and ring NMOS row: left of the stages, then right of the output stage
-MIRROR_LEFT = [dummy("p", 0.5, 1), dev("XMCR1", "p", 0.15, 0.13, ["VDD", "R1"], "EN")]
-MIRROR_RIGHT = [dev("XMPC", "p", 1.5, 1, fingers("VDD", "VBN", 3), "DA", ng=3),
-                dev("XMLA", "p", 2, 1, fingers("VDD", "DA", 4), "DA", ng=4),
-                dev("XMLB", "p", 2, 1, fingers("VDD", "DB", 4), "DB", ng=4),
-                dummy("p", 0.5, 1),
-                dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN")]
-RING_N_RIGHT = [dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN", stack=3),
-                dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB")]
+# DA mirror row and ring NMOS row, left of the stages
+MIRROR_LEFT = [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN"),
+               dummy("p", 0.5, 1),
+               dev("XMLB", "p", 2, 1, fingers("VDD", "DB", 4), "DB", ng=4),
+               dev("XMLA", "p", 2, 1, fingers("VDD", "DA", 4), "DA", ng=4),
+               dev("XMPC", "p", 1.5, 1, fingers("VDD", "VBN", 3), "DA", ng=3),
+               dev("XMCR1", "p", 0.15, 0.13, ["VDD", "R1"], "EN")]
+RING_N_LEFT = [dev("XMNEC", "n", 0.15, 0.13, ["VSS", "VBN"], "ENB"),
+               dev("XMNC", "n", 0.3, 2, ["VSS", "VBN"], "VBN", stack=3)]
 SIDE = {"p1": ["DA", "EN"], "n1": ["VBN", "ENB"]}
 
 # one tile: starve PMOS and switch above; stacked starve NMOS, switch and clamp slot below
@@ -163,7 +162,7 @@ def pair_row():
 
 # kit cells
 
-every = TOP_P + TOP_N + MIRROR_LEFT + MIRROR_RIGHT + RING_N_RIGHT + tail_row(False) + pair_row()
+every = TOP_P + TOP_N + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row()
 every += [STARVE_P, SWITCH_P, STARVE_N, SWITCH_N, CLAMP, CLAMP_P, *OUT_P, *OUT_N, *INV_Z[:2], *INV_O[:2]]
 specs = {}
 for item in every:
@@ -431,7 +430,7 @@ def tile(t, starve_p, switch_p, starve_n, switch_n, slot_n, slot_p, net_in, net_
 
 
 xp = row_p1.fill(MIRROR_LEFT, X0 + 1.2)
-xn = X0 + 1.2
+xn = row_n1.fill(RING_N_LEFT, X0 + 1.2)
 starve_p, switch = shape(STARVE_P), shape(SWITCH_P)
 TILE_SWITCH = starve_p["x1"] + GAP                  # switch x in the tile
 TILE = TILE_SWITCH + switch["x1"] + GAP             # the clamp slot starts the next tile
@@ -449,9 +448,8 @@ for position, stage in enumerate(ORDER):
 x = tiles[ORDER[-1]] + TILE + shape(CLAMP_P)["x1"] + GAP
 out_x = x
 x = tile(x, OUT_P[0], OUT_P[1], OUT_N[0], OUT_N[1], OUT_N[2], None, "R3", "Y")
-xp = row_p1.fill(MIRROR_RIGHT, x)
-xn = row_n1.fill(RING_N_RIGHT, row_n1.extent[1] + GAP)
-inverter(*INV_Z, max(xp, xn) + GAP + 0.4)
+xp = row_p1.place(dummy("p", 0.5, 1), x + GAP)
+inverter(*INV_Z, max(xp, row_n1.extent[1]) + GAP + 0.4)
 inverter(*INV_O, max(row_p1.extent[1], row_n1.extent[1]) + GAP + 0.4)
 ring_end = max(row_p1.extent[1], row_n1.extent[1])
 
