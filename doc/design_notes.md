@@ -662,3 +662,81 @@ IOTA, VDD, IVCO, VSS, VREF, the extraction put 25 fF from VREF to VSS and little
 start-up took 3.65 us at slow_cold and 3.51 us at slow_cold_bcs (1.09 and 0.97 before), since
 the capacitive divider no longer split the ramp in half and the tens-of-nA diodes had to pull VREF
 back. Fix: VREF between the VDD and VSS tracks, which gives the table above.
+
+## The VCO drawn again
+
+The switched-capacitor VCO is drawn by `layout/vco.py` on the shared helpers of `layout/kit.py`,
+and signed off alone by `signoff/vco.toml` on its extraction. You build it with `make layout` and
+its picture with `make doc/vco_layout.png`.
+
+| Region, from the top | What it holds |
+|---|---|
+| Split rail | ntap1 taps over the PMOS half, ptap1 taps over the NMOS half |
+| Small-device row | PMOS: bias mirror, amplifier loads, XMSC beside XMPS1, XMS1P, phase gates, enable inverter; NMOS: enable inverter, XMN0, XMGT, the amplifier pair as D G1 G2 G2 G1 D, XMS1N, XMS2, phase gates |
+| Channel top | 14 tracks; C0's three tabs and the unit array's VSS tab land here |
+| VDD rail | ntap1 taps; the unit MIM array sits over it: D, R1, R5, R2, R4, R3, C0, C0, C0, D |
+| DA and EN tracks | between the rail and the mirror row |
+| DA mirror row | XMUA, D, XMLB, XMLA, XMPC, XMCR1, five stage tiles (XMPS and XMPW), XMCR3, XMPB1 and XMPB2, D, then XMPZ and XMPO |
+| Ring channel | the five ring links, Y, Z, OUT, and DB and VBN where they leave the row |
+| Ring NMOS row | XMNEC, XMNC, the tiles' stacked XMNS, XMNW and clamp slot (XMCR2, XMCR4, XMNR), XMNB1, XMNB2, XMNY, XMNZ, XMNO |
+| VBN and ENB tracks | between the row and the VSS rail |
+| Tail and pair rows | upper: D TA TB TA NS0 TO TB TA TB D, then D A B B A D; lower: the mirror turned through 180 degrees, then D A B B A D |
+| Band | XRD1 and XRD2 as 40 rppd segments of 21.25 um each, SD between them and a shorted dummy at each end; XRZ (4 x 18.5 um) and XRF (10 x 18 um) rhigh joined at VG; CNS, CX, CM and CF drawn over the resistors |
+
+Each switch pair shares one vertical gate across the ring channel and one Metal1 output strap,
+and each starve node is joined beside the Activ, so a ring node is its strap, its link and its
+unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on the VDD and VSS rails
+and on their tracks (EN, REF, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
+channel n2).
+
+**Ring nodes loaded by their channel at the first draw.** With every row terminal in the channel
+beside its row, `signoff extract signoff/vco.toml vco` gave 6.7 to 20.4 fF of wiring on R1 to R5
+against the 12 fF unit MIM, 7.9 fF of it from R1 to DA and 7.0 fF to DB: the links ran for tens of
+um beside the DA, DB and VBN tracks, and XMCR1 sat 30 um from stage 1. Fix: DA and EN on tracks
+between the mirror row and its rail, VBN and ENB between the ring NMOS row and its rail, the
+starve nodes joined on Metal1 beside the Activ, the ring links alone in the ring channel at 0.8 um
+pitch, and the columns of DB and VBN placed where those nets enter the ring channel. That gave
+3.9 to 5.0 fF.
+
+**Layout DRC at the first draw.** `signoff run signoff/vco.toml --only drc,lvs` gave M2.d (20,
+lone Metal2 pads of the vias on the rails and the resistor heads), Sal.d and Sal.e (the rhigh
+segments of 18.5 and 18 um side by side), and pSD.b (a 0.05 um notch between the row's pSD and the
+PCell's pSD of a 1 um PMOS). Fix: padded Metal2 at those vias, 2 um between XRZ and XRF, and the
+row's pSD 0.35 um past the widest Activ. LVS matched from the first draw.
+
+**C0's node and the ring's speed.** C0's node T carries 26.4 fF of wiring against C0's 35 fF,
+since XMS1P sits at the left of the small-device row and C0's units at the right end of the array.
+The reference current follows C0·VREF·f_REF, so the extracted VCO draws more current and runs
+faster at VREF than the schematic (table below). Tried: the stage tiles moved to the left of the
+mirror row, so that C0's units sat over the split where XMS1P, XMS1N and XMS2 met, which cut T to
+12.6 fF (ring nodes 3.8 to 4.8 fF). `signoff sim signoff/vco.toml vco --corner slow_cold` then gave
+fmax 9.72 MHz, under the specification's 10 MHz, and `signoff sim signoff/mast-lock.toml vco --corner
+C` gave fmin 3.36 and 3.01 MHz, fmax 11.79 and 9.67 MHz, f at VREF 8.24 and 7.15 MHz, Kv 8.38 and
+7.29 MHz/V, lock point 0.570 and 0.660 V and 6.14 and 5.33 uA at tt and slow_cold. The ring's
+own wiring (3.8 to 5.0 fF a node, 1.5 fF of it to VSS and about as much between ring nodes) slows
+it more than the lighter T speeds it, so that placement was dropped. Not fixed: with the
+placement kept, the VCO draws 66% more current at slow_cold than the schematic and locks at
+0.405 V; bringing both back needs less wiring on the ring nodes and on T together, in the ratio of
+their MIMs.
+
+**Extracted runs are slow.** `signoff sim signoff/mast-lock.toml vco --corner slow_cold` took
+1181 s of CPU on the extraction against 142 s on the schematic, with 58,000 time points against
+48,700; ngspice's matrix factor time rose from 4.5 s to 735 s. The extraction holds 236 nodes and
+about 1,400 coupling capacitors, which fill the sparse matrix. `signoff sim signoff/vco.toml vco`
+(the range bench alone) takes about 125 s. Not fixed.
+
+The block is 85.3 x 64.1 um (`vco.area_um2` 5471 um2) with 733 fF of wiring capacitance
+(`vco.wiring_fF`). `signoff run signoff/vco.toml` ends SIGNOFF PASS: DRC clean, LVS matched, the
+layout fault caught by LVS, and the extracted range bench gives:
+
+| Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
+|---|---|---|
+| tt | 4.44 | 14.70 |
+| slow_cold | 3.82 | 11.66 |
+| fast_hot | 5.42 | 14.81 |
+
+The vco bench, `signoff sim signoff/mast-lock.toml vco --corner C` on the extraction and with
+`--schematic`:
+
+| Corner | View | fmin, MHz | fmax, MHz | f at VREF, MHz | Kv, MHz/V | Lock point, V | Current, uA |
+|---|---|---|---|---|---|---|---|
