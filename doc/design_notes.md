@@ -747,6 +747,6 @@ The vco bench, `signoff sim signoff/mast-lock.toml vco --corner C` on the extrac
 | fast_hot | extracted | 5.42 | 14.76 | 10.55 | 8.77 | 0.373 | 8.93 |
 | fast_hot | schematic | 3.51 | 13.10 | 8.24 | 10.08 | 0.636 | 5.64 |
 
-Not fixed: on the extraction the VCO draws 58% to 66% more current, runs 27% to 28% faster at
+Not fixed: on the extraction the VCO draws 58% to 66% more current, runs 18% to 28% faster at
 VREF and locks 0.18 to 0.26 V lower than the schematic, since T's wiring adds to C0 (see above).
 The schematic's fmin and fmax rows still hold at all three corners.
