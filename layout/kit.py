@@ -74,6 +74,11 @@ def mos(kind, w, l, ng=1):
     return (kind + "mos", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
 
 
+def mos_hv(kind, w, l, ng=1):
+    """Thick-oxide MOS; the PCell draws its own ThickGateOx."""
+    return (kind + "mosHV", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+
+
 def ntap(w=1, l=0.78):
     return ("ntap1", {"w": f"{w}u", "l": f"{l}u"})
 
@@ -98,8 +103,8 @@ def via_stack(bottom, top, columns=2, rows=2):
     return ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows})
 
 
-def mos_name(kind, w, l, ng=1):
-    name = f"{kind}mos_w{round(w * 1000)}_l{round(l * 1000)}"
+def mos_name(kind, w, l, ng=1, hv=False):
+    name = f"{kind}mos{'hv' if hv else ''}_w{round(w * 1000)}_l{round(l * 1000)}"
     return name if ng == 1 else f"{name}_ng{ng}"
 
 

@@ -38,6 +38,7 @@ RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
 GAP = 0.6           # Activ to Activ in a row
+HV_GAP = {False: 1.0, True: 0.7}    # beside a thick-oxide device: thin, thick
 STACK_STEP = 0.66   # stacked units of one device share a poly gate
 COLUMN_SPACE = 0.3  # Metal3 to Metal3
 RES_PITCH = 0.8     # resistor segments; the implants of neighbouring heads merge
@@ -55,8 +56,8 @@ upper = []          # (layer, net, x0, y0, x1, y1) of Metal5 and TopMetal1 tabs,
 
 # devices: total width, finger length, fingers, column nets (None: joined on Metal1 in the row)
 
-def dev(name, kind, w, l, cols, gate, ng=1, stack=1):
-    return dict(name=name, kind=kind, w=w, l=l, ng=ng, cols=cols, gate=gate, stack=stack)
+def dev(name, kind, w, l, cols, gate, ng=1, stack=1, hv=False):
+    return dict(name=name, kind=kind, w=w, l=l, ng=ng, cols=cols, gate=gate, stack=stack, hv=hv)
 
 
 def dummy(kind, w, l, ng=1):
@@ -65,7 +66,7 @@ def dummy(kind, w, l, ng=1):
 
 
 def cell_name(item):
-    return mos_name(item["kind"], item["w"], item["l"], item["ng"])
+    return mos_name(item["kind"], item["w"], item["l"], item["ng"], item["hv"])
 
 
 def fingers(net, other, ng):
@@ -78,8 +79,9 @@ TOP_P = [dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
          dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "IBIAS"),
          dev("XMGL1", "p", 0.5, 2, ["VDD", "DG"], "DG"),
          dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
-         dev("XMSC", "p", 1, 4, ["VDD", "X"], "VG"),
-         dev("XMPS1", "p", 1, 4, ["VDD", "NS"], "VGF"),
+         dev("XMSC", "p", 8, 1, fingers("VDD", "X", 2), "VG", ng=2, hv=True),
+         dev("XMPS1", "p", 8, 1, fingers("VDD", "NS", 2), "VGF", ng=2, hv=True),
+         dev("XMHP", "p", 0.15, 0.13, ["VGR", "VGH"], "TRB"),
          dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
          dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
          dev("XMPA1", "p", 0.15, 0.13, ["VDD", "P1B"], "REF"),
@@ -88,8 +90,11 @@ TOP_P = [dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
          dev("XMPO2", "p", 0.6, 0.13, ["PO", "P2"], "REFD"),
          dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
          dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
-         dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN")]
-TOP_N = [dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
+         dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
+         dev("XMPT", "p", 0.3, 0.13, ["VDD", "TRB"], "TRACK")]
+TOP_N = [dev("XMNT", "n", 0.15, 0.13, ["VSS", "TRB"], "TRACK"),
+         dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
+         dev("XMHN", "n", 0.15, 0.13, ["VGR", "VGH"], "TRACK"),
          dev("XMN0", "n", 0.5, 2, ["VSS", "NT"], "NT"),
          dev("XMGT", "n", 0.5, 4, ["VSS", "GT"], "NT"),
          dummy("n", 1, 1),
@@ -134,7 +139,7 @@ INV_Z = (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], None), dev("XMNZ", "n", 0.15,
 INV_O = (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], None), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], None), "Z", "OUT")
 
 # tail mirror (upper row; the lower row is it turned round) and V-to-I pair, in 1 um units
-TAIL = {"A": ("SA", 1), "B": ("SB", 1), "N": ("NS", 1), "O": ("DA", 1.4)}
+TAIL = {"A": ("SA", 1), "B": ("SB", 1), "N": ("NS", 1), "O": ("DA", 1.55)}
 TAIL_ORDER = "ABANOBAB"
 PAIR = {"A": ("SA", "DA", "CTRL"), "B": ("SB", "DB", "VREF")}
 PAIR_ORDER = "ABBA"
@@ -162,19 +167,22 @@ def pair_row():
 
 # kit cells
 
-every = TOP_P + TOP_N + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row()
+SINK = dev("XMK", "n", 0.15, 40, ["VSS", "X"], "NT")
+every = TOP_P + TOP_N + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row() + [SINK]
 every += [STARVE_P, SWITCH_P, STARVE_N, SWITCH_N, CLAMP, CLAMP_P, *OUT_P, *OUT_N, *INV_Z[:2], *INV_O[:2]]
 specs = {}
 for item in every:
-    specs[cell_name(item)] = kit.mos(item["kind"], item["w"], item["l"], item["ng"])
+    maker = kit.mos_hv if item["hv"] else kit.mos
+    specs[cell_name(item)] = maker(item["kind"], item["w"], item["l"], item["ng"])
 specs["ntap"] = kit.ntap()
 specs["ptap"] = kit.ptap()
 specs["rppd"] = kit.rppd(0.5, RPPD_SEG)
-specs["rhigh_z"] = kit.rhigh(0.5, 18.5)
+specs["rhigh_z"] = kit.rhigh(0.5, 22)
 specs["rhigh_f"] = kit.rhigh(0.5, 18)
 specs["unit"] = kit.cmim(UNIT, UNIT)
 specs["cap_m"] = kit.cmim(18, 18)
 specs["cap_14"] = kit.cmim(14, 14)
+specs["cap_20"] = kit.cmim(20, 20)
 specs["stack_m5"] = kit.via_stack("Metal3", "Metal5")
 specs["stack_tm1"] = kit.via_stack("Metal3", "TopMetal1")
 cells = kit.kit_cells(specs)
@@ -259,7 +267,10 @@ class Row:
         return x + g["x1"]
 
     def fill(self, items, x):
-        for item in items:
+        for k, item in enumerate(items):
+            if k and (item["hv"] or items[k - 1]["hv"]):
+                # thick oxide: 0.34 from a thin gate, pSD 0.31 from the next PCell's
+                x += HV_GAP[item["hv"] and items[k - 1]["hv"]] - GAP
             x = self.place(item, x) + GAP
         return x - GAP
 
@@ -466,6 +477,7 @@ pair_x = tail_end + GAP + 0.4
 row_n2.fill(pair_row(), pair_x)
 row_n3.fill(pair_row(), pair_x)
 row_n2.place(dev("XMNSE", "n", 0.15, 0.13, ["VSS", "NS"], "ENB"), row_n2.extent[1] + GAP + 0.4)
+row_n3.place(SINK, row_n3.extent[1] + GAP + 0.4)
 
 
 # x plan: resistor band
@@ -475,14 +487,16 @@ band_x0 = X0 + 0.4
 RPPD_TOTAL = 2 * RPPD_COUNT + 2
 heads = [band_x0 + k * RES_PITCH for k in range(RPPD_TOTAL)]
 rhigh_x0 = heads[-1] + RES_PITCH + 1.5
-# rhigh: XRZ's four segments from VZ to VG, then XRF's ten from VG to VGF
-rhigh_z = [rhigh_x0 + k * RES_PITCH for k in range(4)]
+# rhigh: XRZ's ten segments from VZ to VG, XRF's ten from VG to VGR, XRH's ten from VGH to VGF
+rhigh_z = [rhigh_x0 + k * RES_PITCH for k in range(10)]
 rhigh_f = [rhigh_z[-1] + 2.0 + k * RES_PITCH for k in range(10)]
-right = max(right, rhigh_f[-1] + 1.5)
+rhigh_h = [rhigh_f[-1] + 2.0 + k * RES_PITCH for k in range(10)]
+right = max(right, rhigh_h[-1] + 1.5)
 
 # resistor ends on Metal3 up to channel n3: (net, x)
 head_columns = [("SA", heads[1] + 0.25), ("SB", heads[2 * RPPD_COUNT] + 0.25), ("VZ", rhigh_z[0] + 0.25),
-                ("VG", (rhigh_z[-1] + rhigh_f[0]) / 2 + 0.25), ("VGF", rhigh_f[-1] + 0.25)]
+                ("VG", (rhigh_z[-1] + rhigh_f[0]) / 2 + 0.25), ("VGR", rhigh_f[-1] + 0.25),
+                ("VGH", rhigh_h[0] + 0.25), ("VGF", rhigh_h[-1] + 0.25)]
 
 
 # MIMs: units over the VDD rail, the large ones over the band
@@ -503,7 +517,8 @@ for position in range(8):
 unit_vss_x = unit_x[5] + TILE / 2
 stacks.append(("VSS", unit_vss_x, ch_top, "stack_m5"))
 
-BIG = [("cap_14", 14, "NS", "VSS"), ("cap_14", 14, "X", "VSS"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "VDD", "VGF")]
+BIG = [("cap_14", 14, "NS", "VSS"), ("cap_14", 14, "X", "VSS"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "VDD", "VGR"),
+       ("cap_20", 20, "VDD", "VGF")]
 big_x = []
 x = band_x0 + 0.6
 for cell, size, top_net, bottom_net in BIG:
@@ -718,8 +733,9 @@ def rhigh_chain(xs, cell, length):
             rect(M1, x + 0.02, y - 0.15, xs[k + 1] + 0.48, y + 0.15)
 
 
-rhigh_chain(rhigh_z, "rhigh_z", 18.5)
+rhigh_chain(rhigh_z, "rhigh_z", 22)
 rhigh_chain(rhigh_f, "rhigh_f", 18)
+rhigh_chain(rhigh_h, "rhigh_f", 18)
 rect(M1, rhigh_z[-1] + 0.02, top_y - 0.15, rhigh_f[0] + 0.48, top_y + 0.15)     # VG joint
 for net, x, where in columns:
     if "band" in where:
@@ -776,7 +792,7 @@ for layer, net, x, k in big_tabs:
 
 draw.label(M1, "VDD", X0 + 0.5, sum(rail_y["rail_vdd"]) / 2)
 draw.label(M1, "VSS", X0 + 0.5, sum(rail_y["rail_vss1"]) / 2)
-for net in ("EN", "CTRL", "VREF", "REF", "IBIAS", "OUT"):
+for net in ("EN", "CTRL", "VREF", "REF", "TRACK", "IBIAS", "OUT"):
     channel = next(c for c in channels if net in c.xs)
     xs = channel.xs[net]
     draw.label(M2, net, (min(xs) + max(xs)) / 2, channel.y(net))
