@@ -34,6 +34,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
+QUIET = {"CTRL"}    # high-impedance input, kept a track away from the reference ripple
 RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
@@ -333,7 +334,8 @@ class Channel:
             self.count = len(order)
             return
         ends = []
-        for net in sorted(self.xs, key=lambda n: min(self.xs[n])):
+        quiet = QUIET & set(self.xs)
+        for net in sorted(set(self.xs) - quiet, key=lambda n: min(self.xs[n])):
             x0, x1 = min(self.xs[net]) - 0.3, max(self.xs[net]) + 0.3
             for k, end in enumerate(ends):
                 if end + 0.3 < x0:
@@ -344,6 +346,11 @@ class Channel:
                 self.track[net] = len(ends)
                 ends.append(x1)
         self.count = len(ends)
+        if quiet:
+            # a quiet net nearest the row, with an empty track between it and the rest
+            self.track = {net: k + 1 + len(quiet) for net, k in self.track.items()}
+            self.track.update({net: k for k, net in enumerate(sorted(quiet))})
+            self.count += 1 + len(quiet)
 
     def local(self, index):
         if self.side:
