@@ -729,7 +729,7 @@ its picture with `make doc/vco_layout.png`.
 | Region, from the top | What it holds |
 |---|---|
 | Split rail | ntap1 taps over the PMOS half, ptap1 taps over the NMOS half |
-| Small-device row | PMOS: bias mirror, amplifier loads, XMSC beside XMPS1, XMS1P, phase gates, enable inverter; NMOS: enable inverter, XMN0, XMGT, the amplifier pair as D G1 G2 G2 G1 D, XMS1N, XMS2, phase gates |
+| Small-device row | PMOS: bias mirror, amplifier loads, the thick-oxide XMSC beside XMPS1, XMHP, XMS1P, phase gates, enable and track inverters; NMOS: track and enable inverters, XMHN, XMN0, XMGT, the amplifier pair as D G1 G2 G2 G1 D, XMS1N, XMS2, phase gates |
 | Channel top | 14 tracks; C0's three tabs and the unit array's VSS tab land here |
 | VDD rail | ntap1 taps; the unit MIM array sits over it: D, R1, R5, R2, R4, R3, C0, C0, C0, D |
 | DA and EN tracks | between the rail and the mirror row |
@@ -738,13 +738,16 @@ its picture with `make doc/vco_layout.png`.
 | Ring NMOS row | XMNEC, XMNC, the tiles' stacked XMNS, XMNW and clamp slot (XMCR2, XMCR4, XMNR), XMNB1, XMNB2, XMNY, XMNZ, XMNO |
 | VBN and ENB tracks | between the row and the VSS rail |
 | Tail and pair rows | upper: D TA TB TA NS0 TO TB TA TB D, then D A B B A D; lower: the mirror turned through 180 degrees, then D A B B A D |
-| Band | XRD1 and XRD2 as 40 rppd segments of 21.25 um each, SD between them and a shorted dummy at each end; XRZ (4 x 18.5 um) and XRF (10 x 18 um) rhigh joined at VG; CNS, CX, CM and CF drawn over the resistors |
+| Lower pair row, right end | XMK, 40 um long |
+| Band | XRD1 and XRD2 as 40 rppd segments of 21.25 um each, SD between them and a shorted dummy at each end; XRZ (10 x 22 um) and XRF (10 x 18 um) rhigh joined at VG, then XRH (10 x 18 um); CNS, CX, CM, CR and CF drawn over the resistors |
 
 Each switch pair shares one vertical gate across the ring channel and one Metal1 output strap,
 and each starve node is joined beside the Activ, so a ring node is its strap, its link and its
 unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on the VDD and VSS rails
-and on their tracks (EN, REF, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
-channel n2).
+and on their tracks (EN, REF, TRACK, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
+channel n2). XMSC and XMPS1 are the kit's thick-oxide PMOS PCell, side by side; a thin device
+keeps 1.0 um of Activ from them (TGO.d) and the two keep 0.7 um between them (pSD.b). CTRL has
+the track nearest its row in channels n2 and n3, with an empty track beside it.
 
 **Ring nodes loaded by their channel at the first draw.** With every row terminal in the channel
 beside its row, `signoff extract signoff/vco.toml vco` gave 6.7 to 20.4 fF of wiring on R1 to R5
@@ -807,3 +810,30 @@ The vco bench, `signoff sim signoff/mast-lock.toml vco --corner C` on the extrac
 Not fixed: on the extraction the VCO draws 58% to 66% more current, runs 18% to 28% faster at
 VREF and locks 0.18 to 0.26 V lower than the schematic, since T's wiring adds to C0 (see above).
 The schematic's fmin and fmax rows still hold at all three corners.
+
+**The layout brought up to the final schematic.** The track inverter, the hold switches XMHN and
+XMHP, the thick-oxide XMSC and XMPS1 (w = 8 um, l = 1 um, two fingers), XMK, XRZ at 220 um, XRH,
+CR and the 20 um CF were added; XMTO's units went to 1.55 um. LVS matched at the first build.
+`signoff run signoff/vco.toml --only drc,lvs` gave TGO.d (XMGL2's gate 0.16 um from XMSC's
+ThickGateOx) and pSD.b (0.24 um between the two thick-oxide PCells' pSD). Fix: 1.0 um of Activ
+between a thick-oxide and a thin device, 0.7 um between the two thick ones.
+
+**CTRL beside VG and VGH.** The first full `signoff run signoff/vco.toml` gave no value at any
+corner: the range bench's post read "CTRL is not settled from 4.5e-06 to 6e-06 s" (8.9 mV peak
+to peak at tt against 5 mV allowed). The new VG and VGH tracks in channel n3 lay beside CTRL's,
+2.3 fF each, and VG carries the reference steps through CM; CTRL is fed through 20 kOhm. Fix:
+CTRL on the track nearest its row with an empty track beside it, which leaves 0.14 fF to VG and
+none to VGH.
+
+**Wiring on the held and switched nodes, not fixed.** From the extraction of
+`signoff run signoff/vco.toml`:
+
+| Node | Wiring, fF | Largest couplings, fF |
+|---|---|---|
+| T | 30.8 | P1B 12.0, P1 10.5, VSS 4.5 |
+| VGF | 39.3 | REFD 10.3, X 9.8, VSS 8.4 |
+| R1 to R5 | 4.9, 4.4, 5.0, 4.4, 3.9 | |
+
+VGF's column leaves channel top far from XMPS1 and its track runs beside REFD and X, so REF's
+edges reach the held gate. T stays as in the first draw (C0 is 35 fF). Moving the charge
+switches to the C0 array and taking VGF straight down from XMPS1 were not tried.
