@@ -785,9 +785,10 @@ their MIMs.
 about 1,400 coupling capacitors, which fill the sparse matrix. `signoff sim signoff/vco.toml vco`
 (the range bench alone) takes about 125 s. Not fixed.
 
-The block is 85.3 x 64.1 um (`vco.area_um2` 5471 um2) with 733 fF of wiring capacitance
-(`vco.wiring_fF`). `signoff run signoff/vco.toml` ends SIGNOFF PASS: DRC clean, LVS matched, the
-layout fault caught by LVS, and the extracted range bench gives:
+The figures below are the first draw's, against the earlier schematic. The block was 85.3 x
+64.1 um (`vco.area_um2` 5471 um2) with 733 fF of wiring capacitance (`vco.wiring_fF`).
+`signoff run signoff/vco.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the layout fault caught
+by LVS, and the extracted range bench gave:
 
 | Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
 |---|---|---|
@@ -795,8 +796,8 @@ layout fault caught by LVS, and the extracted range bench gives:
 | slow_cold | 3.82 | 11.66 |
 | fast_hot | 5.42 | 14.81 |
 
-The vco bench, `signoff sim signoff/mast-lock.toml vco --corner C` on the extraction and with
-`--schematic`:
+The vco bench of the first draw, `signoff sim signoff/mast-lock.toml vco --corner C` on the
+extraction and with `--schematic`:
 
 | Corner | View | fmin, MHz | fmax, MHz | f at VREF, MHz | Kv, MHz/V | Lock point, V | Current, uA |
 |---|---|---|---|---|---|---|---|
@@ -831,9 +832,25 @@ none to VGH.
 | Node | Wiring, fF | Largest couplings, fF |
 |---|---|---|
 | T | 30.8 | P1B 12.0, P1 10.5, VSS 4.5 |
-| VGF | 39.3 | REFD 10.3, X 9.8, VSS 8.4 |
+| VGF | 39.3 | REFD 10.3, X 9.8, VSS 8.6 |
 | R1 to R5 | 4.9, 4.4, 5.0, 4.4, 3.9 | |
 
 VGF's column leaves channel top far from XMPS1 and its track runs beside REFD and X, so REF's
 edges reach the held gate. T stays as in the first draw (C0 is 35 fF). Moving the charge
 switches to the C0 array and taking VGF straight down from XMPS1 were not tried.
+
+**Sign-off against the final schematic, not finished.** The block is now 119.7 x 73.2 um
+(`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance (`vco.wiring_fF`); XMK and the
+longer rhigh band set the width. `signoff run signoff/vco.toml` ends SIGNOFF FAIL: DRC clean, LVS
+matched, the layout fault caught, and the extracted range bench gives:
+
+| Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
+|---|---|---|
+| tt | 5.26 | 15.99 |
+| slow_cold | 4.20 | 12.42 |
+| fast_hot | no value | no value |
+
+At fast_hot the post reads "CTRL is not settled from 6.7e-06 to 7.5e-06 s": 5.15 mV peak to peak
+against 5 mV, as about 2 mV of ripple with spikes to 5 mV every 0.1 to 0.15 us. CTRL's largest
+couplings are SA 1.57 fF, DA 0.88 fF and DB 0.59 fF; the cause of the spikes was not found. The
+vco bench of `signoff/mast-lock.toml` was not run on this layout.
