@@ -34,7 +34,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
-QUIET = {"CTRL"}    # high-impedance input, kept a track away from the reference ripple
+QUIET = {"CTRL"}    # high-impedance input, kept a track away from the rest
 RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
@@ -347,9 +347,8 @@ class Channel:
                 ends.append(x1)
         self.count = len(ends)
         if quiet:
-            # a quiet net nearest the row, with an empty track between it and the rest
-            self.track = {net: k + 1 + len(quiet) for net, k in self.track.items()}
-            self.track.update({net: k for k, net in enumerate(sorted(quiet))})
+            # a quiet net outermost, past an empty track, so no stub crosses it
+            self.track.update({net: self.count + 1 + k for k, net in enumerate(sorted(quiet))})
             self.count += 1 + len(quiet)
 
     def local(self, index):

@@ -747,7 +747,7 @@ unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on th
 and on their tracks (EN, REF, TRACK, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
 channel n2). XMSC and XMPS1 are the kit's thick-oxide PMOS PCell, side by side; a thin device
 keeps 1.0 um of Activ from them (TGO.d) and the two keep 0.7 um between them (pSD.b). CTRL has
-the track nearest its row in channels n2 and n3, with an empty track beside it.
+the outermost track in channels n2 and n3, past an empty track.
 
 **Ring nodes loaded by their channel at the first draw.** With every row terminal in the channel
 beside its row, `signoff extract signoff/vco.toml vco` gave 6.7 to 20.4 fF of wiring on R1 to R5
@@ -839,18 +839,22 @@ VGF's column leaves channel top far from XMPS1 and its track runs beside REFD an
 edges reach the held gate. T stays as in the first draw (C0 is 35 fF). Moving the charge
 switches to the C0 array and taking VGF straight down from XMPS1 were not tried.
 
-**Sign-off against the final schematic, not finished.** The block is now 119.7 x 73.2 um
-(`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance (`vco.wiring_fF`); XMK and the
-longer rhigh band set the width. `signoff run signoff/vco.toml` ends SIGNOFF FAIL: DRC clean, LVS
-matched, the layout fault caught, and the extracted range bench gives:
+**CTRL's ripple at fast_hot.** With CTRL on the track nearest its row, `signoff run
+signoff/vco.toml` gave no value at fast_hot: "CTRL is not settled from 6.7e-06 to 7.5e-06 s",
+5.15 mV peak to peak against 5 mV, about 2 mV of ripple with spikes to 5 mV every 0.1 to 0.15 us.
+CTRL's largest couplings were SA 1.57 fF, DA 0.88 fF and DB 0.59 fF, since the row's SA stubs
+crossed its track. Fix: CTRL on the outermost track of channels n2 and n3, past an empty track,
+so no stub crosses it (SA 0.98 fF, DA 1.42 fF). The spikes' source was not traced.
+
+The block is now 119.7 x 73.2 um (`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance
+(`vco.wiring_fF`); XMK and the longer rhigh band set the width. `signoff run signoff/vco.toml`
+ends SIGNOFF PASS: DRC clean, LVS matched, the layout fault caught, and the extracted range bench
+gives:
 
 | Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
 |---|---|---|
-| tt | 5.26 | 15.99 |
-| slow_cold | 4.20 | 12.42 |
-| fast_hot | no value | no value |
+| tt | 5.26 | 15.97 |
+| slow_cold | 4.20 | 12.41 |
+| fast_hot | 6.54 | 16.35 |
 
-At fast_hot the post reads "CTRL is not settled from 6.7e-06 to 7.5e-06 s": 5.15 mV peak to peak
-against 5 mV, as about 2 mV of ripple with spikes to 5 mV every 0.1 to 0.15 us. CTRL's largest
-couplings are SA 1.57 fF, DA 0.88 fF and DB 0.59 fF; the cause of the spikes was not found. The
-vco bench of `signoff/mast-lock.toml` was not run on this layout.
+The vco bench of `signoff/mast-lock.toml` was not run on this layout.
