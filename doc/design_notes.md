@@ -823,7 +823,7 @@ between a thick-oxide and a thin device, 0.7 um between the two thick ones.
 corner: the range bench's post read "CTRL is not settled from 4.5e-06 to 6e-06 s" (8.9 mV peak
 to peak at tt against 5 mV allowed). The new VG and VGH tracks in channel n3 lay beside CTRL's,
 2.3 fF each, and VG carries the reference steps through CM; CTRL is fed through 20 kOhm. Fix:
-CTRL on the track nearest its row with an empty track beside it, which leaves 0.14 fF to VG and
+CTRL on a track of its own past an empty track (see below), which leaves 0.2 fF to VG and
 none to VGH.
 
 **Wiring on the held and switched nodes, not fixed.** From the extraction of
@@ -832,7 +832,7 @@ none to VGH.
 | Node | Wiring, fF | Largest couplings, fF |
 |---|---|---|
 | T | 30.8 | P1B 12.0, P1 10.5, VSS 4.5 |
-| VGF | 39.3 | REFD 10.3, X 9.8, VSS 8.6 |
+| VGF | 39.2 | REFD 10.3, X 9.8, VSS 8.5 |
 | R1 to R5 | 4.9, 4.4, 5.0, 4.4, 3.9 | |
 
 VGF's column leaves channel top far from XMPS1 and its track runs beside REFD and X, so REF's
