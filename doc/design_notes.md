@@ -719,3 +719,142 @@ most of the swing (1 - f(VREF)/8 MHz of it). `signoff sim signoff/mast-lock.toml
 TRACK is low, so the reference tracks only the preamble's carrier. The copy and XMSC are
 thick-oxide devices: a thin-oxide copy leaks about 9 pA from its gate at ff and 70 C, which would
 move the held current by about 1% over the 40 us pattern and several percent over a long packet.
+
+## The VCO drawn again
+
+The switched-capacitor VCO is drawn by `layout/vco.py` on the shared helpers of `layout/kit.py`,
+and signed off alone by `signoff/vco.toml` on its extraction. You build it with `make layout` and
+its picture with `make doc/vco_layout.png`.
+
+| Region, from the top | What it holds |
+|---|---|
+| Split rail | ntap1 taps over the PMOS half, ptap1 taps over the NMOS half |
+| Small-device row | PMOS: bias mirror, amplifier loads, the thick-oxide XMSC beside XMPS1, XMHP, XMS1P, phase gates, enable and track inverters; NMOS: track and enable inverters, XMHN, XMN0, XMGT, the amplifier pair as D G1 G2 G2 G1 D, XMS1N, XMS2, phase gates |
+| Channel top | 14 tracks; C0's three tabs and the unit array's VSS tab land here |
+| VDD rail | ntap1 taps; the unit MIM array sits over it: D, R1, R5, R2, R4, R3, C0, C0, C0, D |
+| DA and EN tracks | between the rail and the mirror row |
+| DA mirror row | XMUA, D, XMLB, XMLA, XMPC, XMCR1, five stage tiles (XMPS and XMPW), XMCR3, XMPB1 and XMPB2, D, then XMPZ and XMPO |
+| Ring channel | the five ring links, Y, Z, OUT, and DB and VBN where they leave the row |
+| Ring NMOS row | XMNEC, XMNC, the tiles' stacked XMNS, XMNW and clamp slot (XMCR2, XMCR4, XMNR), XMNB1, XMNB2, XMNY, XMNZ, XMNO |
+| VBN and ENB tracks | between the row and the VSS rail |
+| Tail and pair rows | upper: D TA TB TA NS0 TO TB TA TB D, then D A B B A D; lower: the mirror turned through 180 degrees, then D A B B A D |
+| Lower pair row, right end | XMK, 40 um long |
+| Band | XRD1 and XRD2 as 40 rppd segments of 21.25 um each, SD between them and a shorted dummy at each end; XRZ (10 x 22 um) and XRF (10 x 18 um) rhigh joined at VG, then XRH (10 x 18 um); CNS, CX, CM, CR and CF drawn over the resistors |
+
+Each switch pair shares one vertical gate across the ring channel and one Metal1 output strap,
+and each starve node is joined beside the Activ, so a ring node is its strap, its link and its
+unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on the VDD and VSS rails
+and on their tracks (EN, REF, TRACK, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
+channel n2). XMSC and XMPS1 are the kit's thick-oxide PMOS PCell, side by side; a thin device
+keeps 1.0 um of Activ from them (TGO.d) and the two keep 0.7 um between them (pSD.b). CTRL has
+the outermost track in channels n2 and n3, past an empty track.
+
+**Ring nodes loaded by their channel at the first draw.** With every row terminal in the channel
+beside its row, `signoff extract signoff/vco.toml vco` gave 6.7 to 20.4 fF of wiring on R1 to R5
+against the 12 fF unit MIM, 7.9 fF of it from R1 to DA and 7.0 fF to DB: the links ran for tens of
+um beside the DA, DB and VBN tracks, and XMCR1 sat 30 um from stage 1. Fix: DA and EN on tracks
+between the mirror row and its rail, VBN and ENB between the ring NMOS row and its rail, the
+starve nodes joined on Metal1 beside the Activ, the ring links alone in the ring channel at 0.8 um
+pitch, and the columns of DB and VBN placed where those nets enter the ring channel. That gave
+3.9 to 5.0 fF.
+
+**Layout DRC at the first draw.** `signoff run signoff/vco.toml --only drc,lvs` gave M2.d (20,
+lone Metal2 pads of the vias on the rails and the resistor heads), Sal.d and Sal.e (the rhigh
+segments of 18.5 and 18 um side by side), and pSD.b (a 0.05 um notch between the row's pSD and the
+PCell's pSD of a 1 um PMOS). Fix: padded Metal2 at those vias, 2 um between XRZ and XRF, and the
+row's pSD 0.35 um past the widest Activ. LVS matched from the first draw.
+
+**C0's node and the ring's speed.** C0's node T carries 26.4 fF of wiring against C0's 35 fF,
+since XMS1P sits at the left of the small-device row and C0's units at the right end of the array.
+The reference current follows C0·VREF·f_REF, so the extracted VCO draws more current and runs
+faster at VREF than the schematic (table below). Tried: the stage tiles moved to the left of the
+mirror row, so that C0's units sat over the split where XMS1P, XMS1N and XMS2 met, which cut T to
+12.6 fF (ring nodes 3.8 to 4.8 fF). `signoff sim signoff/vco.toml vco --corner slow_cold` then gave
+fmax 9.72 MHz, under the specification's 10 MHz, and `signoff sim signoff/mast-lock.toml vco --corner
+C` gave fmin 3.36 and 3.01 MHz, fmax 11.79 and 9.67 MHz, f at VREF 8.24 and 7.15 MHz, Kv 8.38 and
+7.29 MHz/V, lock point 0.570 and 0.660 V and 6.14 and 5.33 uA at tt and slow_cold. The ring's
+own wiring (3.8 to 5.0 fF a node, 1.5 fF of it to VSS and about as much between ring nodes) slows
+it more than the lighter T speeds it, so that placement was dropped. Not fixed: with the
+placement kept, the VCO draws 66% more current at slow_cold than the schematic and locks at
+0.405 V; bringing both back needs less wiring on the ring nodes and on T together, in the ratio of
+their MIMs.
+
+**Extracted runs are slow.** `signoff sim signoff/mast-lock.toml vco --corner slow_cold` took
+1181 s of CPU on the extraction against 142 s on the schematic, with 58,000 time points against
+48,700; ngspice's matrix factor time rose from 4.5 s to 735 s. The extraction holds 236 nodes and
+about 1,400 coupling capacitors, which fill the sparse matrix. `signoff sim signoff/vco.toml vco`
+(the range bench alone) takes about 125 s. Not fixed.
+
+The figures below are the first draw's, against the earlier schematic. The block was 85.3 x
+64.1 um (`vco.area_um2` 5471 um2) with 733 fF of wiring capacitance (`vco.wiring_fF`).
+`signoff run signoff/vco.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the layout fault caught
+by LVS, and the extracted range bench gave:
+
+| Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
+|---|---|---|
+| tt | 4.44 | 14.70 |
+| slow_cold | 3.82 | 11.66 |
+| fast_hot | 5.42 | 14.81 |
+
+The vco bench of the first draw, `signoff sim signoff/mast-lock.toml vco --corner C` on the
+extraction and with `--schematic`:
+
+| Corner | View | fmin, MHz | fmax, MHz | f at VREF, MHz | Kv, MHz/V | Lock point, V | Current, uA |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 4.44 | 14.63 | 10.91 | 15.59 | 0.302 | 7.30 |
+| tt | schematic | 3.54 | 13.11 | 8.61 | 10.76 | 0.543 | 4.48 |
+| slow_cold | extracted | 3.83 | 11.61 | 9.01 | 9.53 | 0.405 | 6.36 |
+| slow_cold | schematic | 3.17 | 10.85 | 7.61 | 8.99 | 0.583 | 3.82 |
+| fast_hot | extracted | 5.42 | 14.76 | 10.55 | 8.77 | 0.373 | 8.93 |
+| fast_hot | schematic | 3.51 | 13.10 | 8.24 | 10.08 | 0.636 | 5.64 |
+
+Not fixed: on the extraction the VCO draws 58% to 66% more current, runs 18% to 28% faster at
+VREF and locks 0.18 to 0.26 V lower than the schematic, since T's wiring adds to C0 (see above).
+The schematic's fmin and fmax rows still hold at all three corners.
+
+**The layout brought up to the final schematic.** The track inverter, the hold switches XMHN and
+XMHP, the thick-oxide XMSC and XMPS1 (w = 8 um, l = 1 um, two fingers), XMK, XRZ at 220 um, XRH,
+CR and the 20 um CF were added; XMTO's units went to 1.55 um. LVS matched at the first build.
+`signoff run signoff/vco.toml --only drc,lvs` gave TGO.d (XMGL2's gate 0.16 um from XMSC's
+ThickGateOx) and pSD.b (0.24 um between the two thick-oxide PCells' pSD). Fix: 1.0 um of Activ
+between a thick-oxide and a thin device, 0.7 um between the two thick ones.
+
+**CTRL beside VG and VGH.** The first full `signoff run signoff/vco.toml` gave no value at any
+corner: the range bench's post read "CTRL is not settled from 4.5e-06 to 6e-06 s" (8.9 mV peak
+to peak at tt against 5 mV allowed). The new VG and VGH tracks in channel n3 lay beside CTRL's,
+2.3 fF each, and VG carries the reference steps through CM; CTRL is fed through 20 kOhm. Fix:
+CTRL on a track of its own past an empty track (see below), which leaves 0.2 fF to VG and
+none to VGH.
+
+**Wiring on the held and switched nodes, not fixed.** From the extraction of
+`signoff run signoff/vco.toml`:
+
+| Node | Wiring, fF | Largest couplings, fF |
+|---|---|---|
+| T | 30.8 | P1B 12.0, P1 10.5, VSS 4.5 |
+| VGF | 39.2 | REFD 10.3, X 9.8, VSS 8.5 |
+| R1 to R5 | 4.9, 4.4, 5.0, 4.4, 3.9 | |
+
+VGF's column leaves channel top far from XMPS1 and its track runs beside REFD and X, so REF's
+edges reach the held gate. T stays as in the first draw (C0 is 35 fF). Moving the charge
+switches to the C0 array and taking VGF straight down from XMPS1 were not tried.
+
+**CTRL's ripple at fast_hot.** With CTRL on the track nearest its row, `signoff run
+signoff/vco.toml` gave no value at fast_hot: "CTRL is not settled from 6.7e-06 to 7.5e-06 s",
+5.15 mV peak to peak against 5 mV, about 2 mV of ripple with spikes to 5 mV every 0.1 to 0.15 us.
+CTRL's largest couplings were SA 1.57 fF, DA 0.88 fF and DB 0.59 fF, since the row's SA stubs
+crossed its track. Fix: CTRL on the outermost track of channels n2 and n3, past an empty track,
+so no stub crosses it (SA 0.98 fF, DA 1.42 fF). The spikes' source was not traced.
+
+The block is now 119.7 x 73.2 um (`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance
+(`vco.wiring_fF`); XMK and the longer rhigh band set the width. `signoff run signoff/vco.toml`
+ends SIGNOFF PASS: DRC clean, LVS matched, the layout fault caught, and the extracted range bench
+gives:
+
+| Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
+|---|---|---|
+| tt | 5.26 | 15.97 |
+| slow_cold | 4.20 | 12.41 |
+| fast_hot | 6.54 | 16.35 |
+
+The vco bench of `signoff/mast-lock.toml` was not run on this layout.
