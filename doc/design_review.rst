@@ -382,8 +382,10 @@ review of the second-phase plan, which fixed the plan before this work began.
      - Recorded with its runs in ``doc/crossings.md`` and in the crossing rows of
        ``signoff/pending``. The VCO is re-centred, with I0 from a source that tracks the ring's
        capacitor, drawn again, and the crossings rerun from its extraction.
-     - Not yet covered: the redesign is the next piece of work. The runs that show the miss are
-       ``signoff sim bench/crossings.toml vco``, ``loop`` and ``demod`` at ``fast_hot_vmin``.
+     - ``make crossings`` on the re-centred VCO's schematic with the bias extracted (commit
+       8bee023): at ``fast_hot_vmin`` 4.77 to 14.12 MHz, Kv 12.5 MHz/V at 0.419 V, a loop phase
+       margin of 50.2 deg, 0 bit errors and a 49.3 mV swing. The drawn VCO's extraction in the core
+       is open (``vco_extracted_in_core``).
    * - 2
      - The PRBS record was made from a commit with uncommitted changes, so it could not be
        reproduced.
@@ -422,7 +424,9 @@ review of the second-phase plan, which fixed the plan before this work began.
      - serious
      - I0 from a source that tracks the ring's capacitor; the lock point follows from the range
        targets and the slicer's shown input range.
-     - Not yet covered: the re-centred VCO is the next piece of work. The drawn VCO's miss is case 1.
+     - ``vco`` at the seven points (``signoff/mast-lock.toml`` and ``make crossings``): the lock
+       point lies between 0.42 and 0.57 V, and ``make slicer-lock-points`` shows the slicer
+       deciding at 0.40 and 0.60 V at every point.
    * - 7
      - A Kv window up to 15.5 MHz/V puts the crossover near 1 MHz and the margin at 44.6 deg at
        fast_hot, and a regulated ring whose Kv no longer falls as 1/VDD raises Kf·Kv by 22% over the
@@ -430,8 +434,10 @@ review of the second-phase plan, which fixed the plan before this work began.
      - serious
      - The crossover is bounded: Kv at most about 12 MHz/V at 1.32 V and 14.7 MHz/V at 1.08 V, and
        Kv keeps falling as 1/VDD.
-     - Not yet covered: it needs the re-centred VCO. The loop bench prints Kv, the lock point and the
-       crossover at every corner, and the crossings run it at the four crossings.
+     - ``loop`` at the three corners in CI and at the crossings in ``make crossings``: Kv at most
+       12.5 MHz/V at 1.08 V; at ss, 0 C and 1.32 V the loop bench reads 13.7 MHz/V where the vco
+       bench reads 9.0, and at ss with bcs passives its Kv deck saw the VCO stalled in its first
+       window, so that run failed (``doc/crossings.md``); margins 50.2 to 57.9 deg.
    * - 8
      - A CI budget that summed to 153 CPU-minutes before the drawn blocks' own configurations and
        the benches left out of it needs over 90 minutes on two cores.
@@ -511,8 +517,8 @@ worked cases by hand and with a behavioural model of the loop.
      - medium
      - XMSC is a thick-oxide device at W/L 8 in weak inversion; a 10 nA sink keeps it on from the
        operating point.
-     - The loop's settling from the operating point in the vco bench's first window at every point;
-       a small-signal stability run of the reference loop is listed in ``signoff/pending``.
+     - ``vco_reference`` at every corner: REF steps by 5% and the row holds the overshoot of VG's
+       per-period mean at 25% or less (19.4% at fast_hot on the schematic, 13.2% at slow_cold).
    * - 6
      - The plan said both that I_SC follows VDD and that it follows VREF, and gave 180 to 200 nA
        where 36 fF, 0.6 V and 8 MHz give 173 nA.

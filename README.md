@@ -19,8 +19,10 @@ CKS ----------------->|<------------------------- slicer <--------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `circuit/`, and `circuit/mast_lock_core.sp`
-wires them. The VCO is also drawn, by `layout/vco.py`, and every bench that uses it simulates its
-extracted netlist. The logic is `rtl/ctrl.sv` with `rtl/ctrl_cg.sv` and `rtl/ctrl_count.sv`. In the
+wires them. The VCO and the bias are also drawn, by `layout/vco.py` and `layout/bias.py` on the
+shared `layout/kit.py`. Every bench simulates the bias's extracted netlist; the VCO is signed off
+extracted by `signoff/vco.toml`, and the core's benches simulate its schematic until its extraction
+is centred (see "What is open"). The logic is `rtl/ctrl.sv` with `rtl/ctrl_cg.sv` and `rtl/ctrl_count.sv`. In the
 benches its synthesised gate netlist runs in Icarus on the kit's cell models through d_cosim, and
 each of its outputs reaches the analog blocks through a kit standard-cell buffer on transistors. The
 loop model is `model/loop_model.sv`, described in `doc/model.md`. The datasheet, with the tester
@@ -80,9 +82,11 @@ You need the tools of this machine's image: ngspice 45, Icarus Verilog, Yosys, O
 with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and
 `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is
 SIGNOFF PASS is signed off. A failed check ends the run SIGNOFF OPEN only when `signoff/pending`
-lists it under a key of the form NAME:CHECK. Every row there now is under one of the project's own
-keys (power_stretch, pfd_current, bias_layout, the crossing rows, demod_cpu and ci_time), which CI
-prints and which do not change the verdict.
+lists it under a key of the form NAME:CHECK. One row is such a key today,
+`mast-lock:spec:avg_walk*`, so `signoff run signoff/mast-lock.toml` ends SIGNOFF OPEN and is not
+signed off. The other rows are the project's own keys (power_stretch, pfd_current, demod_cpu,
+ci_time, vco_extracted_in_core, crossing_margins), which CI prints and which do not change the
+verdict.
 
 Pass the tests (pytest on the measurements, the logic, the Kv code and the flow's report reading):
 
@@ -124,7 +128,8 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 |---|---|---|
 | `make prbs` | 10,000 bits of PRBS-15 in the loop model at each corner, slicer offset ±10 mV | `doc/prbs.md` |
 | `make lockin` | lock-in range against an IF step in the loop model at each corner | `doc/lockin.md` |
-| `make crossings` | block benches at the crossings of the ranges, about two hours on two cores | `doc/crossings.md` |
+| `make crossings` | block benches at the crossings of the ranges, about 77 minutes on two cores | `doc/crossings.md` |
+| `make slicer-lock-points` | the slicer at 0.40 and 0.60 V of common mode at the seven points, about 6 minutes on two cores | `doc/crossings.md` |
 | `make plots` | the datasheet's plots from the last whole sign-off run | `doc/*.png` |
 | `make sizing` | the design-time sizing scripts of `sizing/` | printed sizes |
 
@@ -138,7 +143,7 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 | bench/ | ngspice decks, the command benches' templates, the logic benches, the cosimulation wrapper |
 | sizing/ | design-time sizing from gm/ID and delay tables, run once while choosing sizes |
 | mastlock/ | what the benches, the records and the tester run: measurements, the model's runs, plots, the Kv code |
-| layout/ | the VCO's layout script and its picture |
+| layout/ | the VCO's and the bias's layout scripts, their shared `kit.py`, and the picture script |
 | flow/ | synthesis, the power estimate and the OpenROAD flow of the logic |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, with cases/ and faults/ |
@@ -147,7 +152,8 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 ## What is open
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it. The
-binding rows are met at every corner, and both configurations end SIGNOFF PASS. The open items are
-the stretch power, the PFD's current budget, the bias block's layout, the crossings (the drawn VCO
-misses the range, phase margin and swing rows at ff, 70 C and 1.08 V, and waits for its
-re-centring), and the CPU time of one acceptance run and of CI.
+AVG walk at slow_cold misses its own row by about 0.4 uV a clock, since the re-centred VCO's swing
+there is 80 mV. The drawn VCO's extraction runs off-centre (30.8 fF of wiring on C0's node against
+C0's 35 fF) and costs eight times the CPU, so the core's benches simulate its schematic. Also open
+are the margin targets on the extracted VCO at the seven points, the stretch power, the PFD's current
+budget, and the CPU time of one acceptance run and of CI.

@@ -3,8 +3,10 @@
 The specification's corners pair slow devices with low supply, cold and worst passives, and fast
 devices with high supply, hot and best passives. The crossings are the other pairings that its
 ranges allow. Before the corners count as closed, you run every block bench once at each
-crossing, and the acceptance bench at the two supply crossings, outside CI. The drawn blocks, the
-VCO and the bias, are simulated from their extraction; every other block from its schematic.
+crossing, and the acceptance bench at the two supply crossings, outside CI. The drawn bias is simulated from its extraction. The drawn VCO is signed off by
+`signoff/vco.toml`, and the core's benches simulate its schematic until its extraction is
+centred (`vco_extracted_in_core` in `signoff/pending`); every other block is simulated from its
+schematic.
 
 This page records those runs, and the slicer across the range of control voltages at which the
 loop locks.
@@ -37,8 +39,8 @@ that it instantiates:
 
 | Bench | Drawn blocks extracted | Runs |
 |---|---|---|
-| demod | bias, VCO | slow_cold_vmax, fast_hot_vmin |
-| loop, vco, startup, count, ota | bias, VCO | the four crossings |
+| demod | bias | slow_cold_vmax, fast_hot_vmin |
+| loop, vco, startup, count, ota | bias | the four crossings |
 | slicer | bias | the four crossings |
 | filter, pfd, limiter | none | the four crossings |
 
@@ -108,68 +110,52 @@ the limiter, PFD and filter benches use no drawn block. Every run finished and e
 
 ## Benches with the VCO
 
-**To be filled from `make crossings` once the VCO's layout matches `circuit/vco.sp`.**
-
-| Bench | Crossings | State on 2026-12-24 (commit 2fb3dc4) |
-|---|---|---|
-| demod | slow_cold_vmax, fast_hot_vmin | run failed, VCO not extracted |
-| loop | the four | run failed, VCO not extracted |
-| vco | the four | run failed, VCO not extracted |
-| startup | the four | run failed, VCO not extracted |
-| count | the four | run failed, VCO not extracted |
-| ota | the four | run failed, VCO not extracted |
-
-The layout in `build/layout/vco.gds` is still that of the VCO before its redesign. Each of these
-22 runs stops within 2 s with "vco can't be extracted: the port VREF has no label on a drawn
-shape of the top cell", and the same for REF and TRACK, so `make crossings` fails today.
-
-### The same benches with the VCO's schematic
-
-Until the layout lands, these runs show where the redesigned VCO stands at the crossings. They
-are not the record: each is `signoff sim bench/crossings.toml BENCH --corner C --schematic
---samples 0 -j 1`, so the VCO and the bias come from their schematics, on commit 63896ac,
-2026-12-24.
+`make crossings JOBS=4` on commit 8bee023, 2026-12-24. The core's benches simulate the VCO on its
+schematic and the bias from its extraction: the drawn VCO passes `signoff/vco.toml`, but its
+extraction still runs off-centre, so it stays out of the core (`vco_extracted_in_core` in
+`signoff/pending`). That commit had the AVG hold at 672 us, 10% longer than CI's; the demod and
+filter figures below come from it. Two runs failed and three rows were missed.
 
 | Bench | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|
-| demod | bit_errors | at most 0 (demod_errors) | 0 | 4, missed | | |
-| demod | avg_walk_uv | -50 to 50 (avg_walk) | 145.4, missed | 191.6, missed | | |
-| demod | swing_mv | at least 35 (demod_swing) | 78.9 | 49.7 | | |
-| demod | lock_us | at most 20 (lock_time) | 10.98 | 3.59 | | |
-| demod | track_us | at most 15 (track_time) | 9.84 | 5.97 | | |
-| demod | vctrl_after_en_v | -0.05 to 0.15 (vctrl_at_enable) | -0.022 | -0.024 | | |
-| demod | power_uw | at most 30 (power) | 19.17 | 17.11 | | |
-| loop | phase_margin_deg | at least 45 (phase_margin) | 57.6 | 50.3 | 49.8 | 58.5 |
-| loop | crossover_khz | no row | 363 | 671 | 524 | 383 |
-| loop | kv_mhz_per_v | no row | 8.92 | 12.49 | 11.93 | 7.92 |
-| loop | vlock_v | no row | 0.568 | 0.422 | 0.515 | 0.545 |
-| vco | fmin_mhz | at most 6 (vco_fmin) | 3.83 | 4.74 | 3.81 | 4.74 |
-| vco | fmax_mhz | at least 10 (vco_fmax) | 13.07 | 14.07 | 12.52 | 12.71 |
-| vco | f_vref_mhz | no row | 8.83 | 9.49 | 8.31 | 8.92 |
-| startup | ready_us | at most 10 (startup) | 1.5 | 1 | 1 | 1.5 |
-| count | error_pct | -0.5 to 0.5 (count_accuracy, stretch) | -0.165 | -0.045 | 0.009 | -0.009 |
-| ota | phase_margin_deg | at least 45 (ota_phase_margin) | 68.1 | 69.8 | 69.1 | 68.6 |
+| demod | bit_errors | at most 0 (demod_errors) | 0 | 0 | | |
+| demod | lock_us | at most 20 (lock_time) | 9.84 | 3.84 | | |
+| demod | track_us | at most 15 (track_time) | 12.09 | 6.22 | | |
+| demod | swing_mv | at least 35 (demod_swing) | 78.1 | 49.3 | | |
+| demod | avg_walk_uv | -50 to 50 (avg_walk) | -59.5, missed | -30.9 | | |
+| demod | vctrl_after_en_v | -0.05 to 0.15 (vctrl_at_enable) | -0.023 | -0.024 | | |
+| demod | power_uw | no row at these points | 19.41 | 17.09 | | |
+| loop | phase_margin_deg | at least 45 (phase_margin) | 55.9 | 50.2 | run failed | 57.9 |
+| loop | crossover_khz | no row | 542 | 671 | run failed | 477 |
+| loop | kv_mhz_per_v | no row | 13.70 | 12.48 | run failed | 10.03 |
+| loop | vlock_v | no row | 0.567 | 0.419 | run failed | 0.540 |
+| vco | fmin_mhz | at most 6 (vco_fmin) | 3.71 | 4.77 | 3.83 | 4.70 |
+| vco | fmax_mhz | at least 10 (vco_fmax) | 13.08 | 14.12 | 12.55 | 12.74 |
+| vco | f_vref_mhz | no row | 8.84 | 9.53 | 8.34 | 8.95 |
+| vco | kv_mhz_per_v | no row | 9.01 | 12.54 | 11.96 | 7.94 |
+| vco | vlock_v | no row | 0.566 | 0.419 | 0.511 | 0.540 |
+| startup | ready_us | at most 10 (startup) | 4.5 | 1.5 | 3 | run failed |
+| count | error_pct | -0.5 to 0.5 (count_accuracy, stretch) | -0.60, missed | -0.05 | -0.37 | 0.00 |
+| ota | phase_margin_deg | at least 45 (ota_phase_margin) | 68.2 | 69.9 | 69.3 | 68.7 |
 
-On the schematic, the redesign mends the old misses at fast_hot_vmin: the VCO runs at 9.49 MHz
-at VREF, the loop locks at 0.42 V with 50.3 deg of margin, and the swing is 49.7 mV. The vco and
-loop runs at the ss crossings, which stopped in the bias before, now finish. Two rows still
-miss, both in the acceptance bench:
+Against the margin targets of the re-centring (VCO within 5.4 MHz at 0.15 V and past 11 MHz at
+VDD - 0.15 V, swing at least 38.5 mV, phase margin at least 49.5 deg, lock within 16 us), every
+figure that was measured holds: 4.77 MHz and 12.55 MHz are the worst ends, 49.3 mV the least
+swing, 50.2 deg the least margin and 9.84 us the longest lock. They hold on the VCO's schematic,
+not on its extraction.
 
-- **4 bit errors at fast_hot_vmin.** When TRACK falls, VCTRL on the bare 8 MHz carrier settles
-  28 mV higher and stays there (0.425 V before, 0.453 V from 8 us on), while AVG holds the level
-  from before. The tones then sit at +2 and +50 mV from AVG in place of about +-24 mV, and the
-  0 bits read 1. At slow_cold_vmax the same step is 25 mV (0.564 to 0.589 V); the 0 bits still
-  read 0, with 10.6 mV of margin on the last ones. The step is in the VCO's held gate: the same
-  deck run by ngspice to 12 us, with the VCO's nodes saved, shows the held gate VGF stepping
-  from 0.60344 to 0.60546 V as TRACK falls and staying there, while VG, which still tracks,
-  settles at 0.60436 V (averages over 1 us before and 1 to 2 us after the edge). The copy XMPS1
-  in weak inversion then carries about 5% less, NS falls 1.8 mV, and the loop makes up the
-  frequency, about 350 kHz at 12.5 MHz/V, with 28 mV more control. The 600 fF of XCF was sized
-  for a step under 1%. Not fixed; it belongs to the VCO.
-- **AVG walk of 145 and 191 uV a clock** against 50 uV. AVG climbs 1.5 mV over the pattern at
-  fast_hot_vmin. The slicer bench's walk stays within 12.5 uV a clock at every crossing and
-  lock point (the tables on this page), so most of the climb comes from outside the slicer and
-  the data filter as the slicer bench drives them. Not fixed; not split further.
+What failed:
+
+- **loop at slow_cold_bcs: run failed.** The Kv deck (`bench/loop_kv.sp`) enables the VCO from the
+  operating point and waits 2.5 us for the reference current; at ss with bcs passives its first
+  window (3.5 to 5.5 us) held one VCO edge. At slow_cold_vmax the same deck reads Kv 13.7 MHz/V
+  where the vco bench reads 9.0 MHz/V, which points to the reference still settling in that deck
+  at ss. Its phase margin there (55.9 deg) uses the higher Kv, so it is on the low side. Not mended.
+- **startup at fast_hot_wcs: run failed** with "timestep too small" in the extracted bias
+  (xbias.net_12_n8_78) at 12.27 us, after the ramp. Not mended.
+- **AVG walk at slow_cold_vmax, -59.5 uV a clock.** The swing there is 78 mV, and the walk follows
+  the swing; the same miss stands at slow_cold in CI (`signoff/pending`).
+- **count at slow_cold_vmax, -0.60%.** A stretch row, printed only.
 
 ## The slicer at the lock points
 
@@ -195,28 +181,8 @@ of sixteen equal bits it moves AVG by at most 0.2 mV.
 
 ## How long make crossings takes
 
-The runs without the VCO are measured with their extraction. The VCO's runs are measured on
-the schematic, above, and stand in as the estimate for their extraction: CI's runs with the
-previous VCO extracted cost about the same as these (see the CI budget, "Measured cost and
-budget"). CPU is GNU time's user and system time of each whole `signoff sim`.
-
-| Runs | Count | CPU min | Source |
-|---|---|---|---|
-| limiter, pfd, filter, slicer | 16 | 10.8 | measured, `make crossings JOBS=3`, 2fb3dc4 |
-| demod | 2 | 47.2 | estimate, schematic VCO |
-| count | 4 | 21.6 | estimate, schematic VCO |
-| loop | 4 | 14.4 | estimate, schematic VCO |
-| vco | 4 | 9.4 | estimate, schematic VCO |
-| startup | 4 | 6.3 | estimate, schematic VCO |
-| ota | 4 | 0.5 | estimate, schematic VCO |
-| all | 38 | 110.3 | |
-
-`make crossings` starts the two demod runs first, 25.1 and 22.1 CPU minutes, and the rest share
-the two cores after them. On two cores the whole target takes about 55 minutes (110.3 / 2, and
-55.2 minutes in the order that make runs them), and about 37 minutes with `JOBS=3`. CPU time on
-this machine moves 10 to 20% from run to run, and a run that stalls can take up to its bench's
-time-out (30 minutes, 45 for demod). `make slicer-lock-points` takes 10.9 CPU minutes, 5.5
-minutes on two cores.
-
-Today, with the VCO's layout not yet matching, `make crossings` takes 11.5 CPU minutes, and its 22
-VCO runs fail within 2 s each.
+The run above took 153.5 CPU minutes in its 38 runs (GNU time's user and system time of each whole
+`signoff sim`); the longest is demod at slow_cold_vmax, 35.5 minutes, and the other demod run took
+29.3. On two cores the whole target therefore takes about 77 minutes (153.5 / 2), and it took 43
+minutes of wall time with `JOBS=4` on this machine while other runs shared it. `make
+slicer-lock-points` takes 10.9 CPU minutes, 5.5 minutes on two cores.

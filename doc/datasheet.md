@@ -18,9 +18,11 @@ EN, TM1, TM0 ----> ctrl (logic) ------------------------------+       data_filte
 CKS ----------------->|<------------------------- slicer <--------------+
 ```
 
-The VCO is drawn and extracted. Every figure that involves it comes from its extracted netlist, with
-every other block on its schematic (junction areas and estimated wire loads). Each table says where
-its figures come from. Unless a line says otherwise, every figure was printed by
+The VCO and the bias are drawn. The bias is simulated from its extracted netlist everywhere. The VCO
+is signed off extracted by its own configuration, `signoff/vco.toml`, and the core's benches
+simulate it on its schematic, since its extraction still runs off-centre (see "What is not met").
+Every other block is simulated on its schematic (junction areas and estimated wire loads). Each
+table says where its figures come from. Unless a line says otherwise, every figure was printed by
 `signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` inside `.ci/run` on a clean
 clone of 3050c97 on 2026-12-24.
 
@@ -160,9 +162,14 @@ extracted, every other block schematic.
 
 The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 3050c97.
 
-Kv lies above the plan's window of 8.2 to 13 MHz/V and the lock point below VREF. The drawn ring
-needed its current raised by half to keep the top of its range at slow_cold, and re-centring it
-would cost that headroom again.
+The VCO's ring current is set by a switched-capacitor reference, C0·VREF·f_REF, with C0 three units
+of the ring's own MIM load, plus (VCTRL - VREF)/RD from a degenerated pair on VREF. So f(VREF) follows
+the ratio of C0 to the ring's load and not VDD, temperature or the resistor corner, and Kv falls as
+1/VDD as Kf rises with it. The reference tracks REF only while TRACK is high, on the preamble's
+carrier; when TRACK falls the current is held on a MIM through a thick-oxide copy, since REF then
+carries the data. Its own loop is checked by the vco_reference bench, which steps REF by 5% and
+bounds the overshoot. The VCO draws about 4.5 uA at tt, and about 1 uA while EN is low with REF
+running.
 
 ![VCO tuning](vco_tuning.png)
 
@@ -218,18 +225,26 @@ The records are model runs with parameters from the schematic and extracted bloc
 
 ### Layout
 
-The VCO with its V-to-I, mid-supply divider, bias mirror, ring and output stage is drawn by
-`layout/vco.py` in 92.6 um by 57.3 um (5303 um2). The degenerated pair and the tail mirror are
-common-centroid with dummies, the five ring stages are identical, in one row and one orientation, and
-the degeneration resistors are 25 equal segments a side with dummy ends. DRC in the kit's KLayout
-deck is clean and LVS matches.
+The VCO, with its switched-capacitor reference, V-to-I, ring and output stage, is drawn by
+`layout/vco.py` in 119.7 um by 73.2 um (8761 um2, 900 fF of wiring). The degenerated pair, the
+amplifier pair and the tail mirror are common-centroid with dummies, XMSC sits beside its copy, the
+five ring stages are identical tiles in one orientation, the eight unit MIMs of the ring loads and C0
+form one array with a dummy at each end, and the degeneration resistors are 40 equal segments a side
+with dummy ends. The bias (beta multiplier, start-up, output mirrors and the VREF divider) is drawn
+by `layout/bias.py` in 142.4 um by 39.2 um (5576 um2), with the core pair and the mirrors
+common-centroid with dummies and the VREF halves drawn alike. Both share the kit's layers, vias and
+PCell calls through `layout/kit.py`. DRC in the kit's KLayout deck is clean and LVS matches for both,
+and `signoff/vco.toml` and `signoff/bias.toml` each catch a layout fault.
 
 ![VCO layout](vco_layout.png)
+
+![Bias layout](bias_layout.png)
 
 ## Production test
 
 You screen the part with an 8 MHz clock on IF (50 mV peak or more behind 10 kOhm), a digitiser on
-DATA and CKS, and a source on ATEST.
+DATA and CKS, and a source on ATEST. Keep the IF clock on in every mode: the VCO's reference current
+is C0·VREF·f_REF, so the ring has no current without REF.
 
 1. Power-up: apply VDD with EN low and TM1 TM0 at 00, then raise EN.
 2. Lock: LOCK must be high 20 us after EN and stay high while you keep CKS running at 200 kHz.
@@ -247,8 +262,8 @@ DATA and CKS, and a source on ATEST.
    It prints both codes, both frequencies (code x 8 MHz / 512, 15.625 kHz a count) and
    `kv_mhz_per_v`. It refuses a capture with a CKS edge before 70 us, fewer than 12 bits, DATA that
    changes while CKS is low (a capture on the swapped edge), a stuck or overflowed count, and a pair
-   of levels whose frequency falls as ATEST rises. The extracted VCO gives 13.6 to 14.9 MHz/V (loop bench) at the lock
-   point over the corners.
+   of levels whose frequency falls as ATEST rises. The VCO's schematic gives about 9 to 11 MHz/V at
+   the lock point over the corners (vco bench).
 7. Loss of lock: with the part locked and CKS running, remove the IF. LOCK must fall within 110 us.
 
 The count bench runs step 4 on transistors with the extracted VCO at one ATEST level at every
@@ -264,15 +279,16 @@ of 09c0f23. `make plots` draws both.
 
 ## What is not met
 
-Every binding row of the specification is met at every corner in the CI run of 3050c97, and so are
-the project's own rows; `signoff run signoff/mast-lock.toml` ended SIGNOFF PASS there. `signoff/pending` lists what is still open, with its reason and best figure:
+`signoff/pending` lists what is still open, with its reason and best figure:
 
-- the stretch power row: 15.1 uW at tt against 12 uW;
+- the AVG walk at slow_cold, about -50.4 uV a clock against ±50 uV: the re-centred VCO's swing
+  there is 80 mV, and the walk follows it (the only item that is under a check of
+  `signoff/mast-lock.toml`, so that configuration ends SIGNOFF OPEN);
+- the drawn VCO's extraction in the core: C0's node carries 30.8 fF of wiring against C0's 35 fF,
+  so the extracted VCO runs about 25% fast at VREF and locks 0.18 to 0.26 V low, and its coupling
+  capacitors cost eight times the CPU; the core's benches simulate the VCO's schematic;
+- the margin targets at the seven points, met wherever measured on the VCO's schematic but not on
+  its extraction (doc/crossings.md, where two crossing runs also failed);
+- the stretch power row;
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
-- the bias block's layout, which is not drawn yet;
-- the crossings of the ranges: at ff, 70 C and 1.08 V with bcs passives the drawn VCO gives
-  6.46 MHz at 0.15 V (at most 6), a loop phase margin of 27.3 deg and a swing of 19.7 mV, because
-  it locks 0.4 V below VREF; the other benches are not yet rerun with the drawn VCO, and some stop
-  at ss with bcs passives;
-- the CPU time of one acceptance run (25.8 minutes against 15) and of CI (1960 s and 3.38
-  CPU-hours, against 30 minutes and 3 CPU-hours).
+- the CPU time of one acceptance run and of CI.

@@ -858,3 +858,26 @@ gives:
 | fast_hot | 6.54 | 16.35 |
 
 The vco bench of `signoff/mast-lock.toml` was not run on this layout.
+
+## The re-centred VCO in the core
+
+**The extracted VCO stays out of the core.** The drawn VCO passes `signoff run signoff/vco.toml`,
+but C0's node T carries 30.8 fF of wiring against C0's 35 fF, so its extracted reference current
+runs about 60% high and it locks 0.18 to 0.26 V below VREF. Its 1,400 coupling capacitors also take
+the vco bench from about 150 to about 1,200 CPU-seconds, which the acceptance runs cannot afford.
+The core's benches therefore simulate the VCO's schematic (with the bias extracted), and the item is
+open in `signoff/pending` as `vco_extracted_in_core`. Not fixed.
+
+**AVG walk at slow_cold.** With the re-centred VCO the swing at slow_cold is 80 mV (43 mV before),
+and the AVG walk follows it: `signoff sim signoff/mast-lock.toml demod --corner slow_cold
+--schematic` gave -50.40 uV a clock at 7948e0f against the row's ±50 uV, while tt gave -43.7 and
+fast_hot -36.7 uV. A longer hold (the share capacitor from 2.3 to 2.2 um, 612 to 672 us) gave
+-51.65 uV at 8bee023, so the walk is not the hold's averaging alone, and the change was taken back.
+Not fixed; the row stands in `signoff/pending`.
+
+**Two crossing runs stopped.** In `make crossings` at 8bee023 the loop bench at ss with bcs
+passives failed: its Kv deck, whose VCO is enabled from the operating point with only 2.5 us of lead,
+saw one edge in its first window. The same deck at ss, 0 C and 1.32 V read Kv 13.7 MHz/V where the
+vco bench reads 9.0, which points to the reference still settling in that deck at ss. The start-up
+bench at ff, 70 C and 1.32 V with wcs passives stopped with "timestep too small" in the extracted
+bias (xbias.net_12_n8_78) at 12.3 us. Neither is mended yet; both are in `doc/crossings.md`.
