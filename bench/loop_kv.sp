@@ -5,11 +5,10 @@
 
 * supply and bias
 VDD vdd 0 {vdd}
-* EN rises at 0.2 us through a kit buffer, so the ring leaves its clamped state as in the core;
+* EN rises at 0.2 us behind 1 kOhm, so the ring leaves its clamped state as in the core;
 * enabled from the operating point, it can sit at its midpoint at ss and not start.
 VENS ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
-RENS ens ena 1k
-XBEN en ena vdd 0 sg13g2_buf_1
+RENS ens en 1k
 XBIAS vdd 0 iota ivco vref bias
 XMIOTA iota iota vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
