@@ -82,11 +82,9 @@ You need the tools of this machine's image: ngspice 45, Icarus Verilog, Yosys, O
 with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and
 `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is
 SIGNOFF PASS is signed off. A failed check ends the run SIGNOFF OPEN only when `signoff/pending`
-lists it under a key of the form NAME:CHECK. One row is such a key today,
-`mast-lock:spec:avg_walk*`, so `signoff run signoff/mast-lock.toml` ends SIGNOFF OPEN and is not
-signed off. The other rows are the project's own keys (power_stretch, pfd_current, demod_cpu,
-ci_time, vco_extracted_in_core, crossing_margins), which CI prints and which do not change the
-verdict.
+lists it under a key of the form NAME:CHECK. Every row there now is under one of the project's own
+keys (power_stretch, pfd_current, demod_cpu, ci_time, vco_extracted_in_core, crossing_margins),
+which CI prints and which do not change the verdict.
 
 Pass the tests (pytest on the measurements, the logic, the Kv code and the flow's report reading):
 
@@ -152,8 +150,17 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 ## What is open
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it. The
-AVG walk at slow_cold misses its own row by about 0.4 uV a clock, since the re-centred VCO's swing
-there is 80 mV. The drawn VCO's extraction runs off-centre (30.8 fF of wiring on C0's node against
-C0's 35 fF) and costs eight times the CPU, so the core's benches simulate its schematic. Also open
-are the margin targets on the extracted VCO at the seven points, the stretch power, the PFD's current
-budget, and the CPU time of one acceptance run and of CI.
+drawn VCO's extraction runs off-centre (30.8 fF of wiring on C0's node against C0's 35 fF) and costs
+eight times the CPU, so the core's benches simulate its schematic. Also open are the margin targets
+on the extracted VCO at the seven points, the stretch power, the PFD's current budget, and the CPU
+time of one acceptance run and of CI.
+
+The last CI run, on a clean clone of 66d8f64 (2482 s, 4.53 CPU-hours), passed pytest (282 tests)
+and ended SIGNOFF PASS for `signoff/vco.toml` and `signoff/bias.toml`. `signoff/mast-lock.toml`
+met all 26 rows there, with the re-centred VCO on its schematic and the bias extracted (bit errors 0;
+lock 5.47, 8.48 and 3.96 us; swing 61.3, 80.1 and 61.0 mV; loop phase margin 54.9, 55.2 and 51.5
+deg; VCO 4.09 to 13.75, 3.59 to 11.24 and 4.22 to 14.06 MHz; AVG walk -46.8, -49.6 and -36.6 uV a
+clock at tt, slow_cold and fast_hot; power 17.5 uW at tt; slicer offset -5.96 to +6.03 mV at
+3 sigma), but that run ended SIGNOFF FAIL because the pending list then still held a row for the AVG
+walk, under which nothing failed. The row is removed; CI has not been run again since, so the
+results table above still names the run of 3050c97 and the previous VCO.

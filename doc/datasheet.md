@@ -281,9 +281,6 @@ of 09c0f23. `make plots` draws both.
 
 `signoff/pending` lists what is still open, with its reason and best figure:
 
-- the AVG walk at slow_cold, about -50.4 uV a clock against ±50 uV: the re-centred VCO's swing
-  there is 80 mV, and the walk follows it (the only item that is under a check of
-  `signoff/mast-lock.toml`, so that configuration ends SIGNOFF OPEN);
 - the drawn VCO's extraction in the core: C0's node carries 30.8 fF of wiring against C0's 35 fF,
   so the extracted VCO runs about 25% fast at VREF and locks 0.18 to 0.26 V low, and its coupling
   capacitors cost eight times the CPU; the core's benches simulate the VCO's schematic;

@@ -873,7 +873,7 @@ and the AVG walk follows it: `signoff sim signoff/mast-lock.toml demod --corner 
 --schematic` gave -50.40 uV a clock at 7948e0f against the row's ±50 uV, while tt gave -43.7 and
 fast_hot -36.7 uV. A longer hold (the share capacitor from 2.3 to 2.2 um, 612 to 672 us) gave
 -51.65 uV at 8bee023, so the walk is not the hold's averaging alone, and the change was taken back.
-Not fixed; the row stands in `signoff/pending`.
+With the bias extracted, the CI run of 66d8f64 gave -49.6 uV at slow_cold, met by 0.4 uV.
 
 **Two crossing runs stopped.** In `make crossings` at 8bee023 the loop bench at ss with bcs
 passives failed: its Kv deck, whose VCO is enabled from the operating point with only 2.5 us of lead,
@@ -881,3 +881,9 @@ saw one edge in its first window. The same deck at ss, 0 C and 1.32 V read Kv 13
 vco bench reads 9.0, which points to the reference still settling in that deck at ss. The start-up
 bench at ff, 70 C and 1.32 V with wcs passives stopped with "timestep too small" in the extracted
 bias (xbias.net_12_n8_78) at 12.3 us. Neither is mended yet; both are in `doc/crossings.md`.
+
+**The loop bench's Kv deck at slow_cold.** The first CI run of the re-centred VCO (a clean clone of
+451e7ef) stopped the loop bench at slow_cold with "the VCO gave 1 edges from 3.5e-06 to 5.5e-06":
+the deck held EN high from the operating point, where the ring sits at its midpoint with the
+reference current not yet settled, and at ss it did not start. Fix: EN rises at 0.2 us behind
+1 kOhm, so the ring leaves its clamped state as in the core and in the vco bench.
