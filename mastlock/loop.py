@@ -17,8 +17,9 @@ REF_PERIOD = 125e-9
 CARRIER = 8e6
 KF_SPAN = 1.01e-9
 SETTLE = 1e-6
-# The VCO's switched-capacitor reference settles in about 3 us from the operating point.
-LEAD = 2.5e-6
+# The VCO's switched-capacitor reference settles in 2 to 3 us after EN, a little longer at ss;
+# with 2.5 us the first level at ss still moved and Kv read 13.3 MHz/V where it is 9.2.
+LEAD = 6e-6
 DWELL = 2e-6
 COARSE = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KV_STEP = 0.05

@@ -887,3 +887,11 @@ bias (xbias.net_12_n8_78) at 12.3 us. Neither is mended yet; both are in `doc/cr
 the deck held EN high from the operating point, where the ring sits at its midpoint with the
 reference current not yet settled, and at ss it did not start. Fix: EN rises at 0.2 us behind
 1 kOhm, so the ring leaves its clamped state as in the core and in the vco bench.
+
+**Kv of the loop bench read before the reference settled.** After that fix the loop bench at
+slow_cold read Kv 13.3 MHz/V where the vco bench reads 9.0 at the same lock point: the Kv deck's
+first level began 2.5 us after the operating point, while the reference current was still rising
+at ss, so the coarse and fine runs measured a moving ring. With 6 us of lead, `signoff sim
+signoff/mast-lock.toml loop --corner C` gives 9.21 MHz/V and 54.7 deg at slow_cold (55.2 deg
+before, on the higher Kv) and 10.75 MHz/V and 55.0 deg at tt (11.25 and 54.9 before), which agree
+with the vco bench's 9.04 and 10.77 MHz/V.
