@@ -435,9 +435,8 @@ review of the second-phase plan, which fixed the plan before this work began.
      - The crossover is bounded: Kv at most about 12 MHz/V at 1.32 V and 14.7 MHz/V at 1.08 V, and
        Kv keeps falling as 1/VDD.
      - ``loop`` at the three corners in CI and at the crossings in ``make crossings``: Kv at most
-       12.5 MHz/V at 1.08 V; at ss, 0 C and 1.32 V the loop bench reads 13.7 MHz/V where the vco
-       bench reads 9.0, and at ss with bcs passives its Kv deck saw the VCO stalled in its first
-       window, so that run failed (``doc/crossings.md``); margins 50.2 to 57.9 deg.
+       12.5 MHz/V at 1.08 V and 10.0 MHz/V at 1.32 V, margins 49.7 to 57.9 deg
+       (``doc/crossings.md``).
    * - 8
      - A CI budget that summed to 153 CPU-minutes before the drawn blocks' own configurations and
        the benches left out of it needs over 90 minutes on two cores.
@@ -518,7 +517,7 @@ worked cases by hand and with a behavioural model of the loop.
      - XMSC is a thick-oxide device at W/L 8 in weak inversion; a 10 nA sink keeps it on from the
        operating point.
      - ``vco_reference`` at every corner: REF steps by 5% and the row holds the overshoot of VG's
-       per-period mean at 25% or less (19.4% at fast_hot on the schematic, 13.2% at slow_cold).
+       per-period mean at 25% or less (15.4%, 12.9% and 18.9% at tt, slow_cold and fast_hot in the CI run of 66d8f64).
    * - 6
      - The plan said both that I_SC follows VDD and that it follows VREF, and gave 180 to 200 nA
        where 36 fF, 0.6 V and 8 MHz give 173 nA.

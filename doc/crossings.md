@@ -125,10 +125,10 @@ filter figures below come from it. Two runs failed and three rows were missed.
 | demod | avg_walk_uv | -50 to 50 (avg_walk) | -59.5, missed | -30.9 | | |
 | demod | vctrl_after_en_v | -0.05 to 0.15 (vctrl_at_enable) | -0.023 | -0.024 | | |
 | demod | power_uw | no row at these points | 19.41 | 17.09 | | |
-| loop | phase_margin_deg | at least 45 (phase_margin) | 55.9 | 50.2 | run failed | 57.9 |
-| loop | crossover_khz | no row | 542 | 671 | run failed | 477 |
-| loop | kv_mhz_per_v | no row | 13.70 | 12.48 | run failed | 10.03 |
-| loop | vlock_v | no row | 0.567 | 0.419 | run failed | 0.540 |
+| loop | phase_margin_deg | at least 45 (phase_margin) | 57.6 (a) | 50.2 | 49.7 (a) | 57.9 |
+| loop | crossover_khz | no row | 375 (a) | 671 | 525 (a) | 477 |
+| loop | kv_mhz_per_v | no row | 9.24 (a) | 12.48 | 11.96 (a) | 10.03 |
+| loop | vlock_v | no row | 0.567 (a) | 0.419 | 0.512 (a) | 0.540 |
 | vco | fmin_mhz | at most 6 (vco_fmin) | 3.71 | 4.77 | 3.83 | 4.70 |
 | vco | fmax_mhz | at least 10 (vco_fmax) | 13.08 | 14.12 | 12.55 | 12.74 |
 | vco | f_vref_mhz | no row | 8.84 | 9.53 | 8.34 | 8.95 |
@@ -138,19 +138,23 @@ filter figures below come from it. Two runs failed and three rows were missed.
 | count | error_pct | -0.5 to 0.5 (count_accuracy, stretch) | -0.60, missed | -0.05 | -0.37 | 0.00 |
 | ota | phase_margin_deg | at least 45 (ota_phase_margin) | 68.2 | 69.9 | 69.3 | 68.7 |
 
+(a) Rerun at a5198c2 with `signoff sim bench/crossings.toml loop --corner C --samples 0 -j 1`,
+after the Kv deck was mended (see below). At 8bee023 the loop bench at slow_cold_vmax had read
+55.9 deg with Kv 13.7 MHz/V, and at slow_cold_bcs it had failed.
+
 Against the margin targets of the re-centring (VCO within 5.4 MHz at 0.15 V and past 11 MHz at
 VDD - 0.15 V, swing at least 38.5 mV, phase margin at least 49.5 deg, lock within 16 us), every
 figure that was measured holds: 4.77 MHz and 12.55 MHz are the worst ends, 49.3 mV the least
-swing, 50.2 deg the least margin and 9.84 us the longest lock. They hold on the VCO's schematic,
+swing, 49.7 deg the least margin (slow_cold_bcs) and 9.84 us the longest lock. They hold on the VCO's schematic,
 not on its extraction.
 
 What failed:
 
-- **loop at slow_cold_bcs: run failed.** The Kv deck (`bench/loop_kv.sp`) enables the VCO from the
-  operating point and waits 2.5 us for the reference current; at ss with bcs passives its first
-  window (3.5 to 5.5 us) held one VCO edge. At slow_cold_vmax the same deck reads Kv 13.7 MHz/V
-  where the vco bench reads 9.0 MHz/V, which points to the reference still settling in that deck
-  at ss. Its phase margin there (55.9 deg) uses the higher Kv, so it is on the low side. Not mended.
+- **loop at slow_cold_bcs: run failed** at 8bee023. The Kv deck (`bench/loop_kv.sp`) enabled the
+  VCO from the operating point, where at ss the ring sat at its midpoint, and waited only 2.5 us
+  for the reference current; at slow_cold_vmax it read Kv 13.7 MHz/V where the vco bench reads 9.0.
+  Mended at 5da9f96 to a5198c2 (EN rises behind 1 kOhm after the operating point, 6 us of lead);
+  the reruns are in the table.
 - **startup at fast_hot_wcs: run failed** with "timestep too small" in the extracted bias
   (xbias.net_12_n8_78) at 12.27 us, after the ramp. Not mended.
 - **AVG walk at slow_cold_vmax, -59.5 uV a clock.** The swing there is 78 mV, and the walk follows
