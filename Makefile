@@ -70,7 +70,7 @@ SPEC ?= build/signoff/mast-lock/spec
 plots:
 	python3 -m mastlock.plots tuning $(SPEC)
 	python3 -m mastlock.plots loop $(SPEC)
-	python3 -m mastlock.plots count $(SPEC) build/model
+	python3 -m mastlock.plots count $(SPEC) $(SPEC)/model_params
 	python3 -m mastlock.plots demod $(SPEC)/demod/tt
 
 # picture of the layout for the documents

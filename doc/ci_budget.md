@@ -1,7 +1,7 @@
 # CI budget
 
 CI (`.ci/run`) builds everything, runs `make test`, and then runs `signoff run` on
-`signoff/mast-lock.toml` and `signoff/vco.toml` side by side. The aims are at most 30 minutes on
+`signoff/mast-lock.toml`, `signoff/vco.toml` and `signoff/bias.toml` side by side. The aims are at most 30 minutes on
 eight cores and at most 3 CPU-hours in all, so that a two-core machine still finishes inside CI's
 two-hour limit. Both aims are missed today, by the acceptance runs, and both stay open in
 `signoff/pending` as `ci_time` and `demod_cpu`.
@@ -26,35 +26,46 @@ Budgets are therefore set from the lowest run with room for that spread.
 
 ## Measured cost and budget
 
-Measured in `.ci/run` on a clean clone of 3050c97 on this machine (eight cores), with an empty HOME.
-The run took 1960 s of wall time and 12,150 CPU-seconds (3.38 CPU-hours). The table lists each
-bench's CPU at each corner, with the Newton iterations a time point and the share of rejected points
-summed over its decks. The budget of each line is its measured cost with room for the spread between runs
-(below), and a change that takes a bench past its budget must come with a note in
-`doc/design_notes.md`.
+Measured in `.ci/run` on a clean clone of b704893 on this machine (eight cores), with an empty HOME.
+The run took 2911 s of wall time and 18,111 CPU-seconds (5.03 CPU-hours). For its first 30 minutes
+a `signoff sim` of the extracted VCO ran beside it, so every figure may read up to about 10% high:
+the acceptance runs read 32.6 to 34.3 CPU-minutes here against 30.3 to 31.4 in the run of 66d8f64,
+with the same decks. The table lists each bench's CPU at each corner, with the Newton iterations a
+time point and the share of rejected points summed over its decks. The budget of each line is its
+measured cost with room for the spread between runs, and a change that takes a bench past its
+budget must come with a note in `doc/design_notes.md`.
 
 | Bench | Corners, runs | CPU min a run | Iterations a point | Rejected points | Budget a run, CPU min |
 |---|---|---|---|---|---|
-| demod | tt, slow_cold, fast_hot | 25.8, 25.8, 25.8 | 3.76 to 3.77 | 31 to 32% | 33 |
-| slicer | tt, 40 samples | 0.50 (20.1 in all) | 3.81 | 24% | 0.6 |
-| model | tt | 18.5 | 4.59 | 22% | 23 |
-| model_params | tt, slow_cold, fast_hot | 4.3, 4.0, 4.9 | 3.30 to 3.54 | 13 to 16% | 5.5 |
-| count | tt, slow_cold, fast_hot | 5.7, 4.0, 5.3 | 3.80 to 4.43 | 7 to 12% | 6.5 |
+| demod | tt, slow_cold, fast_hot | 32.6, 34.3, 34.2 | 3.66 to 3.71 | 31 to 32% | 37 |
+| slicer | tt, 40 samples | 0.86 (34.3 in all) | 3.80 | 24% | 1.0 |
+| model | tt | 24.6 | 4.75 | 22% | 27 |
+| model_params | tt, slow_cold, fast_hot | 5.5, 5.2, 5.8 | 3.46 to 3.58 | 14 to 16% | 6.5 |
+| count | tt, slow_cold, fast_hot | 8.4, 7.5, 8.4 | 4.35 to 4.60 | 16 to 17% | 9.5 |
 | flow | once | 11.0 | | | 12 |
-| loop | tt, slow_cold, fast_hot | 3.3, 3.0, 3.3 | 3.50 to 3.70 | 10 to 12% | 5 |
-| vco | tt, slow_cold, fast_hot | 2.5, 2.0, 3.1 | 3.77 to 4.19 | 12 to 18% | 4 |
-| startup | tt, slow_cold, fast_hot | 2.5, 1.7, 3.1 | 4.36 to 4.78 | 22 to 28% | 3.5 |
-| filter | tt, slow_cold, fast_hot | 1.4, 1.3, 1.5 | 2.99 to 3.15 | 14 to 15% | 2 |
-| ota | tt, slow_cold, fast_hot | 0.1, 0.2, 0.1 | no transient | | 0.5 |
+| loop | tt, slow_cold, fast_hot | 7.1, 6.7, 7.2 | 3.72 to 3.86 | 13 to 15% | 8 |
+| vco | tt, slow_cold, fast_hot | 4.8, 4.0, 4.3 | 3.96 to 4.13 | 15 to 17% | 5.5 |
+| vco_reference | tt, slow_cold, fast_hot | 1.8, 1.5, 2.1 | 4.13 to 4.32 | 23 to 27% | 2.5 |
+| startup | tt, slow_cold, fast_hot | 2.8, 2.2, 3.3 | 4.49 to 4.77 | 23 to 27% | 3.7 |
+| filter | tt, slow_cold, fast_hot | 1.1, 1.2, 1.3 | 2.99 to 3.15 | 14 to 15% | 2 |
+| ota | tt, slow_cold, fast_hot | 0.2 each | no transient | | 0.5 |
 | logic | once | under 0.1 | | | 0.5 |
-| fault pi_r2_short (model_params at three corners) | tt, slow_cold, fast_hot | 4.7, 4.3, 4.8 | 3.30 to 3.54 | 13 to 16% | 5.5 |
-| fault ota_miller_small (ota) | tt, slow_cold, fast_hot | 0.2 each | no transient | | 0.5 |
+| fault pi_r2_short (model_params at three corners) | tt, slow_cold, fast_hot | 6.9, 6.4, 6.6 | 3.46 to 3.58 | 14 to 16% | 7.5 |
+| fault ota_miller_small (ota) | tt, slow_cold, fast_hot | 0.3, 0.2, 0.2 | no transient | | 0.5 |
 | fault ctrl_lsb_first (logic) | once | under 0.1 | | | 0.5 |
-| vco.toml: vco (range deck) | tt, slow_cold, fast_hot | 0.5, 0.4, 0.6 | 3.65 to 4.02 | 11 to 17% | 1 |
+| vco.toml: vco (range deck, VCO and bias extracted) | tt, slow_cold, fast_hot | 4.7, 4.4, 5.2 | 3.43 to 3.76 | 16 to 18% | 6 |
+| bias.toml: bias_startup (bias extracted) | tt, slow_cold, fast_hot | under 0.1 each | 2.09 to 2.10 | 0% | 0.5 |
 
-The benches add up to 184.6 CPU-minutes in the specification check, 14.5 in the faults of
-`signoff/mast-lock.toml` and 1.5 in `signoff/vco.toml`; the build, the tests, DRC, LVS, extraction
-and signoff itself take the other 2 minutes. The acceptance runs alone take 77 of the 202 minutes.
+The benches add up to 263.9 CPU-minutes in the specification check of `signoff/mast-lock.toml`,
+20.6 in its faults, 14.3 in `signoff/vco.toml` and 0.1 in `signoff/bias.toml`; the build, the
+tests, DRC, LVS, extraction and signoff itself take the rest of the 302 minutes. The acceptance runs
+alone take 101 of them.
+
+Against the run of 3050c97, the budgets rose with the re-centred VCO: its switched-capacitor
+reference adds REF's edges to the VCO in every bench that holds it (demod, model, count, loop, vco,
+startup), the loop bench waits 6 us for that reference before its Kv levels, `vco_reference` is new,
+and the drawn VCO's range bench in `signoff/vco.toml` simulates 900 fF of extracted wiring with about
+1,400 coupling capacitors (0.5 to 4.7 CPU-minutes at tt). The design notes keep these changes.
 
 The limiter and pfd benches carry no row, so `signoff run` does not run them.
 
@@ -79,18 +90,20 @@ held in the slicer, vco, startup, model and flow benches.
 
 ## Wall time
 
-In the measured run the three acceptance runs started first and ended at 28 minutes, each taking
-longer than its CPU time because the model and loop benches run three decks at once while signoff
-counts them as one job. The faults then took 258 s, and the build and tests about 30 s before them. So the
-run cannot end under about 33 minutes on eight cores until one acceptance run takes less than about
-20 CPU-minutes. On two cores 12,150 to 14,096 CPU-seconds need at least 101 to 117 minutes, at the edge of
+The three acceptance runs start first and end about 41 minutes into the run of b704893 (28
+minutes in the run of 3050c97), each taking longer than its CPU time because the model and loop
+benches run three decks at once while signoff counts them as one job. The faults then follow. So the
+run cannot end under about 35 minutes on eight cores until one acceptance run takes less than about
+20 CPU-minutes. On two cores 16,317 to 18,111 CPU-seconds need at least 136 to 151 minutes, over
 CI's 120-minute limit.
 
 ## Runs named here
 
 | Run | What it gave |
 |---|---|
-| `.ci/run` on a clean clone of 3050c97 | the measured table, the totals and the wall time |
+| `.ci/run` on a clean clone of b704893 | the measured table, the totals and the wall time; every row met and the three configurations SIGNOFF PASS |
+| `.ci/run` on a clean clone of 66d8f64 | 2482 s and 16,317 CPU-seconds (4.53 CPU-hours), the re-centred VCO's first whole run; acceptance runs 30.3, 31.4 and 30.7 CPU-minutes |
+| `.ci/run` on a clean clone of 3050c97 | 1960 s and 12,150 CPU-seconds (3.38 CPU-hours), the first VCO; acceptance runs 25.8 CPU-minutes each |
 | `.ci/run` on a clean clone of da1f10a | the same figures as 3050c97, every row met and both configurations SIGNOFF PASS, in 2228 s and 13,580 CPU-seconds (3.77 CPU-hours): every bench read 10 to 15% more CPU than in the run of 3050c97, with the same decks and the same time points |
 | `.ci/run` on a clean clone of 5068ba1 | the same figures again, in 2325 s and 14,096 CPU-seconds (3.92 CPU-hours) |
 | `.ci/run` on a clean clone of b072f70 | 2183 s of wall time and 12,054 CPU-seconds, before the model's tuning deck held REF low |

@@ -23,8 +23,8 @@ is signed off extracted by its own configuration, `signoff/vco.toml`, and the co
 simulate it on its schematic, since its extraction still runs off-centre (see "What is not met").
 Every other block is simulated on its schematic (junction areas and estimated wire loads). Each
 table says where its figures come from. Unless a line says otherwise, every figure was printed by
-`signoff run signoff/mast-lock.toml` and `signoff run signoff/vco.toml` inside `.ci/run` on a clean
-clone of 3050c97 on 2026-12-24.
+`signoff run signoff/mast-lock.toml`, `signoff run signoff/vco.toml` and `signoff run
+signoff/bias.toml` inside `.ci/run` on a clean clone of b704893 on 2026-12-24.
 
 ## Pins
 
@@ -84,55 +84,57 @@ passives).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | VCO extracted |
-| Lock time from EN | 4.47 us | 7.99 us | 3.33 us | 20 us | VCO extracted |
-| TRACK low after EN | 6.84 us | 10.24 us | 5.71 us | 15 us (own row) | VCO extracted |
-| LOCK falls after its first rise | never | never | never | never (own row) | VCO extracted |
-| Control swing at ±300 kHz | 42.2 mV | 43.4 mV | 45.3 mV | at least 35 mV | VCO extracted |
-| AVG walk a slicer clock over the pattern | -33.9 uV | -29.0 uV | -20.3 uV | ±50 uV (own row) | VCO extracted |
-| VCTRL one REF period after EN | -0.025 V | -0.014 V | 0.002 V | -0.05 to 0.15 V (own row) | VCO extracted |
-| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | VCO extracted |
-| Supply power, locked | 15.1 uW | 9.8 uW | 24.6 uW | 30 uW at tt | VCO extracted |
-| of which logic | 2.82 uW | 2.54 uW | 3.29 uW | | synthesised netlist |
-| Loop phase margin | 52.8 deg | 55.2 deg | 47.5 deg | at least 45 deg | VCO extracted |
-| OTA phase margin in the network | 68.4 deg | 70.2 deg | 68.4 deg | at least 45 deg | VCO extracted |
-| OTA GBW | 5.1 MHz | 3.8 MHz | 6.7 MHz | | VCO extracted |
-| VCO at 0.15 V | 4.17 MHz | 3.01 MHz | 5.22 MHz | at most 6 MHz | extracted |
-| VCO at VDD - 0.15 V | 17.49 MHz | 12.83 MHz | 18.58 MHz | at least 10 MHz | extracted |
-| Count against FB's frequency, ATEST 0.45 V | +0.08% (570) | -0.20% (411) | -0.02% (620) | ±0.5% (stretch) | VCO extracted |
-| Start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | VCO extracted |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | bias extracted |
+| Lock time from EN | 5.47 us | 8.48 us | 3.96 us | 20 us | bias extracted |
+| TRACK low after EN | 7.84 us | 10.74 us | 6.33 us | 15 us (own row) | bias extracted |
+| LOCK falls after its first rise | never | never | never | never (own row) | bias extracted |
+| Control swing at ±300 kHz | 61.3 mV | 80.1 mV | 61.0 mV | at least 35 mV | bias extracted |
+| AVG walk a slicer clock over the pattern | -46.8 uV | -49.6 uV | -36.6 uV | ±50 uV (own row) | bias extracted |
+| VCTRL one REF period after EN | -0.025 V | -0.014 V | -0.021 V | -0.05 to 0.15 V (own row) | bias extracted |
+| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | bias extracted |
+| Supply power, locked | 17.5 uW | 12.3 uW | 26.9 uW | 30 uW at tt | bias extracted |
+| of which logic | 2.90 uW | 2.56 uW | 3.37 uW | | synthesised netlist |
+| Loop phase margin | 55.0 deg | 54.7 deg | 51.5 deg | at least 45 deg | bias extracted |
+| OTA phase margin in the network | 68.3 deg | 70.0 deg | 68.3 deg | at least 45 deg | bias extracted |
+| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz | | bias extracted |
+| VCO at 0.15 V | 4.09 MHz | 3.59 MHz | 4.22 MHz | at most 6 MHz | bias extracted |
+| VCO at VDD - 0.15 V | 13.75 MHz | 11.24 MHz | 14.06 MHz | at least 10 MHz | bias extracted |
+| VCO at 0.15 V and VDD - 0.15 V, `signoff/vco.toml` | 5.26, 15.97 MHz | 4.20, 12.41 MHz | 6.54, 16.35 MHz | fmax at least 10 MHz (own row) | VCO and bias extracted |
+| VCO reference overshoot, REF step of 5% | 15.4% | 12.9% | 18.9% | at most 25% (own row) | bias extracted |
+| Count against FB's frequency, ATEST 0.45 V | +0.13% (487) | -2.04% (448), missed | +0.06% (447) | ±0.5% (stretch) | bias extracted |
+| Start-up after a 10 us ramp | 1.5 us | 5.0 us | 1.5 us | 10 us | bias extracted |
+| Bias alone, start-up after a 10 us ramp, `signoff/bias.toml` | 0.93 us | 1.09 us | 0.77 us | 10 us (own row) | bias extracted |
 | AVG hold time constant | 612 us | 625 us | 606 us | 250 to 700 us (own rows) | schematic |
-| Slicer offset, 3 sigma of 40 samples | -4.7 to +5.7 mV | | | 10 mV | schematic |
-| Slicer walk on AVG, alternating input, 40 samples | mean -2.2 uV, -9.6 to +5.7 uV a clock | | | | schematic |
+| Slicer offset, 3 sigma of 40 samples | -5.96 to +6.03 mV | | | 10 mV | bias extracted |
 
-The power at tt splits into 12.3 uW of transistors, from the transient from 16 to 20 us after EN,
-and 2.82 uW of logic (2.69 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
+The power at tt splits into 14.6 uW of transistors, from the transient from 16 to 20 us after EN,
+and 2.90 uW of logic (2.77 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
 the synthesised netlist at the run's own activity. The logic figure is an estimate. At slow_cold
 and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of the supply, since the
 kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
-specification's stretch row of 12 uW is missed by 3.1 uW. The supply power at the other corners is
+specification's stretch row of 12 uW is missed by 5.5 uW. The supply power at the other corners is
 not a row of the specification.
 
 The acceptance run feeds each block of the core through its own supply source and prints each
 block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
-within 1%, and the run fails if they don't. Figures in uW, VCO extracted, every other block from its
-schematic, from the CI run of 3050c97:
+within 1%, and the run fails if they don't. Figures in uW, bias extracted, every other block from
+its schematic, from the CI run of b704893:
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bias | 0.617 | 0.412 | 0.951 |
-| limiter | 2.134 | 0.822 | 4.930 |
-| pfd | 2.347 | 1.633 | 3.554 |
+| bias | 0.609 | 0.406 | 0.945 |
+| limiter | 2.161 | 0.846 | 4.948 |
+| pfd | 2.350 | 1.636 | 3.552 |
 | pi_network | 0.000 | 0.000 | 0.002 |
-| ota | 3.816 | 2.644 | 5.788 |
+| ota | 3.852 | 2.580 | 6.041 |
 | test_mux | 0.000 | 0.000 | 0.001 |
-| vco | 3.107 | 1.613 | 5.495 |
+| vco | 5.366 | 4.096 | 7.448 |
 | data_filter | 0.024 | 0.015 | 0.076 |
-| slicer | 0.256 | 0.148 | 0.511 |
+| slicer | 0.266 | 0.150 | 0.489 |
 | kit buffers of the logic's outputs | 0.000 | 0.000 | 0.018 |
-| transistors, all blocks | 12.302 | 7.288 | 21.327 |
+| transistors, all blocks | 14.629 | 9.728 | 23.519 |
 
-The OTA, the VCO, the PFD and the limiter draw 92% of it at tt. The pi_network's resistor pair
+The VCO, the OTA, the PFD and the limiter draw 94% of it at tt. The pi_network's resistor pair
 carries the PFD's drive, which the PFD's own supply delivers, so the network itself shows none.
 
 The AVG walk includes the hold's own averaging of the pattern, which leaves one bit unbalanced over
@@ -143,24 +145,39 @@ slicer's own share.
 
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
 8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter
-(TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. VCO
+(TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. Bias
 extracted, every other block schematic.
 
 | Figure | tt | slow_cold | fast_hot | Plan |
 |---|---|---|---|---|
-| Phase margin | 52.8 deg | 55.2 deg | 47.5 deg | at least 45 deg (row) |
-| Kf | 97.4 mV/rad | 87.1 mV/rad | 108.6 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
-| Kv at the lock point | 14.9 MHz/V | 14.4 MHz/V | 13.6 MHz/V | 8.2 to 13 MHz/V |
-| Lock point | 0.39 V | 0.56 V | 0.31 V | near VREF |
-| tau1, tau2 | 2.59, 1.10 us | 3.77, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
-| fn | 298 kHz | 230 kHz | 384 kHz | 170 to 370 kHz |
-| Damping | 1.03 | 0.92 | 1.08 | 0.75 to 1.1 |
-| Crossover | 649 kHz | 453 kHz | 878 kHz | |
-| OTA gain | 55.7 dB | 55.9 dB | 55.3 dB | |
+| Phase margin | 55.0 deg | 54.7 deg | 51.5 deg | at least 45 deg (row), 49.5 deg (margin target) |
+| Kf | 97.2 mV/rad | 86.9 mV/rad | 108.4 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
+| Kv at the lock point | 10.75 MHz/V | 9.21 MHz/V | 10.16 MHz/V | at most 12 at 1.32 V, 14.7 at 1.08 V |
+| Lock point | 0.483 V | 0.538 V | 0.550 V | near VREF (0.60 V at tt) |
+| tau1, tau2 | 2.59, 1.10 us | 3.76, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
+| fn | 254 kHz | 184 kHz | 332 kHz | 170 to 370 kHz |
+| Damping | 0.87 | 0.74 | 0.94 | 0.75 to 1.1 |
+| Crossover | 479 kHz | 303 kHz | 668 kHz | |
+| OTA gain | 55.8 dB | 55.9 dB | 55.4 dB | |
+
+At the four crossings of the ranges the same bench gives, with the bias extracted and the VCO on
+its schematic (`make crossings`, `doc/crossings.md`; (a) is the rerun at a5198c2, the rest come
+from 8bee023):
+
+| Point | Phase margin | Crossover | Kv at the lock point | Lock point |
+|---|---|---|---|---|
+| tt (CI) | 55.0 deg | 479 kHz | 10.75 MHz/V | 0.483 V |
+| slow_cold (CI) | 54.7 deg | 303 kHz | 9.21 MHz/V | 0.538 V |
+| fast_hot (CI) | 51.5 deg | 668 kHz | 10.16 MHz/V | 0.550 V |
+| ss, 0 C, 1.32 V, wcs (a) | 57.6 deg | 375 kHz | 9.24 MHz/V | 0.567 V |
+| ff, 70 C, 1.08 V, bcs | 50.2 deg | 671 kHz | 12.48 MHz/V | 0.419 V |
+| ss, 0 C, 1.08 V, bcs (a) | 49.7 deg | 525 kHz | 11.96 MHz/V | 0.512 V |
+| ff, 70 C, 1.32 V, wcs | 57.9 deg | 477 kHz | 10.03 MHz/V | 0.540 V |
 
 ![Loop gain](loop_gain.png)
 
-The loop gain and the tuning curves below are drawn by `make plots` from the CI run of 3050c97.
+The loop gain and the tuning curves below are drawn by `make plots` from the CI run of b704893,
+bias extracted and VCO on its schematic.
 
 The VCO's ring current is set by a switched-capacitor reference, C0·VREF·f_REF, with C0 three units
 of the ring's own MIM load, plus (VCTRL - VREF)/RD from a degenerated pair on VREF. So f(VREF) follows
@@ -177,7 +194,7 @@ running.
 
 | Figure | Value | Source |
 |---|---|---|
-| Logic power at tt, acceptance run's activity | 2.82 uW | OpenSTA on the synthesised netlist, `demod` at tt |
+| Logic power at tt, acceptance run's activity | 2.90 uW | OpenSTA on the synthesised netlist, `demod` at tt |
 | Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model |
 | Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench |
 | Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed |
@@ -199,17 +216,17 @@ and the flow now places it at 35%, so that its detailed routing converges in fou
 ### Model
 
 `model/loop_model.sv` is a real-number model of the loop whose parameters come from the block
-benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -1.77% of
-the transistors' own run of the loop's blocks (the row allows ±10%), in the `model` bench, which
-used 18.5 CPU-minutes inside the CI run. The `model_params` bench gives each corner's parameters
-and the model's own figures in 4.0 to 4.9 CPU-minutes a corner:
+benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -6.57% of
+the transistors' own run of the loop's blocks (58.4 mV against 62.5 mV; the row allows ±10%), in the
+`model` bench, which used 24.6 CPU-minutes inside the CI run of b704893. The `model_params` bench
+gives each corner's parameters and the model's own figures in 5.2 to 5.8 CPU-minutes a corner:
 
 | Figure, `model_params` bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Errors in 2,000 bits of PRBS-15, slicer offset +10 mV and -10 mV (own row, 0) | 0 | 0 | 0 |
-| Lock time in the model | 5.56 us | 8.31 us | 3.94 us |
-| Kv at the lock point, from the tuning deck | 14.8 MHz/V | 14.3 MHz/V | 13.5 MHz/V |
-| Errors with R2 at a tenth (the planted fault), +10 and -10 mV | 198 and 500 | 46 and 226 | 294 and 452 |
+| Lock time in the model | 6.06 us | 8.44 us | 4.81 us |
+| Kv at the lock point, from the tuning deck | 10.7 MHz/V | 9.04 MHz/V | 10.1 MHz/V |
+| Errors with R2 at a tenth (the planted fault), +10 and -10 mV | 154 and 286 | 13 and 106 | 677 and 700 |
 
 With R2 at a tenth the damping falls to 0.04 to 0.08, and the loop rings from bit to bit without
 slipping a cycle. The slicer's clock then meets VCTRL swinging back, so isolated bits come within
@@ -266,26 +283,28 @@ is C0·VREF·f_REF, so the ring has no current without REF.
    the lock point over the corners (vco bench).
 7. Loss of lock: with the part locked and CKS running, remove the IF. LOCK must fall within 110 us.
 
-The count bench runs step 4 on transistors with the extracted VCO at one ATEST level at every
+The count bench runs step 4 on transistors, with the VCO on its schematic and the bias extracted, at one ATEST level at every
 corner, and decodes its capture with the reader and the frequency of `mastlock/kv.py`; Kv from two
 counts is tested on captures in `tests/cases/`, not on transistors. The CKS rates that you may use are up to 10 MHz in count mode (the logic is timed to
 it in the flow) and up to 400 kHz in normal mode.
 
 ![Count code against ATEST](count_code.png)
 
-The lines are each corner's tuning table from `make model-params` (the model_params bench's VCO
-deck, extracted, before it held REF low), over a 64 us window. The points are the count bench's codes on transistors in the CI run
-of 09c0f23. `make plots` draws both.
+The lines are each corner's tuning table from the model_params bench's VCO deck, before it holds
+REF low, over a 64 us window. The points are the count bench's codes on transistors. Both come from
+the CI run of b704893, VCO on its schematic and bias extracted, and `make plots` draws them.
 
 ## What is not met
 
 `signoff/pending` lists what is still open, with its reason and best figure:
 
 - the drawn VCO's extraction in the core: C0's node carries 30.8 fF of wiring against C0's 35 fF,
-  so the extracted VCO runs about 25% fast at VREF and locks 0.18 to 0.26 V low, and its coupling
-  capacitors cost eight times the CPU; the core's benches simulate the VCO's schematic;
+  so the extracted VCO runs fast at VREF and locks 0.18 to 0.26 V low (first draw), and its coupling
+  capacitors cost five to eight times the CPU; the core's benches simulate the VCO's schematic;
 - the margin targets at the seven points, met wherever measured on the VCO's schematic but not on
-  its extraction (doc/crossings.md, where two crossing runs also failed);
-- the stretch power row;
+  its extraction (`doc/crossings.md`);
+- the AVG walk at ss, 0 C, 1.32 V, wcs (-59.5 uV a clock) and the start-up bench at ff, 70 C,
+  1.32 V, wcs, which stops without a figure;
+- the stretch rows of power (17.5 uW) and count (-2.04% at slow_cold);
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
 - the CPU time of one acceptance run and of CI.
