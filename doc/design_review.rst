@@ -434,9 +434,9 @@ review of the second-phase plan, which fixed the plan before this work began.
      - serious
      - The crossover is bounded: Kv at most about 12 MHz/V at 1.32 V and 14.7 MHz/V at 1.08 V, and
        Kv keeps falling as 1/VDD.
-     - ``loop`` at the three corners in CI and at the crossings in ``make crossings``: Kv at most
-       12.5 MHz/V at 1.08 V and 10.0 MHz/V at 1.32 V, margins 49.7 to 57.9 deg
-       (``doc/crossings.md``).
+     - ``loop`` at the three corners in the CI run of b704893 and at the crossings in ``make
+       crossings``: Kv at most 12.5 MHz/V at 1.08 V and 10.2 MHz/V at 1.32 V, margins 49.7 to
+       57.9 deg (``doc/crossings.md``), all on the VCO's schematic.
    * - 8
      - A CI budget that summed to 153 CPU-minutes before the drawn blocks' own configurations and
        the benches left out of it needs over 90 minutes on two cores.
@@ -445,7 +445,8 @@ review of the second-phase plan, which fixed the plan before this work began.
        totals at most 3 CPU-hours.
      - ``.ci/run`` prints its wall time and the CPU time of everything it started;
        ``python3 -m mastlock.budget`` tabulates each bench's CPU, Newton iterations a point and
-       rejected points from the run's own logs; ``tests/test_budget.py``.
+       rejected points from the run's own logs; ``tests/test_budget.py``. The CI run of b704893
+       took 5.03 CPU-hours, so the 3 CPU-hour total is missed and stays open as ``ci_time``.
    * - 9
      - Judging ``pi_r2_short`` on a model row as well as on the phase margin would rerun every model
        block deck at three corners on top of the other faults.
@@ -517,7 +518,7 @@ worked cases by hand and with a behavioural model of the loop.
      - XMSC is a thick-oxide device at W/L 8 in weak inversion; a 10 nA sink keeps it on from the
        operating point.
      - ``vco_reference`` at every corner: REF steps by 5% and the row holds the overshoot of VG's
-       per-period mean at 25% or less (15.4%, 12.9% and 18.9% at tt, slow_cold and fast_hot in the CI run of 66d8f64).
+       per-period mean at 25% or less (15.4%, 12.9% and 18.9% at tt, slow_cold and fast_hot in the CI runs of 66d8f64 and b704893).
    * - 6
      - The plan said both that I_SC follows VDD and that it follows VREF, and gave 180 to 200 nA
        where 36 fF, 0.6 V and 8 MHz give 173 nA.
