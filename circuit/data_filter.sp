@@ -61,21 +61,4 @@ XC3 CS VSS cap_cmim w=2.3u l=2.3u m=1  $ 8.0 fF, with the node's switches and wi
 * average capacitor
 XC2 AVG VSS cap_cmim w=28.3u l=28.3u m=1  $ 1.2 pF, the leak into AVG walks it by I T / 1.2 pF a clock
 
-* wire loads, estimated
-Cw_TRACKB TRACKB VSS 1f
-Cw_CLKB CLKB VSS 0.5f
-Cw_CLKD CLKD VSS 1f
-Cw_SA1 SA1 VSS 0.2f
-Cw_SB1 SB1 VSS 0.2f
-Cw_SMPF SMPF VSS 1f
-Cw_SMPFB SMPFB VSS 1f
-Cw_SHRF SHRF VSS 1f
-Cw_SHRFB SHRFB VSS 1f
-Cw_SMP SMP VSS 1f
-Cw_SMPB SMPB VSS 1f
-Cw_SHR SHR VSS 1f
-Cw_SHRB SHRB VSS 1f
-Cw_CS CS VSS 1f
-Cw_DAT DAT VSS 2f
-Cw_AVG AVG VSS 2f
 .ends data_filter
