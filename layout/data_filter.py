@@ -56,12 +56,12 @@ def dev(kind, w, l, cols, gate, pad="left"):
     return dict(kind=kind, w=w, l=l, cols=cols, gate=gate, pad=pad)
 
 
-def slot(p, n, p_shift=0.0, gap=GAP):
-    """A PMOS over an NMOS; p_shift aligns their gate pads."""
-    return dict(p=p, n=n, p_shift=p_shift, gap=gap)
+def slot(p, n, gap=GAP):
+    """A PMOS over an NMOS, gate centres aligned when both pads sit there."""
+    shift = (n["l"] - p["l"]) / 2 if p["pad"] == n["pad"] == "centre" else 0.0
+    return dict(p=p, n=n, p_shift=shift, gap=gap)
 
 
-DRIVER_SHIFT = 2.0  # 4 um PMOS centred on the 8 um NMOS
 SLOTS = [
     # clock delay, two long-L inverters
     slot(dev("p", 0.15, 8, ["VDD", "CLKB"], "CLK", "centre"), dev("n", 0.15, 8, ["VSS", "CLKB"], "CLK", "centre")),
@@ -75,23 +75,20 @@ SLOTS = [
     slot(dev("p", 0.3, 0.13, ["SHRFB", "VDD"], "CLKD"), dev("n", 0.3, 0.13, ["SB1", "SHRFB"], "CLKD")),
     slot(dev("p", 0.3, 0.13, ["VDD", "SHRF"], "SHRFB"), dev("n", 0.15, 0.13, ["VSS", "SHRF"], "SHRFB")),
     # sample drivers
-    slot(dev("p", 0.15, 4, ["VDD", "SMPB"], "SMPF", "centre"), dev("n", 0.15, 8, ["VSS", "SMPB"], "SMPF", "centre"),
-         DRIVER_SHIFT),
-    slot(dev("p", 0.15, 4, ["VDD", "SMP"], "SMPFB", "centre"), dev("n", 0.15, 8, ["VSS", "SMP"], "SMPFB", "centre"),
-         DRIVER_SHIFT),
-    # TRACK inverter and the track gate, beside the switch pair so DAT and AVG stay short
+    slot(dev("p", 0.15, 4, ["VDD", "SMPB"], "SMPF", "centre"), dev("n", 0.15, 8, ["VSS", "SMPB"], "SMPF", "centre")),
+    # TRACK inverter and the track gate
     slot(dev("p", 0.3, 0.13, ["VDD", "TRACKB"], "TRACK"), dev("n", 0.15, 0.13, ["VSS", "TRACKB"], "TRACK")),
     slot(dev("p", 0.6, 0.13, ["AVG", "DAT"], "TRACKB"), dev("n", 1, 0.13, ["AVG", "DAT"], "TRACK")),
+    # SMP's driver beside its switch, since SMP's wiring slows the NMOS switch's edge
+    slot(dev("p", 0.15, 4, ["VDD", "SMP"], "SMPFB", "centre"), dev("n", 0.15, 6, ["VSS", "SMP"], "SMPFB", "centre")),
     # switch pair, mirrored about CS, gates contacted on the rail side
     slot(dev("p", 0.15, 0.13, ["DAT", "CS"], "SMPB", "rail"), dev("n", 0.15, 0.13, ["DAT", "CS"], "SMP", "rail"),
          gap=0.3),
     slot(dev("p", 0.15, 0.13, ["CS", "AVG"], "SHRB", "rail"), dev("n", 0.15, 0.13, ["CS", "AVG"], "SHR", "rail"),
          gap=1.3),
     # share drivers, the sample drivers mirrored
-    slot(dev("p", 0.15, 4, ["SHR", "VDD"], "SHRFB", "centre"), dev("n", 0.15, 8, ["SHR", "VSS"], "SHRFB", "centre"),
-         DRIVER_SHIFT),
-    slot(dev("p", 0.15, 4, ["SHRB", "VDD"], "SHRF", "centre"), dev("n", 0.15, 8, ["SHRB", "VSS"], "SHRF", "centre"),
-         DRIVER_SHIFT),
+    slot(dev("p", 0.15, 4, ["SHR", "VDD"], "SHRFB", "centre"), dev("n", 0.15, 6, ["SHR", "VSS"], "SHRFB", "centre")),
+    slot(dev("p", 0.15, 4, ["SHRB", "VDD"], "SHRF", "centre"), dev("n", 0.15, 8, ["SHRB", "VSS"], "SHRF", "centre")),
 ]
 
 
