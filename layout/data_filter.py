@@ -1,15 +1,16 @@
 # Data filter layout
 #
-# From the top: the VDD rail, the PMOS row, one channel of Metal2 tracks, the NMOS row, the VSS
-# rail, and a band with the data resistor XR1 and the two 1.2 pF capacitors XC1 (DAT) and XC2
-# (AVG) side by side. Each PMOS sits over the NMOS of its gate, so a row terminal goes straight on
-# Metal1 to its rail or to its net's track.
+# From the top: the VDD rail, a side track, the PMOS row, one channel of Metal2 tracks, the NMOS
+# row, a side track, the VSS rail, and a band with the data resistor XR1 and the two 1.2 pF
+# capacitors XC1 (DAT) and XC2 (AVG) side by side. Each PMOS sits over the NMOS of its gate, so a
+# row terminal goes straight on Metal1 to its rail or to its net's track.
 #
-# Along the rows: the clock delay, the sample phase gate, the share phase gate, the two sample
-# drivers, the switch pair round CS, the two share drivers, the TRACK inverter and the track gate.
-# CS is one Metal1 strip between the pairs' inner columns, with a via stack in the NMOS row up to
-# the share capacitor XC3 over that row. The sample drivers sit left of CS and the share drivers
-# right of it, so SMP, SMPB, SHR and SHRB never cross CS.
+# Along the rows: the clock delay, the sample phase gate, the share phase gate, SMPB's driver, the
+# TRACK inverter, the track gate, SMP's driver, the switch pair round CS, SHR's and SHRB's
+# drivers. CS is one Metal1 strip between the pairs' inner columns, with a via stack in the NMOS
+# row up to the share capacitor XC3 over that row. The switches' gates are contacted on the rail
+# side and reach their drivers on the side tracks, so SMP, SMPB, SHR and SHRB stay out of the
+# channel, away from CS, DAT and AVG.
 
 import os
 import sys
@@ -18,7 +19,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import POLY, CONT, M1, M2, M3, M5, TM1, NWELL, PSD, geometry, mos_name  # noqa: E402
+from kit import POLY, CONT, M1, M2, M5, TM1, NWELL, PSD, geometry, mos_name  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/data_filter.gds"
 
@@ -29,7 +30,6 @@ RAIL_GAP = 1.6      # device Activ to tap Activ, with a side track between
 SIDE = -1.0         # side track, local y between a row and its rail
 TAP_H = 0.78
 GAP = 0.6           # Activ to Activ between slots
-PAD_GAP = 1.0       # after a slot whose gate pad sits on its right
 CLOSE = 0.39        # PMOS and NMOS pins nearer than this need ordered tracks
 # The switch gates run on side tracks between each row and its rail, away from DAT, AVG and CS:
 # SMP and SHR under the NMOS row, SMPB and SHRB over the PMOS row. A driver's output in the other
