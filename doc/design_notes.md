@@ -895,3 +895,90 @@ at ss, so the coarse and fine runs measured a moving ring. With 6 us of lead, `s
 signoff/mast-lock.toml loop --corner C` gives 9.21 MHz/V and 54.7 deg at slow_cold (55.2 deg
 before, on the higher Kv) and 10.75 MHz/V and 55.0 deg at tt (11.25 and 54.9 before), which agree
 with the vco bench's 9.04 and 10.77 MHz/V.
+
+## The data filter drawn
+
+The data filter is drawn by `layout/data_filter.py` on the shared helpers of `layout/kit.py`, and
+signed off alone by `signoff/data_filter.toml` on its extraction. You build it with `make layout`
+and draw its picture with `make doc/data_filter_layout.png`. `signoff/mast-lock.toml` gives the
+cell its layout, so every bench that holds the data filter simulates its extraction.
+
+| Region, from the top | What it holds |
+|---|---|
+| VDD rail | ntap1 taps, 1.3 um inside the well |
+| PMOS side track | SMPB and SHRB, from their drivers to the PMOS switches' gates |
+| PMOS row | each PMOS over the NMOS that shares its gate |
+| Channel | nine Metal2 tracks: five for the clock and phase logic and TRACK, then DAT and AVG, each past an empty track |
+| NMOS row | XC3 over the row beside CS's via stack |
+| NMOS side track | SMP and SHR, from their drivers to the NMOS switches' gates |
+| VSS rail | ptap1 taps |
+| Band | XR1 as 20 rppd segments of 24.55 um, the stack that joins its DAT end to XC1, XC1 and XC2 |
+
+Along the rows, from the left: the clock delay (XMN3, XMN4 and their PMOS), the sample phase NOR and
+its inverter, the share phase gate and its inverter, SMPB's driver, the TRACK inverter, the track
+gate, SMP's driver, XMN11 and XMN12 round CS, SHR's driver and SHRB's driver. You find the ports
+on metal in the top cell: VDD and VSS on the rails, IN on XR1's first head, TRACK, CLK, DAT and AVG
+on their Metal2 tracks.
+
+Matching: XMN11 and XMN12, and XMP11 and XMP12, are mirror images about the CS strip, with their
+inner columns joined by the strip and their gates contacted on the rail side. The gates' wiring
+runs on the side tracks, and none of SMP, SMPB, SHR and SHRB enters the channel. XC1 and XC2 are
+the same PCell in the same orientation, side by side under the switch pair. Their TopMetal1 tabs
+sit 3.6 um left and 5.6 um right of CS, not mirror images, because XC3's bridge lies between them.
+
+Figures of `signoff run signoff/data_filter.toml` (SIGNOFF PASS; DRC, LVS, extraction, and the hold
+row at every corner):
+
+| Figure | Value |
+|---|---|
+| data_filter.area_um2 | 3739.5 (83.1 x 45.0 um) |
+| data_filter.wiring_fF | 144.8 |
+| CS wiring | 2.49 fF: 1.09 to VSS, 0.63 to AVG, 0.55 to DAT, 0.10 to VDD, under 0.05 to each phase net |
+| AVG wiring | 11.7 fF: 7.19 to VSS, 2.13 to DAT, 0.51 to TRACKB, 0.51 to TRACK, 0.19 to SHR |
+| SMP, SMPB, SHR, SHRB wiring | 1.46, 2.91, 1.57, 2.18 fF |
+
+The schematic carried 1 fF estimates on CS and on each switch gate. XC3 stays at 2.3 um: the node
+gains 1.5 fF, so the hold time constant falls from about 615 us to 518 to 548 us, well inside
+250 to 700 us. A smaller XC3 would bring the time constant back but raise the offset that the
+switches leave on AVG, which is their net charge over XC3's node (below).
+
+| Run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `signoff run signoff/data_filter.toml`: data_filter_hold, us | 534.8 | 548.3 | 517.5 |
+| the same: hold offset, AVG's final value less DAT, mV | -0.49 | -0.39 | -0.05 |
+| `signoff sim signoff/mast-lock.toml filter --corner C`: filter_hold, us | 535.9 | | |
+
+**Extraction moved AVG's settling point.** The first drawing passed DRC and LVS, but `signoff sim
+signoff/data_filter.toml data_filter_hold --corner tt` gave 529.6 us with AVG settling 2.73 mV
+below DAT, where the schematic of b704893 with its wire estimates gives 615.4 us and -0.61 mV in
+the same deck. An offset of V at a time constant of N clocks is a
+net injection of V/N a clock, here -26 against -5 uV, which adds directly to the demod bench's
+avg_walk. Trials on the extracted netlist, each with one group of capacitors taken out and run by
+hand through the deck that `signoff sim` wrote, found the causes: with no wiring at all, -0.02 mV; DAT and AVG ran on tracks beside SHR and SHRF (5.7 fF
+from AVG to DAT, 2.8 fF from AVG to SHR); CS crossed the switch gates' wiring (-0.86 mV); and the
+switch gates' own wiring slowed the NMOS switches' turn-off against the PMOS ones. Fixes, with the
+offset after each at tt:
+
+| Change | Offset, tt, mV | Offset, slow_cold, mV |
+|---|---|---|
+| first drawing | -2.73 | |
+| track gate beside the switch pair; DAT and AVG on their own tracks, each past an empty track | -2.18 | |
+| switch gates contacted on the rail side, their wiring on side tracks | -1.24 | |
+| SMP's and SHR's drivers nearer the switches than SMPB's and SHRB's | -0.88 | -1.47 |
+| SMP's driver beside its switch, past the TRACK inverter and the track gate | | -1.03 |
+| XMN13 and XMN15 at L = 6 um instead of 8 | -0.49 | -0.39 |
+
+At slow_cold, with the drivers reordered (-1.47 mV), taking SMP's and SHR's wiring to the rails
+out of the extraction gave -0.79 mV, taking SMPB's and SHRB's out gave -2.65 mV, and 1.5 fF more
+on SMPB and SHRB gave only -1.30 mV. With SMP's driver beside its switch (-1.03 mV), XMN13 and
+XMN15 at 7, 6 and 5 um gave -0.76, -0.44 and -0.22 mV. The NMOS
+switch must open before its PMOS partner, and 6 um restores that with the drawn wiring; their
+PMOS keep 4 um, since a rising SMP or SHR closes its switch, where the edges' timing cancels. The
+schematic with its estimates gives -0.82 mV at slow_cold, so the drawn block now injects less
+than the schematic did at every corner measured.
+
+**DRC at the first drawing.** `signoff run signoff/data_filter.toml --only drc,lvs,pex` gave
+Cnt.h, M1.c and M1.c1 (32 each) and V1.a (3). The gate pads' Metal1 began with the stub, 0.03 um
+above the contact's edge; each pad now has its own Metal1. Where a PMOS and an NMOS pin of one net
+sat 60 nm apart, two via1s overlapped; such pins now share one via. LVS passed at the first
+drawing.
