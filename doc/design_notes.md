@@ -946,7 +946,10 @@ switches leave on AVG, which is their net charge over XC3's node (below).
 |---|---|---|---|
 | `signoff run signoff/data_filter.toml`: data_filter_hold, us | 534.8 | 548.3 | 517.5 |
 | the same: hold offset, AVG's final value less DAT, mV | -0.49 | -0.39 | -0.05 |
-| `signoff sim signoff/mast-lock.toml filter --corner C`: filter_hold, us | 535.9 | | |
+| `signoff sim signoff/mast-lock.toml filter --corner C`: filter_hold, us | 535.9 | 547.8 | 518.8 |
+| the same: hold offset, mV | -0.34 | -0.43 | -0.24 |
+| the same: CPU, s (budget 120) | 108.6 | 91.3 | 96.3 |
+| `signoff run signoff/data_filter.toml`: hold deck CPU, s | 75.9 | 66.3 | 74.7 |
 
 **Extraction moved AVG's settling point.** The first drawing passed DRC and LVS, but `signoff sim
 signoff/data_filter.toml data_filter_hold --corner tt` gave 529.6 us with AVG settling 2.73 mV
@@ -982,3 +985,15 @@ Cnt.h, M1.c and M1.c1 (32 each) and V1.a (3). The gate pads' Metal1 began with t
 above the contact's edge; each pad now has its own Metal1. Where a PMOS and an NMOS pin of one net
 sat 60 nm apart, two via1s overlapped; such pins now share one via. LVS passed at the first
 drawing.
+
+**Demod runs timed out with the data filter extracted.** `signoff sim signoff/mast-lock.toml demod
+--corner C` at 4ef7cc6 stopped at its 45-minute limit at slow_cold, tt and fast_hot, with the
+transient at 52.9, 55.1 and 55.5 us of 61 us and 44.8 CPU-minutes each (user time of the whole
+run), so avg_walk has no figure on the extraction yet. The three ran beside each other and beside
+other ngspice runs on the eight cores. The first 6 us of the tt deck, run by hand three ways at the
+same time, took 263 CPU-s with the extraction, 239 s with XR1's 20 segments merged into one rppd
+and 233 s with the schematic, with the same 19,620 accepted points in each. So the extraction costs
+about 13% of the demod bench, most of it in XR1's segments, and the rest of the time-out is the
+load on the machine; against the 25.8 CPU-minutes of `doc/ci_budget.md` that is about 29, inside
+the budget of 33. Not fixed: the demod rows need a rerun on a quieter machine, and fewer, longer
+XR1 segments would win back most of the 13%.
