@@ -952,15 +952,15 @@ switches leave on AVG, which is their net charge over XC3's node (below).
 | `signoff run signoff/data_filter.toml`: hold deck CPU, s | 75.9 | 66.3 | 74.7 |
 
 **Extraction moved AVG's settling point.** The first drawing passed DRC and LVS, but `signoff sim
-signoff/data_filter.toml data_filter_hold --corner tt` gave 529.6 us with AVG settling 2.73 mV
-below DAT, where the schematic of b704893 with its wire estimates gives 615.4 us and -0.61 mV in
-the same deck. An offset of V at a time constant of N clocks is a
-net injection of V/N a clock, here -26 against -5 uV, which adds directly to the demod bench's
-avg_walk. Trials on the extracted netlist, each with one group of capacitors taken out and run by
-hand through the deck that `signoff sim` wrote, found the causes: with no wiring at all, -0.02 mV; DAT and AVG ran on tracks beside SHR and SHRF (5.7 fF
-from AVG to DAT, 2.8 fF from AVG to SHR); CS crossed the switch gates' wiring (-0.86 mV); and the
-switch gates' own wiring slowed the NMOS switches' turn-off against the PMOS ones. Fixes, with the
-offset after each at tt:
+signoff/data_filter.toml data_filter_hold --corner tt` gave 529.6 us with AVG settling 2.73 mV below
+DAT, where the schematic of b704893 with its wire estimates gives 615.4 us and -0.61 mV in the same
+deck. An offset of V at a time constant of N clocks is a net injection of V/N a clock, here -26
+against -5 uV, which adds directly to the demod bench's avg_walk. Trials on the extracted netlist,
+each with one group of capacitors taken out and run by hand through the deck that `signoff sim`
+wrote, found the causes: with no wiring at all, -0.02 mV; DAT and AVG ran on tracks beside SHR and
+SHRF (5.7 fF from AVG to DAT, 2.8 fF from AVG to SHR); CS crossed the switch gates' wiring (-0.86
+mV); and the switch gates' own wiring slowed the NMOS switches' turn-off against the PMOS ones.
+Fixes, with the offset after each:
 
 | Change | Offset, tt, mV | Offset, slow_cold, mV |
 |---|---|---|
@@ -971,14 +971,13 @@ offset after each at tt:
 | SMP's driver beside its switch, past the TRACK inverter and the track gate | | -1.03 |
 | XMN13 and XMN15 at L = 6 um instead of 8 | -0.49 | -0.39 |
 
-At slow_cold, with the drivers reordered (-1.47 mV), taking SMP's and SHR's wiring to the rails
-out of the extraction gave -0.79 mV, taking SMPB's and SHRB's out gave -2.65 mV, and 1.5 fF more
-on SMPB and SHRB gave only -1.30 mV. With SMP's driver beside its switch (-1.03 mV), XMN13 and
-XMN15 at 7, 6 and 5 um gave -0.76, -0.44 and -0.22 mV. The NMOS
-switch must open before its PMOS partner, and 6 um restores that with the drawn wiring; their
-PMOS keep 4 um, since a rising SMP or SHR closes its switch, where the edges' timing cancels. The
-schematic with its estimates gives -0.82 mV at slow_cold, so the drawn block now injects less
-than the schematic did at every corner measured.
+At slow_cold, with the drivers reordered (-1.47 mV), taking SMP's and SHR's wiring to the rails out
+of the extraction gave -0.79 mV, taking SMPB's and SHRB's out gave -2.65 mV, and 1.5 fF more on SMPB
+and SHRB gave only -1.30 mV. With SMP's driver beside its switch (-1.03 mV), XMN13 and XMN15 at 7, 6
+and 5 um gave -0.76, -0.44 and -0.22 mV. The NMOS switch must open before its PMOS partner, and 6 um
+restores that with the drawn wiring; their PMOS keep 4 um, since a rising SMP or SHR closes its
+switch, where the edges' timing cancels. The schematic with its estimates gives -0.82 mV at
+slow_cold, so the drawn block now injects less than the schematic did at tt and at slow_cold.
 
 **DRC at the first drawing.** `signoff run signoff/data_filter.toml --only drc,lvs,pex` gave
 Cnt.h, M1.c and M1.c1 (32 each) and V1.a (3). The gate pads' Metal1 began with the stub, 0.03 um
@@ -993,7 +992,7 @@ run), so avg_walk has no figure on the extraction yet. The three ran beside each
 other ngspice runs on the eight cores. The first 6 us of the tt deck, run by hand three ways at the
 same time, took 263 CPU-s with the extraction, 239 s with XR1's 20 segments merged into one rppd
 and 233 s with the schematic, with the same 19,620 accepted points in each. So the extraction costs
-about 13% of the demod bench, most of it in XR1's segments, and the rest of the time-out is the
-load on the machine; against the 25.8 CPU-minutes of `doc/ci_budget.md` that is about 29, inside
+about 13% of the demod bench, most of it in XR1's segments, and the load on the machine most
+likely explains the rest of the time-out; against the 25.8 CPU-minutes of `doc/ci_budget.md` that is about 29, inside
 the budget of 33. Not fixed: the demod rows need a rerun on a quieter machine, and fewer, longer
 XR1 segments would win back most of the 13%.
