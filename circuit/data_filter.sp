@@ -40,7 +40,7 @@ XMP10 SHRF SHRFB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 * A switch that opens in a few ns lets its channel charge flow out through the channel while it
 * closes, so the charge divides like the capacitors and the 10 fF XC3 gets almost none of it.
 * A fast edge would split it evenly, and the half on XC3 walks AVG by tens of uV a clock.
-XMN13 SMP SMPFB VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge; 6 um, as drawn SMP carries 2 fF and its switch must open before XMP11
+XMN13 SMP SMPFB VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge; 6 um, since drawn SMP's wiring slowed the turn-off and left AVG 1 mV low
 XMP13 SMP SMPFB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XMP14; SMP rises to close the switch, where the edges' timing does not move AVG
 XMN14 SMPB SMPF VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge
 XMP14 SMPB SMPF VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMP13

@@ -974,8 +974,8 @@ Fixes, with the offset after each:
 At slow_cold, with the drivers reordered (-1.47 mV), taking SMP's and SHR's wiring to the rails out
 of the extraction gave -0.79 mV, taking SMPB's and SHRB's out gave -2.65 mV, and 1.5 fF more on SMPB
 and SHRB gave only -1.30 mV. With SMP's driver beside its switch (-1.03 mV), XMN13 and XMN15 at 7, 6
-and 5 um gave -0.76, -0.44 and -0.22 mV. The NMOS switch must open before its PMOS partner, and 6 um
-restores that with the drawn wiring; their PMOS keep 4 um, since a rising SMP or SHR closes its
+and 5 um gave -0.76, -0.44 and -0.22 mV. The 6 um NMOS speed up the falls of SMP and SHR, which the
+drawn wiring had slowed; their PMOS keep 4 um, since a rising SMP or SHR closes its
 switch, where the edges' timing cancels. The schematic with its estimates gives -0.82 mV at
 slow_cold, so the drawn block now injects less than the schematic did at tt and at slow_cold.
 
