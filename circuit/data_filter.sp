@@ -40,13 +40,13 @@ XMP10 SHRF SHRFB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 * A switch that opens in a few ns lets its channel charge flow out through the channel while it
 * closes, so the charge divides like the capacitors and the 10 fF XC3 gets almost none of it.
 * A fast edge would split it evenly, and the half on XC3 walks AVG by tens of uV a clock.
-XMN13 SMP SMPFB VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge
-XMP13 SMP SMPFB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ half the nmos length for equal edges
-XMN14 SMPB SMPF VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMN13
+XMN13 SMP SMPFB VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge; 6 um, since drawn SMP's wiring slowed the turn-off and left AVG 1 mV low
+XMP13 SMP SMPFB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XMP14; SMP rises to close the switch, where the edges' timing does not move AVG
+XMN14 SMPB SMPF VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long L for a slow edge
 XMP14 SMPB SMPF VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMP13
-XMN15 SHR SHRFB VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMN13
+XMN15 SHR SHRFB VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMN13
 XMP15 SHR SHRFB VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMP13
-XMN16 SHRB SHRF VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMN13
+XMN16 SHRB SHRF VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMN14
 XMP16 SHRB SHRF VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ matched to XMP13
 
 * switched-capacitor hold
@@ -61,21 +61,4 @@ XC3 CS VSS cap_cmim w=2.3u l=2.3u m=1  $ 8.0 fF, with the node's switches and wi
 * average capacitor
 XC2 AVG VSS cap_cmim w=28.3u l=28.3u m=1  $ 1.2 pF, the leak into AVG walks it by I T / 1.2 pF a clock
 
-* wire loads, estimated
-Cw_TRACKB TRACKB VSS 1f
-Cw_CLKB CLKB VSS 0.5f
-Cw_CLKD CLKD VSS 1f
-Cw_SA1 SA1 VSS 0.2f
-Cw_SB1 SB1 VSS 0.2f
-Cw_SMPF SMPF VSS 1f
-Cw_SMPFB SMPFB VSS 1f
-Cw_SHRF SHRF VSS 1f
-Cw_SHRFB SHRFB VSS 1f
-Cw_SMP SMP VSS 1f
-Cw_SMPB SMPB VSS 1f
-Cw_SHR SHR VSS 1f
-Cw_SHRB SHRB VSS 1f
-Cw_CS CS VSS 1f
-Cw_DAT DAT VSS 2f
-Cw_AVG AVG VSS 2f
 .ends data_filter
