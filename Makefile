@@ -38,8 +38,8 @@ build/synth/ctrl.v: $(wildcard rtl/*.sv) flow/synth.ys
 	cp $(LIBERTY) build/synth/typ.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
 
-# VCO and bias layouts from the kit's PCells, through the Python that has KLayout
-layout: build/layout/vco.gds build/layout/bias.gds
+# VCO, bias and slicer layouts from the kit's PCells, through the Python that has KLayout
+layout: build/layout/vco.gds build/layout/bias.gds build/layout/slicer.gds
 
 build/layout/deps.stamp: requirements.txt
 	mkdir -p build/layout
@@ -51,6 +51,9 @@ build/layout/vco.gds: layout/vco.py layout/kit.py build/layout/deps.stamp
 
 build/layout/bias.gds: layout/bias.py layout/kit.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/bias.py $@
+
+build/layout/slicer.gds: layout/slicer.py layout/kit.py build/layout/deps.stamp
+	$(PYTHON_EXE) layout/slicer.py $@
 
 # logic placed and routed by the stock OpenROAD flow, outside sign-off
 FLOW_GDS := build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
@@ -78,6 +81,9 @@ doc/vco_layout.png: build/layout/vco.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 doc/bias_layout.png: build/layout/bias.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+doc/slicer_layout.png: build/layout/slicer.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests and sign-off

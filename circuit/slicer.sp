@@ -58,22 +58,4 @@ XMP18 OUTB OUT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 XMN17 OUTB OPB Q2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMN15
 XMN18 Q2 OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ mirror of XMN16
 
-* wire loads, estimated
-Cw_PT PT VSS 1f
-Cw_PA1 PA1 VSS 2f
-Cw_PA2 PA2 VSS 2f
-Cw_CLKS1 CLKS1 VSS 0.5f
-Cw_CLKS CLKS VSS 1f
-Cw_CLKB CLKB VSS 2f
-Cw_TAIL TAIL VSS 1f
-Cw_X1 X1 VSS 1f
-Cw_X2 X2 VSS 1f
-Cw_OP OP VSS 1f
-Cw_ON ON VSS 1f
-Cw_Q1 Q1 VSS 1f
-Cw_OPB OPB VSS 1f
-Cw_ONB ONB VSS 1f
-Cw_Q2 Q2 VSS 1f
-Cw_OUTB OUTB VSS 1f
-Cw_OUT OUT VSS 2f
 .ends slicer
