@@ -3,8 +3,8 @@
 # From the top: the VDD rail, the PMOS row, its channel, the jumper band, the NMOS channel,
 # the NMOS row, the VSS rail, the preamplifier row, its channel and the resistor band. A row
 # terminal goes on Metal1 to its rail or to its net's Metal2 track in the channel beside the
-# row. Metal3 jumpers join a net's tracks in different channels, and the VSS rail to the
-# resistor channel.
+# row. Metal3 jumpers join a net's tracks in different channels, and the rails to the shield
+# tracks.
 #
 # The block is mirrored about x = 0, except the clock delay, the clock inverter, the tail
 # switch and the preamplifier's current source, which sit at the left end of the rows.
@@ -13,6 +13,12 @@
 # XMP16. The NMOS row reads clock devices, XMN18 XMN17 XMN13 XMN9 XMN11 D XMN7, then its
 # mirror. The preamplifier row holds the PT well with D XMA1 XMA2 XMA2 XMA1 D. Each pair
 # unit is half its device, so a device is two parallel halves.
+#
+# The latch resolves a few fF of imbalance on OP and ON into millivolts, and a few tenths of
+# a fF on X1, X2, PA1 and PA2 likewise, so their wiring is drawn as images of each other.
+# A mirror pair takes two tracks and swaps them at the axis; nets that are their own image
+# reach equally far each way; PA1 and PA2 run between VDD shields, away from TAIL, which
+# kicks them at every evaluation.
 #
 # The resistor band reads D A B A B ... A B D. XRA1 (A) starts at PA1 on the left end and
 # XRA2 (B) at PA2 on the right end, so each chain is the mirror of the other. A's links run
@@ -39,9 +45,11 @@ TAP_W = 1.0
 TAP_INSET = 1.3     # the generated buried layer is the well less 1 um
 WELL_SPACE = 1.8    # wells at different potentials
 WELL_MARGIN = 0.5   # well beyond a device's Activ
-RAIL_GAP_P = 4.5    # PMOS Activ to the VDD rail's tap, room for the inner wells under the rail's well
+RAIL_GAP_P = 4.5    # PMOS Activ to the VDD rail's tap; the inner wells keep clear of the rail's
 RAIL_GAP_N = 0.7
 JUMPER_PITCH = 0.6
+CROSS_X = 0.65      # half the width of a crossing at the axis
+JUMPER_CLEAR = 1.3  # jumpers stay this far from the axis, clear of the crossings
 RES_PITCH = 0.8     # resistor segments; the implants of neighbouring heads merge
 RES_COUNT = 30      # segments of each resistor
 RES_SEG = 31.0      # 30 segments make 930 um
@@ -97,7 +105,8 @@ P_LEFT = [dev("XMP18", "p", 0.3, 0.13, ["VDD", "OUTB"], "OUT"),
           tap("TAIL"), dev("dummy", "p", 2, 1, ["TAIL", "TAIL"], "TAIL"),
           dev("XMP3", "p", 2, 1, ["TAIL", "X1"], "PA2"),
           dev("XMP4", "p", 2, 1, ["X2", "TAIL"], "PA1")]
-# the TAIL well's pair is common-centroid, so its right half is not swapped
+# The pair units of a half face drain to drain, so X1 and X2 each sit beside one TAIL column
+# and one of the other's. The pair is common-centroid, so its right half is not swapped.
 P_CENTRE_RIGHT = mirrored(P_LEFT[7:], {})
 P_RIGHT = mirrored(P_LEFT[:7], SWAP)
 
@@ -110,9 +119,10 @@ N_LEFT = [dev("XMN18", "n", 0.3, 0.13, ["VSS", "Q2"], "OUT"),
           dev("XMN9", "n", 0.3, 0.13, ["VSS", "X1"], "CLKB"),
           dev("XMN11", "n", 0.3, 0.13, ["VSS", "OP"], "CLKB"),
           dev("dummy", "n", 4, 2, ["VSS", "VSS"], "VSS"),
-          dev("XMN7", "n", 4, 2, ["VSS", "OP"], "ON")]
+          dev("XMN7", "n", 4, 2, ["OP", "VSS"], "ON")]
 N_RIGHT = mirrored(N_LEFT, SWAP)
 
+# drain to drain, as in the TAIL well
 A_LEFT = [tap("PT"), dev("dummy", "p", 2, 1, ["PT", "PT"], "PT"),
           dev("XMA1", "p", 2, 1, ["PT", "PA1"], "INP"),
           dev("XMA2", "p", 2, 1, ["PA2", "PT"], "INN")]
@@ -266,23 +276,42 @@ SELF_MIRROR = {"TAIL", "PT", "CLKB", "VDD", "VDD_SHIELD", "VSS", "VSS_SHIELD"}
 CLOCK = {"CLK", "CLKS1", "CLKS"}
 
 class Channel:
+    """Tracks in a fixed order from the row outwards.
+
+    "A|B" is one track, A's on the left half and B's on the right. "A~B" is two tracks that
+    swap at x = 0: A takes the inner track on the left and the outer one on the right, so A's
+    wiring on one side is B's on the other. A crosses over on Metal3, B on a Metal2 jog.
+    """
+
     def __init__(self, name, row, order):
         self.name, self.row = name, row
-        self.track = {}
-        for k, entry in enumerate(order):
-            for net in entry.split("|"):
-                self.track[net] = k
-        self.count = len(order)
-        self.xs = {}
+        self.track = {}     # net -> (track on the left, track on the right)
+        self.crossings = []
+        k = 0
+        for entry in order:
+            if "~" in entry:
+                a, b = entry.split("~")
+                self.track[a], self.track[b] = (k, k + 1), (k + 1, k)
+                self.crossings.append((a, b, k))
+                k += 2
+            else:
+                for net in entry.split("|"):
+                    self.track[net] = (k, k)
+                k += 1
+        self.count = k
+        self.xs = {}        # (net, track) -> x of everything on that piece
 
-    def add(self, net, x):
-        self.xs.setdefault(net, []).append(x)
+    def slot(self, net, x):
+        return self.track[net][0 if x < 0 else 1]
 
-    def y(self, net):
-        return self.row.y(self.row.top + 0.55 + TRACK_PITCH * self.track[net])
+    def level(self, k):
+        return self.row.y(self.row.top + 0.55 + TRACK_PITCH * k)
+
+    def y(self, net, x):
+        return self.level(self.slot(net, x))
 
     def far(self):
-        return self.row.y(self.row.top + 0.55 + TRACK_PITCH * (self.count - 1))
+        return self.level(self.count - 1)
 
     def spans(self):
         found = {}
@@ -291,20 +320,57 @@ class Channel:
         return {net: (min(xs), max(xs)) for net, xs in found.items()}
 
     def draw(self, extra=()):
+        ends = {}           # (net, track) -> [x] that the piece reaches exactly
         for net, x, local in self.row.pins:
-            self.add(net, x)
+            self.xs.setdefault((net, self.slot(net, x)), []).append(x)
         for net, x in extra:
-            self.add(net, x)
-        for net in SELF_MIRROR & set(self.xs):
-            reach = max(abs(x) for x in self.xs[net])
-            self.xs[net] += [-reach, reach]
-        for net, xs in self.xs.items():
-            y = self.y(net)
-            rect(M2, min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+            self.xs.setdefault((net, self.slot(net, x)), []).append(x)
+        for net in SELF_MIRROR:
+            if net in self.track and (net, self.track[net][0]) in self.xs:
+                xs = self.xs[(net, self.track[net][0])]
+                reach = max(abs(x) for x in xs)
+                xs += [-reach, reach]
+        # each of a pair reaches as far as the other's image, so the pieces mirror exactly
+        for a, b, k in self.crossings:
+            image = {net: [-x for x in self.xs.get((net, k), []) + self.xs.get((net, k + 1), [])]
+                     for net in (a, b)}
+            for net, other in ((a, b), (b, a)):
+                for x in image[other]:
+                    self.xs.setdefault((net, self.slot(net, x)), []).append(x)
+        for a, b, k in self.crossings:
+            for net in (a, b):
+                near = [x for x in self.xs.get((net, k), []) + self.xs.get((net, k + 1), [])
+                        if abs(x) < CROSS_X + 0.45]
+                if near:
+                    raise SystemExit(f"slicer.py: {net} has a pin at x = {near[0]:.2f}, inside its crossing")
+            y_in, y_out = self.level(k), self.level(k + 1)
+            # A: Metal3 along the inner track, then up to the outer one
+            via2(-CROSS_X, y_in, pad=True)
+            rect(M3, -CROSS_X - 0.13, y_in - 0.145, CROSS_X + 0.13, y_in + 0.145)
+            rect(M3, CROSS_X - 0.13, min(y_in, y_out) - 0.145, CROSS_X + 0.13, max(y_in, y_out) + 0.145)
+            via2(CROSS_X, y_out, pad=True)
+            ends.setdefault((a, k), []).append(-CROSS_X)
+            ends.setdefault((a, k + 1), []).append(CROSS_X)
+            # B: Metal2 jog at the axis
+            rect(M2, -0.13, min(y_in, y_out) - 0.13, 0.13, max(y_in, y_out) + 0.13)
+            ends.setdefault((b, k + 1), []).append(0.13)
+            ends.setdefault((b, k), []).append(-0.13)
+        for (net, k), xs in self.xs.items():
+            exact = ends.get((net, k), [])
+            x0 = min([x - 0.3 for x in xs] + exact)
+            x1 = max([x + 0.3 for x in xs] + exact)
+            y = self.level(k)
+            rect(M2, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
         for net, x, local in self.row.pins:
-            end = (self.y(net) - self.row.base) * self.row.sign
+            y = self.y(net, x)
+            end = (y - self.row.base) * self.row.sign
             self.row.stub(net, x, local, end + 0.145)
-            via1(x, self.y(net))
+            via1(x, y)
+
+    def label(self, net):
+        pieces = [(k, xs) for (n, k), xs in self.xs.items() if n == net]
+        k, xs = pieces[0]
+        draw.label(M2, net, (min(xs) + max(xs)) / 2, self.level(k))
 
 
 # x plan, mirrored about x = 0
@@ -324,17 +390,18 @@ row_a.shift({"XMA2"})
 
 # vertical plan, from the NMOS row up and down
 
-# Each order reads the same from both ends once the mirror swaps its nets, so a net and its
-# mirror see alike neighbours. PA1 and PA2 lie between PT and VDD, away from TAIL's kick.
-C_N_ORDER = ["CLKB", "Q2|Q1", "OPB|ONB", "OUTB", "X1", "OP", "ON", "X2", "OUT", "CLKS", "CLKS1", "CLK"]
-C_P_ORDER = ["VDD", "PA1", "PA2", "VDD_SHIELD", "PT", "IBIAS", "CLKB", "TAIL", "OPB|ONB", "OUTB", "X1", "OP",
-             "ON", "X2", "OUT", "CLKS", "CLKS1", "CLK"]
-C_A_ORDER = ["PT", "INP", "INN", "VSS_SHIELD", "PA1", "PA2", "VSS"]
+# Mirror pairs cross over at the axis, so each is the other's image; self-mirrored nets and
+# split tracks lie between them. PA1 and PA2 lie between VDD tracks, away from TAIL's kick.
+# A pair's first net crosses on Metal3, so the two channels name their pairs in turn.
+C_N_ORDER = ["CLKB", "Q2|Q1", "OPB|ONB", "X1~X2", "OP~ON", "OUTB~OUT", "CLKS", "CLKS1", "CLK"]
+C_P_ORDER = ["VDD", "PA1~PA2", "VDD_SHIELD", "PT", "IBIAS", "CLKB", "TAIL", "OPB|ONB", "X2~X1", "ON~OP",
+             "OUT~OUTB", "CLKS", "CLKS1", "CLK"]
+C_A_ORDER = ["PT", "INP~INN", "VSS_SHIELD", "PA2~PA1", "VSS"]
 
 row_n.base = 0.0
 ch_n = Channel("n", row_n, C_N_ORDER)
 ch_p = Channel("p", row_p, C_P_ORDER)
-row_p.base = ch_n.far() + 1.0 + row_p.top + 0.55 + TRACK_PITCH * (len(C_P_ORDER) - 1)
+row_p.base = ch_n.far() + 1.0 + row_p.top + 0.55 + TRACK_PITCH * (ch_p.count - 1)
 vss_rail = (row_n.y(-RAIL_GAP_N - TAP_H), row_n.y(-RAIL_GAP_N))
 vdd_rail = (row_p.y(-RAIL_GAP_P), row_p.y(-RAIL_GAP_P - TAP_H))
 row_a.base = vss_rail[0] - 0.5 - TAP_INSET
@@ -347,8 +414,9 @@ jumpers = []        # (net, x, y_low, y_high)
 
 
 def free(x, lo, hi):
-    return all(abs(x - jx) >= JUMPER_PITCH - 1e-6 or hi < jlo - 0.5 or lo > jhi + 0.5
-               for _, jx, jlo, jhi in jumpers)
+    if abs(x) < JUMPER_CLEAR:
+        return False
+    return all(abs(x - jx) >= JUMPER_PITCH - 1e-6 or hi < jlo - 0.5 or lo > jhi + 0.5 for _, jx, jlo, jhi in jumpers)
 
 
 def want_x(a, b):
@@ -357,20 +425,30 @@ def want_x(a, b):
     return (lo + hi) / 2
 
 
-def add_jumper(net, want, lo, hi, partner=None, partner_lo=0.0, partner_hi=0.0):
-    """A column at the free x nearest want; a partner, or the net itself, takes the mirrored x."""
+def add_jumper(net, want, low, high, partner=None):
+    """A column at the free x nearest want; a partner, or the net itself, takes the mirrored x.
+
+    low and high give the column's ends for a net and an x.
+    """
     for k in range(400):
         for x in (want + k * JUMPER_PITCH / 2, want - k * JUMPER_PITCH / 2):
             x = round(x / 0.05) * 0.05
+            ends = (low(net, x), high(net, x))
             if partner is None:
-                if free(x, lo, hi):
-                    jumpers.append((net, x, lo, hi))
+                if free(x, *ends):
+                    jumpers.append((net, x, *ends))
                     return x
-            elif abs(x) > JUMPER_PITCH and free(x, lo, hi) and free(-x, partner_lo, partner_hi):
-                jumpers.append((net, x, lo, hi))
-                jumpers.append((partner, -x, partner_lo, partner_hi))
+                continue
+            mirror_ends = (low(partner, -x), high(partner, -x))
+            if free(x, *ends) and free(-x, *mirror_ends):
+                jumpers.append((net, x, *ends))
+                jumpers.append((partner, -x, *mirror_ends))
                 return x
     raise SystemExit(f"slicer.py: no room for the {net} jumper")
+
+
+def rail(y):
+    return lambda net, x: y
 
 
 spans_n, spans_p, spans_a = ch_n.spans(), ch_p.spans(), ch_a.spans()
@@ -381,23 +459,28 @@ for net in sorted(set(spans_n) & set(spans_p)):
     partner = SWAP.get(net) if SWAP.get(net) in spans_n else None
     if partner is None and net not in CLOCK:
         partner = net
-    if partner is None:
-        add_jumper(net, want_x(spans_n[net], spans_p[net]), ch_n.y(net), ch_p.y(net))
-    else:
-        add_jumper(net, want_x(spans_n[net], spans_p[net]), ch_n.y(net), ch_p.y(net),
-                   partner, ch_n.y(partner), ch_p.y(partner))
+    add_jumper(net, want_x(spans_n[net], spans_p[net]), ch_n.y, ch_p.y, partner)
     done |= {net, partner}
 # preamplifier's outputs and tail, from its channel up to the PMOS channel
-add_jumper("PA1", -2.75, ch_a.y("PA1"), ch_p.y("PA1"), "PA2", ch_a.y("PA2"), ch_p.y("PA2"))
-add_jumper("PT", want_x(spans_a["PT"], spans_p["PT"]), ch_a.y("PT"), ch_p.y("PT"), "PT", ch_a.y("PT"), ch_p.y("PT"))
-# VDD shields on both sides of PA1 and PA2, one column from the rail
-vdd_x = add_jumper("VDD", 6.0, ch_p.y("VDD_SHIELD"), sum(vdd_rail) / 2, "VDD", ch_p.y("VDD_SHIELD"),
-                   sum(vdd_rail) / 2)
+add_jumper("PA1", -2.75, ch_a.y, ch_p.y, "PA2")
+add_jumper("PT", want_x(spans_a["PT"], spans_p["PT"]), ch_a.y, ch_p.y, "PT")
+# VDD shields on both sides of PA1 and PA2, and VSS to the preamplifier's channel, from the rails
+vdd_x = add_jumper("VDD", 6.0, lambda net, x: ch_p.y("VDD_SHIELD", x), rail(sum(vdd_rail) / 2), "VDD")
+vss_x = add_jumper("VSS", 6.0, ch_a.y, rail(sum(vss_rail) / 2), "VSS")
 # PA1 and PA2 alike in length, with their shields beyond them
 reach = max([abs(x) for net, x, lo, hi in jumpers if net in ("PA1", "PA2")]
             + [abs(x) for net, x, local in row_p.pins if net in ("PA1", "PA2")])
 even = [(net, x) for net in ("PA1", "PA2") for x in (-reach, reach)]
 even += [(net, x) for net in ("VDD", "VDD_SHIELD") for x in (-reach - 0.5, reach + 0.5, vdd_x, -vdd_x)]
+
+
+def landing(channel):
+    """Jumper ends on a channel's tracks."""
+    found = []
+    for net, x, lo, hi in jumpers:
+        if net in channel.track and lo - 1e-6 <= channel.y(net, x) <= hi + 1e-6:
+            found.append((net, x))
+    return found
 
 
 # resistor band
@@ -448,16 +531,15 @@ for chain, terminal in (("A", "PA1"), ("B", "PA2")):
 row_p.draw()
 row_n.draw()
 row_a.draw()
-ch_n.draw([(net, x) for net, x, lo, hi in jumpers if net in ch_n.track and lo <= ch_n.y(net) <= hi])
-ch_p.draw([(net, x) for net, x, lo, hi in jumpers if net in ch_p.track and lo <= ch_p.y(net) <= hi] + even)
-vss_jumper_x = add_jumper("VSS", 0.0, ch_a.y("VSS"), sum(vss_rail) / 2)
+ch_n.draw(landing(ch_n))
+ch_p.draw(landing(ch_p) + even)
 # every track across the band, so the order's mirror holds over the whole length
-ch_a.draw([(net, x) for net, x, lo, hi in jumpers if net in ch_a.track and lo <= ch_a.y(net) <= hi]
+ch_a.draw(landing(ch_a)
           + [(net, x) for net, x, y in band_pins]
           + [(net, x) for net in ("PT", "VSS_SHIELD", "PA1", "PA2", "VSS") for x in (res_x(0), -res_x(0))]
           + [(net, x) for net in ("INP", "INN") for x in row_a.extent])
 for net, x, y in band_pins:
-    y1 = ch_a.y(net)
+    y1 = ch_a.y(net, x)
     rect(M1, x - 0.1, y - 0.13, x + 0.1, y1 + 0.145)
     stubs.append((net, x - 0.1, y - 0.13, x + 0.1, y1 + 0.145))
     via1(x, y1)
@@ -466,11 +548,12 @@ for net, x, lo, hi in jumpers:
     rect(M3, x - 0.13, lo - 0.145, x + 0.13, hi + 0.145)
     via2(x, lo, pad=True)
     via2(x, hi, pad=True)
-via1(vss_jumper_x, sum(vss_rail) / 2)
-via2(vss_jumper_x, ch_a.y("VSS_SHIELD"), pad=True)
+for x in (vss_x, -vss_x):
+    via1(x, sum(vss_rail) / 2)
+    via2(x, ch_a.y("VSS_SHIELD", x), pad=True)
 for x in (vdd_x, -vdd_x):
     via1(x, sum(vdd_rail) / 2)
-    via2(x, ch_p.y("VDD"), pad=True)
+    via2(x, ch_p.y("VDD", x), pad=True)
 
 
 # rails and wells
@@ -497,10 +580,9 @@ for row in (row_p, row_a):
     depth = row.depth()
     for net, x0, x1 in row.wells:
         if net == "VDD":
-            row.rect(NWELL, x0, depth + WELL_MARGIN, x1, -row.rail_gap)
+            row.rect(NWELL, x0 - WELL_MARGIN, depth + WELL_MARGIN, x1 + WELL_MARGIN, -row.rail_gap)
         else:
-            row.rect(NWELL, x0 - (TAP_INSET - WELL_MARGIN), depth + WELL_MARGIN,
-                     x1 + (TAP_INSET - WELL_MARGIN), -TAP_INSET)
+            row.rect(NWELL, x0 - TAP_INSET, depth + WELL_MARGIN, x1 + TAP_INSET, -TAP_INSET)
     # one pSD over each run of devices between taps and wells
     run = []
     for item, x in row.placed + [(None, None)]:
@@ -519,8 +601,7 @@ for row in (row_p, row_a):
 draw.label(M1, "VDD", left + 0.5, sum(vdd_rail) / 2)
 draw.label(M1, "VSS", left + 0.5, sum(vss_rail) / 2)
 for channel, net in ((ch_n, "CLK"), (ch_n, "OUT"), (ch_p, "IBIAS"), (ch_a, "INP"), (ch_a, "INN")):
-    xs = channel.xs[net]
-    draw.label(M2, net, (min(xs) + max(xs)) / 2, channel.y(net))
+    channel.label(net)
 
 
 # spacing of the Metal1 stubs of different nets
@@ -528,6 +609,7 @@ for channel, net in ((ch_n, "CLK"), (ch_n, "OUT"), (ch_p, "IBIAS"), (ch_a, "INP"
 for k, (net, x0, y0, x1, y1) in enumerate(stubs):
     for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
         if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
-            print(f"slicer.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+            print(f"slicer.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} "
+                  f"at ({ox0:.2f}, {oy0:.2f})")
 
 kit.write(top, OUT)
