@@ -51,8 +51,8 @@ JUMPER_PITCH = 0.6
 CROSS_X = 0.65      # half the width of a crossing at the axis
 JUMPER_CLEAR = 1.3  # jumpers stay this far from the axis, clear of the crossings
 RES_PITCH = 0.8     # resistor segments; the implants of neighbouring heads merge
-RES_COUNT = 30      # segments of each resistor
-RES_SEG = 31.0      # 30 segments make 930 um
+RES_COUNT = 10      # segments of each resistor; each kit resistor costs the benches as much as a transistor
+RES_SEG = 93.0      # 10 segments make 930 um
 
 top = gdstk.Cell("slicer")
 draw = kit.Drawing(top)
