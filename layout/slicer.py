@@ -20,11 +20,13 @@
 # reach equally far each way; PA1 and PA2 run between VDD shields, away from TAIL, which
 # kicks them at every evaluation.
 #
-# The resistor band reads D A B A B ... A B D. XRA1 (A) starts at PA1 on the left end and
-# XRA2 (B) at PA2 on the right end, so each chain is the mirror of the other. A's links run
-# on Metal1 beyond the heads and B's on Metal2 over them, since each link passes a head of
-# the other resistor.
+# The resistor band lies below, its segments along x, and reads D A B A B ... A B D from the
+# bottom row up. XRA1 (A) starts at PA1 on the left of row 1 and XRA2 (B) at PA2 on the right
+# of the top row but one, so each chain is the other turned through 180 degrees and the two
+# share one centroid. A's links run on Metal1 beyond the heads and B's on Metal2 over them,
+# since each link passes a head of the other resistor.
 
+import math
 import os
 import sys
 
@@ -483,47 +485,71 @@ def landing(channel):
     return found
 
 
-# resistor band
+# resistor band: each segment lies along x, rows up from the bottom
 
+ROWS = 2 * RES_COUNT + 2
 band_top = ch_a.far() - 1.2
-res_y = band_top - RES_SEG - 0.45
-res_x0 = -(2 * RES_COUNT + 1) * RES_PITCH / 2 - 0.25
-head_top, head_bottom = res_y + RES_SEG + 0.28, res_y - 0.28
-band_pins = []      # (net, x, y) joined by a Metal1 stub up to the channel
+band_bottom = band_top - ROWS * RES_PITCH
+head_x = RES_SEG / 2 + 0.28         # heads at -head_x and +head_x
+VSS_RISE = head_x + 1.1             # VSS on Metal2, to the nearest track
+PA_RISE = head_x + 1.65             # PA1 and PA2 on Metal1, across the VSS track
+band_rises = []                     # (net, x, y from, layer) up to the channel
 
 
-def res_x(p):
-    return res_x0 + p * RES_PITCH + 0.25
+def row_y(p):
+    return band_bottom + p * RES_PITCH + 0.25
 
 
-for p in range(2 * RES_COUNT + 2):
-    draw.place(cells["rhigh"], res_x0 + p * RES_PITCH, res_y)
+for p in range(ROWS):
+    top.add(gdstk.Reference(cells["rhigh"], (RES_SEG / 2, band_bottom + p * RES_PITCH), rotation=math.pi / 2))
 
-# dummies shorted to VSS
-for p in (0, 2 * RES_COUNT + 1):
-    rect(M1, res_x(p) - 0.23, head_bottom - 0.13, res_x(p) + 0.23, head_top + 0.13)
-    band_pins.append(("VSS", res_x(p), head_top))
 
-# chains: segment k of A at 1 + 2k, of B at 2N - 2k; links alternate bottom, top
-for chain, terminal in (("A", "PA1"), ("B", "PA2")):
-    places = [1 + 2 * k if chain == "A" else 2 * RES_COUNT - 2 * k for k in range(RES_COUNT)]
+def to_vss(p, side, layer):
+    """A head of row p to the VSS riser on its side; an A head or a dummy on Metal1, a B head on Metal2."""
+    x, y = side * head_x, row_y(p)
+    if layer == M1:
+        rect(M1, min(x, side * VSS_RISE), y - 0.1, max(x, side * VSS_RISE), y + 0.1)
+        via1(side * VSS_RISE, y)
+    else:
+        via1(x, y)
+        rect(M2, min(x, side * VSS_RISE), y - 0.13, max(x, side * VSS_RISE), y + 0.13)
+
+
+# dummies shorted to VSS at both ends
+for p in (0, ROWS - 1):
+    rect(M1, -head_x, row_y(p) - 0.13, head_x, row_y(p) + 0.13)
+    for side in (-1, 1):
+        to_vss(p, side, M1)
+
+# chains: A from PA1 at the left of row 1 up the odd rows, B from PA2 at the right of row 2N
+# down the even rows; each link passes a head of the other chain
+for chain in ("A", "B"):
+    rows = [1 + 2 * k if chain == "A" else 2 * RES_COUNT - 2 * k for k in range(RES_COUNT)]
+    first_side = -1 if chain == "A" else 1
     for k in range(RES_COUNT - 1):
-        xa, xb = sorted((res_x(places[k]), res_x(places[k + 1])))
-        at_top = k % 2 == 1
-        head = head_top if at_top else head_bottom
+        side = -first_side if k % 2 == 0 else first_side
+        ya, yb = sorted((row_y(rows[k]), row_y(rows[k + 1])))
         if chain == "A":
             # Metal1 beyond the heads
-            beyond = head + (0.55 if at_top else -0.55)
-            for x in (xa, xb):
-                rect(M1, x - 0.1, min(head, beyond), x + 0.1, max(head, beyond))
-            rect(M1, xa - 0.1, beyond - 0.1, xb + 0.1, beyond + 0.1)
+            beyond = side * (head_x + 0.55)
+            for y in (ya, yb):
+                rect(M1, min(side * head_x, beyond), y - 0.1, max(side * head_x, beyond), y + 0.1)
+            rect(M1, beyond - 0.1, ya - 0.1, beyond + 0.1, yb + 0.1)
         else:
             # Metal2 over the heads
-            via1(xa, head)
-            via1(xb, head)
-            rect(M2, xa - 0.145, head - 0.13, xb + 0.145, head + 0.13)
-    band_pins.append((terminal, res_x(places[0]), head_top))
-    band_pins.append(("VSS", res_x(places[-1]), head_top))
+            via1(side * head_x, ya)
+            via1(side * head_x, yb)
+            rect(M2, side * head_x - 0.13, ya - 0.145, side * head_x + 0.13, yb + 0.145)
+    # the free end of the last segment to VSS
+    last_side = first_side if RES_COUNT % 2 == 0 else -first_side
+    to_vss(rows[-1], last_side, M1 if chain == "A" else M2)
+    # the terminal out to its riser, which starts at row 1 on both sides so they match
+    y = row_y(rows[0])
+    rect(M1, min(first_side * head_x, first_side * PA_RISE), y - 0.1,
+         max(first_side * head_x, first_side * PA_RISE), y + 0.1)
+    band_rises.append(("PA1" if chain == "A" else "PA2", first_side * PA_RISE, row_y(1) - 0.1, M1))
+for side in (-1, 1):
+    band_rises.append(("VSS", side * VSS_RISE, row_y(0) - 0.13, M2))
 
 
 # channels and their stubs
@@ -535,14 +561,17 @@ ch_n.draw(landing(ch_n))
 ch_p.draw(landing(ch_p) + even)
 # every track across the band, so the order's mirror holds over the whole length
 ch_a.draw(landing(ch_a)
-          + [(net, x) for net, x, y in band_pins]
-          + [(net, x) for net in ("PT", "VSS_SHIELD", "PA1", "PA2", "VSS") for x in (res_x(0), -res_x(0))]
+          + [(net, x) for net, x, y, layer in band_rises]
+          + [(net, x) for net in ("PT", "VSS_SHIELD", "PA1", "PA2", "VSS") for x in (-PA_RISE, PA_RISE)]
           + [(net, x) for net in ("INP", "INN") for x in row_a.extent])
-for net, x, y in band_pins:
+for net, x, y, layer in band_rises:
     y1 = ch_a.y(net, x)
-    rect(M1, x - 0.1, y - 0.13, x + 0.1, y1 + 0.145)
-    stubs.append((net, x - 0.1, y - 0.13, x + 0.1, y1 + 0.145))
-    via1(x, y1)
+    if layer == M1:
+        rect(M1, x - 0.1, y, x + 0.1, y1 + 0.145)
+        stubs.append((net, x - 0.1, y, x + 0.1, y1 + 0.145))
+        via1(x, y1)
+    else:
+        rect(M2, x - 0.13, y, x + 0.13, y1)
 
 for net, x, lo, hi in jumpers:
     rect(M3, x - 0.13, lo - 0.145, x + 0.13, hi + 0.145)
@@ -558,8 +587,8 @@ for x in (vdd_x, -vdd_x):
 
 # rails and wells
 
-left = min(row_p.extent[0], row_n.extent[0], res_x0) - 1.0
-right = max(row_p.extent[1], row_n.extent[1], res_x(2 * RES_COUNT + 1) + 0.5) + 1.0
+left = min(row_p.extent[0], row_n.extent[0], -PA_RISE) - 1.0
+right = max(row_p.extent[1], row_n.extent[1], PA_RISE) + 1.0
 
 
 def rail_strip(y0, y1, kind):
