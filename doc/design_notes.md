@@ -895,3 +895,111 @@ at ss, so the coarse and fine runs measured a moving ring. With 6 us of lead, `s
 signoff/mast-lock.toml loop --corner C` gives 9.21 MHz/V and 54.7 deg at slow_cold (55.2 deg
 before, on the higher Kv) and 10.75 MHz/V and 55.0 deg at tt (11.25 and 54.9 before), which agree
 with the vco bench's 9.04 and 10.77 MHz/V.
+
+## The slicer drawn
+
+`layout/slicer.py` draws the whole slicer from the kit's PCells, and `signoff/slicer.toml` signs it
+off alone: DRC, LVS, extraction, the layout fault, and its offset without mismatch at the three
+corners from `bench/slicer_offset.sp`. `signoff/mast-lock.toml` now simulates the slicer's
+extraction, so its 40-sample offset row runs on the drawn block.
+
+| Region, top to bottom | What it holds |
+|---|---|
+| VDD rail | ntap strip on Metal1 |
+| PMOS row | clock devices XMP19 XMP20 XMP1 XMP2 and XMA0 at the left; XMP18 XMP17 XMP13; X1 well with XMP5; TAIL well with D XMP3 XMP4 XMP4 XMP3 D; X2 well with XMP6; XMP14 XMP15 XMP16 |
+| PMOS channel | 18 Metal2 tracks; PA1 and PA2 between two VDD shields |
+| Jumper band | Metal3 columns between the two channels |
+| NMOS channel | 12 Metal2 tracks |
+| NMOS row | clock devices XMN19 XMN20 XMN1 at the left; XMN18 XMN17 XMN13 XMN9 XMN11 D XMN7, then its mirror |
+| VSS rail | ptap strip on Metal1 |
+| Preamplifier row | PT well with D XMA1 XMA2 XMA2 XMA1 D |
+| Preamplifier channel | PT, INP and INN, a VSS shield, PA1 and PA2, VSS |
+| Resistor band | 22 rows of 93 um rhigh along x: D, then XRA1 and XRA2 in turn, D |
+
+Everything except the clock devices, XMA0 and XMP2 is mirrored about the block's axis. A mirror
+pair (OP and ON, X1 and X2, OUT and OUTB, PA1 and PA2, INP and INN) takes two tracks and swaps them
+at the axis, one net on a Metal3 bridge and the other on a Metal2 jog, and the two channels take the
+bridge in turn. A net that is its own image reaches equally far each way and has a jumper at each
+side. The pair units of XMA1/XMA2 and XMP3/XMP4 are 2 um halves, so each device is two parallel
+units. XRA1 and XRA2 are ten 93 um segments each, one the other turned through 180 degrees.
+
+| Figure (`signoff run signoff/slicer.toml`) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset without mismatch, mV | -0.300 | -0.300 | -0.300 |
+| trip point up, down, mV | -0.300, -0.300 | -0.300, -0.300 | -0.300, -0.300 |
+| CPU of the deck, s | 34.0 | 35.5 | 39.0 |
+
+The ramp moves 0.15 mV between decisions, so each trip point is good to +-0.075 mV. The block is
+101.5 by 60.1 um, slicer.area_um2 = 6094.7, and carries slicer.wiring_fF = 510.2. Of that, PA1 and
+PA2 carry 50.7 fF each, since their resistors start at the band's two ends; OP and ON carry 26.28
+and 26.35 fF, X1 and X2 13.07 and 12.82 fF. X1 is the heavier because the TAIL well's
+common-centroid pattern puts XMP3's drains on the outer units.
+
+**LVS: nets split between channels.** The first `signoff extract signoff/slicer.toml slicer`
+found 27 nets against 23: OP, X2, OUTB and PA2 each lay in two pieces. Cause: the Metal3 jumper of a
+mirror pair's second net was drawn at the first net's track heights. Fix: each jumper takes its own
+net's tracks.
+
+**LVS: pair devices twice their width.** The next extraction read XMP3 and XMP4 at 8 um against
+4 um. Cause: the TAIL well's units were drawn at the full 4 um. Fix: 2 um units, as in the
+preamplifier's well. The kit's DRC deck found no error in any version.
+
+**Offset of 9 mV from the channel order.** On the first layout, `signoff sim signoff/slicer.toml
+slicer_offset --corner tt` (and slow_cold, fast_hot) found no trip within +-3 mV; a copy of the
+deck with a +-30 mV ramp read +9.0 mV at tt, against 0.00 mV on the schematic. Cause: TAIL's track
+ran beside PA2's, 2.88 fF to PA2 against 1.37 fF to PA1, and PA2 carried 15.6 fF of wiring against
+12.9 fF on PA1. TAIL rises about 1 V at each evaluation and lifts PA1 and PA2 by about 0.4 V
+through XMP3 and XMP4, so any imbalance there reads as offset. Trials on the schematic with 1 fF
+added show how little it takes: on PA1 -0.9 mV, on X1 -1.5 mV, on OP beyond -3 mV. Fix, in three
+steps, each at tt, slow_cold and fast_hot: track orders that read alike from both ends, with VDD
+shields beside PA1 and PA2 (+1.05 mV at tt on the +-6 mV copy); self-mirrored nets reaching equally
+far each way and their jumpers in pairs (+0.83, +0.83, +0.90 mV); mirror pairs swapping tracks at
+the axis, and the short gates' contacts on the outer side in both halves (-0.15, -0.22, -0.30 mV).
+A trial that ran INP and INN beside PA1 and PA2 across the whole band put 10.1 fF between each input
+and its preamplifier output, which would carry the kick into DAT and AVG; a VSS shield now parts
+them (0.43 fF each).
+
+**The drawn resistors cost eight times the CPU.** With 30 segments a side, the first three samples
+of `signoff sim signoff/mast-lock.toml slicer --corner tt --samples 40 -j 3 --out build/slo` took
+257.7, 262.7 and 259.0 CPU-seconds each, against about 30 s on the schematic, and the run was
+stopped. Cause: each kit resistor costs about as much as a transistor: the offset deck took 99 s
+with 62 resistors and 38 s with 22, about 1.5 s a resistor. Fix: ten 93 um segments a side, first
+standing under the rows (79 by 137 um, 10,801 um^2, -0.15 mV at every corner), then laid along x
+(101.5 by 60.1 um, 6,095 um^2).
+
+**Offset deck read a stale figure.** The first deck measured `v(inp,inn)`, which is no vector in a
+`meas`, and a failed `meas` would have left its starting 0 in the figure. Fix: the difference is a
+vector, and the four readings start at 1 V, which no +-3 mV ramp gives, so a failed one prints no
+figure. On the schematic (`signoff sim signoff/slicer.toml slicer_offset --corner tt --schematic`)
+the trip points are -1.2 mV up and +1.2 mV down, each decision leaning against the one before; the
+extraction shows no such lean. Not investigated.
+
+**The 40-sample offset on the drawn slicer.** `signoff sim signoff/mast-lock.toml slicer --corner tt
+--samples 40 -j 3 --out build/slo` meets the row on the extraction: a 3 sigma range of -4.55 to
++4.96 mV (mean 0.20 mV, sigma 1.585 mV, samples from -3.78 to +4.11 mV), against -4.66 to +5.70 mV
+(sigma 1.73 mV) on the schematic. The walk reads -1.6 uV a clock on average, within -9.2 to
++6.8 uV.
+
+| Slicer row, 40 samples at tt | Schematic | Drawn, 30 segments a side | Drawn, 10 segments a side |
+|---|---|---|---|
+| CPU a sample, s | 28.5 | 257.7 to 262.7 (3 samples) | 86.3 to 109.1 |
+| CPU of the run, min | 20.1 | | 65.3 |
+
+The drawn slicer thus costs the CI run about 45 CPU-minutes more in this row, against the slicer
+line of `doc/ci_budget.md` (0.50 CPU-minutes a sample, budget 0.6). `signoff run
+signoff/slicer.toml` adds 109 CPU-seconds for its row at three corners. Not fixed: the budget line
+and the profile belong to the next CI run.
+
+**Mismatch reaches every drawn device.** Each sample's deck under `build/slo/spec/slicer` loads the
+kit's `mos_tt_mismatch` and `res_typ_mismatch` sections, and its slicer is the extracted netlist,
+line for line the same as `build/extracted/slicer.spice`: 64 devices (25 sg13_lv_pmos, 17
+sg13_lv_nmos, 22 rhigh), none with mm_ok set, so the kit's subcircuits draw w, l, delvto and
+factuo for every MOS and rsh, w and l for every resistor. A deck that prints each device's draw
+after an operating point (`signoff sim` with `--samples 2` on a copy of the slicer configuration)
+read delvto for all 42 MOS and nsmm_rsh for all 22 resistors: all 64 differ between samples 1 and
+2, and the nominal run reads delvto 0 and nsmm_rsh 1 for every one.
+
+Runs of this section: `signoff extract signoff/slicer.toml slicer`; `signoff run
+signoff/slicer.toml` (SIGNOFF PASS); `signoff sim signoff/slicer.toml slicer_offset --corner C`
+for the steps above; `signoff sim signoff/mast-lock.toml slicer --corner tt --samples 40 -j 3 --out
+build/slo`; `signoff sim signoff/mast-lock.toml demod --corner tt --out build/dm`.
