@@ -14,8 +14,8 @@
 # mirror. The preamplifier row holds the PT well with D XMA1 XMA2 XMA2 XMA1 D. Each pair
 # unit is half its device, so a device is two parallel halves.
 #
-# The latch resolves a few fF of imbalance on OP and ON into millivolts, and a few tenths of
-# a fF on X1, X2, PA1 and PA2 likewise, so their wiring is drawn as images of each other.
+# On the schematic 1 fF more on OP moves the offset by over 3 mV, on X1 by 1.5 mV and on PA1
+# by 0.9 mV, so the wiring of each such pair is drawn as images of each other.
 # A mirror pair takes two tracks and swaps them at the axis; nets that are their own image
 # reach equally far each way; PA1 and PA2 run between VDD shields, away from TAIL, which
 # kicks them at every evaluation.
