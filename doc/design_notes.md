@@ -1003,3 +1003,11 @@ Runs of this section: `signoff extract signoff/slicer.toml slicer`; `signoff run
 signoff/slicer.toml` (SIGNOFF PASS); `signoff sim signoff/slicer.toml slicer_offset --corner C`
 for the steps above; `signoff sim signoff/mast-lock.toml slicer --corner tt --samples 40 -j 3 --out
 build/slo`; `signoff sim signoff/mast-lock.toml demod --corner tt --out build/dm`.
+
+**The acceptance run stopped on the drawn slicer.** `signoff sim signoff/mast-lock.toml demod
+--corner tt --out build/dm` with the slicer extracted was stopped by its 45-minute bound after
+2,689 CPU-seconds, against 25.8 CPU-minutes a corner with the slicer's schematic in the CI run of
+`doc/ci_budget.md`, so no bit-error figure was read. Cause not yet measured; the slicer bench points
+to the 22 kit resistors and the 313 coupling capacitors of the extraction. Not fixed: either the
+demod bench takes the slicer's schematic, as it takes the VCO's, or the resistors become fewer,
+bent devices.
