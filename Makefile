@@ -38,8 +38,8 @@ build/synth/ctrl.v: $(wildcard rtl/*.sv) flow/synth.ys
 	cp $(LIBERTY) build/synth/typ.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
 
-# VCO, bias and data filter layouts from the kit's PCells, through the Python that has KLayout
-layout: build/layout/vco.gds build/layout/bias.gds build/layout/data_filter.gds
+# VCO, bias, slicer and data filter layouts from the kit's PCells, through the Python that has KLayout
+layout: build/layout/vco.gds build/layout/bias.gds build/layout/slicer.gds build/layout/data_filter.gds
 
 build/layout/deps.stamp: requirements.txt
 	mkdir -p build/layout
@@ -51,6 +51,9 @@ build/layout/vco.gds: layout/vco.py layout/kit.py build/layout/deps.stamp
 
 build/layout/bias.gds: layout/bias.py layout/kit.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/bias.py $@
+
+build/layout/slicer.gds: layout/slicer.py layout/kit.py build/layout/deps.stamp
+	$(PYTHON_EXE) layout/slicer.py $@
 
 build/layout/data_filter.gds: layout/data_filter.py layout/kit.py build/layout/deps.stamp
 	$(PYTHON_EXE) layout/data_filter.py $@
@@ -81,6 +84,9 @@ doc/vco_layout.png: build/layout/vco.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 doc/bias_layout.png: build/layout/bias.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+doc/slicer_layout.png: build/layout/slicer.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 doc/data_filter_layout.png: build/layout/data_filter.gds layout/plot.py
