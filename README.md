@@ -19,10 +19,12 @@ CKS ----------------->|<------------------------- slicer <--------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `circuit/`, and `circuit/mast_lock_core.sp`
-wires them. The VCO and the bias are also drawn, by `layout/vco.py` and `layout/bias.py` on the
-shared `layout/kit.py`. Every bench simulates the bias's extracted netlist; the VCO is signed off
-extracted by `signoff/vco.toml`, and the core's benches simulate its schematic until its extraction
-is centred (see "What is open"). The logic is `rtl/ctrl.sv` with `rtl/ctrl_cg.sv` and `rtl/ctrl_count.sv`. In the
+wires them. The VCO, the bias, the slicer and the data filter are also drawn, by `layout/vco.py`,
+`layout/bias.py`, `layout/slicer.py` and `layout/data_filter.py` on the shared `layout/kit.py`, and
+each is signed off alone by its own configuration in `signoff/`. Every bench simulates the extracted
+netlists of the bias, the slicer and the data filter; the VCO is signed off extracted by
+`signoff/vco.toml`, and the core's benches simulate its schematic until its extraction is centred
+(see "What is open"). The logic is `rtl/ctrl.sv` with `rtl/ctrl_cg.sv` and `rtl/ctrl_count.sv`. In the
 benches its synthesised gate netlist runs in Icarus on the kit's cell models through d_cosim, and
 each of its outputs reaches the analog blocks through a kit standard-cell buffer on transistors. The
 loop model is `model/loop_model.sv`, described in `doc/model.md`. The datasheet, with the tester
@@ -90,8 +92,9 @@ with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$
 SIGNOFF PASS is signed off. A failed check ends the run SIGNOFF OPEN only when `signoff/pending`
 lists it under a key of the form NAME:CHECK. Every row there now is under one of the project's own
 keys (power_stretch, pfd_current, demod_cpu, ci_time, vco_extracted_in_core, crossing_margins,
-crossing_avg_walk, crossing_startup_fast_hot_wcs, count_stretch), which CI prints and which do not
-change the verdict.
+crossing_avg_walk, crossing_startup_fast_hot_wcs, count_stretch, decision_path_cpu), which CI prints
+and which do not change the verdict, except `mast-lock:spec:avg_walk` and
+`mast-lock:spec:model_agreement`, which end `signoff run signoff/mast-lock.toml` SIGNOFF OPEN.
 
 Pass the tests (pytest on the measurements, the logic, the Kv code and the flow's report reading):
 
@@ -148,7 +151,7 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 | bench/ | ngspice decks, the command benches' templates, the logic benches, the cosimulation wrapper |
 | sizing/ | design-time sizing from gm/ID and delay tables, run once while choosing sizes |
 | mastlock/ | what the benches, the records and the tester run: measurements, the model's runs, plots, the Kv code |
-| layout/ | the VCO's and the bias's layout scripts, their shared `kit.py`, and the picture script |
+| layout/ | the layout scripts of the VCO, the bias, the slicer and the data filter, their shared `kit.py`, and the picture script |
 | flow/ | synthesis, the power estimate and the OpenROAD flow of the logic |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, with cases/ and faults/ |
@@ -156,9 +159,21 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 
 ## What is open
 
-`signoff/pending` lists every open item with its reason and best figure, and CI prints it. The
-drawn VCO's extraction runs off-centre (30.8 fF of wiring on C0's node against C0's 35 fF) and costs
-about five to eight times the CPU, so the core's benches simulate its schematic. Also open are the
-margin targets on the extracted VCO at the seven points, the AVG walk and the start-up at one
+`signoff/pending` lists every open item with its reason and best figure, and CI prints it.
+
+The slicer and the data filter are drawn and each ends SIGNOFF PASS alone, but with both extracted
+in `signoff/mast-lock.toml` the last CI run, on a clean clone of 6dcf3ca (4035 s, 6.53 CPU-hours),
+ended SIGNOFF FAIL for it: the AVG walk read -86.6, -97.4 and -78.5 uV a clock at tt, slow_cold
+and fast_hot against ±50, and the model bench's transistor deck stopped, so model_agreement had no
+figure. Its other 23 rows were met (bit errors 0, the 40-sample slicer offset -5.09 to +4.26 mV,
+the hold 536, 548 and 519 us), and `signoff/slicer.toml`, `signoff/data_filter.toml`,
+`signoff/bias.toml` and `signoff/vco.toml` ended SIGNOFF PASS. Both misses, and the CPU of the
+benches that hold the drawn blocks, now stand in `signoff/pending`; CI has not been run with them
+there. The results table above is the run of b704893, with the slicer and the data filter on their
+schematics.
+
+The drawn VCO's extraction runs off-centre (30.8 fF of wiring on C0's node against C0's 35 fF) and
+costs about five to eight times the CPU, so the core's benches simulate its schematic. Also open are
+the margin targets on the extracted VCO at the seven points, the AVG walk and the start-up at one
 crossing each, the stretch power and count rows, the PFD's current budget, and the CPU time of one
 acceptance run and of CI.

@@ -69,6 +69,26 @@ and the drawn VCO's range bench in `signoff/vco.toml` simulates 900 fF of extrac
 
 The limiter and pfd benches carry no row, so `signoff run` does not run them.
 
+## The run with the slicer and the data filter drawn
+
+`.ci/run` on a clean clone of 6dcf3ca simulated the slicer and the data filter from their
+extractions. It took 4035 s and 23,519 CPU-seconds (6.53 CPU-hours) and ended red (avg_walk missed,
+model_agreement without a figure). The benches that hold the drawn blocks, in CPU-minutes a run:
+
+| Bench | Corners, runs | CPU min a run | Budget a run | Within |
+|---|---|---|---|---|
+| demod | tt, slow_cold, fast_hot | 50.5, 54.8, 51.3 | 37 | no |
+| slicer | tt, 40 samples | 1.54 (61.5 in all) | 1.0 | no |
+| model | tt | no figure, the run stopped | 27 | no figure |
+| model_params | tt, slow_cold, fast_hot | 8.2, 7.6, 8.4 | 6.5 | no |
+| loop | tt, slow_cold, fast_hot | 6.3, 5.8, 6.4 | 8 | yes |
+| filter | tt, slow_cold, fast_hot | 1.5, 1.4, 1.7 | 2 | yes |
+| startup | tt, slow_cold, fast_hot | 2.8, 2.2, 3.6 | 3.7 | yes |
+| slicer.toml: slicer_offset | tt, slow_cold, fast_hot | 0.6 each | | |
+| data_filter.toml: data_filter_hold | tt, slow_cold, fast_hot | 1.2, 1.1, 1.2 | | |
+
+The misses stand in `signoff/pending` as `decision_path_cpu`.
+
 ## Where the time goes
 
 Loading the models is not the cost. A deck of the kit's model header, one transistor and an
@@ -101,6 +121,7 @@ CI's 120-minute limit.
 
 | Run | What it gave |
 |---|---|
+| `.ci/run` on a clean clone of 6dcf3ca | the table of the run with the slicer and the data filter drawn |
 | `.ci/run` on a clean clone of b704893 | the measured table, the totals and the wall time; every row met and the three configurations SIGNOFF PASS |
 | `.ci/run` on a clean clone of 66d8f64 | 2482 s and 16,317 CPU-seconds (4.53 CPU-hours), the re-centred VCO's first whole run; acceptance runs 30.3, 31.4 and 30.7 CPU-minutes |
 | `.ci/run` on a clean clone of 3050c97 | 1960 s and 12,150 CPU-seconds (3.38 CPU-hours), the first VCO; acceptance runs 25.8 CPU-minutes each |

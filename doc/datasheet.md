@@ -21,8 +21,9 @@ CKS ----------------->|<------------------------- slicer <--------------+
 The VCO and the bias are drawn. The bias is simulated from its extracted netlist everywhere. The VCO
 is signed off extracted by its own configuration, `signoff/vco.toml`, and the core's benches
 simulate it on its schematic, since its extraction still runs off-centre (see "What is not met").
-Every other block is simulated on its schematic (junction areas and estimated wire loads). Each
-table says where its figures come from. Unless a line says otherwise, every figure was printed by
+Every other block is simulated on its schematic (junction areas and estimated wire loads). The
+slicer and the data filter are drawn too; the tables come from the run before they were, and
+"What is not met" gives the run with them extracted. Each table says where its figures come from. Unless a line says otherwise, every figure was printed by
 `signoff run signoff/mast-lock.toml`, `signoff run signoff/vco.toml` and `signoff run
 signoff/bias.toml` inside `.ci/run` on a clean clone of b704893 on 2026-12-24.
 
@@ -257,6 +258,32 @@ and `signoff/vco.toml` and `signoff/bias.toml` each catch a layout fault.
 
 ![Bias layout](bias_layout.png)
 
+The slicer (preamplifier, clock delay, latch, skewed inverters and SR latch) is drawn by
+`layout/slicer.py` in 101.5 um by 60.1 um (6095 um2, 510 fF of wiring). Its matching: the
+preamplifier pair and the latch's input pair are common-centroid, D A B B A D, each device two 2 um
+units; everything but the clock devices, XMA0 and XMP2 is mirrored about the block's axis, and each
+mirror pair of nets (OP and ON, X1 and X2, OUT and OUTB, PA1 and PA2, INP and INN) swaps tracks at
+the axis so that each net's wiring is the other's image; PA1 and PA2 run between VDD shields; the
+two 930 um load resistors are ten 93 um segments each, interdigitated with a dummy at each end and
+sharing one centroid. Its offset without mismatch is -0.30 mV at every corner, from
+`signoff/slicer.toml`.
+
+The data filter (data low-pass, track gate, clock phases, slow switch drivers, the share capacitor
+with its two complementary switches, and AVG's capacitor) is drawn by `layout/data_filter.py` in
+83.1 um by 45.0 um (3740 um2, 145 fF of wiring). Its matching: the share node CS is one short
+Metal1 strip between the two switch pairs, which are mirror images about it, with 2.5 fF of wiring
+on CS; the switches' gate wiring stays on side tracks, out of the channel where DAT and AVG run,
+each past an empty track; DAT's and AVG's 1.2 pF capacitors are the same PCell in the same
+orientation, side by side. Its hold time constant is 535, 548 and 518 us at tt, slow_cold and
+fast_hot, from `signoff/data_filter.toml`.
+
+All four share the kit's layers, vias and PCell calls through `layout/kit.py`, with no router.
+`signoff/slicer.toml` catches a layout fault that removes one net's only connection.
+
+![Slicer layout](slicer_layout.png)
+
+![Data filter layout](data_filter_layout.png)
+
 ## Production test
 
 You screen the part with an 8 MHz clock on IF (50 mV peak or more behind 10 kOhm), a digitiser on
@@ -307,4 +334,8 @@ the CI run of b704893, VCO on its schematic and bias extracted, and `make plots`
   1.32 V, wcs, which stops without a figure;
 - the stretch rows of power (17.5 uW) and count (-2.04% at slow_cold);
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
-- the CPU time of one acceptance run and of CI.
+- the CPU time of one acceptance run and of CI;
+- with the slicer and the data filter extracted (`.ci/run` on a clean clone of 6dcf3ca): the AVG
+  walk, -86.6, -97.4 and -78.5 uV a clock against ±50, and the model's agreement, which had no
+  figure as the model bench's transistor deck stopped; the other rows held there, with the
+  40-sample slicer offset at -5.09 to +4.26 mV and the hold at 536, 548 and 519 us.

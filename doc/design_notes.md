@@ -1127,3 +1127,43 @@ build/slo`; `signoff sim signoff/mast-lock.toml demod --corner tt --out build/dm
 to the 22 kit resistors and the 313 coupling capacitors of the extraction. Not fixed: either the
 demod bench takes the slicer's schematic, as it takes the VCO's, or the resistors become fewer,
 bent devices.
+
+## The decision path in the core
+
+`.ci/run` on a clean clone of 6dcf3ca simulated every bench of `signoff/mast-lock.toml` with the
+bias, the slicer and the data filter extracted (the VCO on its schematic). It took 4035 s and
+23,519 CPU-seconds (6.53 CPU-hours). `signoff/slicer.toml`, `signoff/data_filter.toml`,
+`signoff/bias.toml` and `signoff/vco.toml` ended SIGNOFF PASS; `signoff/mast-lock.toml` ended
+SIGNOFF FAIL with 23 of 25 rows met.
+
+| Row | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Bit errors | 0 | 0 | 0 | 0 |
+| Lock time, us | 5.47 | 8.48 | 3.96 | at most 20 |
+| Swing, mV | 61.3 | 80.1 | 61.0 | at least 35 |
+| AVG walk, uV a clock | -86.6, missed | -97.4, missed | -78.5, missed | within ±50 |
+| AVG hold time constant, us | 536 | 548 | 519 | 250 to 700 |
+| Slicer offset, 3 sigma of 40 samples, mV | -5.09 to +4.26 | | | within ±10 |
+| Model against transistors | no figure | | | within ±10% |
+| Slicer alone, offset without mismatch, mV (`signoff/slicer.toml`) | -0.30 | -0.30 | -0.30 | within ±1 |
+| Data filter alone, hold, us (`signoff/data_filter.toml`) | 535 | 548 | 518 | 250 to 700 |
+
+**AVG walk with the drawn slicer and data filter, not fixed.** The walk nearly doubled against
+the schematics (-46.8, -49.6 and -36.6 uV in the CI run of b704893). The walk is the pattern's
+pull on AVG over its time constant plus the charge that reaches AVG each clock. The data filter
+alone settles AVG 0.34 mV below DAT at tt, less than its schematic's 0.61 mV, and its time
+constant fell 13%, which accounts for about 6 uV. The slicer bench, whose input alternates about
+AVG every clock, walks +0.49 uV on average over its 40 samples, so the rest follows the decisions
+of the unbalanced pattern: a kick whose sign follows the decision, through the drawn slicer's input
+wiring. Not yet measured: the walk with one block extracted at a time, and the couplings of INN to
+the latch's nets in the slicer's extraction.
+
+**Model bench stopped.** The model bench's transistor deck (model_loop) stopped at 24.58 us with
+"Timestep too small", trouble with node "open", the test mux's input, so model_agreement had no
+figure. Not investigated.
+
+**Costs.** The acceptance runs took 50.5, 54.8 and 51.3 CPU-minutes (32.6 to 34.3 with the
+schematics) and the 40-sample slicer row 61.5 (34.3). The demod bench's bound is now 100 minutes
+and the model bench's 60, since at 45 minutes the first runs with the drawn blocks stopped. Each
+kit resistor is a Verilog-A device that costs about as much as a transistor, and the slicer holds
+22 segments and the data filter 20. Fewer, bent segments were not tried.
