@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 * input at mid-rail, stepping 30 mV once TRACK is low
 VIN in 0 pwl(0 {vdd/2} 20u {vdd/2} 20.001u {vdd/2 + 30m})
 
-* TRACK high, then low at 18 us while the clock is high
+* TRACK high, then low at 18 us, 1.5 us after a clock fall
 VTRACK track 0 pwl(0 {vdd} 18u {vdd} 18.001u 0)
 
 * clock, 200 kHz with 1 ns edges

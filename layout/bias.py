@@ -103,24 +103,14 @@ geo = {name: geometry(cell) for name, cell in cells.items() if name.startswith((
 
 # rows
 
-class Row:
-    """A device row. Local y grows from the rail side (0 = bottom of the Activ) to the channel."""
+class Row(kit.RowFrame):
+    """A device row. Local y 0 is the bottom of the Activ."""
 
     def __init__(self, base, sign, rail):
-        self.base, self.sign, self.rail = base, sign, rail
+        super().__init__(draw, stubs, base, sign)
+        self.rail = rail
         self.pins = []      # (net, x, local y where the stub starts)
         self.extent = [1e9, -1e9]
-
-    def y(self, local):
-        return self.base + self.sign * local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def stub(self, net, x, local_from, local_to):
-        self.rect(M1, x - STUB_W / 2, local_from, x + STUB_W / 2, local_to)
-        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
-        stubs.append((net, x - STUB_W / 2, y0, x + STUB_W / 2, y1))
 
     def width(self, item):
         g = geo[mos_name(item["kind"], item["w"], item["l"])]
@@ -350,9 +340,6 @@ for net in ("IOTA", "IVCO", "VREF"):
 
 # spacing of the Metal1 stubs of different nets
 
-for k, (net, x0, y0, x1, y1) in enumerate(stubs):
-    for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
-        if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
-            print(f"bias.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+kit.check_stubs("bias.py", stubs)
 
 kit.write(top, OUT)

@@ -112,11 +112,12 @@ geo = {name: geometry(cell) for name, cell in cells.items() if name.startswith((
 
 # rows
 
-class Row:
-    """A device row. Local y grows from the rail side (0 = bottom of the Activ) to the channel."""
+class Row(kit.RowFrame):
+    """A device row. Local y 0 is the bottom of the Activ."""
 
     def __init__(self, sign, rail, side, other_side):
-        self.base, self.sign, self.rail = 0.0, sign, rail
+        super().__init__(draw, stubs, 0.0, sign)
+        self.rail = rail
         self.side, self.other_side = side, other_side
         self.items = []     # (item, x)
         self.pins = []      # (net, x, local y where the stub starts)
@@ -125,17 +126,6 @@ class Row:
         self.cs = []        # x of the CS columns
         self.top = 0.0      # furthest local y of a gate pad
         self.extent = [1e9, -1e9]
-
-    def y(self, local):
-        return self.base + self.sign * local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def stub(self, net, x, local_from, local_to):
-        self.rect(M1, x - STUB_W / 2, local_from, x + STUB_W / 2, local_to)
-        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
-        stubs.append((net, x - STUB_W / 2, y0, x + STUB_W / 2, y1))
 
     def pad_x(self, item, x):
         g = geo[mos_name(item["kind"], item["w"], item["l"])]
@@ -421,10 +411,7 @@ for net in ("TRACK", "CLK", "DAT", "AVG"):
 
 # spacing of the Metal1 stubs of different nets
 
-for k, (net, x0, y0, x1, y1) in enumerate(stubs):
-    for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
-        if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
-            print(f"data_filter.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+kit.check_stubs("data_filter.py", stubs)
 
 print("data_filter.py: tracks from the PMOS row: " +
       ", ".join(f"{k}: {' '.join(sorted(n for n, t in track.items() if t == k))}" for k in range(len(tracks))))

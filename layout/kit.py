@@ -151,6 +151,34 @@ def geometry(cell):
                 poly_y0=min(b[1] for b in found[POLY]), poly_y1=max(b[3] for b in found[POLY]))
 
 
+class RowFrame:
+    """A device row's frame. Local y grows from the rail side towards the channel."""
+
+    def __init__(self, drawing, stubs, base, sign):
+        self.drawing, self.stubs = drawing, stubs    # stubs: (net, x0, y0, x1, y1) of Metal1
+        self.base, self.sign = base, sign
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.drawing.rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def stub(self, net, x, local_from, local_to, half=0.08):
+        self.rect(M1, x - half, local_from, x + half, local_to)
+        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
+        self.stubs.append((net, x - half, y0, x + half, y1))
+
+
+def check_stubs(script, stubs, space=0.18):
+    """Prints Metal1 stubs of different nets closer than the space."""
+    for k, (net, x0, y0, x1, y1) in enumerate(stubs):
+        for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
+            if net != other and x0 < ox1 + space and ox0 < x1 + space and y0 < oy1 + space and oy0 < y1 + space:
+                print(f"{script}: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} "
+                      f"at ({ox0:.2f}, {oy0:.2f})")
+
+
 def write(top, path):
     library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))

@@ -173,26 +173,15 @@ def next_well(items, k):
 
 # rows: local y grows from the Activ edge on the rail side towards the channel
 
-class Row:
+class Row(kit.RowFrame):
     def __init__(self, name, sign, rail, rail_gap):
-        self.name, self.sign, self.rail, self.rail_gap = name, sign, rail, rail_gap
-        self.base = 0.0
+        super().__init__(draw, stubs, 0.0, sign)
+        self.name, self.rail, self.rail_gap = name, rail, rail_gap
         self.placed = []    # (item, x)
         self.pins = []      # (net, x, local y where the stub starts)
         self.top = 0.0      # furthest local y towards the channel
         self.wells = []     # (net, x0, x1) of each well, PMOS only
         self.extent = [1e9, -1e9]
-
-    def y(self, local):
-        return self.base + self.sign * local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def stub(self, net, x, local_from, local_to):
-        self.rect(M1, x - STUB_W / 2, local_from, x + STUB_W / 2, local_to)
-        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
-        stubs.append((net, x - STUB_W / 2, y0, x + STUB_W / 2, y1))
 
     def pad_x(self, item, x):
         g = geo[cell_name(item)]
@@ -635,10 +624,6 @@ for channel, net in ((ch_n, "CLK"), (ch_n, "OUT"), (ch_p, "IBIAS"), (ch_a, "INP"
 
 # spacing of the Metal1 stubs of different nets
 
-for k, (net, x0, y0, x1, y1) in enumerate(stubs):
-    for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
-        if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
-            print(f"slicer.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} "
-                  f"at ({ox0:.2f}, {oy0:.2f})")
+kit.check_stubs("slicer.py", stubs)
 
 kit.write(top, OUT)

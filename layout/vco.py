@@ -203,10 +203,10 @@ def short(item):
 
 # rows: local y grows from the Activ edge on the rail side towards the channel
 
-class Row:
+class Row(kit.RowFrame):
     def __init__(self, name, sign, rail, side=()):
-        self.name, self.sign, self.rail, self.side = name, sign, rail, list(side)
-        self.base = None
+        super().__init__(draw, stubs, None, sign)
+        self.name, self.rail, self.side = name, rail, list(side)
         self.placed = []    # (item, x, gate drawn here)
         self.pins = []      # (net, x, local y where the stub starts, "channel" or "side")
         self.top = 0.0      # furthest local y towards the channel
@@ -215,17 +215,6 @@ class Row:
         self.extent = [1e9, -1e9]
         self.rail_of = {}   # (x0, x1) -> rail net, for a split rail
         self.rail_gap = RAIL_GAP
-
-    def y(self, local):
-        return self.base + self.sign * local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def stub(self, net, x, local_from, local_to, half=STUB_W / 2):
-        self.rect(M1, x - half, local_from, x + half, local_to)
-        y0, y1 = sorted((self.y(local_from), self.y(local_to)))
-        stubs.append((net, x - half, y0, x + half, y1))
 
     def rail_net(self, x):
         for (x0, x1), net in self.rail_of.items():
@@ -806,10 +795,7 @@ for net in ("EN", "CTRL", "VREF", "REF", "TRACK", "IBIAS", "OUT"):
 
 # spacing of the Metal1 stubs and the upper tabs of different nets
 
-for k, (net, x0, y0, x1, y1) in enumerate(stubs):
-    for other, ox0, oy0, ox1, oy1 in stubs[k + 1:]:
-        if net != other and x0 < ox1 + 0.18 and ox0 < x1 + 0.18 and y0 < oy1 + 0.18 and oy0 < y1 + 0.18:
-            print(f"vco.py: Metal1 of {net} at ({x0:.2f}, {y0:.2f}) too close to {other} at ({ox0:.2f}, {oy0:.2f})")
+kit.check_stubs("vco.py", stubs)
 for k, (layer, net, x0, y0, x1, y1) in enumerate(upper):
     for olayer, other, ox0, oy0, ox1, oy1 in upper[k + 1:]:
         if layer == olayer and net != other and x0 < ox1 + 1.64 and ox0 < x1 + 1.64 and y0 < oy1 and oy0 < y1:
