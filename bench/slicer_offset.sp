@@ -1,7 +1,7 @@
 Slicer offset: the slicer alone, slow ramps of the input difference up and then down
 * INP and INN come from ideal sources at a 0.5 V common mode, the middle of VCTRL's range, and
 * CLK runs at 200 kHz. The difference holds at -3 mV for 20 us, ramps to +3 mV in 200 us
-* (0.075 mV a clock), holds for 20 us, ramps back to -3 mV in 200 us and holds for 20 us.
+* (0.15 mV a clock), holds for 20 us, ramps back to -3 mV in 200 us and holds for 20 us.
 * A decision is the clock rise that precedes an edge of OUT. A trip point is the mean of the
 * difference at that rise and at the rise before, and offset_mv is the mean of the trip
 * points up and down, so hysteresis cancels and shows as their difference. The deck prints

@@ -1090,6 +1090,15 @@ figure. On the schematic (`signoff sim signoff/slicer.toml slicer_offset --corne
 the trip points are -1.2 mV up and +1.2 mV down, each decision leaning against the one before; the
 extraction shows no such lean. Not investigated.
 
+**The offset deck's own test.** `tests/test_slicer_offset.py` runs `bench/slicer_offset.sp` on a
+stand-in comparator with a known trip point: +0.5 and -0.8 mV read within half a step, hysteresis
+of ±1 mV reads in the up and down trip points and cancels in the offset, and a trip beyond the ramp
+or a stuck OUT voids the run. The ramp moves 0.15 mV between decisions, not the 0.075 mV its
+comment said, so each trip point is good to ±0.075 mV. A stand-in whose OUT moved within 1 ns of
+the clock's rise read one decision early, since ngspice's search for the last clock rise before
+OUT's edge missed a rise 0.1 ns before it; the slicer's delayed clock puts its OUT edge about 25 ns
+after the rise, and the stand-in now decides 20 to 40 ns after it.
+
 **The 40-sample offset on the drawn slicer.** `signoff sim signoff/mast-lock.toml slicer --corner tt
 --samples 40 -j 3 --out build/slo` meets the row on the extraction: a 3 sigma range of -4.55 to
 +4.96 mV (mean 0.20 mV, sigma 1.585 mV, samples from -3.78 to +4.11 mV), against -4.66 to +5.70 mV
