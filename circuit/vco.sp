@@ -52,7 +52,7 @@ XMGT GT NT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * Each C0 transfer steps X by C0/(C0+CX) of VREF, and CM carries the step onto VG. The
 * output device's mean current then sits about 7% above its current at the mean gate
 * voltage; the copy below sees the mean gate voltage, and the floor's size takes up the 7%.
-XRZ VG VZ VSS rhigh w=0.5u l=220u b=0 m=1 $ about 600 kOhm, three times 1/gm of XMSC, puts the Miller zero in the left half plane near 0.8 MHz
+XRZ VG VZ VSS rhigh w=0.5u l=21.39u b=9 m=1 $ 220 um in ten segments, about 600 kOhm, three times 1/gm of XMSC, puts the Miller zero in the left half plane near 0.8 MHz
 XCM VZ X cap_cmim w=18u l=18u m=1 $ 490 fF, about 0.6 MHz of loop crossover
 XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, seven times C0, the output pole near 2.5 MHz
 * X has no DC path while REF stands still, so at the operating point VG sits at VDD, 0.7 V
@@ -65,14 +65,14 @@ XMK X NT VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps
 * the tails; a ripple there would pull the ring towards REF near 8 MHz. When TRACK falls the gate is held on
 * CF. The copy is a thick-oxide device, whose gate leaks nothing, so the held current stays put
 * through a packet; a thin-oxide copy leaks about 9 pA at ff and 70 C.
-XRF VG VGR VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCR a pole near 1.1 MHz; carries no DC
-XCR VDD VGR cap_cmim w=14u l=14u m=1 $ 290 fF to the copy's source
+XRF VG VGR VSS rhigh w=0.5u l=17.39u b=9 m=1 $ 180 um in ten segments, about 0.5 MOhm, with XCR a pole near 1.1 MHz; carries no DC
+XCR VGR VDD cap_cmim w=14u l=14u m=1 $ 290 fF to the copy's source
 XMHN VGR TRACK VGH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum hold switch, little charge to inject
 XMHP VGR TRB VGH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ complement, cancels most of XMHN's charge
 * The second section leaves under 0.2 mV of the reference rate on VGF, so the current that
 * TRACK's fall captures does not depend on the phase of REF at that instant.
-XRH VGH VGF VSS rhigh w=0.5u l=180u b=0 m=1 $ about 0.5 MOhm, with XCF a pole near 0.5 MHz
-XCF VDD VGF cap_cmim w=20u l=20u m=1 $ 600 fF to the copy's source, so the injected charge moves the held current under 1%
+XRH VGH VGF VSS rhigh w=0.5u l=17.39u b=9 m=1 $ 180 um in ten segments, about 0.5 MOhm, with XCF a pole near 0.5 MHz
+XCF VGF VDD cap_cmim w=20u l=20u m=1 $ 600 fF to the copy's source, so the injected charge moves the held current under 1%
 XMPS1 NS VGF VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ copy of XMSC
 XMNS0 NS NS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit NMOS diode of the tails
 XCNS NS VSS cap_cmim w=14u l=14u m=1 $ 290 fF, with the diode a pole near 3 MHz
@@ -81,8 +81,7 @@ XMNSE NS ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 * degenerated V-to-I about VREF
 XMNA DA CTRL SA VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.36p pd=10.7u ps=10.7u $ eight fingers in weak inversion, the low VGS leaves the tails headroom at 1.08 V
 XMNB DB VREF SB VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.36p pd=10.7u ps=10.7u $ matched to XMNA
-XRD1 SA SD VSS rppd w=0.5u l=850u b=0 m=1 $ half of 0.88 MOhm, sets Kv with the ring's MIM; rppd is flat in temperature
-XRD2 SD SB VSS rppd w=0.5u l=850u b=0 m=1 $ other half, symmetric about SD
+XRD SA SB VSS rppd w=0.5u l=20.53u b=79 m=1 $ 1700 um in 80 segments, 0.88 MOhm, sets Kv with the ring's MIM; rppd is flat in temperature
 XMTA SA NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units, long L against the drain-voltage difference to the diode
 XMTB SB NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units
 XMTO DA NS VSS VSS sg13_lv_nmos w=3.1u l=4u ng=1 ad=1.05p as=1.05p pd=6.9u ps=6.9u $ 1.55 units, keeps the ring running at the bottom of the range and puts 8 MHz near VREF

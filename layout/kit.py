@@ -70,6 +70,8 @@ class Drawing:
 
 # PCell parameters
 
+BEND_SPACE = 0.18   # poly space of a bent resistor, the models' default ps
+
 def mos(kind, w, l, ng=1):
     return (kind + "mos", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
 
@@ -87,12 +89,20 @@ def ptap(w=0.78, l=0.78):
     return ("ptap1", {"w": f"{w}u", "l": f"{l}u"})
 
 
-def rppd(w, l):
-    return ("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+def resistor(kind, w, l, bends):
+    """l is one segment's length, so a bent resistor is bends + 1 segments, w + BEND_SPACE apart."""
+    params = {"w": f"{w}u", "l": f"{l}u", "b": bends}
+    if bends:
+        params["ps"] = f"{BEND_SPACE}u"
+    return (kind, params)
 
 
-def rhigh(w, l):
-    return ("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+def rppd(w, l, bends=0):
+    return resistor("rppd", w, l, bends)
+
+
+def rhigh(w, l, bends=0):
+    return resistor("rhigh", w, l, bends)
 
 
 def cmim(w, l):

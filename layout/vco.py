@@ -34,7 +34,9 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
-QUIET = {"CTRL"}    # high-impedance input, kept a track away from the rest
+# High-impedance nets, kept a track away from the rest. VGF and VGH hold the tails' current
+# once TRACK falls, so a femtofarad to a clock there moves the held current by several percent.
+QUIET = {"CTRL", "VGF", "VGH"}
 RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
@@ -42,10 +44,12 @@ GAP = 0.6           # Activ to Activ in a row
 HV_GAP = {False: 1.0, True: 0.7}    # beside a thick-oxide device: thin, thick
 STACK_STEP = 0.66   # stacked units of one device share a poly gate
 COLUMN_SPACE = 0.3  # Metal3 to Metal3
-RES_PITCH = 0.8     # resistor segments; the implants of neighbouring heads merge
-RPPD_COUNT = 40     # segments of each degeneration half
-RPPD_SEG = 21.25    # 40 segments make 850 um
+# XRD's dummy segments, 0.9 um of poly from its ends, where its SalBlock, pSD and EXTBlock
+# meet theirs with room (Sal.b, pSD.b, EXTB.b); closer, the last head's longer block clashes.
+RES_PITCH = 1.4
+RHIGH_GAP = 2.0     # rhigh PCells of unequal length (Sal.d, Sal.e)
 UNIT = 2.8          # unit MIM side
+C0_PITCH = 4.5      # C0's units; TopMetal1 tabs 1.64 apart
 ARRAY_ROOM = 3.4    # channel top to the VDD rail, room for the unit array's Metal5 bar
 
 top = gdstk.Cell("vco")
@@ -75,42 +79,45 @@ def fingers(net, other, ng):
     return [net if k % 2 == 0 else other for k in range(ng + 1)]
 
 
-# top row: PMOS part, then NMOS part
-TOP_P = [dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
-         dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "IBIAS"),
-         dev("XMGL1", "p", 0.5, 2, ["VDD", "DG"], "DG"),
-         dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
+# top row: PMOS, NMOS, PMOS
+# The held copy XMPS1 sits at the left end, over its hold capacitor's corner of the band, and
+# the hold switches meet at the first split. The clocked switched-capacitor devices sit at the
+# second split, under C0's units, so C0's node T stays a few um long and far from VGF.
+TOP_P = [dev("XMPS1", "p", 8, 1, fingers("VDD", "NS", 2), "VGF", ng=2, hv=True),
          dev("XMSC", "p", 8, 1, fingers("VDD", "X", 2), "VG", ng=2, hv=True),
-         dev("XMPS1", "p", 8, 1, fingers("VDD", "NS", 2), "VGF", ng=2, hv=True),
-         dev("XMHP", "p", 0.15, 0.13, ["VGR", "VGH"], "TRB"),
-         dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
-         dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
-         dev("XMPA1", "p", 0.15, 0.13, ["VDD", "P1B"], "REF"),
-         dev("XMPA2", "p", 0.15, 0.13, ["VDD", "P1B"], "REFD"),
-         dev("XMPO1", "p", 0.6, 0.13, ["VDD", "PO"], "REF"),
-         dev("XMPO2", "p", 0.6, 0.13, ["PO", "P2"], "REFD"),
-         dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
-         dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
+         dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
+         dev("XMGL1", "p", 0.5, 2, ["VDD", "DG"], "DG"),
+         dev("XMP1", "p", 0.5, 2, ["VDD", "NT"], "IBIAS"),
+         dev("XMP0", "p", 0.5, 2, ["VDD", "IBIAS"], "IBIAS"),
          dev("XMPI", "p", 0.3, 0.13, ["VDD", "ENB"], "EN"),
-         dev("XMPT", "p", 0.3, 0.13, ["VDD", "TRB"], "TRACK")]
-TOP_N = [dev("XMNT", "n", 0.15, 0.13, ["VSS", "TRB"], "TRACK"),
-         dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
-         dev("XMHN", "n", 0.15, 0.13, ["VGR", "VGH"], "TRACK"),
+         dev("XMPT", "p", 0.3, 0.13, ["VDD", "TRB"], "TRACK"),
+         dev("XMHP", "p", 0.15, 0.13, ["VGR", "VGH"], "TRB")]
+TOP_N = [dev("XMHN", "n", 0.15, 0.13, ["VGR", "VGH"], "TRACK"),
          dev("XMN0", "n", 0.5, 2, ["VSS", "NT"], "NT"),
          dev("XMGT", "n", 0.5, 4, ["VSS", "GT"], "NT"),
+         dev("XMNT", "n", 0.15, 0.13, ["VSS", "TRB"], "TRACK"),
+         dev("XMNI", "n", 0.15, 0.13, ["VSS", "ENB"], "EN"),
          dummy("n", 1, 1),
          dev("XMG1", "n", 1, 1, ["GT", "DG"], "X"), dev("XMG2", "n", 1, 1, ["GT", "VG"], "VREF"),
          dev("XMG2", "n", 1, 1, ["VG", "GT"], "VREF"), dev("XMG1", "n", 1, 1, ["DG", "GT"], "X"),
          dummy("n", 1, 1),
-         dev("XMS1N", "n", 0.5, 0.13, ["T", "X"], "P1"),
-         dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
-         dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
-         dev("XMNA1", "n", 0.3, 0.13, ["NA", "P1B"], "REF"),
-         dev("XMNA2", "n", 0.3, 0.13, ["VSS", "NA"], "REFD"),
-         dev("XMNO1", "n", 0.15, 0.13, ["VSS", "P2"], "REF"),
-         dev("XMNO2", "n", 0.15, 0.13, ["VSS", "P2"], "REFD"),
+         dev("XMND2", "n", 0.15, 0.13, ["VSS", "REFD"], "RD1"),
          dev("XMND1", "n", 0.15, 0.13, ["VSS", "RD1"], "REF"),
-         dev("XMND2", "n", 0.15, 0.13, ["VSS", "REFD"], "RD1")]
+         dev("XMNO2", "n", 0.15, 0.13, ["VSS", "P2"], "REFD"),
+         dev("XMNO1", "n", 0.15, 0.13, ["VSS", "P2"], "REF"),
+         dev("XMNA2", "n", 0.3, 0.13, ["VSS", "NA"], "REFD"),
+         dev("XMNA1", "n", 0.3, 0.13, ["NA", "P1B"], "REF"),
+         dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
+         dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
+         dev("XMS1N", "n", 0.5, 0.13, ["X", "T"], "P1")]
+TOP_P2 = [dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
+          dev("XMPP1", "p", 0.3, 0.13, ["P1", "VDD"], "P1B"),
+          dev("XMPA1", "p", 0.15, 0.13, ["P1B", "VDD"], "REF"),
+          dev("XMPA2", "p", 0.15, 0.13, ["P1B", "VDD"], "REFD"),
+          dev("XMPO1", "p", 0.6, 0.13, ["PO", "VDD"], "REF"),
+          dev("XMPO2", "p", 0.6, 0.13, ["P2", "PO"], "REFD"),
+          dev("XMPD1", "p", 0.15, 0.13, ["RD1", "VDD"], "REF"),
+          dev("XMPD2", "p", 0.15, 0.13, ["REFD", "VDD"], "RD1")]
 
 # DA mirror row and ring NMOS row, left of the stages
 MIRROR_LEFT = [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN"),
@@ -166,10 +173,19 @@ def pair_row():
     return [dummy("n", 2, 1, 2)] + [pair_unit(u) for u in PAIR_ORDER] + [dummy("n", 2, 1, 2)]
 
 
+# resistors, each one bent PCell: kind, segment length, bends, left and right end
+# A bend adds about 0.73 um of rppd and 0.68 um of rhigh, so the segments are that much short
+# of an equal share: XRD is 1700 um, XRZ 220 um, XRF and XRH 180 um.
+RESISTORS = {"XRH": ("rhigh", 17.39, 9, "VGF", "VGH"),
+             "XRF": ("rhigh", 17.39, 9, "VGR", "VG"),
+             "XRZ": ("rhigh", 21.39, 9, "VG", "VZ"),
+             "XRD": ("rppd", 20.53, 79, "SA", "SB")}
+
+
 # kit cells
 
 SINK = dev("XMK", "n", 0.15, 40, ["VSS", "X"], "NT")
-every = TOP_P + TOP_N + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row() + [SINK]
+every = TOP_P + TOP_N + TOP_P2 + MIRROR_LEFT + RING_N_LEFT + tail_row(False) + pair_row() + [SINK]
 every += [STARVE_P, SWITCH_P, STARVE_N, SWITCH_N, CLAMP, CLAMP_P, *OUT_P, *OUT_N, *INV_Z[:2], *INV_O[:2]]
 specs = {}
 for item in every:
@@ -177,9 +193,9 @@ for item in every:
     specs[cell_name(item)] = maker(item["kind"], item["w"], item["l"], item["ng"])
 specs["ntap"] = kit.ntap()
 specs["ptap"] = kit.ptap()
-specs["rppd"] = kit.rppd(0.5, RPPD_SEG)
-specs["rhigh_z"] = kit.rhigh(0.5, 22)
-specs["rhigh_f"] = kit.rhigh(0.5, 18)
+for name, (kind, length, bends, left, right_net) in RESISTORS.items():
+    specs[name] = (kit.rppd if kind == "rppd" else kit.rhigh)(0.5, length, bends)
+specs["rd_dummy"] = kit.rppd(0.5, RESISTORS["XRD"][1])
 specs["unit"] = kit.cmim(UNIT, UNIT)
 specs["cap_m"] = kit.cmim(18, 18)
 specs["cap_14"] = kit.cmim(14, 14)
@@ -366,6 +382,7 @@ class Channel:
 
 
 row_top = Row("top", -1, "VDD")
+row_top.rail_gap = 1.0      # thick oxide 0.27 um from the taps' Activ (TGO.b)
 row_p1 = Row("p1", -1, "VDD", SIDE["p1"])
 row_n1 = Row("n1", +1, "VSS", SIDE["n1"])
 row_n2 = Row("n2", -1, "VSS")
@@ -391,13 +408,18 @@ def level_of(thing):
 # x plan: top row
 
 X0 = 1.0
+SPLIT = 3.0         # Activ to Activ across a well edge
 p_end = row_top.fill(TOP_P, X0 + 1.2)
-n_start = p_end + 3.0
-row_top.rail_of = {(-1e9, p_end + 1.5): "VDD", (p_end + 1.5, 1e9): "VSS"}
+n_start = p_end + SPLIT
+n_end = row_top.fill(TOP_N, n_start)
+p2_start = n_end + SPLIT
+row_top.rail_of = {(-1e9, p_end + 1.5): "VDD", (p_end + 1.5, n_end + 1.5): "VSS", (n_end + 1.5, 1e9): "VDD"}
 # the rail split is known only now, so the pins are taken again
 row_top.placed, row_top.pins = [], []
 row_top.fill(TOP_P, X0 + 1.2)
-top_end = row_top.fill(TOP_N, n_start)
+row_top.fill(TOP_N, n_start)
+top_end = row_top.fill(TOP_P2, p2_start)
+c0_x = n_end + SPLIT / 2    # C0's middle unit, over the switches
 
 
 # x plan: DA mirror row and ring NMOS row
@@ -476,49 +498,71 @@ row_n3.place(SINK, row_n3.extent[1] + GAP + 0.4)
 
 
 # x plan: resistor band
+# From the left: XRH, XRF and XRZ under the held copy's corner, then XRD between shorted
+# dummies. Each is one PCell turned so that both ends face the rows.
+
+def res_ends(name):
+    """x of a resistor's left and right terminal in its own cell, and its poly's width."""
+    found = kit.boxes(cells[name])
+    ends = sorted((b[0] + b[2]) / 2 for b in found[M1])
+    return ends[0], ends[-1], max(b[2] for b in found[POLY])
+
 
 right = max(top_end, ring_end, row_n2.extent[1], row_n3.extent[1]) + 1.0
 band_x0 = X0 + 0.4
-RPPD_TOTAL = 2 * RPPD_COUNT + 2
-heads = [band_x0 + k * RES_PITCH for k in range(RPPD_TOTAL)]
-rhigh_x0 = heads[-1] + RES_PITCH + 1.5
-# rhigh: XRZ's ten segments from VZ to VG, XRF's ten from VG to VGR, XRH's ten from VGH to VGF
-rhigh_z = [rhigh_x0 + k * RES_PITCH for k in range(10)]
-rhigh_f = [rhigh_z[-1] + 2.0 + k * RES_PITCH for k in range(10)]
-rhigh_h = [rhigh_f[-1] + 2.0 + k * RES_PITCH for k in range(10)]
-right = max(right, rhigh_h[-1] + 1.5)
+res_x = {}
+x = band_x0
+for name in ("XRH", "XRF", "XRZ"):
+    res_x[name] = x
+    x += res_ends(name)[2] + RHIGH_GAP
+dummy_x = [x - RHIGH_GAP + 1.8]
+res_x["XRD"] = dummy_x[0] + RES_PITCH
+x = res_x["XRD"] + res_ends("XRD")[1] - res_ends("XRD")[0] + RES_PITCH
+dummy_x.append(x)
+right = max(right, x + 1.5)
 
-# resistor ends on Metal3 up to channel n3: (net, x)
-head_columns = [("SA", heads[1] + 0.25), ("SB", heads[2 * RPPD_COUNT] + 0.25), ("VZ", rhigh_z[0] + 0.25),
-                ("VG", (rhigh_z[-1] + rhigh_f[0]) / 2 + 0.25), ("VGR", rhigh_f[-1] + 0.25),
-                ("VGH", rhigh_h[0] + 0.25), ("VGF", rhigh_h[-1] + 0.25)]
+
+def res_end(name, side):
+    left, right_end, width = res_ends(name)
+    return res_x[name] + (left if side == 0 else right_end)
+
+
+# resistor ends on Metal3 up to channel n3: (net, x); VG joins on Metal1 in the band
+head_columns = [(RESISTORS[name][3 + side], res_end(name, side)) for name in RESISTORS
+                for side in (0, 1) if RESISTORS[name][3 + side] != "VG"]
+head_columns.append(("VG", (res_end("XRF", 1) + res_end("XRZ", 0)) / 2))
+joints = [("XRF", "XRZ")]
 
 
 # MIMs: units over the VDD rail, the large ones over the band
+# One array of unit MIMs: D, the five ring nodes over their stages, D, C0's three units, D.
 
-unit_x = {}         # position -> x of the unit's centre; -1 and 8 are dummies
+unit_x = {}         # position -> x of the unit's centre
 for position, stage in enumerate(ORDER):
     unit_x[position] = tiles[stage] + TILE_SWITCH + switch["cols"][1]
-for position in (-1, 5, 6, 7, 8):
+for position in (-1, 5, 6, 7, 8, 9):
     unit_x[position] = unit_x[0] + position * TILE
 UNIT_NET = {k: f"R{stage}" for k, stage in enumerate(ORDER)}
-UNIT_NET.update({5: "T", 6: "T", 7: "T"})
-right = max(right, unit_x[8] + 2.5)
+UNIT_NET.update({6: "T", 7: "T", 8: "T"})
+DUMMIES = (-1, 5, 9)
+right = max(right, unit_x[9] + 2.5)
 
 stacks = []         # (net, x, channel, kit cell)
-for position in range(8):
-    net = UNIT_NET[position]
+for position, net in UNIT_NET.items():
     stacks.append((net, unit_x[position], ch_top if net == "T" else ch_ring, "stack_tm1"))
 unit_vss_x = unit_x[5] + TILE / 2
 stacks.append(("VSS", unit_vss_x, ch_top, "stack_m5"))
 
-BIG = [("cap_14", 14, "NS", "VSS"), ("cap_14", 14, "X", "VSS"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "VDD", "VGR"),
-       ("cap_20", 20, "VDD", "VGF")]
+# The held nodes VGF and VGR take the top plates of their capacitors, which the VDD plates
+# below shield from the band.
+BIG = [("cap_20", 20, "VGF", "VDD"), ("cap_14", 14, "VGR", "VDD"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "X", "VSS"),
+       ("cap_14", 14, "NS", "VSS")]
 big_x = []
 x = band_x0 + 0.6
 for cell, size, top_net, bottom_net in BIG:
     big_x.append(x)
     x += size + 2.4
+right = max(right, x)
 
 
 # channel membership
@@ -588,11 +632,11 @@ for net in sorted({net for c in channels for net in c.xs} - {"VDD", "VSS"}):
 
 # supply columns from rail to rail and to their tracks, each rail's part of the top rail
 RAILS = {"VDD": ["rail_top", "rail_vdd"], "VSS": ["rail_top", "rail_vss1", "rail_vss2"]}
-SUPPLY_X = {"VDD": (X0 + 0.5, p_end + 0.5), "VSS": (p_end + 2.5, right - 0.5)}
-for net, count in (("VDD", 2), ("VSS", 3)):
+SUPPLY_X = {"VDD": [(X0 + 0.5, p_end + 0.5, 2), (n_end + 2.5, top_end + 0.5, 1)],
+            "VSS": [(p_end + 2.5, n_end + 0.5, 2), (top_end + 2.5, right - 0.5, 1)]}
+for net, x0, x1, count in [(net, *span) for net, spans in SUPPLY_X.items() for span in spans]:
     where = [c for c in channels if net in c.xs] + RAILS[net]
     levels = [level_of(c) for c in where]
-    x0, x1 = SUPPLY_X[net]
     for k in range(count):
         x = find_x(x0 + (x1 - x0) * (k + 0.5) / count, 0.145, min(levels), max(levels), x0, x1)
         m3.append((x, 0.145, min(levels), max(levels)))
@@ -653,14 +697,18 @@ def rail_strip(name, x0, x1, kind):
 
 left = X0 - 0.6
 rail_strip("rail_top", left, p_end + 1.0, "ntap")
-rail_strip("rail_top", p_end + 2.0, right, "ptap")
+rail_strip("rail_top", p_end + 2.0, n_end + 1.0, "ptap")
+rail_strip("rail_top", n_end + 2.0, top_end + 1.0, "ntap")
+rail_strip("rail_top", top_end + 2.0, right, "ptap")
 rail_strip("rail_vdd", left, right, "ntap")
 rail_strip("rail_vss1", left, right, "ptap")
 rail_strip("rail_vss2", left, right, "ptap")
 
 # wells and pSD
-rect(NWELL, left - 0.3, 1.3, p_end + 1.3, row_top.y(row_top.max_w + 0.5))
-row_top.rect(PSD, X0 + 0.9, -0.3, p_end + 0.3, row_top.max_w + 0.35)
+for x0, x1 in ((left - 0.3, p_end + 1.3), (n_end + 1.7, top_end + 1.3)):
+    rect(NWELL, x0, 1.3, x1, row_top.y(row_top.max_w + 0.5))
+for x0, x1 in ((X0 + 0.9, p_end + 0.3), (p2_start - 0.3, top_end + 0.3)):
+    row_top.rect(PSD, x0, -0.3, x1, row_top.max_w + 0.35)
 rect(NWELL, left - 0.3, rail_y["rail_vdd"][1] + 1.3, right + 0.3, row_p1.y(row_p1.max_w + 0.5))
 row_p1.rect(PSD, row_p1.extent[0] - 0.3, -0.3, row_p1.extent[1] + 0.3, row_p1.max_w + 0.35)
 
@@ -708,30 +756,17 @@ for net, x, where in columns:
 # resistor band
 
 top_y = band_top - 0.33
-rppd_y = band_top - 0.61 - RPPD_SEG
-for x in heads:
-    draw.place(cells["rppd"], x, rppd_y)
-for k in range(1, 2 * RPPD_COUNT):
-    y = rppd_y - 0.28 if k % 2 else top_y
-    rect(M1, heads[k] + 0.02, y - 0.15, heads[k + 1] + 0.48, y + 0.15)
-for x in (heads[0], heads[-1]):
+for name, x in res_x.items():
+    # turned over, so both ends face the rows
+    draw.place(cells[name], x, top_y - 0.28, mirror=True)
+for left, right_name in joints:
+    rect(M1, res_end(left, 1) - 0.23, top_y - 0.15, res_end(right_name, 0) + 0.23, top_y + 0.15)
+length = RESISTORS["XRD"][1]
+for x in dummy_x:
     # dummy segments shorted to VSS
-    rect(M1, x + 0.02, rppd_y - 0.43, x + 0.48, rail_y["rail_vss2"][1])
-
-
-def rhigh_chain(xs, cell, length):
-    y0 = band_top - 0.61 - length
-    for k, x in enumerate(xs):
-        draw.place(cells[cell], x, y0)
-        if k + 1 < len(xs):
-            y = y0 - 0.28 if k % 2 == 0 else top_y
-            rect(M1, x + 0.02, y - 0.15, xs[k + 1] + 0.48, y + 0.15)
-
-
-rhigh_chain(rhigh_z, "rhigh_z", 22)
-rhigh_chain(rhigh_f, "rhigh_f", 18)
-rhigh_chain(rhigh_h, "rhigh_f", 18)
-rect(M1, rhigh_z[-1] + 0.02, top_y - 0.15, rhigh_f[0] + 0.48, top_y + 0.15)     # VG joint
+    y0 = top_y - 0.28 - length
+    draw.place(cells["rd_dummy"], x, y0)
+    rect(M1, x + 0.02, y0 - 0.43, x + 0.48, rail_y["rail_vss2"][1])
 for net, x, where in columns:
     if "band" in where:
         via1(x, top_y)
@@ -739,11 +774,11 @@ for net, x, where in columns:
 
 # unit MIM array over the VDD rail: the rings' tabs go down to the ring channel, C0's up
 unit_y = rail_y["rail_vdd"][0] - 0.5
-bar = (unit_x[-1] - 2.0, unit_y + UNIT + 0.2, unit_x[8] + 2.0, unit_y + UNIT + 1.2)
+bar = (unit_x[-1] - 2.0, unit_y + UNIT + 0.2, unit_x[9] + 2.0, unit_y + UNIT + 1.2)
 for position, x in unit_x.items():
     draw.place(cells["unit"], x - UNIT / 2, unit_y)
     rect(M5, x - 2.0, unit_y - 0.6, x + 2.0, bar[1] + 0.1)
-    if position in (-1, 8):
+    if position in DUMMIES:
         # dummy: top plate tied to the bottom plate through TopVia1 over the bar
         rect(TM1, x - 0.82, unit_y + 0.14, x + 0.82, unit_y + UNIT + 1.4)
         rect(TOPVIA1, x - 0.21, unit_y + UNIT + 0.5, x + 0.21, unit_y + UNIT + 0.92)

@@ -181,11 +181,57 @@ def reference_figures(path, vdd):
             "reference_step_mv": size * 1e3}
 
 
+# Timeline of bench/vco_hold.sp: TRACK falls at 10.01 us
+HOLD_BEFORE = (8e-6, 10e-6)
+HOLD_AFTER = (11e-6, 13e-6)
+# The reference must have settled before the hold: the two halves of the window before it
+# agree within this many percent.
+HOLD_SETTLED = 0.1
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency over the whole periods between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < LEAST_EDGES:
+        raise measure.MeasureError(f"the VCO gave {len(inside)} edges from {start:.3g} to {stop:.3g} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def hold_figures(path, vdd):
+    """Frequency and current step of the VCO when TRACK falls, CTRL held."""
+    time, wave = measure.read_table(path, ["v(out)", "v(track)", "i(vivco)"])
+    threshold = vdd / 2
+    falls = measure.crossings(time, wave["v(track)"], threshold, "fall")
+    rises = measure.crossings(time, wave["v(track)"], threshold, "rise")
+    if len(falls) != 1 or len(rises) or not HOLD_BEFORE[1] <= falls[0] <= HOLD_AFTER[0]:
+        raise measure.MeasureError("TRACK does not fall once, and only once, between the windows")
+    edges = measure.crossings(time, wave["v(out)"], threshold, "rise")
+    middle = sum(HOLD_BEFORE) / 2
+    drift = (window_frequency(edges, middle, HOLD_BEFORE[1])
+             / window_frequency(edges, HOLD_BEFORE[0], middle) - 1) * 100
+    if abs(drift) > HOLD_SETTLED:
+        raise measure.MeasureError(f"the VCO moves by {drift:.3g}% within the window before the hold")
+    before = window_frequency(edges, *HOLD_BEFORE)
+    after = window_frequency(edges, *HOLD_AFTER)
+    middle = sum(HOLD_AFTER) / 2
+    held_drift = (window_frequency(edges, middle, HOLD_AFTER[1])
+                  / window_frequency(edges, HOLD_AFTER[0], middle) - 1) * 100
+    # The ammeter sits in the VCO's supply, so its current flows in at the positive node.
+    current = [measure.average(time, wave["i(vivco)"], *span) for span in (HOLD_BEFORE, HOLD_AFTER)]
+    return {"f_track_mhz": before / 1e6, "hold_step_pct": (after / before - 1) * 100,
+            "hold_drift_pct": held_drift, "i_track_ua": current[0] * 1e6,
+            "i_step_pct": (current[1] / current[0] - 1) * 100}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     if sys.argv[1:] == ["reference"]:
         for name, value in reference_figures(folder / "reference.txt", vdd).items():
+            print(f"{name} = {measure.finite(value, name):.6g}")
+        return
+    if sys.argv[1:] == ["hold"]:
+        for name, value in hold_figures(folder / "hold.txt", vdd).items():
             print(f"{name} = {measure.finite(value, name):.6g}")
         return
     if sys.argv[1:] == ["range"]:

@@ -113,3 +113,67 @@ def test_range_deck_reads_both_ends(tmp_path):
 def test_range_deck_with_its_levels_swapped_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         vco.range_figures(range_table(tmp_path, linear, levels=(VDD - 0.15, 0.15)), VDD)
+
+
+def hold_table(tmp_path, step=0.0, before=8e6, track_edges=("fall",), drift=0.0, columns=None):
+    """A hold-deck table: TRACK changes at 10.012 us and the frequency moves by step after it."""
+    # A finer step than the deck's, so the square wave's edges fall within 0.25 ns.
+    step_s = STEP / 4
+    time = np.arange(0, 13e-6 + step_s / 2, step_s)
+    track = np.full_like(time, VDD)
+    if track_edges == ("fall",):
+        track[time > 10.012e-6] = 0.0
+    elif track_edges == ("rise",):
+        track[:] = 0.0
+        track[time > 10.012e-6] = VDD
+    # drift: fractional change of the frequency per second before the hold
+    frequency = np.where(time < 10.012e-6, before * (1 + drift * time), before * (1 + step))
+    frequency[time < vco.ENABLE] = 0.0
+    phase = np.cumsum(frequency) * step_s
+    out = np.where((phase % 1) < 0.5, 0.0, VDD)
+    supply = np.where(time < 10.012e-6, 6e-6, 6e-6 * (1 + step))
+    wave = {"v(out)": out, "v(track)": track, "i(VIVCO)": supply}
+    names = columns or list(wave)
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{x:.9e}" for x in row)
+              for row in np.column_stack([time] + [wave[name] for name in names])]
+    path = tmp_path / "hold.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_hold_step_of_known_size_and_sign(tmp_path):
+    for step in (-0.079, 0.004):
+        result = vco.hold_figures(hold_table(tmp_path, step), VDD)
+        assert result["hold_step_pct"] == pytest.approx(100 * step, abs=0.01)
+        assert result["i_step_pct"] == pytest.approx(100 * step, abs=0.01)
+        assert result["f_track_mhz"] == pytest.approx(8.0, rel=1e-4)
+        assert result["i_track_ua"] == pytest.approx(6.0, rel=1e-3)
+        assert abs(result["hold_drift_pct"]) < 0.03
+
+
+def test_hold_without_a_step_reads_zero(tmp_path):
+    result = vco.hold_figures(hold_table(tmp_path, 0.0, before=9.3e6), VDD)
+    assert abs(result["hold_step_pct"]) < 0.01
+    assert result["f_track_mhz"] == pytest.approx(9.3, rel=1e-4)
+
+
+def test_hold_with_track_rising_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.hold_figures(hold_table(tmp_path, 0.01, track_edges=("rise",)), VDD)
+
+
+def test_hold_without_track_falling_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.hold_figures(hold_table(tmp_path, 0.01, track_edges=()), VDD)
+
+
+def test_hold_before_the_reference_settles_fails(tmp_path):
+    # 2% a microsecond before the hold
+    with pytest.raises(measure.MeasureError):
+        vco.hold_figures(hold_table(tmp_path, 0.0, drift=2e4), VDD)
+
+
+def test_hold_table_without_track_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.hold_figures(hold_table(tmp_path, 0.0, columns=["v(out)", "i(VIVCO)"]), VDD)
