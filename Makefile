@@ -112,7 +112,7 @@ demod: all
 CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := slow_cold_vmax fast_hot_vmin slow_cold_bcs fast_hot_wcs
 SUPPLY_CROSSINGS := slow_cold_vmax fast_hot_vmin
-BENCHES ?= demod loop vco startup count ota filter slicer pfd limiter
+BENCHES ?= demod loop vco vco_hold startup count ota filter slicer pfd limiter
 JOBS ?= 2
 CROSSING_RUNS := $(if $(filter demod,$(BENCHES)),$(SUPPLY_CROSSINGS:%=demod@%)) \
   $(foreach bench,$(filter-out demod,$(BENCHES)),$(CROSSINGS:%=$(bench)@%))

@@ -37,12 +37,13 @@ XMNO2 P2 REFD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 XMS1N X P1 T VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ charge switch, settles C0 to X in a few ns at 1.08 V
 XMS1P X P1B T VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ charge switch, the complement cancels most of the injected charge
 XMS2 T P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ empties C0 every period
-XC01 T VSS cap_cmim w=2.8u l=2.8u m=1 $ C0, three units of the ring's load
-XC02 T VSS cap_cmim w=2.8u l=2.8u m=1 $ C0, three units of the ring's load
-XC03 T VSS cap_cmim w=2.8u l=2.8u m=1 $ C0, three units of the ring's load
+XC01 T VSS cap_cmim w=2.4u l=2.4u m=1 $ C0, three units of the ring's load
+XC02 T VSS cap_cmim w=2.4u l=2.4u m=1 $ C0, three units of the ring's load
+XC03 T VSS cap_cmim w=2.4u l=2.4u m=1 $ C0, three units of the ring's load
 
 * reference current loop
-* The amplifier holds X at VREF, so the PMOS carries C0·VREF·f_REF, about 200 nA at tt.
+* The amplifier holds X at VREF, so the PMOS carries C0·VREF·f_REF, about 190 nA at tt
+* with the 11 fF of wiring that the drawn node T adds to C0's 27 fF.
 XMSC X VG VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ thick oxide like its copy; W/L 8 keeps VG above 0.35 V at ss and 1.08 V
 XMG1 DG X GT VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak inversion for headroom on VREF at 1.08 V
 XMG2 VG VREF GT VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to XMG1
@@ -54,7 +55,7 @@ XMGT GT NT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * voltage; the copy below sees the mean gate voltage, and the floor's size takes up the 7%.
 XRZ VG VZ VSS rhigh w=0.5u l=21.39u b=9 m=1 $ 220 um in ten segments, about 600 kOhm, three times 1/gm of XMSC, puts the Miller zero in the left half plane near 0.8 MHz
 XCM VZ X cap_cmim w=18u l=18u m=1 $ 490 fF, about 0.6 MHz of loop crossover
-XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, seven times C0, the output pole near 2.5 MHz
+XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, ten times C0, the output pole near 2.5 MHz
 * X has no DC path while REF stands still, so at the operating point VG sits at VDD, 0.7 V
 * from where it settles at ss and 1.08 V. The small sink holds XMSC just on, and the loop
 * then settles in about 1 us from the first REF edge. It costs a PTAT 5% of the reference.
@@ -84,7 +85,7 @@ XMNB DB VREF SB VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.36p pd=10.7u ps=10
 XRD SA SB VSS rppd w=0.5u l=20.53u b=79 m=1 $ 1700 um in 80 segments, 0.88 MOhm, sets Kv with the ring's MIM; rppd is flat in temperature
 XMTA SA NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units, long L against the drain-voltage difference to the diode
 XMTB SB NS VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.02p pd=7.4u ps=7.4u $ three units
-XMTO DA NS VSS VSS sg13_lv_nmos w=3.1u l=4u ng=1 ad=1.05p as=1.05p pd=6.9u ps=6.9u $ 1.55 units, keeps the ring running at the bottom of the range and puts 8 MHz near VREF
+XMTO DA NS VSS VSS sg13_lv_nmos w=3.5u l=4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ 1.75 units, keeps the ring running at the bottom of the range and puts 8 MHz near VREF
 XMLA DA DA VDD VDD sg13_lv_pmos w=2u l=1u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ four fingers, short L keeps DA high enough for XMNA at the top of the range; each stage copies three quarters
 XMLB DB DB VDD VDD sg13_lv_pmos w=2u l=1u ng=4 ad=0.34p as=0.34p pd=3.36u ps=3.36u $ dummy load, matches the drain voltage of XMNB
 XMUA DA EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ starves the ring while disabled
@@ -128,5 +129,5 @@ XMPS SP VBP VDD VDD sg13_lv_pmos w=1.5u l=1u ng=3 ad=0.34p as=0.34p pd=3.36u ps=
 XMPW OUT IN SP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ twice minimum, or at ss and 1.08 V the switch and not the source sets the delay
 XMNW OUT IN SN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ twice minimum, as XMPW
 XMNS SN VBN VSS VSS sg13_lv_nmos w=0.9u l=2u ng=3 ad=0.204p as=0.204p pd=2.56u ps=2.56u $ three fingers, matched to the starve diode
-XCL OUT VSS cap_cmim w=2.8u l=2.8u m=1 $ 12 fF, about four times the gate and junction load, so the MIM sets the delay
+XCL OUT VSS cap_cmim w=2.4u l=2.4u m=1 $ 9 fF, over three times the gate and junction load; drawn, each node adds about 4.5 fF of wiring
 .ends vco_stage

@@ -48,7 +48,7 @@ COLUMN_SPACE = 0.3  # Metal3 to Metal3
 # meet theirs with room (Sal.b, pSD.b, EXTB.b); closer, the last head's longer block clashes.
 RES_PITCH = 1.4
 RHIGH_GAP = 2.0     # rhigh PCells of unequal length (Sal.d, Sal.e)
-UNIT = 2.8          # unit MIM side
+UNIT = 2.4          # unit MIM side
 C0_PITCH = 4.5      # C0's units; TopMetal1 tabs 1.64 apart
 ARRAY_ROOM = 3.4    # channel top to the VDD rail, room for the unit array's Metal5 bar
 
@@ -147,7 +147,7 @@ INV_Z = (dev("XMPZ", "p", 0.15, 0.5, ["VDD", "Z"], None), dev("XMNZ", "n", 0.15,
 INV_O = (dev("XMPO", "p", 0.6, 0.13, ["VDD", "OUT"], None), dev("XMNO", "n", 0.3, 0.13, ["VSS", "OUT"], None), "Z", "OUT")
 
 # tail mirror (upper row; the lower row is it turned round) and V-to-I pair, in 1 um units
-TAIL = {"A": ("SA", 1), "B": ("SB", 1), "N": ("NS", 1), "O": ("DA", 1.55)}
+TAIL = {"A": ("SA", 1), "B": ("SB", 1), "N": ("NS", 1), "O": ("DA", 1.75)}
 TAIL_ORDER = "ABANOBAB"
 PAIR = {"A": ("SA", "DA", "CTRL"), "B": ("SB", "DB", "VREF")}
 PAIR_ORDER = "ABBA"

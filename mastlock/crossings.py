@@ -21,6 +21,7 @@ FIGURES = {
             "wide_at_20ns", "i_ua"],
     "ota": ["phase_margin_deg", "cross_mhz", "gain_dc_db", "gbw_mhz"],
     "vco": ["fmin_mhz", "fmax_mhz", "f_vref_mhz", "kv_mhz_per_v", "vlock_v", "i_ua"],
+    "vco_hold": ["f_track_mhz", "hold_step_pct", "hold_drift_pct", "i_track_ua", "i_step_pct"],
     "filter": ["mux_r_kohm", "track_tau_us", "inject_mv", "dat_tau_us", "hold_tau_us",
                "run16_mv"],
     "slicer": ["offset_mv", "walk_uv", "i_ua"],
