@@ -15,8 +15,9 @@ VDD vdd 0 {vdd}
 VIVCO vdd vddv 0
 
 * reference and enable
-* REF runs from the start, so the VCO's switched-capacitor reference has settled by the
-* first window.
+* REF runs from the start. The reference current follows VREF, which recovers from the VCO's
+* enable with a time constant of about 3 us at ss and 0 C, so the first window opens 6.5 us
+* after EN.
 VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 RREFS refs ref 1k
 Cw_ref ref 0 3f
@@ -28,13 +29,13 @@ XBEN en ena vdd 0 sg13g2_buf_1
 * control through the test mux resistance, 20 ns edges; after the first level, 1.6 us a step
 * for the four lowest grid levels, 1.2 us for the next three and 0.9 us from VDD/2 up,
 * so that each window holds four VCO periods at slow_cold
-VCTL ctls 0 pwl(0 {vlo} 6u {vlo}
-+ 6.02u {vh-0.35} 7.6u {vh-0.35} 7.62u {vh-0.30} 9.2u {vh-0.30} 9.22u {vh-0.25} 10.8u {vh-0.25}
-+ 10.82u {vh-0.20} 12.4u {vh-0.20} 12.42u {vh-0.15} 13.6u {vh-0.15} 13.62u {vh-0.10} 14.8u {vh-0.10}
-+ 14.82u {vh-0.05} 16u {vh-0.05} 16.02u {vh} 16.9u {vh} 16.92u {vh+0.05} 17.8u {vh+0.05}
-+ 17.82u {vh+0.10} 18.7u {vh+0.10} 18.72u {vh+0.15} 19.6u {vh+0.15} 19.62u {vh+0.20} 20.5u {vh+0.20}
-+ 20.52u {vh+0.25} 21.4u {vh+0.25} 21.42u {vh+0.30} 22.3u {vh+0.30} 22.32u {vh+0.35} 23.2u {vh+0.35}
-+ 23.22u {vhi} 24.1u {vhi})
+VCTL ctls 0 pwl(0 {vlo} 8.5u {vlo}
++ 8.52u {vh-0.35} 10.1u {vh-0.35} 10.12u {vh-0.30} 11.7u {vh-0.30} 11.72u {vh-0.25} 13.3u {vh-0.25}
++ 13.32u {vh-0.20} 14.9u {vh-0.20} 14.92u {vh-0.15} 16.1u {vh-0.15} 16.12u {vh-0.10} 17.3u {vh-0.10}
++ 17.32u {vh-0.05} 18.5u {vh-0.05} 18.52u {vh} 19.4u {vh} 19.42u {vh+0.05} 20.3u {vh+0.05}
++ 20.32u {vh+0.10} 21.2u {vh+0.10} 21.22u {vh+0.15} 22.1u {vh+0.15} 22.12u {vh+0.20} 23u {vh+0.20}
++ 23.02u {vh+0.25} 23.9u {vh+0.25} 23.92u {vh+0.30} 24.8u {vh+0.30} 24.82u {vh+0.35} 25.7u {vh+0.35}
++ 25.72u {vhi} 26.6u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -54,7 +55,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 24.1u 0 1n
+tran 0.5n 26.6u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

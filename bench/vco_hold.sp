@@ -20,8 +20,10 @@ VENS ens 0 pwl(0 0 0.5u 0 0.501u {vdd})
 RENS ens ena 1k
 XBEN en ena vdd 0 sg13g2_buf_1
 
-* TRACK through a kit buffer, falling 2 ns after the REF edge at 10.01 us
-VTRS trs 0 pwl(0 {vdd} 10.012u {vdd} 10.013u 0)
+* TRACK through a kit buffer, falling 2 ns after the REF edge at 12.01 us
+* VREF takes several microseconds to recover from the VCO's enable at ss and 0 C, and the
+* reference current follows it, so the hold waits for it.
+VTRS trs 0 pwl(0 {vdd} 12.012u {vdd} 12.013u 0)
 RTRS trs tra 1k
 XBTR track tra vdd 0 sg13g2_buf_1
 Cw_track track 0 1f
@@ -44,7 +46,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(track) i(VIVCO)
-tran 0.5n 13u 0 1n
+tran 0.5n 15u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(out) v(track) i(VIVCO)

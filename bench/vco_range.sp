@@ -13,8 +13,9 @@ VDD vdd 0 {vdd}
 VIVCO vdd vddv 0
 
 * reference and enable
-* REF runs from the start, so the VCO's switched-capacitor reference has settled by the
-* first window.
+* REF runs from the start. The reference current follows VREF, which recovers from the VCO's
+* enable with a time constant of about 3 us at ss and 0 C, so the first window opens 6.5 us
+* after EN.
 VREFS refs 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 RREFS refs ref 1k
 Cw_ref ref 0 3f
@@ -25,7 +26,7 @@ XBEN en ena vdd 0 sg13g2_buf_1
 
 * control through the test mux resistance, 20 ns edge; 1.5 us at the top, of which the
 * ring's ringing after the full-range step takes the first 0.5 us
-VCTL ctls 0 pwl(0 {vlo} 6u {vlo} 6.02u {vhi} 7.5u {vhi})
+VCTL ctls 0 pwl(0 {vlo} 8.5u {vlo} 8.52u {vhi} 10u {vhi})
 RCTL ctls ctrl 20k
 CCTL ctrl 0 5f
 
@@ -45,7 +46,7 @@ Cl_cnt cnt 0 2f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(VIVCO)
-tran 0.5n 7.5u 0 1n
+tran 0.5n 10u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(out) v(ctrl) v(vdd) i(VIVCO)

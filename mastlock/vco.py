@@ -11,8 +11,8 @@ from mastlock import measure
 # Timeline of bench/vco.sp
 ENABLE = 0.5e-6
 DISABLED = (0.2e-6, 0.45e-6)
-FIRST_START = 4.5e-6
-FIRST_END = 6e-6
+FIRST_START = 7e-6
+FIRST_END = 8.5e-6
 SETTLE = 0.2e-6
 # Each window must hold four rises at every corner. At slow_cold the four lowest grid levels
 # run near 3 MHz and get 1.4 us windows, the next three 4.7 to 7 MHz and get 1 us, and the
@@ -181,9 +181,9 @@ def reference_figures(path, vdd):
             "reference_step_mv": size * 1e3}
 
 
-# Timeline of bench/vco_hold.sp: TRACK falls at 10.01 us
-HOLD_BEFORE = (8e-6, 10e-6)
-HOLD_AFTER = (11e-6, 13e-6)
+# Timeline of bench/vco_hold.sp: TRACK falls at 12.01 us
+HOLD_BEFORE = (11e-6, 12e-6)
+HOLD_AFTER = (13e-6, 15e-6)
 # The reference must have settled before the hold: the two halves of the window before it
 # agree within this many percent.
 HOLD_SETTLED = 0.1

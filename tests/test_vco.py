@@ -21,7 +21,7 @@ def schedule(time):
 
 def table(tmp_path, tuning, current=lambda v: 2e-6 + 1e-6 * v, stop_after=None, columns=None):
     """A bench table for a VCO whose frequency follows tuning(CTRL), enabled at 0.5 us."""
-    time = np.arange(0, 24.1e-6 + STEP / 2, STEP)
+    time = np.arange(0, 26.6e-6 + STEP / 2, STEP)
     ctrl = schedule(time)
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     if stop_after is not None:
@@ -90,8 +90,8 @@ def test_garbled_table_fails(tmp_path):
 
 
 def range_table(tmp_path, tuning, levels=(0.15, VDD - 0.15)):
-    """A range-deck table: CTRL at the first level to 3 us, then the second to 5 us."""
-    time = np.arange(0, 7.5e-6 + STEP / 2, STEP)
+    """A range-deck table: CTRL at the first level to 8.5 us, then the second to 10 us."""
+    time = np.arange(0, 10e-6 + STEP / 2, STEP)
     ctrl = np.where(time <= vco.FIRST_END, levels[0], levels[1])
     frequency = np.where(time < vco.ENABLE, 0.0, tuning(ctrl))
     phase = np.cumsum(frequency) * STEP
@@ -116,22 +116,22 @@ def test_range_deck_with_its_levels_swapped_fails(tmp_path):
 
 
 def hold_table(tmp_path, step=0.0, before=8e6, track_edges=("fall",), drift=0.0, columns=None):
-    """A hold-deck table: TRACK changes at 10.012 us and the frequency moves by step after it."""
+    """A hold-deck table: TRACK changes at 12.012 us and the frequency moves by step after it."""
     # A finer step than the deck's, so the square wave's edges fall within 0.25 ns.
     step_s = STEP / 4
-    time = np.arange(0, 13e-6 + step_s / 2, step_s)
+    time = np.arange(0, 15e-6 + step_s / 2, step_s)
     track = np.full_like(time, VDD)
     if track_edges == ("fall",):
-        track[time > 10.012e-6] = 0.0
+        track[time > 12.012e-6] = 0.0
     elif track_edges == ("rise",):
         track[:] = 0.0
-        track[time > 10.012e-6] = VDD
+        track[time > 12.012e-6] = VDD
     # drift: fractional change of the frequency per second before the hold
-    frequency = np.where(time < 10.012e-6, before * (1 + drift * time), before * (1 + step))
+    frequency = np.where(time < 12.012e-6, before * (1 + drift * time), before * (1 + step))
     frequency[time < vco.ENABLE] = 0.0
     phase = np.cumsum(frequency) * step_s
     out = np.where((phase % 1) < 0.5, 0.0, VDD)
-    supply = np.where(time < 10.012e-6, 6e-6, 6e-6 * (1 + step))
+    supply = np.where(time < 12.012e-6, 6e-6, 6e-6 * (1 + step))
     wave = {"v(out)": out, "v(track)": track, "i(VIVCO)": supply}
     names = columns or list(wave)
     lines = [" ".join(["time"] + names)]
