@@ -1,13 +1,13 @@
 # VCO layout
 #
-# From the top: the row of small devices (PMOS on the left, NMOS on the right) under a split
-# rail, the VDD rail, the DA mirror row that holds the ring's PMOS, the ring channel, the
-# ring's NMOS row, a VSS rail, two NMOS rows with the tail mirror and the V-to-I pair, a VSS
-# rail, and the resistor band with the four large MIMs drawn over it. A row terminal goes on
-# Metal1 to its rail, to its net's Metal2 track in the channel beside the row, or to a track
-# between the row and its rail (DA and EN above the mirror row, VBN and ENB below the ring's
-# NMOS row). Metal3 columns join a net's tracks, rails and resistor heads. The eight unit MIMs
-# sit in one array over the VDD rail, with a dummy at each end.
+# From the top: the row of small devices (PMOS, NMOS, PMOS) under a rail split to match, the
+# VDD rail, the DA mirror row that holds the ring's PMOS, the ring channel, the ring's NMOS
+# row, a VSS rail, two NMOS rows with the tail mirror and the V-to-I pair, a VSS rail, and the
+# resistor band with the five large MIMs drawn over it. A row terminal goes on Metal1 to its
+# rail, to its net's Metal2 track in the channel beside the row, or to a track between the row
+# and its rail (DA and EN above the mirror row, VBN and ENB below the ring's NMOS row). Metal3
+# columns join a net's tracks, rails and resistor heads. The eight unit MIMs sit in one array
+# over the VDD rail: a dummy, the five ring nodes, a dummy, C0's three units and a dummy.
 #
 # The ring's speed is set by the capacitance of its five nodes, so only the ring links and a
 # few short nets use the ring channel. Each stage is one tile: the starve PMOS and the switch
@@ -18,7 +18,8 @@
 #
 # Matching: the tail mirror is two rows, the lower the upper turned through 180 degrees, so
 # TA, TB, NS0 and TO share one centroid; the V-to-I pair reads D A B B A D in both rows. The
-# DA mirror row reads D LB LA PC, the five stage PMOS, then PB1 and D.
+# DA mirror row reads D LB LA PC, the five stage PMOS, then PB1 and D. XRD is one bent PCell
+# of 80 segments with a shorted dummy segment at each end.
 
 import os
 import sys
@@ -502,9 +503,13 @@ row_n3.place(SINK, row_n3.extent[1] + GAP + 0.4)
 # dummies. Each is one PCell turned so that both ends face the rows.
 
 def res_ends(name):
-    """x of a resistor's left and right terminal in its own cell, and its poly's width."""
+    """Centres (x, y) of a resistor's left and right terminal in its own cell, and its poly's width.
+
+    A bent PCell draws its last terminal 0.2 to 0.3 um further out than its first, by the
+    number of bends, so every via lands on its own terminal's centre.
+    """
     found = kit.boxes(cells[name])
-    ends = sorted((b[0] + b[2]) / 2 for b in found[M1])
+    ends = sorted(((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in found[M1])
     return ends[0], ends[-1], max(b[2] for b in found[POLY])
 
 
@@ -517,19 +522,29 @@ for name in ("XRH", "XRF", "XRZ"):
     x += res_ends(name)[2] + RHIGH_GAP
 dummy_x = [x - RHIGH_GAP + 1.8]
 res_x["XRD"] = dummy_x[0] + RES_PITCH
-x = res_x["XRD"] + res_ends("XRD")[1] - res_ends("XRD")[0] + RES_PITCH
+x = res_x["XRD"] + res_ends("XRD")[1][0] - res_ends("XRD")[0][0] + RES_PITCH
 dummy_x.append(x)
 right = max(right, x + 1.5)
 
 
 def res_end(name, side):
-    left, right_end, width = res_ends(name)
-    return res_x[name] + (left if side == 0 else right_end)
+    return res_x[name] + res_ends(name)[side][0]
 
 
-# resistor ends on Metal3 up to channel n3: (net, x); VG joins on Metal1 in the band
-head_columns = [(RESISTORS[name][3 + side], res_end(name, side)) for name in RESISTORS
-                for side in (0, 1) if RESISTORS[name][3 + side] != "VG"]
+def res_end_y(name, side):
+    """y of a terminal from the band's row of vias, where the PCell is turned over."""
+    return -0.28 - res_ends(name)[side][1]
+
+
+# resistor ends on Metal3 up to channel n3: (net, x), with their depth below the band's top;
+# VG joins on Metal1 in the band
+head_columns, head_y = [], {}
+for name in RESISTORS:
+    for side in (0, 1):
+        net = RESISTORS[name][3 + side]
+        if net != "VG":
+            head_columns.append((net, res_end(name, side)))
+            head_y[res_end(name, side)] = res_end_y(name, side)
 head_columns.append(("VG", (res_end("XRF", 1) + res_end("XRZ", 0)) / 2))
 joints = [("XRF", "XRZ")]
 
@@ -669,11 +684,11 @@ rail_y["rail_vss2"] = (row_n3.base - row_n3.rail_gap - TAP_H, row_n3.base - row_
 band_top = rail_y["rail_vss2"][0] - 1.0
 
 
-def level_y(level, net):
+def level_y(level, net, x):
     if isinstance(level, Channel):
         return level.y(net)
     if level == "band":
-        return band_top - 0.33
+        return band_top - 0.33 + head_y.get(x, 0.0)
     return sum(rail_y[level]) / 2
 
 
@@ -743,7 +758,7 @@ for p_item, n_item, net_in, net_out, xp_, xn_ in inverters:
 for net, x, where in columns:
     ys = []
     for level in where:
-        y = level_y(level, net)
+        y = level_y(level, net, x)
         ys.append(y)
         if isinstance(level, Channel):
             via2(x, y)
@@ -760,18 +775,14 @@ for name, x in res_x.items():
     # turned over, so both ends face the rows
     draw.place(cells[name], x, top_y - 0.28, mirror=True)
 for left, right_name in joints:
-    rect(M1, res_end(left, 1) - 0.23, top_y - 0.15, res_end(right_name, 0) + 0.23, top_y + 0.15)
+    ends = (top_y + res_end_y(left, 1), top_y + res_end_y(right_name, 0), top_y)
+    rect(M1, res_end(left, 1) - 0.23, min(ends) - 0.15, res_end(right_name, 0) + 0.23, max(ends) + 0.15)
 length = RESISTORS["XRD"][1]
 for x in dummy_x:
     # dummy segments shorted to VSS
     y0 = top_y - 0.28 - length
     draw.place(cells["rd_dummy"], x, y0)
     rect(M1, x + 0.02, y0 - 0.43, x + 0.48, rail_y["rail_vss2"][1])
-for net, x, where in columns:
-    if "band" in where:
-        via1(x, top_y)
-        via2(x, top_y, pad=True)
-
 # unit MIM array over the VDD rail: the rings' tabs go down to the ring channel, C0's up
 unit_y = rail_y["rail_vdd"][0] - 0.5
 bar = (unit_x[-1] - 2.0, unit_y + UNIT + 0.2, unit_x[9] + 2.0, unit_y + UNIT + 1.2)
