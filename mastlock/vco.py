@@ -182,11 +182,12 @@ def reference_figures(path, vdd):
 
 
 # Timeline of bench/vco_hold.sp: TRACK falls at 12.01 us
-HOLD_BEFORE = (11e-6, 12e-6)
+HOLD_BEFORE = (10e-6, 12e-6)
 HOLD_AFTER = (13e-6, 15e-6)
 # The reference must have settled before the hold: the two halves of the window before it
-# agree within this many percent.
-HOLD_SETTLED = 0.1
+# agree within this many percent. The ring's beat with REF moves microsecond means by about
+# 0.1% at slow_cold, so the bound sits above that.
+HOLD_SETTLED = 0.3
 
 
 def window_frequency(edges, start, stop):

@@ -722,32 +722,10 @@ move the held current by about 1% over the 40 us pattern and several percent ove
 
 ## The VCO drawn again
 
-The switched-capacitor VCO is drawn by `layout/vco.py` on the shared helpers of `layout/kit.py`,
-and signed off alone by `signoff/vco.toml` on its extraction. You build it with `make layout` and
-its picture with `make doc/vco_layout.png`.
+The second draw of the switched-capacitor VCO kept the first draw's ring and the tail and pair
+rows, which the third draw keeps too (see "The drawn VCO in the core" for the layout as it is
+now).
 
-| Region, from the top | What it holds |
-|---|---|
-| Split rail | ntap1 taps over the PMOS half, ptap1 taps over the NMOS half |
-| Small-device row | PMOS: bias mirror, amplifier loads, the thick-oxide XMSC beside XMPS1, XMHP, XMS1P, phase gates, enable and track inverters; NMOS: track and enable inverters, XMHN, XMN0, XMGT, the amplifier pair as D G1 G2 G2 G1 D, XMS1N, XMS2, phase gates |
-| Channel top | 14 tracks; C0's three tabs and the unit array's VSS tab land here |
-| VDD rail | ntap1 taps; the unit MIM array sits over it: D, R1, R5, R2, R4, R3, C0, C0, C0, D |
-| DA and EN tracks | between the rail and the mirror row |
-| DA mirror row | XMUA, D, XMLB, XMLA, XMPC, XMCR1, five stage tiles (XMPS and XMPW), XMCR3, XMPB1 and XMPB2, D, then XMPZ and XMPO |
-| Ring channel | the five ring links, Y, Z, OUT, and DB and VBN where they leave the row |
-| Ring NMOS row | XMNEC, XMNC, the tiles' stacked XMNS, XMNW and clamp slot (XMCR2, XMCR4, XMNR), XMNB1, XMNB2, XMNY, XMNZ, XMNO |
-| VBN and ENB tracks | between the row and the VSS rail |
-| Tail and pair rows | upper: D TA TB TA NS0 TO TB TA TB D, then D A B B A D; lower: the mirror turned through 180 degrees, then D A B B A D |
-| Lower pair row, right end | XMK, 40 um long |
-| Band | XRD1 and XRD2 as 40 rppd segments of 21.25 um each, SD between them and a shorted dummy at each end; XRZ (10 x 22 um) and XRF (10 x 18 um) rhigh joined at VG, then XRH (10 x 18 um); CNS, CX, CM, CR and CF drawn over the resistors |
-
-Each switch pair shares one vertical gate across the ring channel and one Metal1 output strap,
-and each starve node is joined beside the Activ, so a ring node is its strap, its link and its
-unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on the VDD and VSS rails
-and on their tracks (EN, REF, TRACK, IBIAS and VREF in channel top, OUT in the ring channel, CTRL in
-channel n2). XMSC and XMPS1 are the kit's thick-oxide PMOS PCell, side by side; a thin device
-keeps 1.0 um of Activ from them (TGO.d) and the two keep 0.7 um between them (pSD.b). CTRL has
-the outermost track in channels n2 and n3, past an empty track.
 
 **Ring nodes loaded by their channel at the first draw.** With every row terminal in the channel
 beside its row, `signoff extract signoff/vco.toml vco` gave 6.7 to 20.4 fF of wiring on R1 to R5
@@ -777,13 +755,13 @@ own wiring (3.8 to 5.0 fF a node, 1.5 fF of it to VSS and about as much between 
 it more than the lighter T speeds it, so that placement was dropped. Not fixed: with the
 placement kept, the VCO draws 66% more current at slow_cold than the schematic and locks at
 0.405 V; bringing both back needs less wiring on the ring nodes and on T together, in the ratio of
-their MIMs.
+their MIMs. Fixed in the third draw, with the switches under C0's units and a smaller unit MIM.
 
 **Extracted runs are slow.** `signoff sim signoff/mast-lock.toml vco --corner slow_cold` took
 1181 s of CPU on the extraction against 142 s on the schematic, with 58,000 time points against
 48,700; ngspice's matrix factor time rose from 4.5 s to 735 s. The extraction holds 236 nodes and
 about 1,400 coupling capacitors, which fill the sparse matrix. `signoff sim signoff/vco.toml vco`
-(the range bench alone) takes about 125 s. Not fixed.
+(the range bench alone) takes about 125 s. Fixed in the third draw, with each resistor one bent PCell.
 
 The figures below are the first draw's, against the earlier schematic. The block was 85.3 x
 64.1 um (`vco.area_um2` 5471 um2) with 733 fF of wiring capacitance (`vco.wiring_fF`).
@@ -826,7 +804,7 @@ to peak at tt against 5 mV allowed). The new VG and VGH tracks in channel n3 lay
 CTRL on a track of its own past an empty track (see below), which leaves 0.2 fF to VG and
 none to VGH.
 
-**Wiring on the held and switched nodes, not fixed.** From the extraction of
+**Wiring on the held and switched nodes.** From the extraction of the second draw in
 `signoff run signoff/vco.toml`:
 
 | Node | Wiring, fF | Largest couplings, fF |
@@ -835,9 +813,8 @@ none to VGH.
 | VGF | 39.2 | REFD 10.3, X 9.8, VSS 8.5 |
 | R1 to R5 | 4.9, 4.4, 5.0, 4.4, 3.9 | |
 
-VGF's column leaves channel top far from XMPS1 and its track runs beside REFD and X, so REF's
-edges reach the held gate. T stays as in the first draw (C0 is 35 fF). Moving the charge
-switches to the C0 array and taking VGF straight down from XMPS1 were not tried.
+VGF's column left channel top far from XMPS1 and its track ran beside REFD and X, so REF's
+edges reached the held gate. Fixed in the third draw.
 
 **CTRL's ripple at fast_hot.** With CTRL on the track nearest its row, `signoff run
 signoff/vco.toml` gave no value at fast_hot: "CTRL is not settled from 6.7e-06 to 7.5e-06 s",
@@ -846,10 +823,9 @@ CTRL's largest couplings were SA 1.57 fF, DA 0.88 fF and DB 0.59 fF, since the r
 crossed its track. Fix: CTRL on the outermost track of channels n2 and n3, past an empty track,
 so no stub crosses it (SA 0.98 fF, DA 1.42 fF). The spikes' source was not traced.
 
-The block is now 119.7 x 73.2 um (`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance
-(`vco.wiring_fF`); XMK and the longer rhigh band set the width. `signoff run signoff/vco.toml`
-ends SIGNOFF PASS: DRC clean, LVS matched, the layout fault caught, and the extracted range bench
-gives:
+The second draw was 119.7 x 73.2 um (`vco.area_um2` 8761 um2) with 900 fF of wiring capacitance
+(`vco.wiring_fF`). `signoff run signoff/vco.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the
+layout fault caught, and the extracted range bench gave (first window from 4.5 us):
 
 | Corner | fmin, MHz | fmax at VDD - 0.15 V, MHz (at least 10) |
 |---|---|---|
@@ -857,22 +833,23 @@ gives:
 | slow_cold | 4.20 | 12.41 |
 | fast_hot | 6.54 | 16.35 |
 
-The vco bench of `signoff/mast-lock.toml` was not run on this layout.
+The vco bench of `signoff/mast-lock.toml` was not run on this draw. Its 6.54 MHz at 0.15 V at
+fast_hot misses the specification's 6 MHz, which `signoff/vco.toml` did not hold until the
+bottom of the band became a row of it.
 
 ## The re-centred VCO in the core
 
-**The extracted VCO stays out of the core.** The drawn VCO passes `signoff run signoff/vco.toml`,
-but C0's node T carries 30.8 fF of wiring against C0's 35 fF, so its extracted reference current
-runs about 60% high and it locks 0.18 to 0.26 V below VREF. Its 1,400 coupling capacitors also take
-the vco bench from about 150 to about 1,200 CPU-seconds, which the acceptance runs cannot afford.
-The core's benches therefore simulate the VCO's schematic (with the bias extracted), and the item is
-open in `signoff/pending` as `vco_extracted_in_core`. Not fixed.
+**The extracted VCO kept out of the core.** The second draw passed `signoff run signoff/vco.toml`,
+but C0's node T carried 30.8 fF of wiring against C0's 35 fF, so its extracted reference current
+ran about 60% high and it locked 0.18 to 0.26 V below VREF. Its 1,400 coupling capacitors also took
+the vco bench from about 150 to about 1,200 CPU-seconds. The core's benches therefore simulated the
+VCO's schematic, so the rows on the VCO were judged on a VCO that was not the one drawn. Fixed in
+the third draw, which the core simulates (see "The drawn VCO in the core").
 
 **The core's vco bench on the extracted VCO.** `signoff sim` of the vco bench of
 `signoff/mast-lock.toml`, with the VCO's layout key added back in a configuration under build/, at
-tt on the signed-off draw did not finish within its 30 minutes ("ngspice had not finished after 30
-minutes"), while a CI run shared the machine. So the extracted VCO's lock point and Kv on this draw
-are not measured; its range, from `signoff/vco.toml`, is 5.26 to 15.97 MHz at tt. Not fixed.
+tt on the second draw did not finish within its 30 minutes ("ngspice had not finished after 30
+minutes"), while a CI run shared the machine. On the third draw it takes about 15 CPU-minutes.
 
 **Benches past their budgets.** The CI run of b704893 read demod 32.6 to 34.3, slicer 0.86 a
 sample, model 24.6, model_params 5.2 to 5.8, count 7.5 to 8.4, loop 6.7 to 7.2 and vco 4.0 to 4.8
@@ -1176,3 +1153,107 @@ schematics) and the 40-sample slicer row 61.5 (34.3). The demod bench's bound is
 and the model bench's 60, since at 45 minutes the first runs with the drawn blocks stopped. Each
 kit resistor is a Verilog-A device that costs about as much as a transistor, and the slicer holds
 22 segments and the data filter 20. Fewer, bent segments were not tried.
+
+## The drawn VCO in the core
+
+The VCO is drawn a third time by `layout/vco.py`, and every bench of `signoff/mast-lock.toml`
+simulates its extraction, beside the extracted bias, slicer and data filter. `signoff/vco.toml`
+signs it off alone and holds both ends of the band on its extraction.
+
+| Region, from the top | What it holds |
+|---|---|
+| Top rail | ntap1, ptap1 and ntap1 taps over the three parts of the row |
+| Small-device row | PMOS: XMPS1 and XMSC (thick oxide), XMGL2, XMGL1, XMP1, XMP0, the enable and track inverters, XMHP; NMOS: XMHN, XMN0, XMGT, the track and enable inverters, the amplifier pair as D G1 G2 G2 G1 D, the phase gates, XMS2, XMS1N; PMOS: XMS1P and the phase gates |
+| Channel top | the row's tracks; VGF and VGH outermost, past an empty track; T under C0's units |
+| VDD rail | ntap1 taps; the unit MIM array over it: D, R1, R5, R2, R4, R3, D, C0, C0, C0, D |
+| DA and EN tracks | between the rail and the mirror row |
+| DA mirror row | XMUA, D, XMLB, XMLA, XMPC, XMCR1, five stage tiles (XMPS and XMPW), XMCR3, XMPB1 and XMPB2, D, then XMPZ and XMPO |
+| Ring channel | the five ring links, Y, Z, OUT, and DB and VBN where they leave the row |
+| Ring NMOS row | XMNEC, XMNC, the tiles' stacked XMNS, XMNW and clamp slot (XMCR2, XMCR4, XMNR), XMNB1, XMNB2, XMNY, XMNZ, XMNO |
+| VBN and ENB tracks | between the row and the VSS rail |
+| Tail and pair rows | upper: D TA TB TA NS0 TO TB TA TB D, then D A B B A D; lower: the mirror turned through 180 degrees, then D A B B A D |
+| Lower pair row, right end | XMK, 40 um long |
+| Band | XRH, XRF and XRZ (rhigh, ten segments each), then XRD (rppd, 80 segments) between shorted dummy segments, each one bent PCell turned so that both ends face the rows; CF, CR, CM, CX and CNS over them |
+
+Each switch pair shares one vertical gate across the ring channel and one Metal1 output strap,
+and each starve node is joined beside the Activ, so a ring node is its strap, its link and its
+unit's tab. The stages run 1 5 2 4 3 along the row. The ports are labelled on the VDD and VSS rails
+and on their tracks. XMSC and XMPS1 are the kit's thick-oxide PMOS PCell, side by side; a thin
+device keeps 1.0 um of Activ from them (TGO.d), the two keep 0.7 um between them (pSD.b), and the
+row keeps 1.0 um from its taps (TGO.b). CTRL, VGF and VGH have the outermost tracks of their
+channels, past an empty track.
+
+**Off-centre from C0's node.** The second draw's T carried 30.8 fF of wiring against C0's 35 fF
+(P1B 12.0 fF, P1 10.5 fF), because XMS1P sat at the left of the top row, XMS1N and XMS2 in its
+middle and C0's units at the right of the array. Fix: the top row reads PMOS, NMOS, PMOS, with
+XMS2 and XMS1N ending the NMOS part and XMS1P starting the second PMOS part, under C0's units,
+which follow the ring's units after a dummy. `signoff extract signoff/vco.toml vco` at 3728dc7
+gives T 11.1 fF of wiring (VSS 4.8, P1 2.4, X 1.3, P1B 1.2, P2 0.7), about 30% of C0, as the ring
+nodes carry about 30% of theirs.
+
+**A step when TRACK fell.** The second draw ran 7.9% slower after TRACK fell with CTRL held. VGF,
+the held gate, carried 39.2 fF of wiring, 10.3 fF of it to REFD and 9.8 fF to X, so the charge
+that the hold captured depended on REF's phase. A femtofarad to a rail-to-rail clock moves VGF by
+about 1.8 mV on its 650 fF, which the weakly inverted XMPS1 turns into about 5% of current. Fix:
+XMPS1 at the left end of the top row over CF's corner of the band, XRH, XRF and XRZ at the left
+of the band, VGF and VGH on quiet tracks, the hold switches facing each other across the first
+split with their VGH columns away from TRACK's and TRB's gates, and VGF and VGR on the top plates
+of CF and CR, which their VDD plates shield from the band. VGF now carries 10.8 fF (its largest
+switching neighbour VGR 0.7 fF) and VGH 9.0 fF (TRACK 0.1 fF, TRB 0.1 fF). The hold deck, new, read
++0.20% at tt on that draw (`signoff sim signoff/vco.toml vco_hold --corner tt` at 3728dc7, before
+the row moved to `signoff/mast-lock.toml`).
+
+**The extraction's cost.** The second draw's extraction held 112 resistor segments and 1,651
+coupling capacitors, 1,072 of them on the segments' joints, and the range deck took 10.4
+CPU-minutes at fast_hot. With those 1,072 couplings moved to ground in a copy of the netlist, 2 us
+of the deck took 56 CPU-seconds against 135, and the matrix factor time fell from 82 s to 4 s. Fix:
+each resistor is one bent PCell (XRD one resistor of 80 segments, the schematic too), so the
+extraction holds six resistors and 503 couplings, and the range deck takes 3.1 CPU-minutes at tt.
+What is left is mostly the 161 transistors, since the extraction gives each finger its own device.
+
+**DRC of the third draw.** `signoff run signoff/vco.toml --only drc,lvs` gave TGO.b (XMPS1's
+ThickGateOx 0.04 um from the top rail's tap) and Sal.d, Sal.e, Sal.b, pSD.b and EXTB.b between XRD
+and its dummy segments. A bent PCell with an odd number of bends draws its last head 0.2 um longer,
+with its own SalBlock, pSD and EXTBlock, which came within 0.17 um of the next PCell's contact at
+0.8 um pitch, and at 1.0 um the implants no longer merged but left 0.14 um notches. Fix: the top
+row 1.0 um from its taps, and the dummy segments 1.4 um from XRD's outer segments (0.9 um of poly),
+where every layer keeps its space.
+
+**The last head of a bent resistor.** A shorter XRD drawn with 68 segments failed LVS with its SB
+end alone: the PCell draws its last terminal 0.2 to 0.3 um further out than its first, by the
+number of bends, and the head's via sat on the first terminal's line, 5 nm short of the last
+terminal's Metal1 at 68 segments. Fix: each head's via lands on its own terminal's centre.
+
+**The ring's wiring at the top of the band.** Each ring node carries about 4.5 fF of wiring beside
+its unit MIM, so with the 2.8 um unit (12.2 fF) the extracted ring needed about 30% more current
+than its schematic for the same frequency, and at slow_cold the V-to-I's input device ran out of
+drain voltage at the top of the range. The core's vco bench on the extraction, `signoff sim
+signoff/mast-lock.toml vco --corner C` (first window at 4.5 us):
+
+| Change | Corner | fmax, MHz | f at VREF, MHz | Kv, MHz/V | Lock point, V | Current, uA |
+|---|---|---|---|---|---|---|
+| 2.8 um unit, XMTO 1.55 units, XRD 0.88 MOhm (3728dc7) | tt | 12.22 | 8.67 | 8.68 | 0.523 | 6.28 |
+| | slow_cold | 9.99 | 7.48 | 7.10 | 0.614 | 5.54 |
+| | fast_hot | 12.27 | 8.36 | 8.16 | 0.615 | 7.77 |
+| XRD 20% shorter | tt | 12.77 | 8.67 | 10.02 | 0.534 | 6.29 |
+| | slow_cold | 10.36 | 7.48 | 8.05 | 0.604 | 5.44 |
+| 2.4 um unit | tt | 12.78 | 8.63 | 10.00 | 0.537 | 5.54 |
+| | slow_cold | 10.65 | 7.65 | 8.37 | 0.581 | 4.73 |
+| 2.4 um unit, XMTO 2.0 units | tt | 13.95 | 9.84 | 9.88 | 0.415 | 5.66 |
+| | slow_cold | 11.68 | 8.76 | 8.32 | 0.448 | 4.82 |
+| 2.4 um unit, XMTO 1.75 units (578a4a8, kept) | tt | 13.29 | 9.16 | 9.98 | 0.484 | 5.57 |
+| | slow_cold | 11.10 | 8.13 | 8.45 | 0.524 | 4.79 |
+| | fast_hot | 13.14 | 8.69 | 9.26 | 0.585 | 6.99 |
+
+A shorter XRD raised Kv by half the change at slow_cold, since there the ring, not XRD, limits the
+gain. The 2.4 um unit (9.0 fF) takes the ring back to about its schematic's capacitance with the
+wiring, so it needs less current and leaves the input device its drain voltage; C0, three such
+units, follows. XMTO at 1.75 units then puts the kept design where the schematic's was (lock
+points 0.483, 0.538 and 0.550 V in the CI run of b704893), with Kv near 10 MHz/V.
+
+**VREF's recovery after the VCO's enable.** At ss and 0 C VREF dips by about 6 mV when the VCO is
+enabled and recovers with a time constant near 3 us, and the reference current follows it. Held at
+VREF, the VCO read 7.59 MHz at 4.5 us, 7.97 MHz at 6 us and 8.13 MHz at 10 us (hold deck at
+slow_cold, 578a4a8), so the vco and range decks read the bottom of the range about 4% low there,
+and the hold deck's check refused its window of 8 to 10 us (0.25% apart). Fix: the vco and range
+decks open their first window at 7 us, and the hold deck drops TRACK at 12 us.
