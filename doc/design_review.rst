@@ -531,3 +531,8 @@ worked cases by hand and with a behavioural model of the loop.
      - The vco, loop, model and count decks drive REF with real edges and wait 2.5 to 3 us for the
        reference; their CPU is in ``doc/ci_budget.md``.
      - The CI run's budget table.
+   * - 8
+     - Drawn VCO: 31 fF on C0's node, clocks on the held gate; 6.5 MHz at 0.15 V, -7.9% hold step.
+     - serious
+     - Switches under C0, held nodes shielded, 2.4 um units; the core simulates the extraction.
+     - ``vco``, ``vco_hold``, ``loop``, ``demod``; crossings.

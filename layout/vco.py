@@ -194,7 +194,7 @@ for item in every:
     specs[cell_name(item)] = maker(item["kind"], item["w"], item["l"], item["ng"])
 specs["ntap"] = kit.ntap()
 specs["ptap"] = kit.ptap()
-for name, (kind, length, bends, left, right_net) in RESISTORS.items():
+for name, (kind, length, bends, *ends) in RESISTORS.items():
     specs[name] = (kit.rppd if kind == "rppd" else kit.rhigh)(0.5, length, bends)
 specs["rd_dummy"] = kit.rppd(0.5, RESISTORS["XRD"][1])
 specs["unit"] = kit.cmim(UNIT, UNIT)
@@ -420,7 +420,6 @@ row_top.placed, row_top.pins = [], []
 row_top.fill(TOP_P, X0 + 1.2)
 row_top.fill(TOP_N, n_start)
 top_end = row_top.fill(TOP_P2, p2_start)
-c0_x = n_end + SPLIT / 2    # C0's middle unit, over the switches
 
 
 # x plan: DA mirror row and ring NMOS row
@@ -536,8 +535,8 @@ def res_end_y(name, side):
     return -0.28 - res_ends(name)[side][1]
 
 
-# resistor ends on Metal3 up to channel n3: (net, x), with their depth below the band's top;
-# VG joins on Metal1 in the band
+# resistor ends on Metal3 up to channel n3: (net, x), and each end's y from the band's row of
+# vias; VG joins XRF and XRZ on Metal1 in the band
 head_columns, head_y = [], {}
 for name in RESISTORS:
     for side in (0, 1):
@@ -546,7 +545,6 @@ for name in RESISTORS:
             head_columns.append((net, res_end(name, side)))
             head_y[res_end(name, side)] = res_end_y(name, side)
 head_columns.append(("VG", (res_end("XRF", 1) + res_end("XRZ", 0)) / 2))
-joints = [("XRF", "XRZ")]
 
 
 # MIMs: units over the VDD rail, the large ones over the band
@@ -774,9 +772,9 @@ top_y = band_top - 0.33
 for name, x in res_x.items():
     # turned over, so both ends face the rows
     draw.place(cells[name], x, top_y - 0.28, mirror=True)
-for left, right_name in joints:
-    ends = (top_y + res_end_y(left, 1), top_y + res_end_y(right_name, 0), top_y)
-    rect(M1, res_end(left, 1) - 0.23, min(ends) - 0.15, res_end(right_name, 0) + 0.23, max(ends) + 0.15)
+# VG joint
+ends = (top_y + res_end_y("XRF", 1), top_y + res_end_y("XRZ", 0), top_y)
+rect(M1, res_end("XRF", 1) - 0.23, min(ends) - 0.15, res_end("XRZ", 0) + 0.23, max(ends) + 0.15)
 length = RESISTORS["XRD"][1]
 for x in dummy_x:
     # dummy segments shorted to VSS
