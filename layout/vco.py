@@ -35,9 +35,10 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
-# High-impedance nets, kept a track away from the rest. VGF and VGH hold the tails' current
-# once TRACK falls, so a femtofarad to a clock there moves the held current by several percent.
-QUIET = {"CTRL", "VGF", "VGH"}
+# Nets kept a track away from the rest. VGF and VGH hold the tails' current once TRACK falls,
+# so a femtofarad to a clock there moves the held current by several percent. T is C0's node:
+# a femtofarad more to P1B than to P1 adds 1.2 fC to C0's 23 fC a REF period.
+QUIET = {"CTRL", "T", "VGF", "VGH"}
 RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
@@ -82,8 +83,9 @@ def fingers(net, other, ng):
 
 # top row: PMOS, NMOS, PMOS
 # The held copy XMPS1 sits at the left end, over its hold capacitor's corner of the band, and
-# the hold switches meet at the first split. The clocked switched-capacitor devices sit at the
-# second split, under C0's units, so C0's node T stays a few um long and far from VGF.
+# the hold switches meet at the first split. XMS2 and XMS1N end the NMOS part and XMS1P ends
+# the second PMOS part, under C0's units, so C0's node T stays short and far from VGF. Each
+# has T on the side away from its gate's pad, so that T sees P1 and P1B alike.
 TOP_P = [dev("XMPS1", "p", 8, 1, fingers("VDD", "NS", 2), "VGF", ng=2, hv=True),
          dev("XMSC", "p", 8, 1, fingers("VDD", "X", 2), "VG", ng=2, hv=True),
          dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
@@ -111,14 +113,14 @@ TOP_N = [dev("XMHN", "n", 0.15, 0.13, ["VGR", "VGH"], "TRACK"),
          dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
          dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
          dev("XMS1N", "n", 0.5, 0.13, ["X", "T"], "P1")]
-TOP_P2 = [dev("XMS1P", "p", 0.5, 0.13, ["T", "X"], "P1B"),
-          dev("XMPP1", "p", 0.3, 0.13, ["P1", "VDD"], "P1B"),
-          dev("XMPA1", "p", 0.15, 0.13, ["P1B", "VDD"], "REF"),
-          dev("XMPA2", "p", 0.15, 0.13, ["P1B", "VDD"], "REFD"),
-          dev("XMPO1", "p", 0.6, 0.13, ["PO", "VDD"], "REF"),
+TOP_P2 = [dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
+          dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
           dev("XMPO2", "p", 0.6, 0.13, ["P2", "PO"], "REFD"),
-          dev("XMPD1", "p", 0.15, 0.13, ["RD1", "VDD"], "REF"),
-          dev("XMPD2", "p", 0.15, 0.13, ["REFD", "VDD"], "RD1")]
+          dev("XMPO1", "p", 0.6, 0.13, ["PO", "VDD"], "REF"),
+          dev("XMPA2", "p", 0.15, 0.13, ["VDD", "P1B"], "REFD"),
+          dev("XMPA1", "p", 0.15, 0.13, ["VDD", "P1B"], "REF"),
+          dev("XMPP1", "p", 0.3, 0.13, ["VDD", "P1"], "P1B"),
+          dev("XMS1P", "p", 0.5, 0.13, ["X", "T"], "P1B")]
 
 # DA mirror row and ring NMOS row, left of the stages
 MIRROR_LEFT = [dev("XMUA", "p", 0.15, 0.13, ["VDD", "DA"], "EN"),
@@ -200,7 +202,7 @@ specs["rd_dummy"] = kit.rppd(0.5, RESISTORS["XRD"][1])
 specs["unit"] = kit.cmim(UNIT, UNIT)
 specs["cap_m"] = kit.cmim(18, 18)
 specs["cap_14"] = kit.cmim(14, 14)
-specs["cap_20"] = kit.cmim(20, 20)
+specs["cap_f"] = kit.cmim(39, 20)
 specs["stack_m5"] = kit.via_stack("Metal3", "Metal5")
 specs["stack_tm1"] = kit.via_stack("Metal3", "TopMetal1")
 cells = kit.kit_cells(specs)
@@ -568,13 +570,13 @@ stacks.append(("VSS", unit_vss_x, ch_top, "stack_m5"))
 
 # The held nodes VGF and VGR take the top plates of their capacitors, which the VDD plates
 # below shield from the band.
-BIG = [("cap_20", 20, "VGF", "VDD"), ("cap_14", 14, "VGR", "VDD"), ("cap_m", 18, "VZ", "X"), ("cap_14", 14, "X", "VSS"),
-       ("cap_14", 14, "NS", "VSS")]
+BIG = [("cap_f", 39, 20, "VGF", "VDD"), ("cap_14", 14, 14, "VGR", "VDD"), ("cap_m", 18, 18, "VZ", "X"),
+       ("cap_14", 14, 14, "X", "VSS"), ("cap_14", 14, 14, "NS", "VSS")]
 big_x = []
 x = band_x0 + 0.6
-for cell, size, top_net, bottom_net in BIG:
+for cell, width, height, top_net, bottom_net in BIG:
     big_x.append(x)
-    x += size + 2.4
+    x += width + 2.4
 right = max(right, x)
 
 
@@ -619,11 +621,11 @@ for net, x in head_columns:
 for net, x, level, kind in stacks:
     m3.append((x, 0.35, level_of(level), level_of(level)))
 big_tabs = []       # (layer, net, x, MIM index)
-for k, (cell, size, top_net, bottom_net) in enumerate(BIG):
-    for layer, net, want in ((TM1, top_net, big_x[k] + 3.0), (M5, bottom_net, big_x[k] + size - 2.5)):
+for k, (cell, width, height, top_net, bottom_net) in enumerate(BIG):
+    for layer, net, want in ((TM1, top_net, big_x[k] + 3.0), (M5, bottom_net, big_x[k] + width - 2.5)):
         level = level_of("rail_vss2") if net == "VSS" else level_of(ch_n3)
         half = 0.82 if layer == TM1 else 0.35
-        x = find_x(want, half, level, level, big_x[k] + 1.0, big_x[k] + size - 1.0)
+        x = find_x(want, half, level, level, big_x[k] + 1.0, big_x[k] + width - 1.0)
         m3.append((x, half, level, level))
         big_tabs.append((layer, net, x, k))
         if net != "VSS":
@@ -808,8 +810,8 @@ for net, x, level, kind in stacks:
 
 # large MIMs over the band
 big_y = band_top - 0.7
-for k, (cell, size, top_net, bottom_net) in enumerate(BIG):
-    draw.place(cells[cell], big_x[k], big_y - size)
+for k, (cell, width, height, top_net, bottom_net) in enumerate(BIG):
+    draw.place(cells[cell], big_x[k], big_y - height)
 for layer, net, x, k in big_tabs:
     if net == "VSS":
         y = sum(rail_y["rail_vss2"]) / 2
