@@ -72,8 +72,8 @@ XMHN VGR TRACK VGH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=
 XMHP VGR TRB VGH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ complement, cancels most of XMHN's charge
 * The second section leaves under 0.2 mV of the reference rate on VGF, so the current that
 * TRACK's fall captures does not depend on the phase of REF at that instant.
-XRH VGH VGF VSS rhigh w=0.5u l=17.39u b=9 m=1 $ 180 um in ten segments, about 0.5 MOhm, with XCF a pole near 0.27 MHz
-XCF VGF VDD cap_cmim w=39u l=20u m=1 $ 1.2 pF to the copy's source; 0.1 fF more from TRACK than from TRB moves the held current 0.15%
+XRH VGH VGF VSS rhigh w=0.5u l=17.39u b=9 m=1 $ 180 um in ten segments, about 0.5 MOhm, with XCF a pole near 0.5 MHz
+XCF VGF VDD cap_cmim w=20u l=20u m=1 $ 600 fF to the copy's source; the amplifier charges it at the start, so more slows the reference
 XMPS1 NS VGF VDD VDD sg13_hv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10u ps=10u $ copy of XMSC
 XMNS0 NS NS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit NMOS diode of the tails
 XCNS NS VSS cap_cmim w=14u l=14u m=1 $ 290 fF, with the diode a pole near 3 MHz

@@ -35,10 +35,11 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco.gds"
 STUB_W = 0.16
 TRACK_W = 0.26
 TRACK_PITCH = 0.5
-# Nets kept a track away from the rest. VGF and VGH hold the tails' current once TRACK falls,
-# so a femtofarad to a clock there moves the held current by several percent. T is C0's node:
-# a femtofarad more to P1B than to P1 adds 1.2 fC to C0's 23 fC a REF period.
-QUIET = {"CTRL", "T", "VGF", "VGH"}
+# Nets kept a track away from the rest, outermost in this order. VGF and VGH hold the tails'
+# current once TRACK falls, so a femtofarad to a clock there moves the held current by several
+# percent. T is C0's node: a femtofarad more to P1B than to P1 adds 1.2 fC to C0's 23 fC a REF
+# period. T goes last, where the tracks of VGF and VGH, far to its left, leave it room.
+QUIET = ["CTRL", "VGF", "VGH", "T"]
 RING_PITCH = 0.8    # ring links, a little apart to cut their coupling
 RAIL_GAP = 0.7      # device Activ to tap Activ
 TAP_H = 0.78
@@ -84,8 +85,9 @@ def fingers(net, other, ng):
 # top row: PMOS, NMOS, PMOS
 # The held copy XMPS1 sits at the left end, over its hold capacitor's corner of the band, and
 # the hold switches meet at the first split. XMS2 and XMS1N end the NMOS part and XMS1P ends
-# the second PMOS part, under C0's units, so C0's node T stays short and far from VGF. Each
-# has T on the side away from its gate's pad, so that T sees P1 and P1B alike.
+# the second PMOS part, under C0's units, so C0's node T stays short and far from VGF. XMS1N
+# and XMS1P keep their gates' pads, P1 and P1B, away from T; XMS2's pad, P2, sits by T
+# instead, since P2 moves only when XMS2 empties T anyway.
 TOP_P = [dev("XMPS1", "p", 8, 1, fingers("VDD", "NS", 2), "VGF", ng=2, hv=True),
          dev("XMSC", "p", 8, 1, fingers("VDD", "X", 2), "VG", ng=2, hv=True),
          dev("XMGL2", "p", 0.5, 2, ["VDD", "VG"], "DG"),
@@ -111,7 +113,7 @@ TOP_N = [dev("XMHN", "n", 0.15, 0.13, ["VGR", "VGH"], "TRACK"),
          dev("XMNA2", "n", 0.3, 0.13, ["VSS", "NA"], "REFD"),
          dev("XMNA1", "n", 0.3, 0.13, ["NA", "P1B"], "REF"),
          dev("XMNP1", "n", 0.15, 0.13, ["VSS", "P1"], "P1B"),
-         dev("XMS2", "n", 0.3, 0.13, ["VSS", "T"], "P2"),
+         dev("XMS2", "n", 0.3, 0.13, ["T", "VSS"], "P2"),
          dev("XMS1N", "n", 0.5, 0.13, ["X", "T"], "P1")]
 TOP_P2 = [dev("XMPD2", "p", 0.15, 0.13, ["VDD", "REFD"], "RD1"),
           dev("XMPD1", "p", 0.15, 0.13, ["VDD", "RD1"], "REF"),
@@ -202,7 +204,7 @@ specs["rd_dummy"] = kit.rppd(0.5, RESISTORS["XRD"][1])
 specs["unit"] = kit.cmim(UNIT, UNIT)
 specs["cap_m"] = kit.cmim(18, 18)
 specs["cap_14"] = kit.cmim(14, 14)
-specs["cap_f"] = kit.cmim(39, 20)
+specs["cap_f"] = kit.cmim(20, 20)
 specs["stack_m5"] = kit.via_stack("Metal3", "Metal5")
 specs["stack_tm1"] = kit.via_stack("Metal3", "TopMetal1")
 cells = kit.kit_cells(specs)
@@ -342,8 +344,8 @@ class Channel:
             self.count = len(order)
             return
         ends = []
-        quiet = QUIET & set(self.xs)
-        for net in sorted(set(self.xs) - quiet, key=lambda n: min(self.xs[n])):
+        quiet = [net for net in QUIET if net in self.xs]
+        for net in sorted(set(self.xs) - set(quiet), key=lambda n: min(self.xs[n])):
             x0, x1 = min(self.xs[net]) - 0.3, max(self.xs[net]) + 0.3
             for k, end in enumerate(ends):
                 if end + 0.3 < x0:
@@ -356,7 +358,7 @@ class Channel:
         self.count = len(ends)
         if quiet:
             # a quiet net outermost, past an empty track, so no stub crosses it
-            self.track.update({net: self.count + 1 + k for k, net in enumerate(sorted(quiet))})
+            self.track.update({net: self.count + 1 + k for k, net in enumerate(quiet)})
             self.count += 1 + len(quiet)
 
     def local(self, index):
@@ -570,7 +572,7 @@ stacks.append(("VSS", unit_vss_x, ch_top, "stack_m5"))
 
 # The held nodes VGF and VGR take the top plates of their capacitors, which the VDD plates
 # below shield from the band.
-BIG = [("cap_f", 39, 20, "VGF", "VDD"), ("cap_14", 14, 14, "VGR", "VDD"), ("cap_m", 18, 18, "VZ", "X"),
+BIG = [("cap_f", 20, 20, "VGF", "VDD"), ("cap_14", 14, 14, "VGR", "VDD"), ("cap_m", 18, 18, "VZ", "X"),
        ("cap_14", 14, 14, "X", "VSS"), ("cap_14", 14, 14, "NS", "VSS")]
 big_x = []
 x = band_x0 + 0.6
