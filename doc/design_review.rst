@@ -384,8 +384,9 @@ review of the second-phase plan, which fixed the plan before this work began.
        capacitor, drawn again, and the crossings rerun from its extraction.
      - ``make crossings`` on the re-centred VCO's schematic with the bias extracted (commit
        8bee023): at ``fast_hot_vmin`` 4.77 to 14.12 MHz, Kv 12.5 MHz/V at 0.419 V, a loop phase
-       margin of 50.2 deg, 0 bit errors and a 49.3 mV swing. The drawn VCO's extraction in the core
-       is open (``vco_extracted_in_core``).
+       margin of 50.2 deg, 0 bit errors and a 49.3 mV swing. With the drawn VCO extracted in the
+       core (3e26823) the same point gives 4.75 to 13.30 MHz, Kv 11.4 MHz/V at 0.440 V and
+       51.0 deg; its acceptance run was not repeated there.
    * - 2
      - The PRBS record was made from a commit with uncommitted changes, so it could not be
        reproduced.

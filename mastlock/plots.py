@@ -34,7 +34,7 @@ def demod_plot(folder, output):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper left", fontsize=8, ncol=3)
-    figure.suptitle(f"Acceptance run at {Path(folder).name}, VCO extracted, other blocks schematic")
+    figure.suptitle(f"Acceptance run at {Path(folder).name}, drawn blocks extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")

@@ -1,10 +1,12 @@
 # CI budget
 
-CI (`.ci/run`) builds everything, runs `make test`, and then runs `signoff run` on
-`signoff/mast-lock.toml`, `signoff/vco.toml` and `signoff/bias.toml` side by side. The aims are at most 30 minutes on
-eight cores and at most 3 CPU-hours in all, so that a two-core machine still finishes inside CI's
-two-hour limit. Both aims are missed today, by the acceptance runs, and both stay open in
-`signoff/pending` as `ci_time` and `demod_cpu`.
+CI (`.ci/run`) builds everything, runs `make test`, and then runs `signoff run` on every
+configuration in `signoff/` side by side: `signoff/mast-lock.toml` on every core, and the drawn
+blocks' own configurations on one core each. The aims are at most 30 minutes on eight cores and at
+most 3 CPU-hours in all, so that a two-core machine still finishes inside CI's two-hour limit. Both
+aims are missed today, by the acceptance runs, and both stay open in `signoff/pending` as
+`ci_time` and `demod_cpu`. With the drawn VCO in the core, CI does not finish inside its two-hour
+limit at all on this machine (see "The core with the drawn VCO").
 
 ## How the cost is measured
 
@@ -89,6 +91,30 @@ model_agreement without a figure). The benches that hold the drawn blocks, in CP
 
 The misses stand in `signoff/pending` as `decision_path_cpu`.
 
+## The core with the drawn VCO
+
+With the VCO's layout key in `signoff/mast-lock.toml` (3e26823), CI did not finish within 7200 s.
+No whole run has finished since, so the table below gives each bench alone, in CPU-minutes of GNU
+time for the whole `signoff sim signoff/mast-lock.toml BENCH --corner C -j 1` at 3e26823, with six
+to ten runs sharing the eight cores. On that day one slicer sample took 229 s alone against 92 s in
+the run of 6dcf3ca, so the machine ran every deck about 2.5 times slower than in the tables above.
+
+| Bench | Corners, runs | CPU min a run | Budget a run | Within |
+|---|---|---|---|---|
+| demod, `ngspice -b` alone on the deck signoff wrote | tt, slow_cold, fast_hot | 140, 150, 142 | 37 | no |
+| vco | tt, slow_cold, fast_hot | 16.1, 14.7, 16.7 | 5.5 | no |
+| loop | tt, slow_cold, fast_hot | 21.6, 20.9, 21.9 | 8 | no |
+| vco_hold (new) | tt, slow_cold, fast_hot | 8.9, 8.1, 9.2 | | |
+| model_params | tt | 20.5 | 6.5 | no |
+| filter | tt, slow_cold, fast_hot | 3.3, 3.1, 3.9 | 2 | no |
+| ota | tt, slow_cold, fast_hot | 0.8 each | 0.5 | no |
+| slicer | tt, one sample alone | 3.8 | 1.0 | no |
+| vco.toml, whole run | tt, slow_cold, fast_hot | 11.4 in all | | |
+
+The acceptance run alone is past CI's two hours here, so CI cannot finish on this machine until
+one acceptance run is cut by more than half. The design notes ("CI cost with the drawn VCO") keep
+the profile and the two settings that were tried.
+
 ## Where the time goes
 
 Loading the models is not the cost. A deck of the kit's model header, one transistor and an
@@ -121,6 +147,7 @@ CI's 120-minute limit.
 
 | Run | What it gave |
 |---|---|
+| `signoff sim signoff/mast-lock.toml BENCH --corner C -j 1` at 3e26823, and `ngspice -b` on the acceptance decks that signoff wrote there | the table of the core with the drawn VCO |
 | `.ci/run` on a clean clone of 6dcf3ca | the table of the run with the slicer and the data filter drawn |
 | `.ci/run` on a clean clone of b704893 | the measured table, the totals and the wall time; every row met and the three configurations SIGNOFF PASS |
 | `.ci/run` on a clean clone of 66d8f64 | 2482 s and 16,317 CPU-seconds (4.53 CPU-hours), the re-centred VCO's first whole run; acceptance runs 30.3, 31.4 and 30.7 CPU-minutes |

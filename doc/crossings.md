@@ -3,10 +3,9 @@
 The specification's corners pair slow devices with low supply, cold and worst passives, and fast
 devices with high supply, hot and best passives. The crossings are the other pairings that its
 ranges allow. Before the corners count as closed, you run every block bench once at each
-crossing, and the acceptance bench at the two supply crossings, outside CI. The drawn bias is simulated from its extraction. The drawn VCO is signed off by
-`signoff/vco.toml`, and the core's benches simulate its schematic until its extraction is
-centred (`vco_extracted_in_core` in `signoff/pending`); every other block is simulated from its
-schematic.
+crossing, and the acceptance bench at the two supply crossings, outside CI. The four drawn blocks
+(the VCO, the bias, the slicer and the data filter) are simulated from their extractions, and every
+other block from its schematic.
 
 This page records those runs, and the slicer across the range of control voltages at which the
 loop locks.
@@ -108,12 +107,11 @@ the limiter, PFD and filter benches use no drawn block. Every run finished and e
 | walk_uv | no row | -1.7409 | -1.1698 | -2.2173 | -4.4647 |
 | i_ua | no row | 0.15763 | 0.28206 | 0.1403 | 0.33101 |
 
-## Benches with the VCO
+## Benches with the VCO on its schematic
 
-`make crossings JOBS=4` on commit 8bee023, 2026-12-24. The core's benches simulate the VCO on its
-schematic and the bias from its extraction: the drawn VCO passes `signoff/vco.toml`, but its
-extraction still runs off-centre, so it stays out of the core (`vco_extracted_in_core` in
-`signoff/pending`). That commit had the AVG hold at 672 us, 10% longer than CI's; the demod and
+`make crossings JOBS=4` on commit 8bee023, 2026-12-24, before the core simulated the drawn VCO.
+The core's benches simulated the VCO on its schematic and the bias from its extraction, and the
+slicer and the data filter on their schematics. That commit had the AVG hold at 672 us, 10% longer than CI's; the demod and
 filter figures below come from it. Two runs failed and three rows were missed.
 
 | Bench | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
@@ -161,6 +159,31 @@ What failed:
   the swing; the same miss stands at slow_cold in CI (`signoff/pending`).
 - **count at slow_cold_vmax, -0.60%.** A stretch row, printed only.
 
+## Benches with the drawn VCO
+
+The VCO, loop and hold benches were run again with every drawn block extracted, by `make
+build/crossings/BENCH@POINT.log` at 3e26823 (2026-12-25). The demod, startup, count and ota
+benches were not run again at the crossings on the drawn VCO, so the table above is still their
+last record.
+
+| Bench | Figure | Limit | slow_cold_vmax | fast_hot_vmin | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| vco | fmin_mhz | at most 6 (vco_fmin) | 4.27 | 4.75 | 4.08 | 4.82 |
+| vco | fmax_mhz | at least 10 (vco_fmax) | 13.33 | 13.30 | 12.14 | 12.42 |
+| vco | f_vref_mhz | no row | 9.35 | 9.16 | 8.42 | 8.84 |
+| vco | kv_mhz_per_v | no row | 8.59 | 11.46 | 10.78 | 7.55 |
+| vco | vlock_v | no row | 0.501 | 0.439 | 0.502 | 0.548 |
+| vco_hold | hold_step_pct | -0.5 to 0.5 (vco_hold_step) | +0.41 | +0.15 | +0.29 | +0.21 |
+| loop | phase_margin_deg | at least 45 (phase_margin) | 57.5 | 51.0 | 49.8 | 58.4 |
+| loop | crossover_khz | no row | 359 | 617 | 471 | 364 |
+| loop | kv_mhz_per_v | no row | 8.82 | 11.42 | 10.60 | 7.50 |
+| loop | zeta | no row | 0.83 | 0.89 | 0.74 | 0.85 |
+
+Every row holds at every crossing. Against the margin targets, the VCO's worst ends are 4.82 MHz
+(within 5.4) and 12.14 MHz (past 11), and the least phase margin is 49.8 deg at slow_cold_bcs
+(target 49.5). The swing and lock targets have no figure on the drawn VCO at the crossings, since
+the demod bench was not run there.
+
 ## The slicer at the lock points
 
 The loop locks between about 0.42 V and 0.57 V of control on the schematic (0.485 V at tt), and
@@ -190,3 +213,7 @@ The run above took 153.5 CPU minutes in its 38 runs (GNU time's user and system 
 29.3. On two cores the whole target therefore takes about 77 minutes (153.5 / 2), and it took 43
 minutes of wall time with `JOBS=4` on this machine while other runs shared it. `make
 slicer-lock-points` takes 10.9 CPU minutes, 5.5 minutes on two cores.
+
+On the drawn VCO, at 3e26823, the vco bench took 13 to 20 CPU minutes a point, the loop bench 25
+to 27 and the hold bench 8 to 10, on a machine that then ran every bench about 2.5 times slower
+than for the run above.

@@ -18,14 +18,13 @@ EN, TM1, TM0 ----> ctrl (logic) ------------------------------+       data_filte
 CKS ----------------->|<------------------------- slicer <--------------+
 ```
 
-The VCO and the bias are drawn. The bias is simulated from its extracted netlist everywhere. The VCO
-is signed off extracted by its own configuration, `signoff/vco.toml`, and the core's benches
-simulate it on its schematic, since its extraction still runs off-centre (see "What is not met").
-Every other block is simulated on its schematic (junction areas and estimated wire loads). The
-slicer and the data filter are drawn too; the tables come from the run before they were, and
-"What is not met" gives the run with them extracted. Each table says where its figures come from. Unless a line says otherwise, every figure was printed by
-`signoff run signoff/mast-lock.toml`, `signoff run signoff/vco.toml` and `signoff run
-signoff/bias.toml` inside `.ci/run` on a clean clone of b704893 on 2026-12-24.
+The VCO, the bias, the slicer and the data filter are drawn, and every bench of the core simulates
+their extracted netlists. Every other block is simulated on its schematic (junction areas and
+estimated wire loads). No whole CI run has finished with the drawn VCO in the core, since one
+acceptance run then takes longer than CI's limit on this machine ("What is not met"). Each table
+therefore names the run that gave its figures. Most come from the design at 3e26823: the acceptance
+deck that `signoff run signoff/mast-lock.toml` wrote, run by `ngspice -b` alone at each corner, and
+`signoff sim signoff/mast-lock.toml BENCH --corner C` for the block benches, on 2026-12-25.
 
 ## Pins
 
@@ -81,59 +80,64 @@ the IF to 20 MHz after 58.9 us. A loss that recovers between two checks is not r
 
 Acceptance run of `bench/demod.sp` and the block benches at the corners of the specification: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff, 1.32 V, 70 C, best
-passives).
+passives). The Run column names the run: (A) the acceptance deck that signoff wrote at 3e26823, run
+by `ngspice -b` alone; (B) `signoff sim signoff/mast-lock.toml BENCH --corner C` at 3e26823; (C)
+`signoff run signoff/vco.toml` at 3e26823; (D) `.ci/run` on a clean clone of 6dcf3ca, for benches
+without the VCO; (E) `.ci/run` on a clean clone of b704893. In (A) to (C) every drawn block is
+extracted, (D) had every drawn block but the VCO extracted, and (E) only the bias.
 
-| Figure | tt | slow_cold | fast_hot | Limit | Source |
+| Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | bias extracted |
-| Lock time from EN | 5.47 us | 8.48 us | 3.96 us | 20 us | bias extracted |
-| TRACK low after EN | 7.84 us | 10.74 us | 6.33 us | 15 us (own row) | bias extracted |
-| LOCK falls after its first rise | never | never | never | never (own row) | bias extracted |
-| Control swing at ±300 kHz | 61.3 mV | 80.1 mV | 61.0 mV | at least 35 mV | bias extracted |
-| AVG walk a slicer clock over the pattern | -46.8 uV | -49.6 uV | -36.6 uV | ±50 uV (own row) | bias extracted |
-| VCTRL one REF period after EN | -0.025 V | -0.014 V | -0.021 V | -0.05 to 0.15 V (own row) | bias extracted |
-| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us | | bias extracted |
-| Supply power, locked | 17.5 uW | 12.3 uW | 26.9 uW | 30 uW at tt | bias extracted |
-| of which logic | 2.90 uW | 2.56 uW | 3.37 uW | | synthesised netlist |
-| Loop phase margin | 55.0 deg | 54.7 deg | 51.5 deg | at least 45 deg | bias extracted |
-| OTA phase margin in the network | 68.3 deg | 70.0 deg | 68.3 deg | at least 45 deg | bias extracted |
-| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz | | bias extracted |
-| VCO at 0.15 V | 4.09 MHz | 3.59 MHz | 4.22 MHz | at most 6 MHz | bias extracted |
-| VCO at VDD - 0.15 V | 13.75 MHz | 11.24 MHz | 14.06 MHz | at least 10 MHz | bias extracted |
-| VCO at 0.15 V and VDD - 0.15 V, `signoff/vco.toml` | 5.26, 15.97 MHz | 4.20, 12.41 MHz | 6.54, 16.35 MHz | fmax at least 10 MHz (own row) | VCO and bias extracted |
-| VCO reference overshoot, REF step of 5% | 15.4% | 12.9% | 18.9% | at most 25% (own row) | bias extracted |
-| Count against FB's frequency, ATEST 0.45 V | +0.13% (487) | -2.04% (448), missed | +0.06% (447) | ±0.5% (stretch) | bias extracted |
-| Start-up after a 10 us ramp | 1.5 us | 5.0 us | 1.5 us | 10 us | bias extracted |
-| Bias alone, start-up after a 10 us ramp, `signoff/bias.toml` | 0.93 us | 1.09 us | 0.77 us | 10 us (own row) | bias extracted |
-| AVG hold time constant | 612 us | 625 us | 606 us | 250 to 700 us (own rows) | schematic |
-| Slicer offset, 3 sigma of 40 samples | -5.96 to +6.03 mV | | | 10 mV | bias extracted |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | A |
+| Lock time from EN | 6.22 us | 10.61 us | 4.21 us | at most 20 us | A |
+| TRACK low after EN (own row) | 8.59 us | 12.61 us | 6.58 us | at most 15 us | A |
+| LOCK falls after its first rise (own row) | never | never | never | never | A |
+| Control swing, ±300 kHz | 66.4 mV | 83.7 mV | 68.5 mV | at least 35 mV | A |
+| AVG walk a slicer clock (own row) | -101.3 uV, missed | -124.6 uV, missed | -111.4 uV, missed | within ±50 uV | A |
+| VCTRL one REF period after EN (own row) | -0.025 V | -0.014 V | -0.022 V | -0.05 to 0.15 V | A |
+| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us |  | A |
+| Supply power, locked | 19.0 uW | 13.6 uW | 28.9 uW | 30 uW at tt (stretch 12 uW) | A |
+| of which logic | 2.99 uW | 2.71 uW | 3.40 uW |  | A |
+| Loop phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg | B |
+| Kv and lock point at 8 MHz (no row) | 10.00 MHz/V at 0.470 V | 8.56 MHz/V at 0.510 V | 9.30 MHz/V at 0.569 V |  | B |
+| OTA phase margin in the network | 68.0 deg | 69.8 deg | 68.0 deg | at least 45 deg | B |
+| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz |  | B |
+| VCO at 0.15 V | 4.27 MHz | 3.99 MHz | 4.28 MHz | at most 6 MHz | B |
+| VCO at VDD - 0.15 V | 13.45 MHz | 11.21 MHz | 13.32 MHz | at least 10 MHz | B |
+| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | 4.28, 13.34 MHz | 3.99, 11.11 MHz | 4.29, 13.25 MHz | at most 6, at least 10 MHz | C |
+| VCO step when TRACK falls, CTRL held (own row) | +0.25% | +0.44% | +0.27% | within ±0.5% | B |
+| VCO reference overshoot, REF step of 5% (own row) | 18.2% | 13.5% | 21.5% | at most 25% | B |
+| Count against FB's frequency, stretch | -0.06% | -2.82%, missed | -0.05% | within ±0.5% | B |
+| Slicer offset, 3 sigma of 40 samples | -5.09 to +4.26 mV |  |  | within ±10 mV | D |
+| Start-up after a 10 us supply ramp | 0.5 us | 5.5 us | 1.5 us | at most 10 us | B |
+| Bias start-up alone (`signoff/bias.toml`) | 0.93 us | 1.09 us | 0.77 us | at most 10 us | E |
+| AVG hold time constant (own rows) | 536 us | 548 us | 519 us | 250 to 700 us | B |
 
-The power at tt splits into 14.6 uW of transistors, from the transient from 16 to 20 us after EN,
-and 2.90 uW of logic (2.77 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
-the synthesised netlist at the run's own activity. The logic figure is an estimate. At slow_cold
-and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of the supply, since the
-kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
-specification's stretch row of 12 uW is missed by 5.5 uW. The supply power at the other corners is
-not a row of the specification.
+The power at tt splits into 16.1 uW of transistors, from the transient from 16 to 20 us after
+EN, and 2.99 uW of logic (2.85 uW of cells and 0.13 uW of clock tree), from OpenSTA's
+report_power on the synthesised netlist at the run's own activity (A). The logic figure is an
+estimate. At slow_cold and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of
+the supply, since the kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
+specification's stretch row of 12 uW is missed by 7.0 uW. The supply power at the other
+corners is not a row of the specification.
 
 The acceptance run feeds each block of the core through its own supply source and prints each
 block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
-within 1%, and the run fails if they don't. Figures in uW, bias extracted, every other block from
-its schematic, from the CI run of b704893:
+within 1%, and the run fails if they don't. Figures in uW, every drawn block extracted, from (A):
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias | 0.609 | 0.406 | 0.945 |
-| limiter | 2.161 | 0.846 | 4.948 |
-| pfd | 2.350 | 1.636 | 3.552 |
+| limiter | 2.398 | 1.044 | 5.188 |
+| pfd | 2.348 | 1.635 | 3.552 |
 | pi_network | 0.000 | 0.000 | 0.002 |
-| ota | 3.852 | 2.580 | 6.041 |
+| ota | 3.833 | 2.554 | 6.058 |
 | test_mux | 0.000 | 0.000 | 0.001 |
-| vco | 5.366 | 4.096 | 7.448 |
-| data_filter | 0.024 | 0.015 | 0.076 |
-| slicer | 0.266 | 0.150 | 0.489 |
+| vco | 6.554 | 5.029 | 9.041 |
+| data_filter | 0.037 | 0.024 | 0.098 |
+| slicer | 0.278 | 0.154 | 0.553 |
 | kit buffers of the logic's outputs | 0.000 | 0.000 | 0.018 |
-| transistors, all blocks | 14.629 | 9.728 | 23.519 |
+| transistors, all blocks | 16.057 | 10.847 | 25.457 |
 
 The VCO, the OTA, the PFD and the limiter draw 94% of it at tt. The pi_network's resistor pair
 carries the PFD's drive, which the PFD's own supply delivers, so the network itself shows none.
@@ -146,39 +150,42 @@ slicer's own share.
 
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
 8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter
-(TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. Bias
-extracted, every other block schematic.
+(TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. Every drawn
+block is extracted, from `signoff sim signoff/mast-lock.toml loop --corner C` at 3e26823.
 
 | Figure | tt | slow_cold | fast_hot | Plan |
 |---|---|---|---|---|
-| Phase margin | 55.0 deg | 54.7 deg | 51.5 deg | at least 45 deg (row), 49.5 deg (margin target) |
-| Kf | 97.2 mV/rad | 86.9 mV/rad | 108.4 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
-| Kv at the lock point | 10.75 MHz/V | 9.21 MHz/V | 10.16 MHz/V | at most 12 at 1.32 V, 14.7 at 1.08 V |
-| Lock point | 0.483 V | 0.538 V | 0.550 V | near VREF (0.60 V at tt) |
-| tau1, tau2 | 2.59, 1.10 us | 3.76, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
-| fn | 254 kHz | 184 kHz | 332 kHz | 170 to 370 kHz |
-| Damping | 0.87 | 0.74 | 0.94 | 0.75 to 1.1 |
-| Crossover | 479 kHz | 303 kHz | 668 kHz | |
+| Phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg (row), 49.5 deg (margin target) |
+| Kf | 97.0 mV/rad | 86.7 mV/rad | 108.2 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
+| Kv at the lock point | 9.94 MHz/V | 8.66 MHz/V | 9.24 MHz/V | at most 12 at 1.32 V, 14.7 at 1.08 V |
+| Lock point | 0.470 V | 0.511 V | 0.570 V | near VREF (0.60 V at tt) |
+| tau1, tau2 | 2.58, 1.10 us | 3.75, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
+| fn | 244 kHz | 178 kHz | 317 kHz | 170 to 370 kHz |
+| Damping | 0.84 | 0.72 | 0.89 | 0.75 to 1.1 |
+| Crossover | 447 kHz | 287 kHz | 611 kHz | |
 | OTA gain | 55.8 dB | 55.9 dB | 55.4 dB | |
 
-At the four crossings of the ranges the same bench gives, with the bias extracted and the VCO on
-its schematic (`make crossings`, `doc/crossings.md`; (a) is the rerun at a5198c2, the rest come
-from 8bee023):
+The damping at slow_cold is 0.72, a little under the plan's 0.75, as the drawn VCO's Kv there is
+8.66 MHz/V. The phase margin, which the row holds, is 54.3 deg.
+
+At the four crossings of the ranges the same bench gives, with every drawn block extracted (`make
+crossings` at 3e26823, `doc/crossings.md`):
 
 | Point | Phase margin | Crossover | Kv at the lock point | Lock point |
 |---|---|---|---|---|
-| tt (CI) | 55.0 deg | 479 kHz | 10.75 MHz/V | 0.483 V |
-| slow_cold (CI) | 54.7 deg | 303 kHz | 9.21 MHz/V | 0.538 V |
-| fast_hot (CI) | 51.5 deg | 668 kHz | 10.16 MHz/V | 0.550 V |
-| ss, 0 C, 1.32 V, wcs (a) | 57.6 deg | 375 kHz | 9.24 MHz/V | 0.567 V |
-| ff, 70 C, 1.08 V, bcs | 50.2 deg | 671 kHz | 12.48 MHz/V | 0.419 V |
-| ss, 0 C, 1.08 V, bcs (a) | 49.7 deg | 525 kHz | 11.96 MHz/V | 0.512 V |
-| ff, 70 C, 1.32 V, wcs | 57.9 deg | 477 kHz | 10.03 MHz/V | 0.540 V |
+| tt | 55.2 deg | 447 kHz | 9.94 MHz/V | 0.470 V |
+| slow_cold | 54.3 deg | 287 kHz | 8.66 MHz/V | 0.511 V |
+| fast_hot | 52.2 deg | 611 kHz | 9.24 MHz/V | 0.570 V |
+| ss, 0 C, 1.32 V, wcs | 57.5 deg | 359 kHz | 8.82 MHz/V | 0.502 V |
+| ff, 70 C, 1.08 V, bcs | 51.0 deg | 617 kHz | 11.42 MHz/V | 0.440 V |
+| ss, 0 C, 1.08 V, bcs | 49.8 deg | 471 kHz | 10.60 MHz/V | 0.502 V |
+| ff, 70 C, 1.32 V, wcs | 58.4 deg | 364 kHz | 7.50 MHz/V | 0.549 V |
 
 ![Loop gain](loop_gain.png)
 
-The loop gain and the tuning curves below are drawn by `make plots` from the CI run of b704893,
-bias extracted and VCO on its schematic.
+The loop gain and the tuning curves below are drawn by `python3 -m mastlock.plots loop` and
+`tuning` from the loop and vco benches' folders of the runs (B) at 3e26823, every drawn block
+extracted.
 
 The VCO's ring current is set by a switched-capacitor reference, C0·VREF·f_REF, with C0 three units
 of the ring's own MIM load, plus (VCTRL - VREF)/RD from a degenerated pair on VREF. So f(VREF) follows
@@ -186,8 +193,10 @@ the ratio of C0 to the ring's load and not VDD, temperature or the resistor corn
 1/VDD as Kf rises with it. The reference tracks REF only while TRACK is high, on the preamble's
 carrier; when TRACK falls the current is held on a MIM through a thick-oxide copy, since REF then
 carries the data. Its own loop is checked by the vco_reference bench, which steps REF by 5% and
-bounds the overshoot. The VCO draws about 4.5 uA at tt, and about 1 uA while EN is low with REF
-running.
+bounds the overshoot. With CTRL held at VREF, the held current moves the frequency by +0.25%,
++0.44% and +0.27% at tt, slow_cold and fast_hot when TRACK falls (vco_hold bench, own row ±0.5%,
+about 4 mV of VCTRL). The drawn VCO draws 5.5 uA at tt, and 1.6 uA while EN is low with REF
+running (vco bench).
 
 ![VCO tuning](vco_tuning.png)
 
@@ -219,8 +228,11 @@ and the flow now places it at 35%, so that its detailed routing converges in fou
 `model/loop_model.sv` is a real-number model of the loop whose parameters come from the block
 benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -6.57% of
 the transistors' own run of the loop's blocks (58.4 mV against 62.5 mV; the row allows ±10%), in the
-`model` bench, which used 24.6 CPU-minutes inside the CI run of b704893. The `model_params` bench
-gives each corner's parameters and the model's own figures in 5.2 to 5.8 CPU-minutes a corner:
+`model` bench, which used 24.6 CPU-minutes inside the CI run of b704893. With every drawn block
+extracted that bench's transistor deck stops with "timestep too small" at 18.53 us (B), so the row
+has no figure now. The `model_params` bench gives each corner's parameters and the model's own
+figures. The table is the CI run of b704893, with the VCO on its schematic; with every drawn block
+extracted it gives 0, 0, 0 PRBS errors and a model lock of 6.06, 8.56, 4.81 us at tt, slow_cold and fast_hot (B).
 
 | Figure, `model_params` bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -244,11 +256,14 @@ The records are model runs with parameters from the schematic and extracted bloc
 ### Layout
 
 The VCO, with its switched-capacitor reference, V-to-I, ring and output stage, is drawn by
-`layout/vco.py` in 119.7 um by 73.2 um (8761 um2, 900 fF of wiring). The degenerated pair, the
-amplifier pair and the tail mirror are common-centroid with dummies, XMSC sits beside its copy, the
-five ring stages are identical tiles in one orientation, the eight unit MIMs of the ring loads and C0
-form one array with a dummy at each end, and the degeneration resistors are 40 equal segments a side
-with dummy ends. The bias (beta multiplier, start-up, output mirrors and the VREF divider) is drawn
+`layout/vco.py` in 119.7 um by 71.4 um (694 fF of wiring). The degenerated pair, the amplifier
+pair and the tail mirror are common-centroid with dummies, XMSC sits beside its copy, the five ring
+stages are identical tiles in one orientation, and the ring's unit MIMs and C0's three units form
+one array with dummies. The degeneration resistor is one bent rppd PCell of 80 segments, and the
+reference's resistors are bent rhigh PCells. C0's node T runs on the outermost track of its
+channel, past the tracks of the held gates, and carries 9.8 fF of wiring against C0's 27 fF. The
+held gates sit on the top plates of their MIMs, whose supply plates shield them, and carry 10.8 and
+9.0 fF. The bias (beta multiplier, start-up, output mirrors and the VREF divider) is drawn
 by `layout/bias.py` in 142.4 um by 39.2 um (5576 um2), with the core pair and the mirrors
 common-centroid with dummies and the VREF halves drawn alike. Both share the kit's layers, vias and
 PCell calls through `layout/kit.py`. DRC in the kit's KLayout deck is clean and LVS matches for both,
@@ -306,11 +321,11 @@ is C0·VREF·f_REF, so the ring has no current without REF.
    It prints both codes, both frequencies (code x 8 MHz / 512, 15.625 kHz a count) and
    `kv_mhz_per_v`. It refuses a capture with a CKS edge before 70 us, fewer than 12 bits, DATA that
    changes while CKS is low (a capture on the swapped edge), a stuck or overflowed count, and a pair
-   of levels whose frequency falls as ATEST rises. The VCO's schematic gives about 9 to 11 MHz/V at
-   the lock point over the corners (vco bench).
+   of levels whose frequency falls as ATEST rises. The drawn VCO gives about 8.6 to 10 MHz/V at
+   the lock point over the corners (vco bench, extracted).
 7. Loss of lock: with the part locked and CKS running, remove the IF. LOCK must fall within 110 us.
 
-The count bench runs step 4 on transistors, with the VCO on its schematic and the bias extracted, at one ATEST level at every
+The count bench runs step 4 on transistors, with every drawn block extracted, at one ATEST level at every
 corner, and decodes its capture with the reader and the frequency of `mastlock/kv.py`; Kv from two
 counts is tested on captures in `tests/cases/`, not on transistors. The CKS rates that you may use are up to 10 MHz in count mode (the logic is timed to
 it in the flow) and up to 400 kHz in normal mode.
@@ -319,23 +334,21 @@ it in the flow) and up to 400 kHz in normal mode.
 
 The lines are each corner's tuning table from the model_params bench's VCO deck, before it holds
 REF low, over a 64 us window. The points are the count bench's codes on transistors. Both come from
-the CI run of b704893, VCO on its schematic and bias extracted, and `make plots` draws them.
+the CI run of b704893, VCO on its schematic and bias extracted, and `make plots` draws them. On
+the drawn VCO the count bench reads codes 496, 463 and 441 at tt, slow_cold and fast_hot (B).
 
 ## What is not met
 
 `signoff/pending` lists what is still open, with its reason and best figure:
 
-- the drawn VCO's extraction in the core: C0's node carries 30.8 fF of wiring against C0's 35 fF,
-  so the extracted VCO runs fast at VREF and locks 0.18 to 0.26 V low (first draw), and its coupling
-  capacitors cost five to eight times the CPU; the core's benches simulate the VCO's schematic;
-- the margin targets at the seven points, met wherever measured on the VCO's schematic but not on
-  its extraction (`doc/crossings.md`);
-- the AVG walk at ss, 0 C, 1.32 V, wcs (-59.5 uV a clock) and the start-up bench at ff, 70 C,
-  1.32 V, wcs, which stops without a figure;
-- the stretch rows of power (17.5 uW) and count (-2.04% at slow_cold);
-- the PFD's current over the plan's 0.5 uA budget (about 1.2 uA);
-- the CPU time of one acceptance run and of CI;
-- with the slicer and the data filter extracted (`.ci/run` on a clean clone of 6dcf3ca): the AVG
-  walk, -86.6, -97.4 and -78.5 uV a clock against ±50, and the model's agreement, which had no
-  figure as the model bench's transistor deck stopped; the other rows held there, with the
-  40-sample slicer offset at -5.09 to +4.26 mV and the hold at 536, 548 and 519 us.
+- the AVG walk with every drawn block extracted, -101.3, -124.6 and -111.4 uV a clock at tt, slow_cold and
+  fast_hot against ±50, and the model's agreement, which has no figure as the model bench's
+  transistor deck stops with "timestep too small";
+- the CPU time of one acceptance run (140, 150 and 142 CPU-minutes at tt, slow_cold and fast_hot on
+  this machine) and of CI, which does not finish within its two-hour limit with the drawn VCO;
+- the margin targets at the seven points, met wherever measured on the drawn VCO, but the swing and
+  lock time have no figure there (`doc/crossings.md`);
+- the AVG walk at ss, 0 C, 1.32 V, wcs (-59.5 uV a clock, VCO on its schematic) and the start-up
+  bench at ff, 70 C, 1.32 V, wcs, which stops without a figure;
+- the stretch rows of power (19.0 uW) and count (-2.82% at slow_cold);
+- the PFD's current over the plan's 0.5 uA budget (about 1.2 uA).

@@ -1188,8 +1188,16 @@ channels, past an empty track.
 middle and C0's units at the right of the array. Fix: the top row reads PMOS, NMOS, PMOS, with
 XMS2 and XMS1N ending the NMOS part and XMS1P starting the second PMOS part, under C0's units,
 which follow the ring's units after a dummy. `signoff extract signoff/vco.toml vco` at 3728dc7
-gives T 11.1 fF of wiring (VSS 4.8, P1 2.4, X 1.3, P1B 1.2, P2 0.7), about 30% of C0, as the ring
-nodes carry about 30% of theirs.
+gave T 11.1 fF of wiring (VSS 4.8, P1 2.4, X 1.3, P1B 1.2, P2 0.7).
+
+**T's couplings moved with the columns.** A change in the band (CF wider, at b44eac9) moved the
+Metal3 columns, and with them the packing of channel top: T's couplings went from P1 2.4 and P1B
+1.2 fF to P1 0.8 and P1B 3.5 fF. P1 and P1B swing in opposite directions while T is joined to X,
+so a femtofarad more to P1B than to P1 adds 1.2 fC to C0's 23 fC a REF period: 13% more reference
+current there. Fix: T has the outermost track of channel top, past the tracks of VGF and VGH,
+which end far to its left, and XMS1N and XMS1P keep their gates' pads away from T. At 3e26823 T
+carries 9.8 fF (VSS 5.5, P2 1.2, P1 0.8, P1B 0.1), which puts the reference current within about
+1% of that at 578a4a8.
 
 **A step when TRACK fell.** The second draw ran 7.9% slower after TRACK fell with CTRL held. VGF,
 the held gate, carried 39.2 fF of wiring, 10.3 fF of it to REFD and 9.8 fF to X, so the charge
@@ -1199,9 +1207,19 @@ XMPS1 at the left end of the top row over CF's corner of the band, XRH, XRF and 
 of the band, VGF and VGH on quiet tracks, the hold switches facing each other across the first
 split with their VGH columns away from TRACK's and TRB's gates, and VGF and VGR on the top plates
 of CF and CR, which their VDD plates shield from the band. VGF now carries 10.8 fF (its largest
-switching neighbour VGR 0.7 fF) and VGH 9.0 fF (TRACK 0.1 fF, TRB 0.1 fF). The hold deck, new, read
-+0.20% at tt on that draw (`signoff sim signoff/vco.toml vco_hold --corner tt` at 3728dc7, before
-the row moved to `signoff/mast-lock.toml`).
+switching neighbour VGR 0.7 fF) and VGH 9.0 fF. The hold deck, new, read +0.20% at tt on that draw
+(`signoff sim signoff/vco.toml vco_hold --corner tt` at 3728dc7, before the row moved to
+`signoff/mast-lock.toml`).
+
+**What is left of the hold step.** On the schematic the hold deck reads +0.11% at ss, 0 C,
+1.08 V, bcs, and on the extraction +0.47% there (`make crossings` at 7135b92). VGH carries
+0.128 fF from TRACK and 0.056 fF from TRB, so TRACK's fall leaves about 0.08 fC on the held
+node's 650 fF, where the weakly inverted XMPS1 turns 0.1 mV into about 0.3% of current. Tried:
+XMHP's VGH column on its left, which took TRB's coupling to 1.4 fF beside XMPT's drain, and CF
+at 1.2 pF, which halves every charge's effect but took the reference over 12 us to settle at
+1.32 V with wcs passives (8.63 MHz at 8 us, 9.20 MHz at 12 us, make crossings at b44eac9), since
+the amplifier charges CF through the RC sections at the start. Both were taken back; the step
+stays within the row's ±0.5% at every point measured.
 
 **The extraction's cost.** The second draw's extraction held 112 resistor segments and 1,651
 coupling capacitors, 1,072 of them on the segments' joints, and the range deck took 10.4
@@ -1257,3 +1275,52 @@ VREF, the VCO read 7.59 MHz at 4.5 us, 7.97 MHz at 6 us and 8.13 MHz at 10 us (h
 slow_cold, 578a4a8), so the vco and range decks read the bottom of the range about 4% low there,
 and the hold deck's check refused its window of 8 to 10 us (0.25% apart). Fix: the vco and range
 decks open their first window at 7 us, and the hold deck drops TRACK at 12 us.
+
+**Where the drawn VCO stands.** At 3e26823, with every drawn block extracted, the core's vco bench
+gives 4.27 to 13.45, 3.99 to 11.21 and 4.28 to 13.32 MHz at tt, slow_cold and fast_hot, Kv 10.0,
+8.56 and 9.30 MHz/V at lock points of 0.470, 0.510 and 0.569 V; the loop bench 55.2, 54.3 and
+52.2 deg; the hold deck +0.25, +0.44 and +0.27% (`signoff sim signoff/mast-lock.toml BENCH --corner
+C`). The acceptance decks that signoff wrote there, run by `ngspice -b`, give no bit error, lock
+in 6.22, 10.61 and 4.21 us, a swing of 66.4, 83.7 and 68.5 mV, and an AVG walk of -101.3, -124.6
+and -111.4 uV a clock, which misses its ±50 uV; with the VCO on its schematic the walk was -86.6,
+-97.4 and -78.5 (6dcf3ca), and the swing is larger too (61.3, 80.1 and 61.0 mV on the VCO's
+schematic, b704893).
+
+## CI cost with the drawn VCO
+
+**CI ran out of time.** With the drawn VCO's layout key in `signoff/mast-lock.toml` (3e26823), CI
+did not finish within its 7200 s. The machine had slowed as well: one slicer sample took 229 s of
+CPU, alone on an idle machine, against 92 s in the run of 6dcf3ca with the same decks, so every
+bench costs about 2.5 times what `doc/ci_budget.md` lists for that run.
+
+**Where the acceptance run's time goes.** The first 12 us of the tt acceptance deck that signoff
+wrote at 3e26823, run by `ngspice -b` alone:
+
+| Core | CPU | Iterations | Accepted points | Rejected points | Load | Factor |
+|---|---|---|---|---|---|---|
+| drawn VCO extracted | 1778 s | 213,404 | 40,054 | 18,430 | 1108 s | 522 s |
+| VCO on its schematic | 1391 s | 207,087 | 38,776 | 17,027 | 840 s | 437 s |
+
+The drawn VCO adds 28% a run, and almost all of it a Newton iteration (8.3 against 6.7 ms), not in
+points. Magic extracts each finger as a transistor, so the drawn VCO holds 161 transistors against
+the schematic's 81 instances. Parallel fingers, merged, would leave 84 in the VCO and 262 in the
+core's extracted blocks against 360. The matrix factor, with the extracted nodes and couplings, takes
+29% of the time. A resistor segment is cheap beside them: decks of 100 rppd segments and of 100
+transistors took 1.5 and 9.5 us an evaluation. The whole acceptance decks then took 140, 150 and
+142 CPU-minutes at tt, slow_cold and fast_hot (1.09 to 1.14 million iterations, a third of the
+points rejected), each over CI's limit alone.
+
+**Tried: reltol 1e-3 and KLU in the acceptance deck.** With `.option reltol=1e-3` after the header,
+the tt run stopped with "timestep too small" at 9.65 us and the fast_hot run at 14.58 us (cause
+unrecorded), and the model bench's decks stopped at node xbias.net_12_n8_78 in the extracted bias.
+The hold deck at slow_cold passed at 1e-3 in 254 s against 481 s, reading +0.417% against
++0.445%. With `.option klu` the tt operating point failed (singular matrix at an internal node of a
+VCO resistor), and gmin and source stepping did not rescue it. Neither is kept.
+
+**Kept: the drawn blocks' own configurations take one core each in CI.** `.ci/run` ran the five
+configurations side by side, each with as many jobs as cores, so the three acceptance runs shared
+the machine with up to twenty other decks. The four small configurations now run with `-j 1`.
+`signoff run signoff/mast-lock.toml --only faults -j 3` first runs the whole specification on a
+clean copy, which stopped at its 60-minute limit, so the planted faults were not judged on the drawn
+VCO. Not fixed: one acceptance run still needs fewer transistor evaluations, fewer fingers in the drawn
+VCO or a cheaper time step, before CI fits its limit on this machine.
