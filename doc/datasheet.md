@@ -54,11 +54,12 @@ reference is released.
 ## Normal operation
 
 Hold EN low until the supply is steady, then raise it. The VCO starts at minimum control and the
-loop slews to the carrier. LOCK rises after 16 REF cycles in which neither PFD output lasted longer
-than about 8 ns. While TRACK is high, AVG follows the filtered control voltage DAT within about
+loop slews to the carrier. LOCK rises after 16 REF cycles in which no PFD pulse that ended was
+longer than about 8 ns. A PFD output that never ends, as with FB stopped, is not flagged, so LOCK
+alone does not show that the VCO runs. While TRACK is high, AVG follows the filtered control voltage DAT within about
 1 us. TRACK falls 8 REF cycles after LOCK. AVG then holds the carrier level: once a bit, on CKS, an
 8 fF capacitor takes DAT and shares it with AVG's 1.2 pF, so AVG averages the data with a time
-constant near 620 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
+constant of about 520 to 550 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
 TRACK to fall, at most 15 us after EN at every corner, before the first data bit.
 
 Clock CKS at the bit centre, at 200 kHz and never above 400 kHz in normal mode. The slicer decides
