@@ -205,12 +205,12 @@ running (vco bench).
 
 | Figure | Value | Source |
 |---|---|---|
-| Logic power at tt, acceptance run's activity | 2.90 uW | OpenSTA on the synthesised netlist, `demod` at tt |
-| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model |
-| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench |
-| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed |
-| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed |
-| Routing and antenna violations | 0 | `flow` bench, routed |
+| Logic power at tt, acceptance run's activity | 2.99 uW | OpenSTA on the synthesised netlist, acceptance run at tt (A) |
+| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model (E) |
+| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench (E) |
+| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed (E) |
+| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed (E) |
+| Routing and antenna violations | 0 | `flow` bench, routed (E) |
 
 The logic has 80 flip-flops and 25 clock gates. Routed at 35% core utilisation, it has 740 cells with fill,
 12763 um2 of cells in a core of 17972 um2. Every REF and VCO domain sits behind the kit's
