@@ -1,9 +1,12 @@
 mast-lock acceptance run
 .include $ROOT/circuit/mast_lock_core.sp
 
-* The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
-* 100 TOhm on every node gives one, far above the resistance of any node in the design.
-.option rshunt=1e14
+* The operating point fails at ss and 0 C without a path from the gigohm nodes to ground.
+* KLU, since SPARSE's factor took a third of the run. With the logic in the operating point,
+* KLU finds internal nodes of the VCO singular behind 100 and 10 TOhm, so 1 TOhm on every
+* node; at AVG's 0.47 V it leaks 0.47 pA, about -2 uV a clock on AVG's 1.2 pF.
+.option rshunt=1e12
+.option klu
 
 * supply, steady from t = 0
 VDD vdd 0 {vdd}

@@ -1,5 +1,7 @@
 * Slicer offset and walk behind the data filter
 .option rshunt=1e14
+* KLU, since the drawn blocks' couplings make SPARSE's factor most of the run
+.option klu
 
 * input common mode; --at cm=0.4 moves it to a lock point
 .param cm={vdd/2}
