@@ -1,12 +1,12 @@
 # CI budget
 
 CI (`.ci/run`) builds everything, runs `make test`, and then runs `signoff run` on every
-configuration in `signoff/` side by side: `signoff/mast-lock.toml` on every core, and the drawn
-blocks' own configurations on one core each. The aims are at most 30 minutes on eight cores and at
-most 3 CPU-hours in all, so that a two-core machine still finishes inside CI's two-hour limit. Both
-aims are missed today, by the acceptance runs, and both stay open in `signoff/pending` as
-`ci_time` and `demod_cpu`. With the drawn VCO in the core, CI does not finish inside its two-hour
-limit at all on this machine (see "The core with the drawn VCO").
+configuration in `signoff/`: `signoff/mast-lock.toml` on every core, and beside it the drawn blocks'
+own configurations one after another on one core at the lowest priority. The aims are at most 30
+minutes on eight cores and at most 3 CPU-hours in all, so that a two-core machine still finishes
+inside CI's two-hour limit. Both aims are missed today, by the acceptance runs, and both stay open
+in `signoff/pending` as `ci_time` and `demod_cpu`. With the drawn VCO in the core, CI does not
+finish inside its two-hour limit at all on this machine (see "The core with the drawn VCO").
 
 ## How the cost is measured
 

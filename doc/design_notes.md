@@ -1301,26 +1301,38 @@ wrote at 3e26823, run by `ngspice -b` alone:
 | drawn VCO extracted | 1778 s | 213,404 | 40,054 | 18,430 | 1108 s | 522 s |
 | VCO on its schematic | 1391 s | 207,087 | 38,776 | 17,027 | 840 s | 437 s |
 
-The drawn VCO adds 28% a run, and almost all of it a Newton iteration (8.3 against 6.7 ms), not in
-points. Magic extracts each finger as a transistor, so the drawn VCO holds 161 transistors against
-the schematic's 81 instances. Parallel fingers, merged, would leave 84 in the VCO and 262 in the
-core's extracted blocks against 360. The matrix factor, with the extracted nodes and couplings, takes
-29% of the time. A resistor segment is cheap beside them: decks of 100 rppd segments and of 100
-transistors took 1.5 and 9.5 us an evaluation. The whole acceptance decks then took 140, 150 and
-142 CPU-minutes at tt, slow_cold and fast_hot (1.09 to 1.14 million iterations, a third of the
-points rejected), each over CI's limit alone.
+The drawn VCO adds 28% a run, almost all of it in each Newton iteration (8.3 against 6.7 ms). Magic
+extracts each finger as a transistor, so the drawn VCO holds 161 transistors against the
+schematic's 81 instances; merged, parallel fingers would leave 84 in the VCO and 262 in the core's
+extracted blocks against 360. A resistor segment is cheap beside them (1.5 against 9.5 us an
+evaluation). SPARSE's factor takes 29% of the time: the drawn blocks' couplings make even these
+small matrices (2,014 equations in the core) costly to factor. The whole acceptance decks took 140,
+150 and 142 CPU-minutes at tt, slow_cold and fast_hot, each over CI's limit alone.
 
-**Tried: reltol 1e-3 and KLU in the acceptance deck.** With `.option reltol=1e-3` after the header,
-the tt run stopped with "timestep too small" at 9.65 us and the fast_hot run at 14.58 us (cause
-unrecorded), and the model bench's decks stopped at node xbias.net_12_n8_78 in the extracted bias.
-The hold deck at slow_cold passed at 1e-3 in 254 s against 481 s, reading +0.417% against
-+0.445%. With `.option klu` the tt operating point failed (singular matrix at an internal node of a
-VCO resistor), and gmin and source stepping did not rescue it. Neither is kept.
+**Fix: KLU where the factor dominates.** With `.option klu`, on decks that signoff wrote at
+3e26823, run by `ngspice -b`:
 
-**Kept: the drawn blocks' own configurations take one core each in CI.** `.ci/run` ran the five
-configurations side by side, each with as many jobs as cores, so the three acceptance runs shared
-the machine with up to twenty other decks. The four small configurations now run with `-j 1`.
-`signoff run signoff/mast-lock.toml --only faults -j 3` first runs the whole specification on a
-clean copy, which stopped at its 60-minute limit, so the planted faults were not judged on the drawn
-VCO. Not fixed: one acceptance run still needs fewer transistor evaluations, fewer fingers in the drawn
-VCO or a cheaper time step, before CI fits its limit on this machine.
+| Deck | Corner | SPARSE | KLU | Figures |
+|---|---|---|---|---|
+| slicer, one sample | tt | 203 s | 82 s | offset -0.6509 and -0.6506 mV, walk +0.282 and +0.285 uV |
+| model_hold | tt, slow_cold, fast_hot | 606, 450, 520 s | 181, 203, 205 s | equal to four digits |
+| vco, first 3 us | tt | 65 s | 59 s | |
+
+The VCO's own decks spend their time loading transistors and gain little, so only the acceptance,
+slicer and model_hold decks say `.option klu`. The slicer's 40 mismatch samples all converge with
+it (`signoff sim signoff/mast-lock.toml slicer --samples 40` at 03b7408): 3 sigma from -4.98 to
++4.19 mV.
+
+**The acceptance deck needs 1 TOhm with KLU.** With the logic's output bridges in the operating
+point, KLU finds internal nodes of the VCO (of XRD at 100 TOhm on every node, of a thick-oxide PMOS
+at 10 TOhm) singular, and gmin and source stepping do not rescue it; without those bridges, or at
+1 TOhm, it converges at all three corners. So the acceptance deck has `rshunt=1e12`: 0.47 pA out of
+AVG at 0.47 V, about -2 uV a clock on its 1.2 pF, in the direction of the walk already missed.
+
+**Looser time steps stop the acceptance deck.** reltol 1e-3 stopped it with "timestep too small" at
+9.65 us (tt) and 14.58 us (fast_hot), and trtol 7 in place of the 1 that ngspice sets for decks
+with XSPICE devices (`set xtrtol=7`, half the points) at 12.22 us, each cause unrecorded.
+
+**CI starts fewer processes beside the acceptance runs.** `.ci/run` runs the four drawn blocks'
+configurations one after another on one core at the lowest priority, beside
+`signoff/mast-lock.toml`.
