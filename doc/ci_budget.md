@@ -5,8 +5,9 @@ configuration in `signoff/`: `signoff/mast-lock.toml` on every core, and beside 
 own configurations one after another on one core at the lowest priority. The aims are at most 30
 minutes on eight cores and at most 3 CPU-hours in all, so that a two-core machine still finishes
 inside CI's two-hour limit. Both aims are missed today, by the acceptance runs, and both stay open
-in `signoff/pending` as `ci_time` and `demod_cpu`. With the drawn VCO in the core, CI does not
-finish inside its two-hour limit at all on this machine (see "The core with the drawn VCO").
+in `signoff/pending` as `ci_time` and `demod_cpu`. With the drawn VCO in the core, CI finishes
+inside its two-hour limit on this machine only with the acceptance deck on KLU (see "The core with
+the drawn VCO on KLU").
 
 ## How the cost is measured
 
@@ -111,9 +112,37 @@ the run of 6dcf3ca, so the machine ran every deck about 2.5 times slower than in
 | slicer | tt, one sample alone | 3.8 | 1.0 | no |
 | vco.toml, whole run | tt, slow_cold, fast_hot | 11.4 in all | | |
 
-The acceptance run alone is past CI's two hours here, so CI cannot finish on this machine until
-one acceptance run is cut by more than half. The design notes ("CI cost with the drawn VCO") keep
-the profile and the two settings that were tried.
+Those acceptance runs, each past CI's two hours alone, were on SPARSE; the design notes ("CI cost
+with the drawn VCO") keep their profile.
+
+## The core with the drawn VCO on KLU
+
+The acceptance, slicer and model_hold decks now run on KLU (the acceptance deck with 1 TOhm on
+every node, `acceptance_shunt` in `signoff/pending`), and `.ci/run` runs the drawn blocks'
+configurations one after another beside the core's. `.ci/run` on a clean clone of 8773026 on this
+machine (eight cores, empty HOME) then took 5985 s of wall time and 39,529 CPU-seconds (10.98
+CPU-hours), within CI's 7200 s and past both aims. Its benches, in CPU-minutes of ngspice or of the
+command, with the machine as slow as in the table above:
+
+| Bench | Corners, runs | CPU min a run | Budget a run | Within |
+|---|---|---|---|---|
+| demod (KLU) | tt, slow_cold, fast_hot | 76.2, 79.3, 76.2 | 37 | no |
+| slicer (KLU) | tt, 40 samples | 1.0 to 1.6 (47.8 in all) | 1.0 | no |
+| count | tt, slow_cold, fast_hot | 21.3, 21.3, 21.5 | 9.5 | no |
+| loop | tt, slow_cold, fast_hot | 17.0, 17.4, 17.9 | 8 | no |
+| model_params (model_hold on KLU) | tt, slow_cold, fast_hot | 13.4, 14.7, 15.4 | 6.5 | no |
+| vco | tt, slow_cold, fast_hot | 12.9, 12.1, 11.9 | 5.5 | no |
+| startup | tt, slow_cold, fast_hot | 8.1, 6.2, 9.2 | 3.7 | no |
+| vco_hold | tt, slow_cold, fast_hot | 8.3, 6.9, 7.1 | | |
+| vco_reference | tt, slow_cold, fast_hot | 5.9, 5.3, 5.8 | 2.5 | no |
+| filter | tt, slow_cold, fast_hot | 2.6, 3.4, 3.0 | 2 | no |
+| ota | tt, slow_cold, fast_hot | 0.7, 0.6, 0.6 | 0.5 | no |
+| flow | once | 22.2 | 12 | no |
+| model | tt | no figure, the transistor deck stops at 18.53 us | 27 | no figure |
+
+The specification took 5061 s of the core's run and its three planted faults 843 s. The budgets
+above were set on the faster machine and are kept; the misses stand in `signoff/pending` as
+`decision_path_cpu`.
 
 ## Where the time goes
 

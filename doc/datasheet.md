@@ -20,11 +20,9 @@ CKS ----------------->|<------------------------- slicer <--------------+
 
 The VCO, the bias, the slicer and the data filter are drawn, and every bench of the core simulates
 their extracted netlists. Every other block is simulated on its schematic (junction areas and
-estimated wire loads). No whole CI run has finished with the drawn VCO in the core, since one
-acceptance run then takes longer than CI's limit on this machine ("What is not met"). Each table
-therefore names the run that gave its figures. Most come from the design at 3e26823: the acceptance
-deck that `signoff run signoff/mast-lock.toml` wrote, run by `ngspice -b` alone at each corner, and
-`signoff sim signoff/mast-lock.toml BENCH --corner C` for the block benches, on 2026-12-25.
+estimated wire loads). Each table names the run that gave its figures. Most come from `.ci/run` on a
+clean clone of 8773026 (F), which finished in 5985 s on this machine; the acceptance rows there run
+with 1 TOhm on every node, so those tables also give the same decks at 100 TOhm ("Characteristics").
 
 ## Pins
 
@@ -81,62 +79,63 @@ the IF to 20 MHz after 58.9 us. A loss that recovers between two checks is not r
 
 Acceptance run of `bench/demod.sp` and the block benches at the corners of the specification: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff, 1.32 V, 70 C, best
-passives). The Run column names the run: (A) the acceptance deck that signoff wrote at 3e26823, run
-by `ngspice -b` alone; (B) `signoff sim signoff/mast-lock.toml BENCH --corner C` at 3e26823; (C)
-`signoff run signoff/vco.toml` at 3e26823; (D) `.ci/run` on a clean clone of 6dcf3ca, for benches
-without the VCO; (E) `.ci/run` on a clean clone of b704893. In (A) to (C) every drawn block is
-extracted, (D) had every drawn block but the VCO extracted, and (E) only the bias.
+passives). The Run column names the run: (F) `.ci/run` on a clean clone of 8773026, every drawn
+block extracted; (A) the acceptance deck that signoff wrote at 3e26823, run by `ngspice -b` alone.
+The acceptance deck in (F) runs on KLU with 1 TOhm from every node to ground, which its operating
+point needs; that 1 TOhm drains the VCO's held reference once TRACK falls, so its lock, TRACK and
+walk figures read worse than (A)'s, on the same decks at 100 TOhm on SPARSE, which the table gives
+beside them (`acceptance_shunt` in `signoff/pending`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | A |
-| Lock time from EN | 6.22 us | 10.61 us | 4.21 us | at most 20 us | A |
-| TRACK low after EN (own row) | 8.59 us | 12.61 us | 6.58 us | at most 15 us | A |
-| LOCK falls after its first rise (own row) | never | never | never | never | A |
-| Control swing, ±300 kHz | 66.4 mV | 83.7 mV | 68.5 mV | at least 35 mV | A |
-| AVG walk a slicer clock (own row) | -101.3 uV, missed | -124.6 uV, missed | -111.4 uV, missed | within ±50 uV | A |
-| VCTRL one REF period after EN (own row) | -0.025 V | -0.014 V | -0.022 V | -0.05 to 0.15 V | A |
-| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us |  | A |
-| Supply power, locked | 19.0 uW | 13.6 uW | 28.9 uW | 30 uW at tt (stretch 12 uW) | A |
-| of which logic | 2.99 uW | 2.71 uW | 3.40 uW |  | A |
-| Loop phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg | B |
-| Kv and lock point at 8 MHz (no row) | 10.00 MHz/V at 0.470 V | 8.56 MHz/V at 0.510 V | 9.30 MHz/V at 0.569 V |  | B |
-| OTA phase margin in the network | 68.0 deg | 69.8 deg | 68.0 deg | at least 45 deg | B |
-| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz |  | B |
-| VCO at 0.15 V | 4.27 MHz | 3.99 MHz | 4.28 MHz | at most 6 MHz | B |
-| VCO at VDD - 0.15 V | 13.45 MHz | 11.21 MHz | 13.32 MHz | at least 10 MHz | B |
-| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | 4.28, 13.34 MHz | 3.99, 11.11 MHz | 4.29, 13.25 MHz | at most 6, at least 10 MHz | C |
-| VCO step when TRACK falls, CTRL held (own row) | +0.25% | +0.44% | +0.27% | within ±0.5% | B |
-| VCO reference overshoot, REF step of 5% (own row) | 18.2% | 13.5% | 21.5% | at most 25% | B |
-| Count against FB's frequency, stretch | -0.06% | -2.82%, missed | -0.05% | within ±0.5% | B |
-| Slicer offset, 3 sigma of 40 samples | -5.09 to +4.26 mV |  |  | within ±10 mV | D |
-| Start-up after a 10 us supply ramp | 0.5 us | 5.5 us | 1.5 us | at most 10 us | B |
-| Bias start-up alone (`signoff/bias.toml`) | 0.93 us | 1.09 us | 0.77 us | at most 10 us | E |
-| AVG hold time constant (own rows) | 536 us | 548 us | 519 us | 250 to 700 us | B |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | F, A |
+| Lock time from EN | 7.59 us (A: 6.22) | 11.73 us (A: 10.61) | 4.58 us (A: 4.21) | at most 20 us | F |
+| TRACK low after EN (own row) | 9.84 us (A: 8.59) | 13.74 us (A: 12.61) | 6.83 us (A: 6.58) | at most 15 us | F |
+| LOCK falls after its first rise (own row) | never | never | never | never | F, A |
+| Control swing, ±300 kHz | 67.8 mV (A: 66.4) | 84.6 mV (A: 83.7) | 70.5 mV (A: 68.5) | at least 35 mV | F |
+| AVG walk a slicer clock (own row) | -148.8 uV (A: -101.3), missed | -151.9 uV (A: -124.6), missed | -184.6 uV (A: -111.4), missed | within ±50 uV | F |
+| VCTRL one REF period after EN (own row) | -0.026 V | -0.015 V | -0.023 V | -0.05 to 0.15 V | F |
+| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us |  | F |
+| Supply power, locked | 19.1 uW | 13.6 uW | 28.9 uW | 30 uW at tt (stretch 12 uW) | F |
+| of which logic | 3.07 uW | 2.78 uW | 3.42 uW |  | F |
+| Loop phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg | F |
+| Kv and lock point at 8 MHz (no row) | 10.00 MHz/V at 0.470 V | 8.56 MHz/V at 0.510 V | 9.30 MHz/V at 0.569 V |  | F |
+| OTA phase margin in the network | 68.0 deg | 69.8 deg | 68.0 deg | at least 45 deg | F |
+| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz |  | F |
+| VCO at 0.15 V | 4.27 MHz | 3.99 MHz | 4.28 MHz | at most 6 MHz | F |
+| VCO at VDD - 0.15 V | 13.45 MHz | 11.21 MHz | 13.32 MHz | at least 10 MHz | F |
+| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | 4.28, 13.34 MHz | 3.99, 11.11 MHz | 4.29, 13.25 MHz | at most 6, at least 10 MHz | F |
+| VCO step when TRACK falls, CTRL held (own row) | +0.25% | +0.44% | +0.27% | within ±0.5% | F |
+| VCO reference overshoot, REF step of 5% (own row) | 18.2% | 13.5% | 21.5% | at most 25% | F |
+| Count against FB's frequency, stretch | -0.06% | -2.82%, missed | -0.05% | within ±0.5% | F |
+| Slicer offset, 3 sigma of 40 samples | -4.98 to +4.19 mV |  |  | within ±10 mV | F |
+| Start-up after a 10 us supply ramp | 0.5 us | 5.5 us | 1.5 us | at most 10 us | F |
+| Bias start-up alone (`signoff/bias.toml`) | 0.93 us | 1.09 us | 0.77 us | at most 10 us | F |
+| AVG hold time constant (own rows) | 536 us | 548 us | 519 us | 250 to 700 us | F |
 
-The power at tt splits into 16.1 uW of transistors, from the transient from 16 to 20 us after
-EN, and 2.99 uW of logic (2.85 uW of cells and 0.13 uW of clock tree), from OpenSTA's
-report_power on the synthesised netlist at the run's own activity (A). The logic figure is an
-estimate. At slow_cold and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of
-the supply, since the kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The
-specification's stretch row of 12 uW is missed by 7.0 uW. The supply power at the other
-corners is not a row of the specification.
+The power at tt splits into 16.05 uW of transistors, from the transient from 16 to 20 us after EN,
+and 3.07 uW of logic (2.94 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
+the synthesised netlist at the run's own activity (F). The logic figure is an estimate. At slow_cold
+and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of the supply, since the
+kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The specification's stretch row
+of 12 uW is missed by 7.1 uW. The supply power at the other corners is not a row of the
+specification.
 
 The acceptance run feeds each block of the core through its own supply source and prints each
 block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
-within 1%, and the run fails if they don't. Figures in uW, every drawn block extracted, from (A):
+within 1%, and the run fails if they don't. Figures in uW, every drawn block extracted, from (F):
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias | 0.609 | 0.406 | 0.945 |
 | limiter | 2.398 | 1.044 | 5.188 |
-| pfd | 2.348 | 1.635 | 3.552 |
+| pfd | 2.348 | 1.637 | 3.555 |
 | pi_network | 0.000 | 0.000 | 0.002 |
-| ota | 3.833 | 2.554 | 6.058 |
+| ota | 3.831 | 2.553 | 6.055 |
 | test_mux | 0.000 | 0.000 | 0.001 |
-| vco | 6.554 | 5.029 | 9.041 |
+| vco | 6.556 | 5.030 | 9.046 |
 | data_filter | 0.037 | 0.024 | 0.098 |
-| slicer | 0.278 | 0.154 | 0.553 |
+| slicer | 0.269 | 0.155 | 0.532 |
 | kit buffers of the logic's outputs | 0.000 | 0.000 | 0.018 |
 | transistors, all blocks | 16.057 | 10.847 | 25.457 |
 
@@ -152,7 +151,8 @@ slicer's own share.
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
 8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter
 (TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. Every drawn
-block is extracted, from `signoff sim signoff/mast-lock.toml loop --corner C` at 3e26823.
+block is extracted, from `signoff sim signoff/mast-lock.toml loop --corner C` at 3e26823; (F) gives
+the same figures.
 
 | Figure | tt | slow_cold | fast_hot | Plan |
 |---|---|---|---|---|
@@ -185,8 +185,8 @@ crossings` at 3e26823, `doc/crossings.md`):
 ![Loop gain](loop_gain.png)
 
 The loop gain and the tuning curves below are drawn by `python3 -m mastlock.plots loop` and
-`tuning` from the loop and vco benches' folders of the runs (B) at 3e26823, every drawn block
-extracted.
+`tuning` from the loop and vco benches' folders of `signoff sim signoff/mast-lock.toml BENCH
+--corner C` at 3e26823, every drawn block extracted; (F) gives the same figures.
 
 The VCO's ring current is set by a switched-capacitor reference, C0·VREF·f_REF, with C0 three units
 of the ring's own MIM load, plus (VCTRL - VREF)/RD from a degenerated pair on VREF. So f(VREF) follows
@@ -205,12 +205,12 @@ running (vco bench).
 
 | Figure | Value | Source |
 |---|---|---|
-| Logic power at tt, acceptance run's activity | 2.99 uW | OpenSTA on the synthesised netlist, acceptance run at tt (A) |
-| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model (E) |
-| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench (E) |
-| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed (E) |
-| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed (E) |
-| Routing and antenna violations | 0 | `flow` bench, routed (E) |
+| Logic power at tt, acceptance run's activity | 3.07 uW | OpenSTA on the synthesised netlist, acceptance run at tt (F) |
+| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model (F) |
+| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench (F) |
+| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed (F) |
+| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed (F) |
+| Routing and antenna violations | 0 | `flow` bench, routed (F) |
 
 The logic has 80 flip-flops and 25 clock gates. Routed at 35% core utilisation, it has 740 cells with fill,
 12763 um2 of cells in a core of 17972 um2. Every REF and VCO domain sits behind the kit's
@@ -230,10 +230,10 @@ and the flow now places it at 35%, so that its detailed routing converges in fou
 benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -6.57% of
 the transistors' own run of the loop's blocks (58.4 mV against 62.5 mV; the row allows ±10%), in the
 `model` bench, which used 24.6 CPU-minutes inside the CI run of b704893. With every drawn block
-extracted that bench's transistor deck stops with "timestep too small" at 18.53 us (B), so the row
+extracted that bench's transistor deck stops with "timestep too small" at 18.53 us (F), so the row
 has no figure now. The `model_params` bench gives each corner's parameters and the model's own
 figures. The table is the CI run of b704893, with the VCO on its schematic; with every drawn block
-extracted it gives 0, 0, 0 PRBS errors and a model lock of 6.06, 8.56, 4.81 us at tt, slow_cold and fast_hot (B).
+extracted it gives 0, 0, 0 PRBS errors and a model lock of 6.06, 8.56, 4.81 us at tt, slow_cold and fast_hot (F).
 
 | Figure, `model_params` bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -336,20 +336,24 @@ it in the flow) and up to 400 kHz in normal mode.
 The lines are each corner's tuning table from the model_params bench's VCO deck, before it holds
 REF low, over a 64 us window. The points are the count bench's codes on transistors. Both come from
 the CI run of b704893, VCO on its schematic and bias extracted, and `make plots` draws them. On
-the drawn VCO the count bench reads codes 496, 463 and 441 at tt, slow_cold and fast_hot (B).
+the drawn VCO the count bench reads codes 496, 463 and 441 at tt, slow_cold and fast_hot (F).
 
 ## What is not met
 
 `signoff/pending` lists what is still open, with its reason and best figure:
 
-- the AVG walk with every drawn block extracted, -101.3, -124.6 and -111.4 uV a clock at tt, slow_cold and
-  fast_hot against ±50, and the model's agreement, which has no figure as the model bench's
-  transistor deck stops with "timestep too small";
-- the CPU time of one acceptance run (140, 150 and 142 CPU-minutes at tt, slow_cold and fast_hot on
-  this machine) and of CI, which does not finish within its two-hour limit with the drawn VCO;
+- the AVG walk with every drawn block extracted, -148.8, -151.9 and -184.6 uV a clock at tt,
+  slow_cold and fast_hot against ±50 (F; -101.3, -124.6 and -111.4 at 100 TOhm, (A)), and the
+  model's agreement, which has no figure as the model bench's transistor deck stops with "timestep
+  too small";
+- the 1 TOhm on every node of the acceptance deck, which KLU's operating point needs and which
+  drains the VCO's held reference, so the acceptance rows read worse than at 100 TOhm;
+- the CPU time of one acceptance run (76 to 79 CPU-minutes on KLU on this machine) and of CI
+  (5985 s and 10.98 CPU-hours, within the two-hour limit, over the aims of 30 minutes and 3
+  CPU-hours);
 - the margin targets at the seven points, met wherever measured on the drawn VCO, but the swing and
   lock time have no figure there (`doc/crossings.md`);
 - the AVG walk at ss, 0 C, 1.32 V, wcs (-59.5 uV a clock, VCO on its schematic) and the start-up
   bench at ff, 70 C, 1.32 V, wcs, which stops without a figure;
-- the stretch rows of power (19.0 uW) and count (-2.82% at slow_cold);
+- the stretch rows of power (19.1 uW) and count (-2.82% at slow_cold);
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA).

@@ -1302,15 +1302,15 @@ wrote at 3e26823, run by `ngspice -b` alone:
 | VCO on its schematic | 1391 s | 207,087 | 38,776 | 17,027 | 840 s | 437 s |
 
 The drawn VCO adds 28% a run, almost all of it in each Newton iteration (8.3 against 6.7 ms). Magic
-extracts each finger as a transistor, so the drawn VCO holds 161 transistors against the
-schematic's 81 instances; merged, parallel fingers would leave 84 in the VCO and 262 in the core's
-extracted blocks against 360. A resistor segment is cheap beside them (1.5 against 9.5 us an
-evaluation). SPARSE's factor takes 29% of the time: the drawn blocks' couplings make even these
-small matrices (2,014 equations in the core) costly to factor. The whole acceptance decks took 140,
-150 and 142 CPU-minutes at tt, slow_cold and fast_hot, each over CI's limit alone.
+extracts each finger as a transistor, so the drawn VCO holds 161 transistors against the schematic's
+81 instances; merged, parallel fingers would leave 84 in the VCO and 262 in the core's extracted
+blocks against 360. A resistor segment is cheap beside them (1.5 against 9.5 us an evaluation).
+SPARSE's factor takes 29% of the time: the drawn blocks' couplings make even these small matrices
+(2,014 equations in the core) costly to factor. The whole acceptance decks took 140, 150 and 142
+CPU-minutes at tt, slow_cold and fast_hot, each over CI's limit alone.
 
-**Fix: KLU where the factor dominates.** With `.option klu`, on decks that signoff wrote at
-3e26823, run by `ngspice -b`:
+**Fix: KLU where the factor dominates.** With `.option klu`, on decks that signoff wrote at 3e26823,
+run by `ngspice -b`:
 
 | Deck | Corner | SPARSE | KLU | Figures |
 |---|---|---|---|---|
@@ -1319,20 +1319,36 @@ small matrices (2,014 equations in the core) costly to factor. The whole accepta
 | vco, first 3 us | tt | 65 s | 59 s | |
 
 The VCO's own decks spend their time loading transistors and gain little, so only the acceptance,
-slicer and model_hold decks say `.option klu`. The slicer's 40 mismatch samples all converge with
-it (`signoff sim signoff/mast-lock.toml slicer --samples 40` at 03b7408): 3 sigma from -4.98 to
-+4.19 mV.
+slicer and model_hold decks say `.option klu`. The slicer's 40 mismatch samples all converge with it
+(`signoff sim signoff/mast-lock.toml slicer --samples 40` at 03b7408): 3 sigma from -4.98 to +4.19
+mV.
 
-**The acceptance deck needs 1 TOhm with KLU.** With the logic's output bridges in the operating
-point, KLU finds internal nodes of the VCO (of XRD at 100 TOhm on every node, of a thick-oxide PMOS
-at 10 TOhm) singular, and gmin and source stepping do not rescue it; without those bridges, or at
-1 TOhm, it converges at all three corners. So the acceptance deck has `rshunt=1e12`: 0.47 pA out of
-AVG at 0.47 V, about -2 uV a clock on its 1.2 pF, in the direction of the walk already missed.
+**The acceptance deck needs 1 TOhm with KLU, and that moves its figures.** The logic holds TRACK low
+while EN is low, so at the operating point the VCO's held reference and AVG are joined to nothing.
+With KLU at 100 or 10 TOhm on every node the operating point then fails ("singular matrix", gmin and
+source stepping do not rescue it); with TRACK_L driven high instead of by the logic it converges,
+and so does the deck at 1 TOhm. Anchoring only VGF and VGH with `.ic` did not. So the acceptance
+deck has `rshunt=1e12`, and that 1 TOhm drains the held reference once TRACK falls. Against the same
+decks at 100 TOhm on SPARSE (3e26823), in the CI run of 8773026 VCTRL falls 0.1 to 0.2 mV a us after
+TRACK falls at tt and fast_hot where it held flat within 0.05 mV, about 5 mV over the pattern:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Lock, 100 TOhm and 1 TOhm | 6.22, 7.59 us | 10.61, 11.73 us | 4.21, 4.58 us |
+| TRACK falls | 8.59, 9.84 us | 12.61, 13.74 us | 6.58, 6.83 us |
+| Swing | 66.4, 67.8 mV | 83.7, 84.6 mV | 68.5, 70.5 mV |
+| AVG walk | -101.3, -148.8 uV | -124.6, -151.9 uV | -111.4, -184.6 uV |
+
+No row changes its verdict: the walk is missed either way and the others hold with room, but the
+acceptance figures are those of a leakier circuit until KLU converges at 100 TOhm. The fix is to
+give the floating nodes their operating point without a shunt; it stays open in `signoff/pending` as
+`acceptance_shunt`.
 
 **Looser time steps stop the acceptance deck.** reltol 1e-3 stopped it with "timestep too small" at
-9.65 us (tt) and 14.58 us (fast_hot), and trtol 7 in place of the 1 that ngspice sets for decks
-with XSPICE devices (`set xtrtol=7`, half the points) at 12.22 us, each cause unrecorded.
+9.65 us (tt) and 14.58 us (fast_hot), and trtol 7 in place of the 1 that ngspice sets for decks with
+XSPICE devices (`set xtrtol=7`, half the points) at 12.22 us, each cause unrecorded.
 
 **CI starts fewer processes beside the acceptance runs.** `.ci/run` runs the four drawn blocks'
 configurations one after another on one core at the lowest priority, beside
-`signoff/mast-lock.toml`.
+`signoff/mast-lock.toml`. With KLU and this schedule, `.ci/run` on a clean clone of 8773026 finished
+in 5985 s and 10.98 CPU-hours on this machine, within CI's 7200 s (`doc/ci_budget.md`).
