@@ -94,8 +94,8 @@ The misses stand in `signoff/pending` as `decision_path_cpu`.
 
 ## The core with the drawn VCO
 
-With the VCO's layout key in `signoff/mast-lock.toml` (3e26823), CI did not finish within 7200 s.
-No whole run has finished since, so the table below gives each bench alone, in CPU-minutes of GNU
+With the VCO's layout key in `signoff/mast-lock.toml` (3e26823), CI did not finish within 7200 s. No
+whole run finished on those decks, so the table below gives each bench alone, in CPU-minutes of GNU
 time for the whole `signoff sim signoff/mast-lock.toml BENCH --corner C -j 1` at 3e26823, with six
 to ten runs sharing the eight cores. On that day one slicer sample took 229 s alone against 92 s in
 the run of 6dcf3ca, so the machine ran every deck about 2.5 times slower than in the tables above.
