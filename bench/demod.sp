@@ -2,10 +2,10 @@ mast-lock acceptance run
 .include $ROOT/circuit/mast_lock_core.sp
 
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground.
-* KLU, since SPARSE's factor took a third of the run. With TRACK low in the operating point,
-* KLU finds the matrix singular behind 100 and 10 TOhm, so 1 TOhm on every node. That drains
-* the VCO's held reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls, and the walk
-* and the lock time read worse than at 100 TOhm (doc/design_notes.md).
+* 1 TOhm on every node, not 100: at 100 TOhm KLU finds the operating point singular while TRACK
+* is low, and SPARSE spends a third of the run factoring. The 1 TOhm drains the VCO's held
+* reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls, and the walk and the lock time
+* read worse than at 100 TOhm (doc/design_notes.md).
 .option rshunt=1e12
 .option klu
 

@@ -1339,9 +1339,13 @@ TRACK falls at tt and fast_hot where it held flat within 0.05 mV, about 5 mV ove
 | Swing | 66.4, 67.8 mV | 83.7, 84.6 mV | 68.5, 70.5 mV |
 | AVG walk | -101.3, -148.8 uV | -124.6, -151.9 uV | -111.4, -184.6 uV |
 
-No row changes its verdict: the walk is missed either way and the others hold with room, but the
-acceptance figures are those of a leakier circuit until KLU converges at 100 TOhm. The fix is to
-give the floating nodes their operating point without a shunt; it stays open in `signoff/pending` as
+The shunt, not the solver, moves them: the first 17 us of the tt deck at 1 TOhm on SPARSE give LOCK
+rising 8.84 us and TRACK falling 9.84 us after EN, and VCTRL within 0.03 mV of the KLU run, against
+7.59 and 8.59 us at 100 TOhm. At 1 TOhm SPARSE also factors in 0.26 ms against 2.5 ms at 100 TOhm
+(1125 s for those 17 us), so most of the acceptance run's saving comes from the shunt. No row
+changes its verdict: the walk is missed either way and the others hold with room, but the acceptance
+figures are those of a leakier circuit until KLU converges at 100 TOhm. The fix is to give the
+floating nodes their operating point without a shunt; it stays open in `signoff/pending` as
 `acceptance_shunt`.
 
 **Looser time steps stop the acceptance deck.** reltol 1e-3 stopped it with "timestep too small" at
