@@ -4,8 +4,8 @@ mast-lock acceptance run
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground.
 * 1 TOhm on every node, not 100: at 100 TOhm KLU finds the operating point singular while TRACK
 * is low, and SPARSE spends a third of the run factoring. The 1 TOhm drains the VCO's held
-* reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls, and the walk and the lock time
-* read worse than at 100 TOhm (doc/design_notes.md).
+* reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls at tt and fast_hot, and the walk and
+* the lock time read worse than at 100 TOhm (doc/design_notes.md).
 .option rshunt=1e12
 .option klu
 

@@ -6,7 +6,7 @@
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground;
 * 100 TOhm on every node gives one, far above the resistance of any node in the design.
 .option rshunt=1e14
-* KLU, since the drawn blocks' couplings make SPARSE's factor half of the run
+* KLU, since SPARSE's factor took half of the run at 100 TOhm; the figures agree to four digits
 .option klu
 
 * supply and bias as in the core, with copies of the OTA's and the VCO's 250 nA diodes

@@ -131,8 +131,8 @@ CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff r
 configuration in `signoff/`: `signoff/mast-lock.toml` on every core, and beside it the drawn blocks'
 own configurations one after another on one core at the lowest priority. It prints its wall time and
 the CPU time of everything it started. The run (F) took 5985 s and 10.98 CPU-hours on this machine,
-which runs every deck about 2.5 times slower than when the earlier runs took 4035 s (6dcf3ca) and
-2911 s (b704893). `doc/ci_budget.md` gives each bench's CPU and budget, and `python3 -m
+where one slicer sample on SPARSE now takes 203 s against 92 s in the run of 6dcf3ca, which took
+4035 s (b704893: 2911 s). `doc/ci_budget.md` gives each bench's CPU and budget, and `python3 -m
 mastlock.budget build/signoff/mast-lock/spec` makes that table from a run's folders.
 
 Longer runs are make targets outside CI, whose results are kept in `doc/`:

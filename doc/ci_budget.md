@@ -117,12 +117,13 @@ with the drawn VCO") keep their profile.
 
 ## The core with the drawn VCO on KLU
 
-The acceptance, slicer and model_hold decks now run on KLU (the acceptance deck with 1 TOhm on
-every node, `acceptance_shunt` in `signoff/pending`), and `.ci/run` runs the drawn blocks'
-configurations one after another beside the core's. `.ci/run` on a clean clone of 8773026 on this
-machine (eight cores, empty HOME) then took 5985 s of wall time and 39,529 CPU-seconds (10.98
-CPU-hours), within CI's 7200 s and past both aims. Its benches, in CPU-minutes of ngspice or of the
-command, with the machine as slow as in the table above:
+The acceptance, slicer and model_hold decks now run on KLU (the acceptance deck with 1 TOhm on every
+node, `acceptance_shunt` in `signoff/pending`), and `.ci/run` runs the drawn blocks' configurations
+one after another beside the core's. `.ci/run` on a clean clone of 8773026 on this machine (eight
+cores, empty HOME) then took 5985 s of wall time and 39,529 CPU-seconds (10.98 CPU-hours), within
+CI's 7200 s and past both aims. Its benches, in CPU-minutes of ngspice or of the command, on the
+same machine, where one slicer sample on SPARSE took 203 s that day against 92 s in the run of
+6dcf3ca:
 
 | Bench | Corners, runs | CPU min a run | Budget a run | Within |
 |---|---|---|---|---|

@@ -1305,9 +1305,11 @@ The drawn VCO adds 28% a run, almost all of it in each Newton iteration (8.3 aga
 extracts each finger as a transistor, so the drawn VCO holds 161 transistors against the schematic's
 81 instances; merged, parallel fingers would leave 84 in the VCO and 262 in the core's extracted
 blocks against 360. A resistor segment is cheap beside them (1.5 against 9.5 us an evaluation).
-SPARSE's factor takes 29% of the time: the drawn blocks' couplings make even these small matrices
-(2,014 equations in the core) costly to factor. The whole acceptance decks took 140, 150 and 142
-CPU-minutes at tt, slow_cold and fast_hot, each over CI's limit alone.
+SPARSE's factor takes 29% of the time, though the matrix is small (2,014 equations in the core); at
+1 TOhm on every node SPARSE factors the same deck ten times faster (below), so the tiny pivots of
+the 100 TOhm shunt at nearly floating nodes, more than the extracted couplings, make it slow. The
+whole acceptance decks took 140, 150 and 142 CPU-minutes at tt, slow_cold and fast_hot, each over
+CI's limit alone.
 
 **Fix: KLU where the factor dominates.** With `.option klu`, on decks that signoff wrote at 3e26823,
 run by `ngspice -b`:
