@@ -2,8 +2,8 @@ mast-lock acceptance run
 .include $ROOT/circuit/mast_lock_core.sp
 
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground.
-* 1 TOhm on every node, not 100: at 100 TOhm KLU finds the operating point singular while TRACK
-* is low, and SPARSE spends a third of the run factoring. The 1 TOhm drains the VCO's held
+* 1 TOhm on every node, not 100: at 100 TOhm KLU found the operating point singular when this
+* deck still started TRACK low, and SPARSE spends a third of the run factoring. The 1 TOhm drains the VCO's held
 * reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls at tt and fast_hot, and the walk and
 * the lock time read worse than at 100 TOhm (doc/design_notes.md).
 .option rshunt=1e12
@@ -13,8 +13,9 @@ mast-lock acceptance run
 VDD vdd 0 {vdd}
 
 * FSK phase in cycles: 8 MHz carrier, then 1 0 1 1 1 0 0 0 at +-300 kHz, 5 us a bit from 21 us
+* The IF is switched on as EN rises, at a zero crossing, as when the patch wakes on a packet.
 VPH ph 0 pwl(0 0 21u 0 26u 1.5 31u 0 36u 1.5 41u 3 46u 4.5 51u 3 56u 1.5 61u 0)
-BIF ifs 0 v = 0.05*sin(2*pi*(8e6*time + v(ph)))
+BIF ifs 0 v = time < 1e-6 ? 0 : 0.05*sin(2*pi*(8e6*time + v(ph)))
 RIF ifs if 10k
 
 * pins
@@ -39,7 +40,14 @@ CDATA data 0 5f
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl"]
 ABRIN [slice cks wide fb ref tm0 tm1 en] [d_slice d_cks d_wide d_fb d_ref d_tm0 d_tm1 d_en] to_logic
 ALOGIC [d_slice d_cks d_wide d_fb d_ref d_tm0 d_tm1 d_en] [q_data q_track q_lock q_open] null ctrl_logic
-ABROUT [q_data q_track q_lock q_open] [data_l track_l lock_l open_l] to_pins
+* The logic's reset holds TRACK high while EN is low, but the cosimulation's outputs are low
+* at the operating point. A 2 ns pulse ORed into TRACK gives the operating point of a chip held
+* disabled, with the VCO's held reference at its idle level.
+VINIT init_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+ABINIT [init_s] [d_init] to_logic
+.model reset_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+AOR [q_track d_init] q_track_pin reset_or
+ABROUT [q_data q_track_pin q_lock q_open] [data_l track_l lock_l open_l] to_pins
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 PFD testbench: pulse area, width flag and current
 * Three detectors at fixed REF-to-FB offsets, each with its own resistor pair into a held
-* virtual ground. Offsets are positive when REF rises first.
+* virtual ground. Offsets are positive when REF rises first. Two more see FB or REF stand
+* still, as before the VCO starts or while the IF is away.
 
 .param period=125n tref=5n
 
@@ -14,10 +15,10 @@ Ven en_s 0 pwl(0 0 200n 0 201n {vdd})
 Ren en_s en 1k
 
 * one detector with its sources and load
-.subckt cell vdd mid en upn dn wide offset=0
+.subckt cell vdd mid en upn dn wide offset=0 ref_on=1 fb_on=1
 Vdd vdd pfd_vdd 0
-Vref ref_s 0 pulse(0 {vdd} {tref} 1n 1n {period/2-1n} {period})
-Vfb fb_s 0 pulse(0 {vdd} {tref+offset} 1n 1n {period/2-1n} {period})
+Vref ref_s 0 pulse(0 {vdd*ref_on} {tref} 1n 1n {period/2-1n} {period})
+Vfb fb_s 0 pulse(0 {vdd*fb_on} {tref+offset} 1n 1n {period/2-1n} {period})
 Rref ref_s ref 1k
 Rfb fb_s fb 1k
 Xdut pfd_vdd 0 en ref fb upn dn wide pfd
@@ -29,10 +30,12 @@ Vinn inn mid 0
 X1 vdd mid en upn1 dn1 wide1 cell offset=0.5n
 X2 vdd mid en upn2 dn2 wide2 cell offset=4n
 X3 vdd mid en upn3 dn3 wide3 cell offset=20n
+X4 vdd mid en upn4 dn4 wide4 cell offset=0 fb_on=0
+X5 vdd mid en upn5 dn5 wide5 cell offset=0 ref_on=0
 
 .control
 set num_threads=1
-save v(vdd) v(upn1) v(dn1) v(upn2) v(dn2) v(upn3) v(dn3) v(wide2) v(wide3) i(v.x1.vdd)
+save v(vdd) v(upn1) v(dn1) v(upn2) v(dn2) v(upn3) v(dn3) v(wide2) v(wide3) v(wide4) v(wide5) i(v.x1.vdd)
 tran 0.02n 1.25u 0 0.1n
 
 * net pulse area over eight cycles, as a width
@@ -61,6 +64,13 @@ meas tran wide_20 min v(wide3) from=0.5u to=1.25u
 let wide_at_4ns = wide_4 gt half
 let wide_at_20ns = wide_20 gt half
 print wide_at_4ns wide_at_20ns
+
+* width flag while FB or REF stands still, high from the first REF or FB edge's pulse on
+meas tran wide_fb min v(wide4) from=0.3u to=1.25u
+meas tran wide_ref min v(wide5) from=0.3u to=1.25u
+let wide_fb_stopped = wide_fb gt half
+let wide_ref_stopped = wide_ref gt half
+print wide_fb_stopped wide_ref_stopped
 
 * supply current in phase
 meas tran isup avg i(v.x1.vdd) from=0.25u to=1.25u

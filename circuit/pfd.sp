@@ -74,8 +74,16 @@ XM36 wd_m ORB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 XM37 wd_q wd_y VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum
 XM38 wd_q ORB wd_s VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum
 XM39 wd_s wd_y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum
-XM40 WIDE wd_q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, static flag
-XM41 WIDE wd_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, static flag
+
+* Flag, WIDE = wd_q' + ramp
+* The flop sees a pulse only as it ends. While FB or REF stands still one pulse never ends,
+* so the ramp itself raises WIDE once it passes mid-rail, and the logic counts no quiet cycle.
+XM46 rampb ramp VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, matches the flop's input stage
+XM47 rampb ramp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, matches the flop's input stage
+XM40 WIDE wd_q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; NAND, minimum, static flag
+XM48 WIDE rampb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; NAND, minimum, static flag
+XM41 WIDE wd_q wd_t VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; NAND, stacked pair at twice the width
+XM49 wd_t rampb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; NAND, stacked pair at twice the width
 
 * Wire load estimates
 Cw_up_a up_a VSS 1f
@@ -94,4 +102,5 @@ Cw_ramp ramp VSS 1f
 Cw_wd_x wd_x VSS 1f
 Cw_wd_y wd_y VSS 1f
 Cw_wd_q wd_q VSS 1f
+Cw_rampb rampb VSS 0.5f
 .ends pfd

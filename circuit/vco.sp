@@ -60,6 +60,12 @@ XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, ten times C0, the output pole near 
 * from where it settles at ss and 1.08 V. The small sink holds XMSC just on, and the loop
 * then settles in about 1 us from the first REF edge. It costs a PTAT 5% of the reference.
 XMK X NT VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 nA
+* preset while disabled
+* With EN low a bias copy stands in for C0's current, so the loop holds VG, and through the
+* two sections VGF, near their running level, with or without REF. When the IF comes on with
+* EN the ring then starts about 1 us after EN at slow_cold, not 2.9 us.
+XMKS XK NT VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.8 of the 250 nA diode, near C0's 190 nA at tt
+XMKE X ENB XK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum switch, off once EN is high
 
 * tail bias from the reference current
 * VG reaches the copy through two low-pass sections, which keep the reference rate out of

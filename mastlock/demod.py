@@ -62,6 +62,11 @@ def figures(path, vdd):
                                                    DATA_START, len(PATTERN), BEFORE_EDGE) * 1e6
     result["swing_mv"] = measure.swing(time, wave["v(xcore.vctrl)"], PATTERN, DATA_START,
                                        BIT_TIME) * 1e3
+    flag = measure.first_rise(time, wave["v(lock)"], half, enable)
+    if flag is not None:
+        result["lock_flag_us"] = (flag - enable) * 1e6
+        if lock is not None:
+            result["lock_flag_lag_us"] = result["lock_flag_us"] - result["lock_us"]
     drops = measure.lock_drops(time, wave["v(lock)"], half, enable)
     if drops is not None:
         result["lock_drops"] = drops
@@ -261,6 +266,8 @@ def main():
         print("the VCO never stayed within 1% of the carrier for 2 us before the data")
     if "track_us" not in result:
         print("TRACK never fell after enable")
+    if "lock_flag_lag_us" not in result:
+        print("LOCK never rose after enable, or the loop never locked, so lock_flag_lag_us has no figure")
     if "lock_drops" not in result:
         print("LOCK never rose after enable, so lock_drops has no figure")
 

@@ -155,6 +155,13 @@ def first_fall(time, wave, threshold, after):
     return None if len(edges) == 0 else float(edges[0])
 
 
+def first_rise(time, wave, threshold, after):
+    """First rising crossing after a time, or None."""
+    edges = crossings(time, wave, threshold, "rise")
+    edges = edges[edges > after]
+    return None if len(edges) == 0 else float(edges[0])
+
+
 def finite(value, name):
     """Refuse a figure that came out as NaN or infinite."""
     if value is None or not math.isfinite(value):

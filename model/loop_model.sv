@@ -370,6 +370,8 @@ module loop_model (
         wide = (t - pulse_start) > wide_t;
     endtask
 
+    // A second edge of the same input finds its pulse a period long, so WIDE is already high,
+    // as it is in the PFD once its ramp passes mid-rail.
     task automatic ref_rise(input real t);
         if (!en_on) return;
         if (dn) begin
@@ -378,7 +380,7 @@ module loop_model (
         end else if (!up) begin
             up = 1;
             pulse_start = t;
-        end
+        end else wide = 1;
     endtask
 
     task automatic vco_rise(input real t);
@@ -389,7 +391,7 @@ module loop_model (
         end else if (!dn) begin
             dn = 1;
             pulse_start = t;
-        end
+        end else wide = 1;
     endtask
 
     // ------------------------------------------------------------------

@@ -134,25 +134,28 @@ def test_average_of_unequal_steps():
 
 # the whole run's table
 
-def synthetic_run(tmp_path, lock_at=9e-6, vdd=1.2):
-    time = np.arange(0, 61e-6, 2e-9)
-    edges = vco_edges(lambda t: 6e6 if t < lock_at else CARRIER, stop=61e-6)
+def synthetic_run(tmp_path, lock_after=8e-6, vdd=1.2, flag_after=9e-6):
+    """A run on the bench's timeline; lock and the flag's rise are times after enable."""
+    enable, data_start = demod.ENABLE, demod.DATA_START
+    stop = data_start + 40e-6
+    time = np.arange(0, stop, 2e-9)
+    edges = vco_edges(lambda t: 6e6 if t < enable + lock_after else CARRIER, stop=stop)
     vctrl = np.full_like(time, 0.6)
     for index, bit in enumerate(demod.PATTERN):
-        inside = (time >= 21e-6 + 5e-6 * index) & (time < 26e-6 + 5e-6 * index)
+        inside = (time >= data_start + 5e-6 * index) & (time < data_start + 5e-6 * (index + 1))
         vctrl[inside] += 0.03 if bit == "1" else -0.03
     data = np.zeros_like(time)
     for index, bit in enumerate(demod.PATTERN):
-        inside = (time >= 24.3e-6 + 5e-6 * index) & (time < 29.3e-6 + 5e-6 * index)
+        inside = (time >= data_start + 3.3e-6 + 5e-6 * index) & (time < data_start + 8.3e-6 + 5e-6 * index)
         data[inside] = vdd * int(bit)
     columns = {
         "v(xcore.vctrl)": vctrl, "v(xcore.dat)": vctrl, "v(xcore.avg)": np.full_like(time, 0.6),
-        "v(data)": data, "v(lock)": np.where(time > 10e-6, vdd, 0.0),
-        "v(xcore.track)": np.where(time < 12e-6, vdd, 0.0),
+        "v(data)": data, "v(lock)": np.where(time > enable + flag_after, vdd, 0.0),
+        "v(xcore.track)": np.where(time < enable + 11e-6, vdd, 0.0),
         "v(fb)": square(time, edges, 60e-9),
         "v(ref)": np.zeros_like(time),
-        "v(cks)": square(time, 4e-6 + 5e-6 * np.arange(12), 2.5e-6),
-        "v(en)": np.where(time > 1e-6, vdd, 0.0),
+        "v(cks)": square(time, enable + 3e-6 + 5e-6 * np.arange(12), 2.5e-6),
+        "v(en)": np.where(time > enable, vdd, 0.0),
         "i(vdd)": np.full_like(time, -10e-6),
     }
     path = tmp_path / "demod.txt"
@@ -170,7 +173,7 @@ def test_run_figures_from_a_known_table(tmp_path):
 
 
 def test_run_without_lock_prints_no_lock_time(tmp_path):
-    result = demod.figures(synthetic_run(tmp_path, lock_at=30e-6), 1.2)
+    result = demod.figures(synthetic_run(tmp_path, lock_after=29e-6), 1.2)
     assert "lock_us" not in result
 
 
@@ -260,7 +263,7 @@ def test_walk_per_clock_refuses_too_few_edges():
 def test_run_figures_give_the_avg_walk(tmp_path):
     path = synthetic_run(tmp_path)
     time, wave = measure.read_table(path, demod.COLUMNS)
-    edges = 4e-6 + 5e-6 * np.arange(12)
+    edges = demod.ENABLE + 3e-6 + 5e-6 * np.arange(12)
     wave["v(xcore.avg)"] = stepped_avg(time, edges, -40e-6)
     write_table(path, time, wave)
     assert demod.figures(path, 1.2)["avg_walk_uv"] == pytest.approx(-40, rel=1e-6)
@@ -324,6 +327,37 @@ def test_lock_drops_ignore_a_fall_before_the_first_rise_after_enable():
 def test_lock_drops_of_a_lock_that_never_rises():
     time = np.linspace(0, 61e-6, 6101)
     assert measure.lock_drops(time, np.zeros_like(time), 0.6, 1e-6) is None
+
+
+def test_first_rise_after_a_time():
+    time = np.linspace(0, 61e-6, 6101)
+    wave = lock_wave(time, [0.2e-6, 0.5e-6, 6e-6, 40e-6])
+    assert measure.first_rise(time, wave, 0.6, 1e-6) == pytest.approx(6e-6, abs=0.02e-6)
+    assert measure.first_rise(time, wave, 0.6, 0) == pytest.approx(0.2e-6, abs=0.02e-6)
+
+
+def test_first_rise_of_a_flag_that_only_falls():
+    time = np.linspace(0, 61e-6, 6101)
+    wave = 1.2 - lock_wave(time, [6e-6])
+    assert measure.first_rise(time, wave, 0.6, 1e-6) is None
+
+
+def test_run_figures_give_the_lock_flag_lag_after_lock(tmp_path):
+    result = demod.figures(synthetic_run(tmp_path, flag_after=13e-6), 1.2)
+    assert result["lock_flag_us"] == pytest.approx(13, abs=0.01)
+    assert result["lock_flag_lag_us"] == pytest.approx(13 - result["lock_us"], abs=1e-9)
+    assert result["lock_flag_lag_us"] == pytest.approx(4, abs=0.3)
+
+
+def test_run_figures_give_a_negative_lag_for_a_flag_before_lock(tmp_path):
+    result = demod.figures(synthetic_run(tmp_path, flag_after=3e-6), 1.2)
+    assert result["lock_flag_lag_us"] == pytest.approx(3 - 9, abs=0.3)
+
+
+def test_run_without_lock_gives_no_lock_flag_lag(tmp_path):
+    result = demod.figures(synthetic_run(tmp_path, lock_after=29e-6), 1.2)
+    assert "lock_flag_us" in result
+    assert "lock_flag_lag_us" not in result
 
 
 def test_run_figures_give_lock_drops(tmp_path):
