@@ -537,3 +537,8 @@ worked cases by hand and with a behavioural model of the loop.
      - serious
      - Switches under C0, held nodes shielded, 2.4 um units; the core simulates the extraction.
      - ``vco``, ``vco_hold``, ``loop``, ``demod``; crossings.
+   * - 9
+     - IF on at EN: LOCK and TRACK came before the VCO ran.
+     - serious
+     - WIDE also rises on an unended pulse; reference preset while EN is low.
+     - ``demod``, IF at EN (``lock_flag_lag``); ``pfd``, FB or REF stopped.

@@ -30,56 +30,55 @@ procedure, is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of 8773026 on this machine (F), with the VCO,
+The figures below are from `.ci/run` on a clean clone of edf1cca on this machine (G), with the VCO,
 the bias, the slicer and the data filter simulated from their extracted layouts in every bench of
-the core. It took 5985 s and 10.98 CPU-hours, within CI's two hours, and ended with
+the core. It took 4614 s and 7.32 CPU-hours, within CI's two hours, and ended with
 `signoff/mast-lock.toml` SIGNOFF OPEN (the walk and the model's agreement, both in
 `signoff/pending`) and every drawn block's own configuration SIGNOFF PASS.
 
-The acceptance deck there runs on KLU with 1 TOhm from every node to ground, since KLU finds its
-operating point singular at 100 TOhm while TRACK is low. That 1 TOhm drains the VCO's held
-reference once TRACK falls, so the acceptance rows (Run F) read worse than the same decks at 100
-TOhm on SPARSE: (A) is the acceptance deck that signoff wrote at 3e26823, run by `ngspice -b` alone
-at 100 TOhm, and the table gives its figures beside (F)'s where they differ. `signoff/pending`
-keeps this as `acceptance_shunt`.
+The acceptance run switches the IF on as EN rises and starts from the operating point of a chip held
+disabled, with TRACK high. Its deck runs on KLU with 1 TOhm from every node to ground, which drains
+the VCO's held reference once TRACK falls (`acceptance_shunt` in `signoff/pending`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | F, A |
-| Lock time from EN | at most 20 us | 7.59 us (A: 6.22) | 11.73 us (A: 10.61) | 4.58 us (A: 4.21) | F |
-| TRACK low after EN (own row) | at most 15 us | 9.84 us (A: 8.59) | 13.74 us (A: 12.61) | 6.83 us (A: 6.58) | F |
-| LOCK falls after its first rise (own row) | never | never | never | never | F, A |
-| Control swing, ±300 kHz | at least 35 mV | 67.8 mV (A: 66.4) | 84.6 mV (A: 83.7) | 70.5 mV (A: 68.5) | F |
-| AVG walk a slicer clock (own row) | within ±50 uV | -148.8 uV (A: -101.3), missed | -151.9 uV (A: -124.6), missed | -184.6 uV (A: -111.4), missed | F |
-| VCTRL one REF period after EN (own row) | -0.05 to 0.15 V | -0.026 V | -0.015 V | -0.023 V | F |
-| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 19.1 uW |  |  | F |
-| Supply power, stretch | at most 12 uW | 19.1 uW, missed |  |  | F |
-| Loop phase margin | at least 45 deg | 55.2 deg | 54.3 deg | 52.2 deg | F |
-| Kv and lock point at 8 MHz (no row) |  | 10.00 MHz/V at 0.470 V | 8.56 MHz/V at 0.510 V | 9.30 MHz/V at 0.569 V | F |
-| OTA phase margin in the network | at least 45 deg | 68.0 deg | 69.8 deg | 68.0 deg | F |
-| VCO at 0.15 V | at most 6 MHz | 4.27 MHz | 3.99 MHz | 4.28 MHz | F |
-| VCO at VDD - 0.15 V | at least 10 MHz | 13.45 MHz | 11.21 MHz | 13.32 MHz | F |
-| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | at most 6, at least 10 MHz | 4.28, 13.34 MHz | 3.99, 11.11 MHz | 4.29, 13.25 MHz | F |
-| VCO step when TRACK falls, CTRL held (own row) | within ±0.5% | +0.25% | +0.44% | +0.27% | F |
-| VCO reference overshoot, REF step of 5% (own row) | at most 25% | 18.2% | 13.5% | 21.5% | F |
-| Count against FB's frequency, stretch | within ±0.5% | -0.06% | -2.82%, missed | -0.05% | F |
-| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.98 to +4.19 mV |  |  | F |
-| Start-up after a 10 us supply ramp | at most 10 us | 0.5 us | 5.5 us | 1.5 us | F |
-| Bias start-up alone (`signoff/bias.toml`) | at most 10 us | 0.93 us | 1.09 us | 0.77 us | F |
-| AVG hold time constant (own rows) | 250 to 700 us | 536 us | 548 us | 519 us | F |
-| Model against transistors, swing | within ±10% | no figure, the deck stops |  |  | F |
-| Model errors in 2,000 bits of PRBS-15, slicer offset ±10 mV (own row) | 0 | 0 | 0 | 0 | F |
-| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 |  |  | F |
-| Flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 9.22 ns, 0.107 ns, 0 |  |  | F |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | G |
+| Lock time from EN | at most 20 us | 5.21 us | 7.35 us | 4.33 us | G |
+| TRACK low after EN (own row) | at most 15 us | 7.59 us | 9.36 us | 6.71 us | G |
+| LOCK's first rise after lock (own row) | at least 0 | 1.38 us | 1.01 us | 1.38 us | G |
+| LOCK falls after its first rise (own row) | never | never | never | never | G |
+| Control swing, ±300 kHz | at least 35 mV | 67.9 mV | 84.6 mV | 70.5 mV | G |
+| AVG walk a slicer clock (own row) | within ±50 uV | -152.8 uV, missed | -149.4 uV, missed | -185.1 uV, missed | G |
+| VCTRL one REF period after EN (own row) | -0.05 to 0.15 V | -0.025 V | -0.021 V | -0.016 V | G |
+| Supply power, locked, at 1.2 V and 27 C | at most 30 uW | 18.9 uW |  |  | G |
+| Supply power, stretch | at most 12 uW | 18.9 uW, missed |  |  | G |
+| Loop phase margin | at least 45 deg | 55.2 deg | 54.1 deg | 52.2 deg | G |
+| Kv and lock point at 8 MHz (no row) |  | 10.01 MHz/V at 0.462 V | 8.39 MHz/V at 0.506 V | 9.24 MHz/V at 0.558 V | G |
+| OTA phase margin in the network | at least 45 deg | 68.0 deg | 69.8 deg | 68.0 deg | G |
+| VCO at 0.15 V | at most 6 MHz | 4.31 MHz | 4.03 MHz | 4.36 MHz | G |
+| VCO at VDD - 0.15 V | at least 10 MHz | 13.53 MHz | 11.26 MHz | 13.43 MHz | G |
+| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | at most 6, at least 10 MHz | 4.31, 13.41 MHz | 4.03, 11.16 MHz | 4.36, 13.37 MHz | G |
+| VCO step when TRACK falls, CTRL held (own row) | within ±0.5% | +0.17% | +0.42% | +0.11% | G |
+| VCO reference overshoot, REF step of 5% (own row) | at most 25% | 16.4% | 10.4% | 21.2% | G |
+| WIDE with FB or with REF stopped (own rows) | 1 | 1, 1 | 1, 1 | 1, 1 | G |
+| Count against FB's frequency, stretch | within ±0.5% | +0.07% | -2.03%, missed | +0.05% | G |
+| Slicer offset, 3 sigma of 40 samples | within ±10 mV | -4.98 to +4.19 mV |  |  | G |
+| Start-up after a 10 us supply ramp | at most 10 us | 0.5 us | 5.5 us | 1.5 us | G |
+| Bias start-up alone (`signoff/bias.toml`) | at most 10 us | 0.93 us | 1.09 us | 0.77 us | G |
+| AVG hold time constant (own rows) | 250 to 700 us | 536 us | 548 us | 519 us | G |
+| Model against transistors, swing | within ±10% | no figure, the deck stops |  |  | G |
+| Model errors in 2,000 bits of PRBS-15, slicer offset ±10 mV (own row) | 0 | 0 | 0 | 0 | G |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 |  |  | G |
+| Flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 9.22 ns, 0.107 ns, 0 |  |  | G |
 
-The power at tt is 16.05 uW of transistors, from the transient, and 3.07 uW of logic,
+The power at tt is 16.13 uW of transistors, from the transient, and 2.78 uW of logic,
 OpenSTA's estimate from the synthesised netlist at the run's own activity with a clock tree's
-share (F). The acceptance run also prints each block's share (the datasheet has the table). The
-planted faults were each caught in (F): R2 shorted to a tenth on the model's PRBS errors (193 to
-1173 errors), the OTA's Miller capacitor at a tenth on the OTA's phase margin (11.1 to 14.3 deg),
+share (G). The acceptance run also prints each block's share (the datasheet has the table). The
+planted faults were each caught in (G): R2 shorted to a tenth on the model's PRBS errors (198 to
+1113 errors), the OTA's Miller capacitor at a tenth on the OTA's phase margin (11.1 to 14.3 deg),
 and the code shifted out LSB first on the logic bench (3 failures). The layout faults of the bias,
 the slicer and the VCO are caught by their own configurations. Each drawn block's own
-configuration ended SIGNOFF PASS in (F), DRC clean and LVS matched: `signoff/vco.toml` (8550 um2),
+configuration ended SIGNOFF PASS in (G), DRC clean and LVS matched: `signoff/vco.toml` (8550 um2),
 `signoff/bias.toml` (5576 um2), `signoff/data_filter.toml` (3740 um2) and `signoff/slicer.toml`
 (6095 um2).
 
@@ -88,7 +87,7 @@ crossings`; `doc/crossings.md` has their figures and misses.
 
 ![Acceptance run at tt](doc/demod_tt.png)
 
-The plot is the acceptance run at tt from (A), drawn by `python3 -m mastlock.plots demod` on its
+The plot is the acceptance run at tt from (G), drawn by `python3 -m mastlock.plots demod` on its
 folder; `make demod` draws the same plot from its own `signoff sim` run. DAT follows
 the tones, and AVG holds the carrier level that it had when TRACK fell.
 
@@ -124,15 +123,14 @@ Turn two count-mode captures into Kv (the datasheet gives the capture format):
 Both `make` commands install the Python packages of `requirements.txt` first. `make all` also draws
 the VCO and the bias into `build/layout/` with `$PYTHON_EXE`, the Python that has KLayout (gdstk is
 installed into it from `requirements.txt`). With every drawn block extracted, one acceptance run
-takes 76 to 79 CPU-minutes on one core at tt, slow_cold and fast_hot on this machine (F), far over
+takes 51 to 53 CPU-minutes on one core at tt, slow_cold and fast_hot on this machine (G), far over
 the 15-minute target.
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each
 configuration in `signoff/`: `signoff/mast-lock.toml` on every core, and beside it the drawn blocks'
 own configurations one after another on one core at the lowest priority. It prints its wall time and
-the CPU time of everything it started. The run (F) took 5985 s and 10.98 CPU-hours on this machine,
-where one slicer sample on SPARSE now takes 203 s against 92 s in the run of 6dcf3ca, which took
-4035 s (b704893: 2911 s). `doc/ci_budget.md` gives each bench's CPU and budget, and `python3 -m
+the CPU time of everything it started. The run (G) took 4614 s and 7.32 CPU-hours on this machine;
+the run of 8773026 took 5985 s, that of 6dcf3ca 4035 s and that of b704893 2911 s. `doc/ci_budget.md` gives each bench's CPU and budget, and `python3 -m
 mastlock.budget build/signoff/mast-lock/spec` makes that table from a run's folders.
 
 Longer runs are make targets outside CI, whose results are kept in `doc/`:
@@ -166,15 +164,14 @@ Longer runs are make targets outside CI, whose results are kept in `doc/`:
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it.
 
-CI finishes within its two-hour limit on this machine (F, 5985 s), but not within its aims of 30
-minutes and 3 CPU-hours: one acceptance run takes 76 to 79 CPU-minutes on KLU. The acceptance deck
-needs 1 TOhm on every node for KLU's operating point, and that drains the VCO's held reference, so
-its lock, TRACK and walk figures read worse than at 100 TOhm (`acceptance_shunt`;
-`doc/design_notes.md`, "CI cost with the drawn VCO").
+CI finishes within its two-hour limit on this machine (G, 4614 s), but not within its aims of 30
+minutes and 3 CPU-hours: one acceptance run takes 51 to 53 CPU-minutes on KLU. The acceptance deck
+has 1 TOhm on every node, and that drains the VCO's held reference once TRACK falls
+(`acceptance_shunt`; `doc/design_notes.md`, "CI cost with the drawn VCO").
 
-With every drawn block extracted the AVG walk reads -148.8, -151.9 and -184.6 uV a clock at tt,
-slow_cold and fast_hot against ±50 (F; -101.3, -124.6 and -111.4 at 100 TOhm in (A)), and the model
-bench's transistor deck stops, so model_agreement has no figure. These two rows end `signoff run
+With every drawn block extracted the AVG walk reads -152.8, -149.4 and -185.1 uV a clock at tt,
+slow_cold and fast_hot against ±50 (G), and the model bench's transistor deck stops, so
+model_agreement has no figure. These two rows end `signoff run
 signoff/mast-lock.toml` SIGNOFF OPEN. Also open are the swing and lock margin targets at the
 crossings on the drawn VCO, the AVG walk and the start-up at one crossing each, the stretch power
 and count rows, the PFD's current budget, and the CPU time of one acceptance run and of CI.

@@ -52,6 +52,7 @@ budget must come with a note in `doc/design_notes.md`.
 | startup | tt, slow_cold, fast_hot | 2.8, 2.2, 3.3 | 4.49 to 4.77 | 23 to 27% | 3.7 |
 | filter | tt, slow_cold, fast_hot | 1.1, 1.2, 1.3 | 2.99 to 3.15 | 14 to 15% | 2 |
 | ota | tt, slow_cold, fast_hot | 0.2 each | no transient | | 0.5 |
+| pfd (rows since edf1cca) | tt, slow_cold, fast_hot | 0.9, 1.0, 1.0 (run of edf1cca) | | | 1.2 |
 | logic | once | under 0.1 | | | 0.5 |
 | fault pi_r2_short (model_params at three corners) | tt, slow_cold, fast_hot | 6.9, 6.4, 6.6 | 3.46 to 3.58 | 14 to 16% | 7.5 |
 | fault ota_miller_small (ota) | tt, slow_cold, fast_hot | 0.3, 0.2, 0.2 | no transient | | 0.5 |
@@ -70,7 +71,8 @@ startup), the loop bench waits 6 us for that reference before its Kv levels, `vc
 and the drawn VCO's range bench in `signoff/vco.toml` simulates 900 fF of extracted wiring with about
 1,400 coupling capacitors (0.5 to 4.7 CPU-minutes at tt). The design notes keep these changes.
 
-The limiter and pfd benches carry no row, so `signoff run` does not run them.
+The limiter bench carries no row, so `signoff run` does not run it. The pfd bench carries the rows
+on WIDE with FB or REF stopped since edf1cca; its CPU is from the run of edf1cca (below).
 
 ## The run with the slicer and the data filter drawn
 
@@ -145,6 +147,34 @@ The specification took 5061 s of the core's run and its three planted faults 843
 above were set on the faster machine and are kept; the misses stand in `signoff/pending` as
 `decision_path_cpu`.
 
+## The run with LOCK waiting for the VCO
+
+At edf1cca the acceptance deck switches the IF on at EN and starts TRACK high at the operating
+point, the PFD flags unended pulses, and the VCO's reference is preset while EN is low, so the loop
+locks 0.3 to 4.4 us sooner than in the run of 8773026. `.ci/run` on a clean clone of edf1cca on this machine (eight cores,
+empty HOME) took 4614 s of wall time and 26,355 CPU-seconds (7.32 CPU-hours), within CI's 7200 s
+and past both aims. Its benches, in CPU-minutes:
+
+| Bench | Corners, runs | CPU min a run | Budget a run | Within |
+|---|---|---|---|---|
+| demod (KLU) | tt, slow_cold, fast_hot | 51.2, 52.6, 51.4 | 37 | no |
+| slicer (KLU) | tt, 40 samples | 0.68 to 0.84 (30.2 in all) | 1.0 | yes |
+| count | tt, slow_cold, fast_hot | 15.5, 14.6, 14.6 | 9.5 | no |
+| loop | tt, slow_cold, fast_hot | 11.6, 11.1, 11.2 | 8 | no |
+| model_params (model_hold on KLU) | tt, slow_cold, fast_hot | 9.0, 8.5, 9.3 | 6.5 | no |
+| vco | tt, slow_cold, fast_hot | 8.4, 7.9, 8.0 | 5.5 | no |
+| startup | tt, slow_cold, fast_hot | 5.5, 4.7, 6.3 | 3.7 | no |
+| vco_hold | tt, slow_cold, fast_hot | 5.4, 4.7, 4.8 | | |
+| vco_reference | tt, slow_cold, fast_hot | 3.6, 3.5, 3.4 | 2.5 | no |
+| filter | tt, slow_cold, fast_hot | 1.5, 1.5, 1.6 | 2 | yes |
+| pfd | tt, slow_cold, fast_hot | 0.9, 1.0, 1.0 | 1.2 | yes |
+| ota | tt, slow_cold, fast_hot | 0.4, 0.5, 0.4 | 0.5 | yes |
+| flow | once | 12.4 | 12 | no |
+| model | tt | no figure, the transistor deck stops at 20.28 us | 27 | no figure |
+
+The specification took 3959 s of the core's run and its three planted faults 608 s. The misses
+stand in `signoff/pending` as `decision_path_cpu`, `demod_cpu` and `ci_time`.
+
 ## Where the time goes
 
 Loading the models is not the cost. A deck of the kit's model header, one transistor and an
@@ -177,6 +207,7 @@ CI's 120-minute limit.
 
 | Run | What it gave |
 |---|---|
+| `.ci/run` on a clean clone of edf1cca | the table of the run with LOCK waiting for the VCO, and the pfd bench's budget |
 | `signoff sim signoff/mast-lock.toml BENCH --corner C -j 1` at 3e26823, and `ngspice -b` on the acceptance decks that signoff wrote there | the table of the core with the drawn VCO |
 | `.ci/run` on a clean clone of 6dcf3ca | the table of the run with the slicer and the data filter drawn |
 | `.ci/run` on a clean clone of b704893 | the measured table, the totals and the wall time; every row met and the three configurations SIGNOFF PASS |

@@ -8,7 +8,8 @@ crossing, and the acceptance bench at the two supply crossings, outside CI. The 
 other block from its schematic.
 
 This page records those runs, and the slicer across the range of control voltages at which the
-loop locks.
+loop locks. Every run here predates the VCO's preset of its reference while EN is low and the PFD's
+flag on unended pulses (edf1cca), and none was run again since.
 
 ## The seven points
 

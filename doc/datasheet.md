@@ -21,8 +21,8 @@ CKS ----------------->|<------------------------- slicer <--------------+
 The VCO, the bias, the slicer and the data filter are drawn, and every bench of the core simulates
 their extracted netlists. Every other block is simulated on its schematic (junction areas and
 estimated wire loads). Each table names the run that gave its figures. Most come from `.ci/run` on a
-clean clone of 8773026 (F), which finished in 5985 s on this machine; the acceptance rows there run
-with 1 TOhm on every node, so those tables also give the same decks at 100 TOhm ("Characteristics").
+clean clone of edf1cca (G), which finished in 4614 s on this machine; the acceptance rows there
+run with 1 TOhm on every node (`acceptance_shunt` in `signoff/pending`).
 
 ## Pins
 
@@ -51,14 +51,26 @@ reference is released.
 
 ## Normal operation
 
-Hold EN low until the supply is steady, then raise it. The VCO starts at minimum control and the
-loop slews to the carrier. LOCK rises after 16 REF cycles in which no PFD pulse that ended was
-longer than about 8 ns. A PFD output that never ends, as with FB stopped, is not flagged, so LOCK
-alone does not show that the VCO runs. While TRACK is high, AVG follows the filtered control voltage DAT within about
-1 us. TRACK falls 8 REF cycles after LOCK. AVG then holds the carrier level: once a bit, on CKS, an
-8 fF capacitor takes DAT and shares it with AVG's 1.2 pF, so AVG averages the data with a time
-constant of about 520 to 550 us, set by that capacitor ratio. Send an unmodulated preamble long enough for
-TRACK to fall, at most 15 us after EN at every corner, before the first data bit.
+Hold EN low until the supply is steady, then raise it. While EN is low a copy of the bias
+current stands in for the VCO's switched-capacitor reference, so the reference is near its running
+level when EN rises and the ring starts within about 1.3 us, whether the IF is already there or
+comes on with EN. The VCO starts at minimum control and the loop slews to the carrier.
+
+LOCK rises after 16 REF cycles in a row without WIDE. The PFD raises WIDE for a cycle in which UP
+or DN lasted longer than about 8 ns, and also for a pulse that has not ended, as while FB or REF
+stands still. LOCK therefore waits for REF, for the VCO to run, and for the loop to pull in; in the
+acceptance run it rose 1.0 to 1.4 us after the VCO came within 1% of the IF for good. TRACK falls
+8 REF cycles after LOCK. While TRACK is high, AVG follows the filtered control voltage DAT within
+about 1 us. AVG then holds the carrier level: once a bit, on CKS, an 8 fF capacitor takes DAT and
+shares it with AVG's 1.2 pF, so AVG averages the data with a time constant of about 520 to 550 us,
+set by that capacitor ratio.
+
+The IF needs no lead over EN. Switched on with EN, it gives TRACK's fall 6.7 to 9.4 us after EN
+over the corners (acceptance run, G), and 1 us ahead of EN 7.0 to 9.9 us. If the IF comes later
+than EN, LOCK and TRACK wait for it: with the IF 3 us after EN at slow_cold, TRACK fell 13.4 us
+after the IF came, 16.4 us after EN, past the 15 us that the acceptance run holds. The runs with the
+IF moved are the acceptance deck of edf1cca run by hand to 21 and 24 us. Send an unmodulated
+preamble long enough for TRACK to fall before the first data bit.
 
 Clock CKS at the bit centre, at 200 kHz and never above 400 kHz in normal mode. The slicer decides
 on the rising edge, and DATA is valid 1 us after it. A one is the upper tone (+300 kHz). Keep CKS
@@ -79,65 +91,66 @@ the IF to 20 MHz after 58.9 us. A loss that recovers between two checks is not r
 
 Acceptance run of `bench/demod.sp` and the block benches at the corners of the specification: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst passives) and fast_hot (ff, 1.32 V, 70 C, best
-passives). The Run column names the run: (F) `.ci/run` on a clean clone of 8773026, every drawn
-block extracted; (A) the acceptance deck that signoff wrote at 3e26823, run by `ngspice -b` alone.
-The acceptance deck in (F) runs on KLU with 1 TOhm from every node to ground, which its operating
-point needs; that 1 TOhm drains the VCO's held reference once TRACK falls, so its lock, TRACK and
-walk figures read worse than (A)'s, on the same decks at 100 TOhm on SPARSE, which the table gives
-beside them (`acceptance_shunt` in `signoff/pending`).
+passives). The Run column names the run: (G) `.ci/run` on a clean clone of edf1cca, every drawn
+block extracted. The acceptance run switches the IF on as EN rises, from the operating point of a
+chip held disabled (TRACK high), and runs on KLU with 1 TOhm from every node to ground. That 1 TOhm
+drains the VCO's held reference once TRACK falls, so its walk reads worse than the circuit's
+(`acceptance_shunt` in `signoff/pending`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | F, A |
-| Lock time from EN | 7.59 us (A: 6.22) | 11.73 us (A: 10.61) | 4.58 us (A: 4.21) | at most 20 us | F |
-| TRACK low after EN (own row) | 9.84 us (A: 8.59) | 13.74 us (A: 12.61) | 6.83 us (A: 6.58) | at most 15 us | F |
-| LOCK falls after its first rise (own row) | never | never | never | never | F, A |
-| Control swing, ±300 kHz | 67.8 mV (A: 66.4) | 84.6 mV (A: 83.7) | 70.5 mV (A: 68.5) | at least 35 mV | F |
-| AVG walk a slicer clock (own row) | -148.8 uV (A: -101.3), missed | -151.9 uV (A: -124.6), missed | -184.6 uV (A: -111.4), missed | within ±50 uV | F |
-| VCTRL one REF period after EN (own row) | -0.026 V | -0.015 V | -0.023 V | -0.05 to 0.15 V | F |
-| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us |  | F |
-| Supply power, locked | 19.1 uW | 13.6 uW | 28.9 uW | 30 uW at tt (stretch 12 uW) | F |
-| of which logic | 3.07 uW | 2.78 uW | 3.42 uW |  | F |
-| Loop phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg | F |
-| Kv and lock point at 8 MHz (no row) | 10.00 MHz/V at 0.470 V | 8.56 MHz/V at 0.510 V | 9.30 MHz/V at 0.569 V |  | F |
-| OTA phase margin in the network | 68.0 deg | 69.8 deg | 68.0 deg | at least 45 deg | F |
-| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz |  | F |
-| VCO at 0.15 V | 4.27 MHz | 3.99 MHz | 4.28 MHz | at most 6 MHz | F |
-| VCO at VDD - 0.15 V | 13.45 MHz | 11.21 MHz | 13.32 MHz | at least 10 MHz | F |
-| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | 4.28, 13.34 MHz | 3.99, 11.11 MHz | 4.29, 13.25 MHz | at most 6, at least 10 MHz | F |
-| VCO step when TRACK falls, CTRL held (own row) | +0.25% | +0.44% | +0.27% | within ±0.5% | F |
-| VCO reference overshoot, REF step of 5% (own row) | 18.2% | 13.5% | 21.5% | at most 25% | F |
-| Count against FB's frequency, stretch | -0.06% | -2.82%, missed | -0.05% | within ±0.5% | F |
-| Slicer offset, 3 sigma of 40 samples | -4.98 to +4.19 mV |  |  | within ±10 mV | F |
-| Start-up after a 10 us supply ramp | 0.5 us | 5.5 us | 1.5 us | at most 10 us | F |
-| Bias start-up alone (`signoff/bias.toml`) | 0.93 us | 1.09 us | 0.77 us | at most 10 us | F |
-| AVG hold time constant (own rows) | 536 us | 548 us | 519 us | 250 to 700 us | F |
+| Bit errors, 8-bit pattern | 0 | 0 | 0 | 0 | G |
+| Lock time from EN | 5.21 us | 7.35 us | 4.33 us | at most 20 us | G |
+| TRACK low after EN (own row) | 7.59 us | 9.36 us | 6.71 us | at most 15 us | G |
+| LOCK's first rise after lock (own row) | 1.38 us | 1.01 us | 1.38 us | at least 0 | G |
+| LOCK falls after its first rise (own row) | never | never | never | never | G |
+| Control swing, ±300 kHz | 67.9 mV | 84.6 mV | 70.5 mV | at least 35 mV | G |
+| AVG walk a slicer clock (own row) | -152.8 uV, missed | -149.4 uV, missed | -185.1 uV, missed | within ±50 uV | G |
+| VCTRL one REF period after EN (own row) | -0.025 V | -0.021 V | -0.016 V | -0.05 to 0.15 V | G |
+| Shortest DATA pulse after the preamble | 5.0 us | 5.0 us | 5.0 us |  | G |
+| Supply power, locked | 18.9 uW | 13.3 uW | 28.8 uW | 30 uW at tt (stretch 12 uW) | G |
+| of which logic | 2.78 uW | 2.38 uW | 3.26 uW |  | G |
+| Loop phase margin | 55.2 deg | 54.1 deg | 52.2 deg | at least 45 deg | G |
+| Kv and lock point at 8 MHz (no row) | 10.01 MHz/V at 0.462 V | 8.39 MHz/V at 0.506 V | 9.24 MHz/V at 0.558 V |  | G |
+| OTA phase margin in the network | 68.0 deg | 69.8 deg | 68.0 deg | at least 45 deg | G |
+| OTA GBW | 5.0 MHz | 3.7 MHz | 6.6 MHz |  | G |
+| VCO at 0.15 V | 4.31 MHz | 4.03 MHz | 4.36 MHz | at most 6 MHz | G |
+| VCO at VDD - 0.15 V | 13.53 MHz | 11.26 MHz | 13.43 MHz | at least 10 MHz | G |
+| VCO at 0.15 V and VDD - 0.15 V (`signoff/vco.toml`) | 4.31, 13.41 MHz | 4.03, 11.16 MHz | 4.36, 13.37 MHz | at most 6, at least 10 MHz | G |
+| VCO step when TRACK falls, CTRL held (own row) | +0.17% | +0.42% | +0.11% | within ±0.5% | G |
+| VCO reference overshoot, REF step of 5% (own row) | 16.4% | 10.4% | 21.2% | at most 25% | G |
+| WIDE with FB or with REF stopped (own rows) | 1, 1 | 1, 1 | 1, 1 | 1 | G |
+| Count against FB's frequency, stretch | +0.07% | -2.03%, missed | +0.05% | within ±0.5% | G |
+| Slicer offset, 3 sigma of 40 samples | -4.98 to +4.19 mV |  |  | within ±10 mV | G |
+| Start-up after a 10 us supply ramp | 0.5 us | 5.5 us | 1.5 us | at most 10 us | G |
+| Bias start-up alone (`signoff/bias.toml`) | 0.93 us | 1.09 us | 0.77 us | at most 10 us | G |
+| AVG hold time constant (own rows) | 536 us | 548 us | 519 us | 250 to 700 us | G |
 
-The power at tt splits into 16.05 uW of transistors, from the transient from 16 to 20 us after EN,
-and 3.07 uW of logic (2.94 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
-the synthesised netlist at the run's own activity (F). The logic figure is an estimate. At slow_cold
+The power at tt splits into 16.13 uW of transistors, from the transient from 16 to 20 us after EN,
+and 2.78 uW of logic (2.65 uW of cells and 0.13 uW of clock tree), from OpenSTA's report_power on
+the synthesised netlist at the run's own activity (G). The logic figure is an estimate. At slow_cold
 and fast_hot it is the typical Liberty (1.2 V, 25 C) scaled by the square of the supply, since the
 kit has no Liberty at 0 C or 70 C, so leakage at 70 C is not in it. The specification's stretch row
-of 12 uW is missed by 7.1 uW. The supply power at the other corners is not a row of the
+of 12 uW is missed by 6.9 uW. The supply power at the other corners is not a row of the
 specification.
 
 The acceptance run feeds each block of the core through its own supply source and prints each
 block's power over the same window, 16 to 20 us after EN. The blocks add up to the transistor power
-within 1%, and the run fails if they don't. Figures in uW, every drawn block extracted, from (F):
+within 1%, and the run fails if they don't. Figures in uW, every drawn block extracted, from (G):
 
 | Block | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias | 0.609 | 0.406 | 0.945 |
-| limiter | 2.398 | 1.044 | 5.188 |
-| pfd | 2.348 | 1.637 | 3.555 |
+| limiter | 2.388 | 1.035 | 5.178 |
+| pfd | 2.347 | 1.635 | 3.553 |
 | pi_network | 0.000 | 0.000 | 0.002 |
-| ota | 3.831 | 2.553 | 6.055 |
+| ota | 3.823 | 2.551 | 6.041 |
 | test_mux | 0.000 | 0.000 | 0.001 |
-| vco | 6.556 | 5.030 | 9.046 |
+| vco | 6.662 | 5.114 | 9.179 |
 | data_filter | 0.037 | 0.024 | 0.098 |
-| slicer | 0.269 | 0.155 | 0.532 |
+| slicer | 0.266 | 0.155 | 0.531 |
 | kit buffers of the logic's outputs | 0.000 | 0.000 | 0.018 |
-| transistors, all blocks | 16.057 | 10.847 | 25.457 |
+| transistors, all blocks | 16.134 | 10.921 | 25.547 |
 
 The VCO, the OTA, the PFD and the limiter draw 94% of it at tt. The pi_network's resistor pair
 carries the PFD's drive, which the PFD's own supply delivers, so the network itself shows none.
@@ -151,26 +164,25 @@ slicer's own share.
 The loop bench measures Kf from a sweep of phase offsets down to 0.25 ns, Kv at ±50 mV about the
 8 MHz point, and F(jw) of the real OTA and network loaded by the mux, the VCO and the data filter
 (TRACK high). The phase margin includes the PFD's sampling delay of half a REF period. Every drawn
-block is extracted, from `signoff sim signoff/mast-lock.toml loop --corner C` at 3e26823; (F) gives
-the same figures.
+block is extracted, from (G).
 
 | Figure | tt | slow_cold | fast_hot | Plan |
 |---|---|---|---|---|
-| Phase margin | 55.2 deg | 54.3 deg | 52.2 deg | at least 45 deg (row), 49.5 deg (margin target) |
+| Phase margin | 55.2 deg | 54.1 deg | 52.2 deg | at least 45 deg (row), 49.5 deg (margin target) |
 | Kf | 97.0 mV/rad | 86.7 mV/rad | 108.2 mV/rad | VDD/4 pi: 95, 86, 105 mV/rad |
-| Kv at the lock point | 9.94 MHz/V | 8.66 MHz/V | 9.24 MHz/V | at most 12 at 1.32 V, 14.7 at 1.08 V |
-| Lock point | 0.470 V | 0.511 V | 0.570 V | near VREF (0.60 V at tt) |
+| Kv at the lock point | 9.95 MHz/V | 8.35 MHz/V | 9.25 MHz/V | at most 12 at 1.32 V, 14.7 at 1.08 V |
+| Lock point | 0.463 V | 0.506 V | 0.558 V | near VREF (0.60 V at tt) |
 | tau1, tau2 | 2.58, 1.10 us | 3.75, 1.28 us | 1.59, 0.90 us | 2.55, 1.15 us at tt |
-| fn | 244 kHz | 178 kHz | 317 kHz | 170 to 370 kHz |
-| Damping | 0.84 | 0.72 | 0.89 | 0.75 to 1.1 |
-| Crossover | 447 kHz | 287 kHz | 611 kHz | |
+| fn | 244 kHz | 175 kHz | 317 kHz | 170 to 370 kHz |
+| Damping | 0.84 | 0.70 | 0.90 | 0.75 to 1.1 |
+| Crossover | 447 kHz | 279 kHz | 612 kHz | |
 | OTA gain | 55.8 dB | 55.9 dB | 55.4 dB | |
 
-The damping at slow_cold is 0.72, a little under the plan's 0.75, as the drawn VCO's Kv there is
-8.66 MHz/V. The phase margin, which the row holds, is 54.3 deg.
+The damping at slow_cold is 0.70, a little under the plan's 0.75, as the drawn VCO's Kv there is
+8.35 MHz/V. The phase margin, which the row holds, is 54.1 deg.
 
-At the four crossings of the ranges the same bench gives, with every drawn block extracted (`make
-crossings` at 3e26823, `doc/crossings.md`):
+At the four crossings of the ranges the same bench gave, with every drawn block extracted and the
+VCO before its preset (`make crossings` at 3e26823, `doc/crossings.md`; not run again since):
 
 | Point | Phase margin | Crossover | Kv at the lock point | Lock point |
 |---|---|---|---|---|
@@ -185,8 +197,7 @@ crossings` at 3e26823, `doc/crossings.md`):
 ![Loop gain](loop_gain.png)
 
 The loop gain and the tuning curves below are drawn by `python3 -m mastlock.plots loop` and
-`tuning` from the loop and vco benches' folders of `signoff sim signoff/mast-lock.toml BENCH
---corner C` at 3e26823, every drawn block extracted; (F) gives the same figures.
+`tuning` from the loop and vco benches' folders of (G), every drawn block extracted.
 
 The VCO's ring current is set by a switched-capacitor reference, C0·VREF·f_REF, with C0 three units
 of the ring's own MIM load, plus (VCTRL - VREF)/RD from a degenerated pair on VREF. So f(VREF) follows
@@ -194,10 +205,11 @@ the ratio of C0 to the ring's load and not VDD, temperature or the resistor corn
 1/VDD as Kf rises with it. The reference tracks REF only while TRACK is high, on the preamble's
 carrier; when TRACK falls the current is held on a MIM through a thick-oxide copy, since REF then
 carries the data. Its own loop is checked by the vco_reference bench, which steps REF by 5% and
-bounds the overshoot. With CTRL held at VREF, the held current moves the frequency by +0.25%,
-+0.44% and +0.27% at tt, slow_cold and fast_hot when TRACK falls (vco_hold bench, own row ±0.5%,
-about 4 mV of VCTRL). The drawn VCO draws 5.5 uA at tt, and 1.6 uA while EN is low with REF
-running (vco bench).
+bounds the overshoot. With CTRL held at VREF, the held current moves the frequency by +0.17%,
++0.42% and +0.11% at tt, slow_cold and fast_hot when TRACK falls (vco_hold bench, own row ±0.5%,
+about 4 mV of VCTRL). While EN is low a copy of the bias current, about 190 nA, stands in for C0's,
+so the reference starts near its running level. The drawn VCO draws 5.6 uA at tt, and 2.2 uA while
+EN is low with REF running (vco bench, G).
 
 ![VCO tuning](vco_tuning.png)
 
@@ -205,12 +217,12 @@ running (vco bench).
 
 | Figure | Value | Source |
 |---|---|---|
-| Logic power at tt, acceptance run's activity | 3.07 uW | OpenSTA on the synthesised netlist, acceptance run at tt (F) |
-| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model (F) |
-| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench (F) |
-| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed (F) |
-| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed (F) |
-| Routing and antenna violations | 0 | `flow` bench, routed (F) |
+| Logic power at tt, acceptance run's activity | 2.78 uW | OpenSTA on the synthesised netlist, acceptance run at tt (G) |
+| Self-checking logic bench failures | 0 | `logic` bench, RTL around the loop model (G) |
+| Unknown outputs after reset | 0 (RTL and gate netlist) | `logic` bench (G) |
+| Setup slack, slow corner, 5% derate | 9.22 ns | `flow` bench, routed (G) |
+| Hold slack, fast corner, 5% derate | 0.107 ns | `flow` bench, routed (G) |
+| Routing and antenna violations | 0 | `flow` bench, routed (G) |
 
 The logic has 80 flip-flops and 25 clock gates. Routed at 35% core utilisation, it has 740 cells with fill,
 12763 um2 of cells in a core of 17972 um2. Every REF and VCO domain sits behind the kit's
@@ -230,10 +242,10 @@ and the flow now places it at 35%, so that its detailed routing converges in fou
 benches of each corner. `doc/model.md` is its guide. At tt its control swing is within -6.57% of
 the transistors' own run of the loop's blocks (58.4 mV against 62.5 mV; the row allows ±10%), in the
 `model` bench, which used 24.6 CPU-minutes inside the CI run of b704893. With every drawn block
-extracted that bench's transistor deck stops with "timestep too small" at 18.53 us (F), so the row
+extracted that bench's transistor deck stops with "timestep too small" at 20.28 us (G), so the row
 has no figure now. The `model_params` bench gives each corner's parameters and the model's own
 figures. The table is the CI run of b704893, with the VCO on its schematic; with every drawn block
-extracted it gives 0, 0, 0 PRBS errors and a model lock of 6.06, 8.56, 4.81 us at tt, slow_cold and fast_hot (F).
+extracted it gives 0, 0, 0 PRBS errors and a model lock of 6.19, 8.19, 4.81 us at tt, slow_cold and fast_hot (G).
 
 | Figure, `model_params` bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -257,14 +269,14 @@ The records are model runs with parameters from the schematic and extracted bloc
 ### Layout
 
 The VCO, with its switched-capacitor reference, V-to-I, ring and output stage, is drawn by
-`layout/vco.py` in 119.7 um by 71.4 um (694 fF of wiring). The degenerated pair, the amplifier
+`layout/vco.py` in 119.7 um by 71.4 um (700 fF of wiring). The degenerated pair, the amplifier
 pair and the tail mirror are common-centroid with dummies, XMSC sits beside its copy, the five ring
 stages are identical tiles in one orientation, and the ring's unit MIMs and C0's three units form
 one array with dummies. The degeneration resistor is one bent rppd PCell of 80 segments, and the
 reference's resistors are bent rhigh PCells. C0's node T runs on the outermost track of its
 channel, past the tracks of the held gates, and carries 9.8 fF of wiring against C0's 27 fF. The
 held gates sit on the top plates of their MIMs, whose supply plates shield them, and carry 10.8 and
-9.0 fF. The bias (beta multiplier, start-up, output mirrors and the VREF divider) is drawn
+9.0 fF (`signoff extract signoff/vco.toml vco` at edf1cca). The bias (beta multiplier, start-up, output mirrors and the VREF divider) is drawn
 by `layout/bias.py` in 142.4 um by 39.2 um (5576 um2), with the core pair and the mirrors
 common-centroid with dummies and the VREF halves drawn alike. Both share the kit's layers, vias and
 PCell calls through `layout/kit.py`. DRC in the kit's KLayout deck is clean and LVS matches for both,
@@ -334,26 +346,26 @@ it in the flow) and up to 400 kHz in normal mode.
 ![Count code against ATEST](count_code.png)
 
 The lines are each corner's tuning table from the model_params bench's VCO deck, before it holds
-REF low, over a 64 us window. The points are the count bench's codes on transistors. Both come from
-the CI run of b704893, VCO on its schematic and bias extracted, and `make plots` draws them. On
-the drawn VCO the count bench reads codes 496, 463 and 441 at tt, slow_cold and fast_hot (F).
+REF low, over a 64 us window. The points are the count bench's codes on transistors, 503, 469 and
+448 at tt, slow_cold and fast_hot. Both come from (G), every drawn block extracted, and `make
+plots` draws them.
 
 ## What is not met
 
 `signoff/pending` lists what is still open, with its reason and best figure:
 
-- the AVG walk with every drawn block extracted, -148.8, -151.9 and -184.6 uV a clock at tt,
-  slow_cold and fast_hot against ±50 (F; -101.3, -124.6 and -111.4 at 100 TOhm, (A)), and the
-  model's agreement, which has no figure as the model bench's transistor deck stops with "timestep
-  too small";
-- the 1 TOhm on every node of the acceptance deck, which KLU's operating point needs and which
-  drains the VCO's held reference, so the acceptance rows read worse than at 100 TOhm;
-- the CPU time of one acceptance run (76 to 79 CPU-minutes on KLU on this machine) and of CI
-  (5985 s and 10.98 CPU-hours, within the two-hour limit, over the aims of 30 minutes and 3
+- the AVG walk with every drawn block extracted, -152.8, -149.4 and -185.1 uV a clock at tt,
+  slow_cold and fast_hot against ±50 (G), and the model's agreement, which has no figure as the
+  model bench's transistor deck stops with "timestep too small";
+- the 1 TOhm on every node of the acceptance deck, which drains the VCO's held reference once TRACK
+  falls;
+- the CPU time of one acceptance run (51 to 53 CPU-minutes on KLU on this machine) and of CI
+  (4614 s and 7.32 CPU-hours, within the two-hour limit, over the aims of 30 minutes and 3
   CPU-hours);
-- the margin targets at the seven points, met wherever measured on the drawn VCO, but the swing and
-  lock time have no figure there (`doc/crossings.md`);
+- the margin targets at the seven points, met wherever measured on the drawn VCO before its
+  preset, but the swing and lock time have no figure there, and the crossings were not run again
+  since (`doc/crossings.md`);
 - the AVG walk at ss, 0 C, 1.32 V, wcs (-59.5 uV a clock, VCO on its schematic) and the start-up
   bench at ff, 70 C, 1.32 V, wcs, which stops without a figure;
-- the stretch rows of power (19.1 uW) and count (-2.82% at slow_cold);
+- the stretch rows of power (18.9 uW) and count (-2.03% at slow_cold);
 - the PFD's current over the plan's 0.5 uA budget (about 1.2 uA).

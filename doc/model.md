@@ -16,7 +16,7 @@ The model is event driven. Every input change and every REF or VCO edge is an ev
 | atest_v | in | real | ATEST level in V |
 | ref_clk | out | logic | limiter output REF, its phase continuous when if_hz changes |
 | vco_clk | out | logic | VCO output FB |
-| wide | out | logic | PFD WIDE, set at the end of each UP or DN pulse that lasted longer than wide_s |
+| wide | out | logic | PFD WIDE, set at the end of each UP or DN pulse that lasted longer than wide_s, and at a second REF or VCO edge inside one pulse |
 | slice | out | logic | slicer decision, DAT > AVG + offset at the CKS rising edge |
 | vctrl_v | out | real | VCTRL |
 | dat_v | out | real | DAT |
