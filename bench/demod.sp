@@ -3,9 +3,10 @@ mast-lock acceptance run
 
 * The operating point fails at ss and 0 C without a path from the gigohm nodes to ground.
 * 1 TOhm on every node, not 100: at 100 TOhm KLU found the operating point singular when this
-* deck still started TRACK low, and SPARSE spends a third of the run factoring. The 1 TOhm drains the VCO's held
-* reference: VCTRL falls 0.1 to 0.2 mV a us once TRACK falls at tt and fast_hot, and the walk and
-* the lock time read worse than at 100 TOhm (doc/design_notes.md).
+* deck still started TRACK low, and SPARSE spends a third of the run factoring. The 1 TOhm
+* drains the VCO's held reference: on the circuit of 8773026 VCTRL fell 0.1 to 0.2 mV a us
+* once TRACK fell at tt and fast_hot, and the walk and the lock time read worse than at
+* 100 TOhm (doc/design_notes.md).
 .option rshunt=1e12
 .option klu
 
@@ -42,7 +43,7 @@ ABRIN [slice cks wide fb ref tm0 tm1 en] [d_slice d_cks d_wide d_fb d_ref d_tm0 
 ALOGIC [d_slice d_cks d_wide d_fb d_ref d_tm0 d_tm1 d_en] [q_data q_track q_lock q_open] null ctrl_logic
 * The logic's reset holds TRACK high while EN is low, but the cosimulation's outputs are low
 * at the operating point. A 2 ns pulse ORed into TRACK gives the operating point of a chip held
-* disabled, with the VCO's held reference at its idle level.
+* disabled, with the VCO's held reference where it sits while disabled.
 VINIT init_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 ABINIT [init_s] [d_init] to_logic
 .model reset_or d_or(rise_delay=1e-12 fall_delay=1e-12)

@@ -56,14 +56,14 @@ XMGT GT NT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 XRZ VG VZ VSS rhigh w=0.5u l=21.39u b=9 m=1 $ 220 um in ten segments, about 600 kOhm, three times 1/gm of XMSC, puts the Miller zero in the left half plane near 0.8 MHz
 XCM VZ X cap_cmim w=18u l=18u m=1 $ 490 fF, about 0.6 MHz of loop crossover
 XCX X VSS cap_cmim w=14u l=14u m=1 $ 290 fF, ten times C0, the output pole near 2.5 MHz
-* X has no DC path while REF stands still, so at the operating point VG sits at VDD, 0.7 V
-* from where it settles at ss and 1.08 V. The small sink holds XMSC just on, and the loop
-* then settles in about 1 us from the first REF edge. It costs a PTAT 5% of the reference.
+* With EN high and REF standing still, X has no other DC path: the small sink holds XMSC just
+* on, and the loop then settles in about 1 us from the first REF edge. It costs a PTAT 5% of
+* the reference.
 XMK X NT VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 nA
 * preset while disabled
 * With EN low a bias copy stands in for C0's current, so the loop holds VG, and through the
 * two sections VGF, near their running level, with or without REF. When the IF comes on with
-* EN the ring then starts about 1 us after EN at slow_cold, not 2.9 us.
+* EN the ring then starts 1.2 us after EN at slow_cold, not 2.9 us.
 XMKS XK NT VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.8 of the 250 nA diode, near C0's 190 nA at tt
 XMKE X ENB XK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum switch, off once EN is high
 
