@@ -1362,51 +1362,15 @@ in 5985 s and 10.98 CPU-hours on this machine, within CI's 7200 s (`doc/ci_budge
 
 ## LOCK before the VCO runs
 
-**LOCK and TRACK before the ring's first edge.** With the IF switched on as EN rises and TRACK high
-at the operating point, as in a chip held disabled, the logic raised LOCK 2.49 us and dropped TRACK
-3.49 us after EN at slow_cold, before the VCO ran; TRACK then held the VCO's unsettled reference
-and AVG; four of the pattern's bits were wrong, and LOCK rose 5.74 us before lock
-(`signoff sim signoff/mast-lock.toml demod --corner slow_cold` on edf1cca's bench with the circuit
-of ac01f3f). Causes: the PFD's width flop samples the ramp only as a pulse ends, so while
-FB stands still UPN never ends, WIDE stays low and the logic counts every REF cycle as quiet; and
-the ring cannot run until the held copy of the reference current charges NS, which the
-switched-capacitor reference builds only from REF's first edge. The deck had shown neither: its IF
-ran from t = 0, and TRACK started low at the operating point, so the 1 TOhm shunt put the held gate
-VGF at 0 V and the copy started fully on. With the IF switched on at EN but TRACK still low at the
-operating point, slow_cold passed (LOCK 1.13 us after lock, `signoff sim` of that deck on ac01f3f).
-
-**Fix, PFD: a pulse that has not ended raises WIDE.** WIDE = wd_q' + ramp: an inverter on the ramp
-and a NAND in place of the output inverter, so WIDE rises once a pulse's ramp passes mid-rail, and
-the flop still flags a pulse of over about 8 ns that ended. The pfd bench, now with FB and with REF
-stopped, reads WIDE 1 in both cases at every corner where the old PFD read 0. At 20 ns it reads 1
-at every corner; at 4 ns it stays below 0.37 V at fast_hot, where the old PFD's flag went high.
-With only this fix, the old VCO started 2.86 us after EN at slow_cold, LOCK rose at 11.36 us and
-TRACK fell at 12.36 us, and the operating point at tt did not converge (the acceptance deck with
-the IF switched on at EN and the TRACK pulse, by hand to 21 us).
-
-**Fix, VCO: the reference preset while EN is low.** XMKS (0.4/2 um, from NT, about 190 nA) sinks
-from X through XMKE (gate ENB), so while disabled the reference loop holds VG, and through the two
-low-pass sections VGF, near their running level, with or without REF (within 10 to 35 mV at the
-operating point, first 20 us by hand with the two devices added to the extracted netlist). At EN the
-switch opens and C0's current takes over. The acceptance run with the IF switched on at EN (G,
-`.ci/run` on a clean clone of edf1cca):
-
-| Figure, after EN | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| First FB edge | 0.72 us | 1.24 us | 0.37 us |
-| Lock, within 1% of the IF for good | 5.21 us | 7.35 us | 4.33 us |
-| LOCK rises | 6.59 us | 8.36 us | 5.71 us |
-| TRACK falls | 7.59 us | 9.36 us | 6.71 us |
-| TRACK falls, IF 1 us ahead of EN (by hand, to 21 us) | 8.09 us | 9.86 us | 6.96 us |
-
-With the IF 3 us after EN at slow_cold (by hand, to 24 us), the ring slows once the switch opens,
-LOCK waits for the IF, and TRACK falls 16.36 us after EN, 13.36 us after the IF came. The runs by
-hand are the acceptance deck that signoff wrote at edf1cca with only the IF's start moved, run by
-`ngspice -b`. The operating point converges at every corner. XMKS and XMKE sit in the top row's
-NMOS part beside the enable inverter; the extraction adds 6 fF of wiring (700 fF), and C0's node T
-and the held gates keep 9.8, 10.8 and 9.0 fF. While EN is low the VCO also draws the preset and the
-copy's current into the clamped NS: 2.20 uA at tt against 1.6 uA before, with REF running (G).
-
-**The loop model's WIDE.** The model's PFD now also raises WIDE at a second REF or VCO edge inside
-one pulse, where the PFD's ramp has long passed mid-rail. Its lock reads 6.19, 8.19 and 4.81 us at
-tt, slow_cold and fast_hot, with no PRBS error (model_params, G).
+**LOCK and TRACK before the ring's first edge.** With the IF switched on at EN and TRACK high at
+the operating point, as in a chip held disabled, LOCK rose and TRACK fell before the VCO ran, and
+TRACK held the VCO's unsettled reference and AVG. Causes: the PFD's width flop samples the ramp
+only as a pulse ends, so while FB stands still WIDE stays low and every REF cycle counts as quiet;
+and the ring waits for the held copy of the reference current, which the switched-capacitor
+reference builds only from REF's first edge. The acceptance deck had hidden both, as its IF ran
+from t = 0 and TRACK started low at the operating point. Fix: WIDE = wd_q' + ramp, so a pulse that
+has not ended raises WIDE once its ramp passes mid-rail; and XMKS with its switch XMKE (gate ENB)
+sink about 190 nA from X while EN is low, so the reference loop holds VG and VGF near their running
+level and the ring starts 0.37 to 1.24 us after EN (`.ci/run` on a clean clone of edf1cca). The loop model's PFD raises WIDE at a
+second edge inside one pulse to match. The figures are in the datasheet; the runs of each attempt
+are in the commit messages of edf1cca and 7dd1d1a.
